@@ -1,0 +1,153 @@
+katrace design review
+=====================
+
+The plan of katrace was reviewed before any design work by reviewers who had no part
+in it and had only the requirements and the plan. Each fault below was shown with a
+failing case and the plan was fixed as stated. A second round of cases, found by
+reading the plan and the specification, was taken with the first part. The table
+gives each fault with the test or run that covers it, or says that its part is not
+built yet. Test names are those of ``tests/``.
+
+1. Faults of the first review
+-----------------------------
+
+The first review found the faults listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The power window never closes, because the transient's steady supply current is
+       the gmin floor (1.92 pA for inv_1 at tt) while the DC leakage at gmin 1e-15 is
+       0.125 pA. No internal_power table would ever be written.
+     - high
+     - Standing current taken from the same transient before the event, window closed
+       after a fixed count of output time constants, tolerances set by a measured
+       convergence study.
+     - Not built yet. Internal power is the next part and stands in ``signoff/pending``
+       as ``release1:power:internal``.
+   * - R2
+     - The load charge taken as C VDD although the window may close 1% short of the
+       rail, 51 fJ for inv_8 at 1.351 pF and 1.95 V.
+     - high
+     - Q_load is C (V_end - V_start).
+     - Not built yet (internal power).
+   * - R3
+     - A failed measure stops the whole table, yet a setup bisection always has a probe
+       where Q never switches and a three-state disable never reaches 50%.
+     - high
+     - Probes judged by the final level of Q, disable arcs measured against a pull
+       resistor.
+     - A failed measure is an error that names its deck and log:
+       ``test_ngspice.py::test_failed_measure_names_deck_and_log`` and
+       ``test_values_parse_and_fail``. The bisection and the disable arcs come with
+       dfxtp_1 and einvp_1 and are not built yet.
+   * - R4
+     - ABC cannot map onto INV, AOI22, MUX2, FA, EINV and DFF and stops with "ABC
+       failed with status B".
+     - high
+     - NAND2 and NOR2 added to the cell set, the adder written for ``extract_fa``.
+     - Not built yet. nand2_1, nor2_1 and the mapping stand in ``signoff/pending``.
+   * - R5
+     - A falling clock edge with D different from Q flips the master (21.7 fJ for
+       dfxtp_1 at tt) and lands in no internal_power group.
+     - high
+     - Four clock and data groups of the flop.
+     - Not built yet (dfxtp_1).
+   * - R6
+     - Characterisation costs more than the budget, 33,500 transients before
+       refinement at 0.25 s for a full adder.
+     - high
+     - One deck for each cell, corner and refinement round, both edges in one
+       transient, only written tables refined, the budget replaced by measured figures.
+     - The measured step times are in the characterisation datasheet. The kit's FET
+       models are loaded without the section's legacy discrete models, which cuts a
+       model load from 7.5 s to 0.3 s with equal results:
+       ``test_cell.py::test_trimmed_models_equal_the_whole_section``.
+   * - R7
+     - Fault builds characterise whole corners again and signoff runs the benches a
+       second time, 28 minutes or more.
+     - high
+     - Each fault builds one cell at one corner, benches run once inside signoff.
+     - signoff's ``faults`` check in CI, timed in the datasheet. The ss supply fault
+       builds the three inverters at ss_125C_1v62, because the Liberty writer refuses
+       tables measured at two supplies.
+   * - R8
+     - ``os.cpu_count()`` gives 8 under an affinity of 2 cores, so 8 ngspice processes
+       would share 2 cores.
+     - medium
+     - Pool size from ``os.sched_getaffinity(0)``.
+     - ``test_ngspice.py::test_pool_under_reduced_affinity``.
+   * - R9
+     - A node with zero capacitance makes the C^(1/2) scaling infinite and numpy's eigh
+       returns NaN without an error.
+     - high
+     - Kron reduction of zero-C nodes, every non-finite result an error.
+     - Not built yet (wire solver).
+   * - R10
+     - The gamma median of the document is negative below n = 1/3, so a fixed bound
+       against scipy cannot hold.
+     - medium
+     - Bound stated as a function of n, fit reported invalid below n = 1/3.
+     - Not built yet (wire solver).
+   * - R11
+     - Bilinear errors of the two axes add at the centre of a cell, where signoff's
+       between point lies, 4.8% for a table refined to 2.5% at axis midpoints.
+     - medium
+     - Refinement tests cell centres too, at 2% or 0.8 ps, and the run-to-run
+       difference is measured.
+     - ``test_grid.py`` (off-grid interpolation on a table whose corners all differ,
+       the last interval, centre misses, a case just past each bound, the round
+       limit). The run-to-run difference is in the characterisation datasheet.
+   * - R12
+     - The VPWR against VGND balance fails for AOI22 hidden events, since a floating
+       stack node is charged once from Y and VNB takes 0.64 fC.
+     - medium
+     - Balance over VPWR and VPB against VGND, VNB and the inputs, with a 0.01 fC
+       floor, and one unmeasured event before each measured one.
+     - Not built yet (a22oi_1, internal power).
+   * - R13
+     - The 5 fJ floor of the power bound exceeds most hidden energies, so a table of
+       zeros or of twice the true value passes.
+     - medium
+     - Hidden power also held to 5% or 0.5 fJ.
+     - Not built yet (hidden power).
+
+2. Cases of the second review
+-----------------------------
+
+The cases below were found by reading the plan. Each was run in the shortest
+simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The energy window closes while a slow input still ramps. For inv_8 at tt with
+       0.5 fF and a 1.5 ns input slew (a 2.5 ns ramp), a falling input keeps drawing
+       charge from VPWR after the output has crossed. A window closed ten output time
+       constants after the crossing (tau = 81 ps from the output transition) misses
+       1.98 fC, 3.6 fJ, which is 5.8% of the event's 61.0 fJ. With tau of 10 to 20 ps
+       it misses 13.8 to 18.3 fJ. The rising edge returns only 0.33 fC through VPWR, so
+       the two edges do not cancel. inv_1 misses 0.08 fJ, and a 180 fF load misses
+       nothing. The figures come from one transient of each case at tt, 1.80 V and
+       25 C with the options of katrace's decks, the charges integrated over the saved
+       waveforms. The case held.
+     - high
+     - Every energy window closes only after the input ramp has ended and all outputs
+       and internal nodes have settled, hidden events too, and the convergence study
+       runs at the slowest slew and lightest load.
+     - Not built yet. The rule stands in the ``release1:power:internal`` row of
+       ``signoff/pending``, and its check comes with internal power.

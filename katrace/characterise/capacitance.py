@@ -1,0 +1,39 @@
+# ------------------------------------------------------------------------------
+# capacitance.py  input pin capacitance from the charge of its source
+# ------------------------------------------------------------------------------
+import itertools
+
+from katrace import KatraceError
+
+
+def block(bench, tag, pin, state, slew, load):
+    """The pin rises, then falls, with the other inputs held; charge of its source over each edge."""
+    levels = {other: (state[other], state[other]) for other in state}
+    levels[pin] = (0, 1)
+    lines, second, stop = bench.setup(slew, levels, {output: load for output in bench.cell.outputs})
+    node, start = bench.node(pin), 0.5e-10
+    lines += [f"meas tran {tag}_qr integ i(v{node}) from={start:.6g} to={second:.9g}",
+              f"meas tran {tag}_qf integ i(v{node}) from={second:.9g} to={stop:.9g}"]
+    return lines, [f"{tag}_qr", f"{tag}_qf"]
+
+
+def states(cell, pin):
+    others = [other for other in cell.inputs if other != pin]
+    return [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
+
+
+def capacitance(bench, tag, found, place=""):
+    """(rise, fall) in pF. The source sinks charge on a rising edge, so its current integrates negative."""
+    swing = bench.corner.vdd
+    rise, fall = -found[f"{tag}_qr"] / swing * 1e12, found[f"{tag}_qf"] / swing * 1e12
+    if rise <= 0 or fall <= 0:
+        raise KatraceError(f"{bench.cell.name}: input charge has the wrong sign{place}: rise {rise:.4g} pF, fall {fall:.4g} pF")
+    return rise, fall
+
+
+def largest(pairs):
+    """Rise and fall capacitance, each the larger over the side states."""
+    pairs = list(pairs)
+    if not pairs:
+        raise KatraceError("no capacitance was measured")
+    return max(rise for rise, _ in pairs), max(fall for _, fall in pairs)

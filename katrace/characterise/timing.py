@@ -1,0 +1,62 @@
+# ------------------------------------------------------------------------------
+# timing.py  delay and slew of each arc at each grid point
+# ------------------------------------------------------------------------------
+from katrace import KatraceError
+from katrace.characterise import arcs as arcs_module
+from katrace.characterise.bench import SETTLED
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+OTHER  = {"rise": "fall", "fall": "rise"}
+
+
+def edges(arc):
+    """Output edges for the related pin rising, then falling."""
+    first = "rise" if arc.sense == "positive_unate" else "fall"
+    return first, OTHER[first]
+
+
+def block(bench, tag, arc, state, slew, load, light):
+    """Control lines and result names of one transient: the related pin rises, then falls."""
+    levels = {pin: (state[pin], state[pin]) for pin in state}
+    levels[arc.related] = (0, 1)
+    loads = {pin: (load if pin == arc.output else light) for pin in bench.cell.outputs}
+    lines, second, stop = bench.setup(slew, levels, loads)
+    related, output = bench.node(arc.related), bench.node(arc.output)
+    names = []
+    # The end level is read a little before the stop, since ngspice finds nothing at the stop itself.
+    ends = (second, stop - 1e-3 * (stop - second))
+    for number, (in_edge, out_edge, at) in enumerate(zip(("rise", "fall"), edges(arc), ends), 1):
+        start = bench.level("input_threshold", in_edge)
+        end = bench.level("output_threshold", out_edge)
+        lower, upper = bench.level("slew_lower_threshold", out_edge), bench.level("slew_upper_threshold", out_edge)
+        first, last = (lower, upper) if out_edge == "rise" else (upper, lower)
+        lines += [f"meas tran {tag}_d{number} trig v({related}) val={start:.6g} {in_edge}=1 "
+                  f"targ v({output}) val={end:.6g} {out_edge}=1",
+                  f"meas tran {tag}_t{number} trig v({output}) val={first:.6g} {out_edge}=1 "
+                  f"targ v({output}) val={last:.6g} {out_edge}=1",
+                  f"meas tran {tag}_v{number} find v({output}) at={at:.9g}"]
+        names += [f"{tag}_d{number}", f"{tag}_t{number}", f"{tag}_v{number}"]
+    return lines, names
+
+
+def tables(bench, tag, arc, found, place=""):
+    """The four table values of one transient, in ns, after checking that the output settled."""
+    vdd, derate = bench.corner.vdd, bench.facts["slew_derate_from_library"]
+    values = {}
+    for number, out_edge in enumerate(edges(arc), 1):
+        rail = vdd if out_edge == "rise" else 0.0
+        level = found[f"{tag}_v{number}"]
+        if abs(level - rail) > SETTLED * vdd:
+            raise KatraceError(f"{bench.cell.name} {arc.output} is at {level:.4g} V, not within "
+                               f"{SETTLED:.1%} of its {out_edge} rail before the next edge{place}")
+        values[f"cell_{out_edge}"] = found[f"{tag}_d{number}"] * 1e9
+        slew = found[f"{tag}_t{number}"] * 1e9 / derate
+        if slew <= 0:
+            raise KatraceError(f"{bench.cell.name} {arc.output} has a {out_edge} transition of {slew:.4g} ns{place}")
+        values[f"{out_edge}_transition"] = slew
+    return values
+
+
+def slowest(per_state):
+    """Each table's value at one point, from the slowest side state."""
+    return {name: arcs_module.worst(values[name] for values in per_state) for name in TABLES}

@@ -1,0 +1,135 @@
+# ------------------------------------------------------------------------------
+# liberty.py  Liberty writer for one corner
+# ------------------------------------------------------------------------------
+import json
+import os
+from pathlib import Path
+
+from katrace import KatraceError
+from katrace.kit import THRESHOLDS
+from katrace.netlist import PG_TYPES
+
+TEMPLATE = "katrace_delay"
+TIME     = {"1ns": 1.0, "1ps": 1e3}
+CAP      = {"pf": 1.0, "ff": 1e3}
+LEAKAGE  = {"1nw": 1.0, "1pw": 1e3, "1uw": 1e-3}
+
+
+def number(value):
+    return f"{value:.7g}"
+
+
+def row(values):
+    return ", ".join(number(value) for value in values)
+
+
+def scales(facts):
+    """Factors from katrace's ns, pF and nW to the units of the kit header."""
+    size, unit = facts["capacitive_load_unit"]
+    try:
+        return (TIME[facts["time_unit"].lower()], CAP[unit.lower()] / size,
+                LEAKAGE[facts["leakage_power_unit"].lower()])
+    except KeyError as error:
+        raise KatraceError(f"the kit header's unit {error} is not one katrace writes") from None
+
+
+def table(kind, data, time, cap, indent):
+    pad = " " * indent
+    values = [row(time * value for value in line) for line in data["values"]]
+    lines = [f'{pad}{kind} ("{TEMPLATE}") {{',
+             f'{pad}    index_1 ("{row(time * value for value in data["index_1"])}");',
+             f'{pad}    index_2 ("{row(cap * value for value in data["index_2"])}");',
+             f'{pad}    values ("{values[0]}"' + "".join(f', \\\n{pad}            "{line}"' for line in values[1:]) + ");",
+             f"{pad}}}"]
+    return lines
+
+
+def cell_text(data, facts):
+    time, cap, leak = scales(facts)
+    lines = [f'    cell ("{data["cell"]}") {{',
+             f'        area : {number(data["area"])};',
+             f'        cell_leakage_power : {number(leak * data["cell_leakage_power"])};']
+    for state in data["leakage"]:
+        lines += ["        leakage_power () {", f'            when : "{state["when"]}";',
+                  f'            value : {number(leak * state["value"])};', "        }"]
+    for name, kind in sorted(PG_TYPES.items()):
+        lines += [f'        pg_pin ("{name}") {{', f"            pg_type : {kind};", f"            voltage_name : {name};", "        }"]
+    for name, pin in data["pins"].items():
+        lines += [f'        pin ("{name}") {{', f'            direction : {pin["direction"]};',
+                  '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+        if pin["direction"] == "input":
+            lines += [f'            capacitance : {number(cap * pin["capacitance"])};',
+                      f'            rise_capacitance : {number(cap * pin["rise_capacitance"])};',
+                      f'            fall_capacitance : {number(cap * pin["fall_capacitance"])};',
+                      f'            max_transition : {number(time * pin["max_transition"])};']
+        else:
+            lines += [f'            function : "{pin["function"]}";',
+                      f'            max_capacitance : {number(cap * pin["max_capacitance"])};']
+            for arc in data["arcs"]:
+                if arc["output"] != name:
+                    continue
+                lines += ["            timing () {", f'                related_pin : "{arc["related"]}";',
+                          f'                timing_sense : {arc["sense"]};', "                timing_type : combinational;"]
+                if arc["when"]:
+                    lines += [f'                when : "{arc["when"]}";', f'                sdf_cond : "{arc["when"]}";']
+                for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    lines += table(kind, arc["tables"][kind], time, cap, 16)
+                lines.append("            }")
+        lines.append("        }")
+    lines.append("    }")
+    return lines
+
+
+def library_text(corner, facts, cells):
+    name = f"katrace__{corner.name}"
+    size, unit = facts["capacitive_load_unit"]
+    lines = [f"/* {name}.lib, written by katrace.liberty from katrace's own ngspice runs; generated, not edited */",
+             f'library ("{name}") {{',
+             '    technology ("cmos");',
+             "    delay_model : table_lookup;",
+             f'    time_unit : "{facts["time_unit"]}";',
+             f'    voltage_unit : "{facts["voltage_unit"]}";',
+             f'    current_unit : "{facts["current_unit"]}";',
+             f'    leakage_power_unit : "{facts["leakage_power_unit"]}";',
+             f"    capacitive_load_unit ({number(size)}, {unit});",
+             '    pulling_resistance_unit : "1kohm";']
+    lines += [f"    {key} : {number(facts[key])};" for key in THRESHOLDS]
+    lines += [f'    slew_derate_from_library : {number(facts["slew_derate_from_library"])};',
+              "    nom_process : 1;",
+              f"    nom_voltage : {number(corner.vdd)};",
+              f"    nom_temperature : {number(corner.temp)};",
+              f'    operating_conditions ("{corner.name}") {{',
+              "        process : 1;", f"        voltage : {number(corner.vdd)};",
+              f"        temperature : {number(corner.temp)};", "    }",
+              f'    default_operating_conditions : "{corner.name}";']
+    for supply, volts in (("VPWR", corner.vdd), ("VGND", 0.0), ("VPB", corner.vdd), ("VNB", 0.0)):
+        lines.append(f"    voltage_map ({supply}, {number(volts)});")
+    lines += [f'    lu_table_template ("{TEMPLATE}") {{',
+              "        variable_1 : input_net_transition;",
+              "        variable_2 : total_output_net_capacitance;", "    }"]
+    for data in cells:
+        if data["corner"] != corner.name or abs(data["vdd"] - corner.vdd) > 1e-9 or data["temp"] != corner.temp:
+            raise KatraceError(f"{data['cell']} was measured at {data['corner']}, {data['vdd']} V, {data['temp']} C, "
+                               f"not at {corner.name}")
+        lines += cell_text(data, facts)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def write(corner, facts, cell_names, build):
+    """build/lib/CORNER/katrace__CORNER.lib from the stored tables of every cell."""
+    folder = Path(build) / "char" / corner.name
+    cells = []
+    for name in cell_names:
+        path = folder / f"{name}.json"
+        if not path.is_file():
+            raise KatraceError(f"no stored tables of {name} at {corner.name} ({path})")
+        cells.append(json.loads(path.read_text()))
+    text = library_text(corner, facts, cells)
+    path = Path(build) / "lib" / corner.name / f"katrace__{corner.name}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(f".lib.{os.getpid()}")
+    partial.write_text(text)
+    partial.replace(path)
+    return path
+

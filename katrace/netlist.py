@@ -1,0 +1,94 @@
+# ------------------------------------------------------------------------------
+# netlist.py  transistor netlists from cell templates and twin devices
+# ------------------------------------------------------------------------------
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from katrace import KatraceError
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+PG_TYPES = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
+
+# Drain and source geometry of the kit's schematic symbols for nf = 1, in um
+DIFFUSION = 0.29
+
+
+@dataclass(frozen=True)
+class Cell:
+    name:     str
+    topology: str
+    inputs:   tuple
+    outputs:  dict
+    template: Path
+
+
+def cell_set(path=CELLS / "cells.toml"):
+    table = tomllib.loads(Path(path).read_text())
+    found = {}
+    for name, entry in table.items():
+        for key in ("topology", "inputs", "outputs"):
+            if key not in entry:
+                raise KatraceError(f"{path}: {name} lacks {key}")
+        if entry["topology"] not in ("same", "differs"):
+            raise KatraceError(f"{path}: {name} has topology {entry['topology']}, not same or differs")
+        found[name] = Cell(name, entry["topology"], tuple(entry["inputs"]), dict(entry["outputs"]),
+                           Path(path).parent / f"{name}.spice")
+    return found
+
+
+def geometry(width):
+    return {"ad": DIFFUSION * width, "as": DIFFUSION * width,
+            "pd": 2 * (width + DIFFUSION), "ps": 2 * (width + DIFFUSION)}
+
+
+def build(cell, kit):
+    """The netlist text of one cell, its devices sized as the twin's."""
+    twin = kit.twin(cell.name)
+    devices = {device.name: device for device in twin["devices"]}
+    lines, used = [], set()
+    for number, line in enumerate(cell.template.read_text().splitlines(), 1):
+        words = line.split()
+        where = f"{cell.template.name}:{number}"
+        if words and words[0].lower() == ".subckt":
+            if words[1] != cell.name:
+                raise KatraceError(f"{where}: subckt {words[1]} is not {cell.name}")
+            if tuple(words[2:]) != tuple(twin["ports"]):
+                raise KatraceError(f"{where}: ports {' '.join(words[2:])} differ from the twin's {' '.join(twin['ports'])}")
+        match = re.search(r"\bw=\{twin:([^}]+)\}", line)
+        if not match:
+            if "{" in line:
+                raise KatraceError(f"{where}: a placeholder that is not w={{twin:DEVICE}}")
+            lines.append(line)
+            continue
+        name = match[1]
+        if name not in devices:
+            raise KatraceError(f"{where}: twin {cell.name} has no device {name}")
+        if name in used:
+            raise KatraceError(f"{where}: twin device {name} is used twice")
+        used.add(name)
+        device = devices[name]
+        if words[5] != device.model:
+            raise KatraceError(f"{where}: model {words[5]} differs from twin device {name}'s {device.model}")
+        sizes = {"w": device.w, "l": device.l, **geometry(device.w)}
+        text = " ".join(f"{key}={value:.6g}" for key, value in sizes.items())
+        lines.append(line[:match.start()] + text + line[match.end():])
+    unused = sorted(set(devices) - used)
+    if cell.topology == "same" and unused:
+        raise KatraceError(f"{cell.template.name}: twin devices {', '.join(unused)} are not used")
+    ports = set(twin["ports"])
+    for pin in (*cell.inputs, *cell.outputs, *SUPPLIES):
+        if pin not in ports:
+            raise KatraceError(f"{cell.name}: pin {pin} is no port of the twin")
+    header = f"* katrace netlist of {cell.name}, written by katrace.netlist from {cell.template.name}"
+    return "\n".join([header, *lines[1:]]) + "\n"
+
+
+def write(cell, kit, folder):
+    path = Path(folder) / f"{cell.name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(build(cell, kit))
+    return path

@@ -1,0 +1,76 @@
+# ------------------------------------------------------------------------------
+# test_liberty.py  Liberty writer
+# ------------------------------------------------------------------------------
+import json
+import shutil
+
+import pytest
+from liberty.parser import parse_liberty
+
+from katrace import KatraceError
+from katrace.corners import corner
+from katrace.kit import read_header
+from katrace.liberty import library_text, write
+
+TT = corner("tt_025C_1v80")
+
+
+@pytest.fixture
+def facts(cases):
+    return read_header((cases / "kit_header.lib").read_text(), ["case_inv"])
+
+
+@pytest.fixture
+def stored(cases):
+    return json.loads((cases / "char" / "case_inv.json").read_text())
+
+
+def test_written_library_reads_back(facts, stored):
+    text = library_text(TT, facts, [stored])
+    assert text.startswith("/* katrace__tt_025C_1v80.lib, written by katrace.liberty")
+    library = parse_liberty(text)
+    assert str(library.args[0]).strip('"') == "katrace__tt_025C_1v80"
+    assert float(library["nom_voltage"]) == 1.8
+    assert float(library["slew_lower_threshold_pct_rise"]) == 20.0
+    (cell,) = library.get_groups("cell")
+    assert float(cell["area"]) == pytest.approx(3.7536)
+    pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
+    assert float(pins["A"]["rise_capacitance"]) == pytest.approx(0.0021)
+    (timing,) = pins["Y"].get_groups("timing")
+    values = timing.get_groups("cell_fall")[0].get_array("values")
+    assert values.tolist() == [[0.02, 0.03], [0.04, 0.06]]
+
+
+def test_units_follow_the_kit_header(facts, stored):
+    facts = {**facts, "time_unit": "1ps", "capacitive_load_unit": [1.0, "ff"], "leakage_power_unit": "1pW"}
+    cell = parse_liberty(library_text(TT, facts, [stored])).get_groups("cell")[0]
+    assert float(cell["cell_leakage_power"]) == pytest.approx(1.45)
+    pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
+    assert float(pins["A"]["capacitance"]) == pytest.approx(2.1)
+    table = pins["Y"].get_groups("timing")[0].get_groups("cell_rise")[0]
+    assert table.get_array("index_1").tolist() == [[10.0, 100.0]]
+    assert table.get_array("index_2").tolist() == [[1.0, 10.0]]
+    assert table.get_array("values").tolist() == [[30.0, 40.0], [50.0, 70.0]]
+
+
+def test_unknown_unit_fails(facts, stored):
+    with pytest.raises(KatraceError, match="unit"):
+        library_text(TT, {**facts, "time_unit": "1us"}, [stored])
+
+
+def test_tables_of_another_supply_fail(facts, stored):
+    with pytest.raises(KatraceError, match="1.62 V"):
+        library_text(TT, facts, [{**stored, "vdd": 1.62}])
+
+
+def test_missing_stored_tables_fail(facts, tmp_path):
+    with pytest.raises(KatraceError, match="no stored tables of case_inv"):
+        write(TT, facts, ["case_inv"], tmp_path)
+
+
+def test_write_from_stored_tables(facts, cases, tmp_path):
+    (tmp_path / "char" / "tt_025C_1v80").mkdir(parents=True)
+    shutil.copy(cases / "char" / "case_inv.json", tmp_path / "char" / "tt_025C_1v80")
+    path = write(TT, facts, ["case_inv"], tmp_path)
+    assert path == tmp_path / "lib" / "tt_025C_1v80" / "katrace__tt_025C_1v80.lib"
+    assert [item.name for item in path.parent.iterdir()] == [path.name]

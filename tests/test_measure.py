@@ -1,0 +1,96 @@
+# ------------------------------------------------------------------------------
+# test_measure.py  edges, settling, table mapping and input charge
+# ------------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from katrace import KatraceError
+from katrace.characterise import capacitance, timing
+from katrace.characterise.arcs import Arc
+from katrace.characterise.bench import Bench
+from katrace.corners import corner
+from katrace.netlist import Cell
+
+FACTS = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
+         "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
+         "slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 20.0,
+         "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
+         "slew_derate_from_library": 1.0}
+INVERTER = Arc("Y", "A", "negative_unate", ({},), None)
+BUFFER = Arc("Y", "A", "positive_unate", ({},), None)
+
+
+def bench(**facts):
+    cell = Cell("case", "same", ("A",), {"Y": "(!A)"}, Path("unused"))
+    return Bench(cell, corner("tt_025C_1v80"), {**FACTS, **facts}, Path("unused.spice"), [], ("A", "VGND", "VNB", "VPB", "VPWR", "Y"))
+
+
+def test_ramp_from_slew_thresholds():
+    assert bench().ramp(0.06, "rise") == pytest.approx(0.1e-9)
+    assert bench(slew_lower_threshold_pct_fall=10.0, slew_upper_threshold_pct_fall=90.0).ramp(0.08, "fall") == pytest.approx(0.1e-9)
+    assert bench(slew_derate_from_library=0.5).ramp(0.06, "rise") == pytest.approx(0.05e-9)
+
+
+def test_garbled_thresholds_fail():
+    with pytest.raises(KatraceError, match="span"):
+        bench(slew_upper_threshold_pct_rise=20.0).ramp(0.06, "rise")
+
+
+def test_levels_in_volts():
+    assert bench().level("slew_upper_threshold", "fall") == pytest.approx(1.44)
+
+
+def found(level_after_first=0.0, level_at_end=1.8):
+    return {"p_d1": 20e-12, "p_t1": 15e-12, "p_v1": level_after_first,
+            "p_d2": 30e-12, "p_t2": 25e-12, "p_v2": level_at_end}
+
+
+def test_negative_unate_mapping():
+    values = timing.tables(bench(), "p", INVERTER, found())
+    assert values == pytest.approx({"cell_fall": 0.020, "fall_transition": 0.015, "cell_rise": 0.030, "rise_transition": 0.025})
+
+
+def test_positive_unate_mapping():
+    values = timing.tables(bench(), "p", BUFFER, found(1.8, 0.0))
+    assert values == pytest.approx({"cell_rise": 0.020, "rise_transition": 0.015, "cell_fall": 0.030, "fall_transition": 0.025})
+
+
+def test_settling_just_past_the_limit_fails():
+    assert timing.tables(bench(), "p", INVERTER, found(level_after_first=0.00179))
+    with pytest.raises(KatraceError, match="not within 0.1%"):
+        timing.tables(bench(), "p", INVERTER, found(level_after_first=0.00181))
+    with pytest.raises(KatraceError, match="not within 0.1%"):
+        timing.tables(bench(), "p", INVERTER, found(level_at_end=1.8 - 0.00181))
+
+
+def test_zero_transition_fails():
+    values = found()
+    values["p_t2"] = 0.0
+    with pytest.raises(KatraceError, match="transition"):
+        timing.tables(bench(), "p", INVERTER, values)
+
+
+def test_slowest_state_in_both_orders():
+    fast = {"cell_rise": 0.02, "cell_fall": 0.03, "rise_transition": 0.04, "fall_transition": 0.05}
+    slow = {"cell_rise": 0.03, "cell_fall": 0.02, "rise_transition": 0.05, "fall_transition": 0.01}
+    expected = {"cell_rise": 0.03, "cell_fall": 0.03, "rise_transition": 0.05, "fall_transition": 0.05}
+    assert timing.slowest([fast, slow]) == expected
+    assert timing.slowest([slow, fast]) == expected
+
+
+def test_window_holds_the_settling_time():
+    second, stop = bench().window(1.5, 0.2)
+    assert second > 100e3 * 0.2e-12
+    assert stop - second > 100e3 * 0.2e-12 + bench().ramp(1.5, "fall")
+
+
+def test_capacitance_sign_and_larger_state():
+    charge = {"c_qr": -3.6e-15, "c_qf": 3.4e-15}
+    assert capacitance.capacitance(bench(), "c", charge) == pytest.approx((0.002, 3.4e-15 / 1.8 * 1e12))
+    with pytest.raises(KatraceError, match="wrong sign"):
+        capacitance.capacitance(bench(), "c", {"c_qr": 3.6e-15, "c_qf": 3.4e-15})
+    assert capacitance.largest([(0.002, 0.003), (0.004, 0.001)]) == (0.004, 0.003)
+    assert capacitance.largest([(0.004, 0.001), (0.002, 0.003)]) == (0.004, 0.003)
+    with pytest.raises(KatraceError):
+        capacitance.largest([])

@@ -1,0 +1,49 @@
+# katrace
+
+katrace characterises a small standard-cell set on the sky130_fd_pr devices of the
+sky130A kit with ngspice and writes Liberty that OpenSTA and Yosys read. Every
+number in its libraries comes from its own ngspice runs. Each cell carries the name
+of its twin in sky130_fd_sc_hd, whose ports, device sizes, area and table index it
+takes, so that a netlist mapped onto the kit's names can be timed with katrace's
+corners. Later parts set OpenSTA's path delay and path energy against
+transistor-level runs of the same path.
+
+The cells built so far are sky130_fd_sc_hd__inv_1, inv_4 and inv_8, at the corners
+below. The committed libraries are in `libs/`, one file for each corner.
+
+| Corner | Process | VDD (V) | Temperature (C) |
+|---|---|---|---|
+| tt_025C_1v80 | tt | 1.80 | 25 |
+| ss_125C_1v62 | ss | 1.62 | 125 |
+| ff_n40C_1v95 | ff | 1.95 | -40 |
+
+125 C is the upper edge of the device models' range, and nothing beyond it was
+simulated. The method, the grids and the measured figures are in
+`doc/characterisation.rst`.
+
+## Use
+
+Set-up and characterisation of the whole set on a fresh machine, writing
+`build/lib/CORNER/katrace__CORNER.lib`:
+
+    bash tools/setup && .venv/bin/katrace
+
+Set-up and the tests:
+
+    bash tools/setup && .venv/bin/python -m pytest -q tests
+
+`katrace --cells CELL --corners CORNER` characterises some cells again and
+reassembles each library from the stored tables of the others. `--jobs N` limits
+the workers, which default to the cores the process may use. `--publish libs`
+copies the written libraries into `libs/`.
+
+## Tools
+
+katrace needs ngspice, OpenSTA (`sta`), Yosys and the sky130A kit under
+`PDK_ROOT`, as the machine provides them, and `signoff`, the project's sign-off
+command:
+
+    signoff run signoff/katrace.toml
+
+Only a last line of SIGNOFF PASS is signed off. Items not built yet, and models
+left out of a library, stand in `signoff/pending` with their reasons.

@@ -6,10 +6,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from katrace import KatraceError
+from katrace import KatraceError, project
 
-ROOT = Path(__file__).resolve().parent.parent
-CELLS = ROOT / "cells"
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 PG_TYPES = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
 
@@ -26,7 +24,8 @@ class Cell:
     template: Path
 
 
-def cell_set(path=CELLS / "cells.toml"):
+def cell_set(path=None):
+    path = path or project("cells") / "cells.toml"
     table = tomllib.loads(Path(path).read_text())
     found = {}
     for name, entry in table.items():

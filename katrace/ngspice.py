@@ -8,10 +8,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from katrace import KatraceError
-
-ROOT = Path(__file__).resolve().parent.parent
-DECKS = ROOT / "decks"
+from katrace import KatraceError, project
 
 # ngspice start-up file of every run folder
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -36,7 +33,7 @@ def fill(template, values, name="deck"):
 
 
 def deck(name, **values):
-    path = DECKS / f"{name}.sp"
+    path = project("decks") / f"{name}.sp"
     return fill(path.read_text(), values, path.name)
 
 

@@ -18,3 +18,10 @@ def test_no_workers_fails(capsys, tmp_path):
     assert main(["--jobs", "0", "--build", str(tmp_path)]) == 1
     assert "--jobs 0" in capsys.readouterr().err
     assert not (tmp_path / "lib").exists()
+
+
+def test_outside_the_checkout_fails(capsys, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("KATRACE_ROOT", raising=False)
+    assert main(["--build", str(tmp_path / "build")]) == 1
+    assert "no cells/ in" in capsys.readouterr().err

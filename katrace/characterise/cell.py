@@ -17,7 +17,7 @@ from katrace.netlist import cell_set
 def characterise(job):
     """Measured tables of one cell at one corner, written to build/char/CORNER/CELL.json."""
     started = time.monotonic()
-    cell = cell_set(job.get("cells_file") or Path(__file__).resolve().parents[2] / "cells" / "cells.toml")[job["cell"]]
+    cell = cell_set()[job["cell"]]
     corner = corners.corner(job["corner"])
     facts = job["facts"]
     index = facts["index"][cell.name]

@@ -32,6 +32,7 @@ Set-up and the tests:
 
     bash tools/setup && .venv/bin/python -m pytest -q tests
 
+katrace runs from the checkout, whose `cells/` and `decks/` it reads.
 `katrace --cells CELL --corners CORNER` characterises some cells again and
 reassembles each library from the stored tables of the others. `--jobs N` limits
 the workers, which default to the cores the process may use. `--publish libs`

@@ -4,23 +4,18 @@
 .temp    {temp}
 .option  {options}
 
-.param vdd      = {vdd}
-.param t_first  = 1e-10
-.param t_second = 1e-9
-{params}
-
 * supplies
-vvpwr  vpwr  0  'vdd'
-vvpb   vpb   0  'vdd'
+vvpwr  vpwr  0  {vdd}
+vvpb   vpb   0  {vdd}
 vvgnd  vgnd  0  0
 vvnb   vnb   0  0
 
-* inputs, low and high level of each edge
+* inputs, their edges set by alter before each transient
 {inputs}
 
 xdut   {ports}  {cell}
 
-* output loads
+* output loads, set by alter before each transient
 {loads}
 
 .control

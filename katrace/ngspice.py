@@ -13,9 +13,11 @@ from katrace import KatraceError, project
 # ngspice start-up file of every run folder
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-# Transient options. Gear with a tight truncation tolerance matches steps of ramp/50 to 0.05%
-# on inv_1 while letting the step grow over the settled stretches.
-OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15"
+# Transient options. A tight truncation tolerance keeps the steps short around the edges,
+# where the crossings are read, and lets them grow on the settled stretches. On the first-round
+# decks of inv_1 at tt and inv_8 at ss these stay within 0.1% or 0.05 ps of runs at reltol 1e-6.
+OPTIONS = "method=trap reltol=3e-3 chgtol=1e-16 trtol=1e-3"
+DC_OPTIONS = "reltol=1e-4"
 
 PLACEHOLDER = re.compile(r"\{([A-Za-z_]\w*)\}")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")

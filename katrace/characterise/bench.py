@@ -11,7 +11,10 @@ SETTLE_OHMS = 100e3
 SETTLE_PAD  = 20e-15
 SETTLE_BASE = 0.3e-9
 LEAD        = 0.05e-9
-STEPS       = 200
+
+# First and largest step of a transient, as shares of its length
+FIRST_STEP   = 2000
+LARGEST_STEP = 5
 
 # An output must lie this close to its rail, as a share of the swing, before the next edge
 SETTLED = 1e-3
@@ -48,35 +51,22 @@ class Bench:
         return second, float(f"{second + fall + settle:.9g}")
 
     def transient(self, points):
-        inputs, params = [], []
-        for pin in self.cell.inputs:
-            node = self.node(pin)
-            params.append(f".param lv_{node} = 0\n.param hv_{node} = 0")
-            inputs.append(f"v{node:<5} {node:<5} 0  pwl(0 'lv_{node}' 't_first' 'lv_{node}' 't_first+ramp_rise' 'hv_{node}'"
-                          f" 't_second' 'hv_{node}' 't_second+ramp_fall' 'lv_{node}')")
-        params.append(".param ramp_rise = 1e-10\n.param ramp_fall = 1e-10")
-        loads = []
-        for pin in self.cell.outputs:
-            node = self.node(pin)
-            params.append(f".param cl_{node} = 1e-15")
-            loads.append(f"cl_{node:<4} {node:<5} 0  'cl_{node}'")
+        inputs = [f"v{self.node(pin):<5} {self.node(pin):<5} 0  pwl(0 0 1e-9 0)" for pin in self.cell.inputs]
+        loads = [f"cl_{self.node(pin):<4} {self.node(pin):<5} 0  1e-15" for pin in self.cell.outputs]
         return ngspice.deck("transient", models="\n".join(self.models), netlist=self.netlist.resolve(),
                             temp=self.corner.temp, options=ngspice.OPTIONS, vdd=self.corner.vdd,
-                            params="\n".join(params), inputs="\n".join(inputs),
-                            ports=" ".join(self.node(port) for port in self.ports), cell=self.cell.name,
-                            loads="\n".join(loads), points="\n".join(points))
+                            inputs="\n".join(inputs), ports=" ".join(self.node(port) for port in self.ports),
+                            cell=self.cell.name, loads="\n".join(loads), points="\n".join(points))
 
     def setup(self, slew, levels, loads):
         """Control lines that set one transient: input levels {pin: (before, after)} and loads in pF."""
         second, stop = self.window(slew, max(loads.values()))
-        lines = [f"alterparam ramp_rise = {self.ramp(slew, 'rise'):.6g}",
-                 f"alterparam ramp_fall = {self.ramp(slew, 'fall'):.6g}",
-                 f"alterparam t_first = {LEAD:.9g}", f"alterparam t_second = {second:.9g}"]
+        rise, fall, vdd = self.ramp(slew, "rise"), self.ramp(slew, "fall"), self.corner.vdd
+        lines = []
         for pin in self.cell.inputs:
-            before, after = levels[pin]
-            lines += [f"alterparam lv_{self.node(pin)} = {before * self.corner.vdd:.6g}",
-                      f"alterparam hv_{self.node(pin)} = {after * self.corner.vdd:.6g}"]
-        lines += [f"alterparam cl_{self.node(pin)} = {loads[pin] * 1e-12:.6g}" for pin in self.cell.outputs]
-        lines += ["reset", f"tran {stop / STEPS / 10:.6g} {stop:.6g} 0 {stop / STEPS:.6g}"]
+            before, after = levels[pin][0] * vdd, levels[pin][1] * vdd
+            pairs = ((0, before), (LEAD, before), (LEAD + rise, after), (second, after), (second + fall, before))
+            lines.append(f"alter @v{self.node(pin)}[pwl] = [ " + " ".join(f"{t:.9g} {v:.6g}" for t, v in pairs) + " ]")
+        lines += [f"alter cl_{self.node(pin)} = {loads[pin] * 1e-12:.6g}" for pin in self.cell.outputs]
+        lines.append(f"tran {stop / FIRST_STEP:.6g} {stop:.6g} 0 {stop / LARGEST_STEP:.6g}")
         return lines, second, stop
-

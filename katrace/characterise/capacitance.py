@@ -13,7 +13,7 @@ def block(bench, tag, pin, state, slew, load):
     lines, second, stop = bench.setup(slew, levels, {output: load for output in bench.cell.outputs})
     node, start = bench.node(pin), 0.5e-10
     lines += [f"meas tran {tag}_qr integ i(v{node}) from={start:.6g} to={second:.9g}",
-              f"meas tran {tag}_qf integ i(v{node}) from={second:.9g} to={stop:.9g}"]
+              f"meas tran {tag}_qf integ i(v{node}) from={second:.9g} to={stop:.9g}", "destroy all"]
     return lines, [f"{tag}_qr", f"{tag}_qf"]
 
 

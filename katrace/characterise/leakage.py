@@ -24,7 +24,7 @@ def deck(bench, states):
         blocks += [f"alterparam lv_{bench.node(pin)} = {level * bench.corner.vdd:.6g}" for pin, level in state.items()]
         blocks += ["reset", "op", f"let leak_{number} = -({power})", f"print leak_{number}"]
     return ngspice.deck("leakage", models="\n".join(bench.models), netlist=bench.netlist.resolve(),
-                        temp=bench.corner.temp, options=ngspice.OPTIONS, vdd=bench.corner.vdd,
+                        temp=bench.corner.temp, options=ngspice.DC_OPTIONS, vdd=bench.corner.vdd,
                         params="\n".join(params), inputs="\n".join(inputs),
                         ports=" ".join(bench.node(port) for port in bench.ports), cell=bench.cell.name,
                         states="\n".join(blocks))

@@ -36,7 +36,7 @@ def block(bench, tag, arc, state, slew, load, light):
                   f"targ v({output}) val={last:.6g} {out_edge}=1",
                   f"meas tran {tag}_v{number} find v({output}) at={at:.9g}"]
         names += [f"{tag}_d{number}", f"{tag}_t{number}", f"{tag}_v{number}"]
-    return lines, names
+    return lines + ["destroy all"], names
 
 
 def tables(bench, tag, arc, found, place=""):

@@ -99,9 +99,84 @@ midpoints hold splits the axis along which the centre bends most. Refinement end
 after at most four rounds, and a table that still misses is an error. The four tables
 of an arc share one index.
 
-The grids below were written by the CI run named in section 6.
+The grids below were written by the characterisation run named in section 6. The
+ranges are the twins' own, so only points inside them were added.
 
-GRIDS
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cell
+     - Slews x loads
+     - Slew range (ns)
+     - Load range (pF)
+     - Rounds
+     - Transients
+   * - tt_025C_1v80
+     - inv_1
+     - 13 x 16
+     - 0.01 to 1.5
+     - 0.0005 to 0.1813
+     - 2
+     - 776
+   * - tt_025C_1v80
+     - inv_4
+     - 13 x 16
+     - 0.01 to 1.5
+     - 0.0005 to 0.5631
+     - 2
+     - 776
+   * - tt_025C_1v80
+     - inv_8
+     - 14 x 16
+     - 0.01 to 1.5
+     - 0.0005 to 1.0355
+     - 2
+     - 838
+   * - ss_125C_1v62
+     - inv_1
+     - 15 x 19
+     - 0.01 to 5.0
+     - 0.0005 to 0.4097
+     - 3
+     - 1074
+   * - ss_125C_1v62
+     - inv_4
+     - 19 x 19
+     - 0.01 to 5.0
+     - 0.0005 to 1.2169
+     - 3
+     - 1370
+   * - ss_125C_1v62
+     - inv_8
+     - 19 x 18
+     - 0.01 to 5.0
+     - 0.0005 to 2.2293
+     - 3
+     - 1296
+   * - ff_n40C_1v95
+     - inv_1
+     - 14 x 16
+     - 0.01 to 1.5
+     - 0.0005 to 0.2371
+     - 2
+     - 838
+   * - ff_n40C_1v95
+     - inv_4
+     - 14 x 19
+     - 0.01 to 1.5
+     - 0.0005 to 0.7343
+     - 3
+     - 1000
+   * - ff_n40C_1v95
+     - inv_8
+     - 14 x 18
+     - 0.01 to 1.5
+     - 0.0005 to 1.3513
+     - 3
+     - 946
+
+The transients include the capacitance runs, two for each cell and corner.
 
 4. Capacitance and leakage
 --------------------------
@@ -115,7 +190,72 @@ gmin 1e-15 in every input state, as the power drawn from all four supplies.
 resistor, measured the same way in ``tests/test_linear.py``, give their hand values
 within 0.5% and 0.1%.
 
-CAPLEAK
+The table below gives the written values of the same run, capacitance in fF and
+leakage in pW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cell
+     - Rise capacitance
+     - Fall capacitance
+     - Leakage, A low
+     - Leakage, A high
+   * - tt_025C_1v80
+     - inv_1
+     - 2.056
+     - 2.056
+     - 0.208
+     - 2.711
+   * - tt_025C_1v80
+     - inv_4
+     - 8.225
+     - 8.226
+     - 0.833
+     - 10.84
+   * - tt_025C_1v80
+     - inv_8
+     - 16.45
+     - 16.45
+     - 1.665
+     - 21.69
+   * - ss_125C_1v62
+     - inv_1
+     - 2.035
+     - 2.034
+     - 29.82
+     - 25.83
+   * - ss_125C_1v62
+     - inv_4
+     - 8.138
+     - 8.138
+     - 119.3
+     - 103.3
+   * - ss_125C_1v62
+     - inv_8
+     - 16.28
+     - 16.28
+     - 238.6
+     - 206.7
+   * - ff_n40C_1v95
+     - inv_1
+     - 2.096
+     - 2.096
+     - 0.00993
+     - 9.448
+   * - ff_n40C_1v95
+     - inv_4
+     - 8.385
+     - 8.385
+     - 0.0396
+     - 37.79
+   * - ff_n40C_1v95
+     - inv_8
+     - 16.77
+     - 16.77
+     - 0.0787
+     - 75.58
 
 5. Accuracy against signoff's runs
 ----------------------------------
@@ -127,7 +267,39 @@ same point, which is measured at signoff's grid points, where the table holds
 katrace's own run. ``python -m katrace.report build/signoff/katrace/report.json``
 lists them.
 
-RUNTORUN
+The figures below come from the signoff run of the same CI run, read with that
+command. The share is the difference as a part of the 5% or 2 ps bound at that point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Points
+     - Largest difference
+     - Largest share of the bound
+     - Median difference
+   * - 36 grid points, katrace's run against signoff's
+     - 0.72% (inv_8 ss_125C_1v62 delay A-Y fall, 0.14 ps), 2.71 ps (inv_4
+       tt_025C_1v80 slew A-Y rise, 0.28%)
+     - 13.7% (inv_4 ss_125C_1v62 slew A-Y rise)
+     - 0.27%
+   * - 36 points between grid points, the table against signoff's run
+     - 1.61% (inv_1 tt_025C_1v80 slew A-Y fall)
+     - 32.3% (the same point)
+     - 0.44%
+
+katrace's slews read 0.1% to 0.7% below signoff's at the grid points, so most of the
+difference is a small bias of signoff's coarser step. The difference at grid points
+takes at most 14% of the bound, and the 2% or 0.8 ps of refinement leaves 60% for it.
+
+The transient options were chosen by a study on the first-round decks of inv_1 at
+tt_025C_1v80 and inv_8 at ss_125C_1v62, 169 transients each, against runs at reltol
+1e-6 with a forced step of 1/200 of each edge. Every delay and slew lay within 0.1% or
+0.05 ps of those runs, at most 0.86 of that bound. The same study found signoff's own
+options up to 1.8% (45.8 ps) from them on the inv_8 deck.
+
+The median error of the tables against the kit's own, from signoff's reference
+check of the same run, is 4.9% at tt_025C_1v80 and 9.8% at ff_n40C_1v95, against a
+limit of 25% for plain netlists.
 
 6. Run time
 -----------

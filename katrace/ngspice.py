@@ -39,7 +39,7 @@ def deck(name, **values):
     return fill(path.read_text(), values, path.name)
 
 
-def run(text, folder, stem, timeout=None):
+def run(text, folder, stem):
     """Run a deck in batch mode in its folder. Returns the log text."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -50,13 +50,8 @@ def run(text, folder, stem, timeout=None):
     if not program:
         raise KatraceError("ngspice is not on PATH")
     environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder.resolve()), "OMP_NUM_THREADS": "1"}
-    try:
-        done = subprocess.run([program, "-b", path.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
-                              timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        log.write_text(error.stdout or "")
-        raise KatraceError(f"ngspice did not finish {path} within {timeout} s, see {log}") from None
+    done = subprocess.run([program, "-b", path.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
     log.write_text(done.stdout)
     if done.returncode != 0:
         raise KatraceError(f"ngspice exited with {done.returncode} on {path}, see {log}")

@@ -5,7 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from katrace.characterise import capacitance, leakage
+from katrace import KatraceError
+from katrace.characterise import capacitance, leakage, timing
+from katrace.characterise.arcs import Arc
 from katrace.characterise.bench import Bench
 from katrace.characterise.cell import run_blocks
 from katrace.corners import corner
@@ -34,3 +36,11 @@ def test_resistor_power_from_the_supplies(cases, tmp_path):
     assert [when for when, _ in states] == ["!A", "A"]
     for _, nanowatts in states:
         assert nanowatts == pytest.approx(1.8 ** 2 / 1e6 * 1e9, rel=0.001)
+
+
+def test_missing_output_crossing_names_deck_and_log(cases, tmp_path):
+    # The resistor case holds Y at VGND, so the output never crosses and the delay measure fails.
+    bench = linear(cases, "resistor")
+    lines, names = timing.block(bench, "p0", Arc("Y", "A", "negative_unate", ({},), None), {}, 0.05, 0.01, 0.001)
+    with pytest.raises(KatraceError, match=r"measure p0_d1 failed in .*missing\.sp, see .*missing\.log"):
+        run_blocks(bench, lines, names, tmp_path, "missing")

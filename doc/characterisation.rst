@@ -8,8 +8,9 @@ lengths and with drain and source area and perimeter by the kit's schematic conv
 (ad = as = 0.29 W, pd = ps = 2 (W + 0.29), in um). The device models are the kit's
 continuous FET models of the corner's section in ``libs.tech/combined``, the same ones
 that signoff loads. The section's legacy discrete models (RF, vpp capacitors, SONOS,
-SRAM) are left out, since no cell uses them, which cuts a model load from 7.5 s to
-0.3 s and leaves every result unchanged.
+SRAM) are left out, since no cell uses them. A deck that only loads the tt models took
+7.5 s with the whole section and 0.3 s without them, timed once on this machine, and
+``tests/test_cell.py`` finds the same inv_1 delay to the last digit with both.
 
 1. Corners
 ----------
@@ -80,9 +81,10 @@ then lie within 0.1% of the swing from its rail, or the run is an error. A faile
 measure, a non-zero exit of ngspice or a missing value is an error that names the
 deck and its log, and no library is written.
 
-Every transient runs with ``method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15`` and a
-largest step of 1/200 of the transient, on one thread for each ngspice process, in a
-run folder for each worker. The pool has as many workers as the cores the process may
+Every transient runs with ``method=trap reltol=3e-3 chgtol=1e-16 trtol=1e-3``, a first
+step of 1/2000 and a largest step of 1/5 of the transient, and is set up by ``alter`` on
+the input sources and the loads. Each ngspice process runs on one thread, in a run
+folder for each worker, and the pool has as many workers as the cores the process may
 use.
 
 Every side state that lets the related pin switch the output is simulated, and the
@@ -99,7 +101,7 @@ midpoints hold splits the axis along which the centre bends most. Refinement end
 after at most four rounds, and a table that still misses is an error. The four tables
 of an arc share one index.
 
-The grids below were written by the characterisation run named in section 6. The
+The grids below were written by the runs named in section 6. The
 ranges are the twins' own, so only points inside them were added.
 
 .. list-table::
@@ -176,7 +178,7 @@ ranges are the twins' own, so only points inside them were added.
      - 3
      - 946
 
-The transients include the capacitance runs, two for each cell and corner.
+The transients include the capacitance run, one for each cell and corner.
 
 4. Capacitance and leakage
 --------------------------
@@ -190,7 +192,7 @@ gmin 1e-15 in every input state, as the power drawn from all four supplies.
 resistor, measured the same way in ``tests/test_linear.py``, give their hand values
 within 0.5% and 0.1%.
 
-The table below gives the written values of the same run, capacitance in fF and
+The table below gives the values written by the same runs, capacitance in fF and
 leakage in pW.
 
 .. list-table::
@@ -267,8 +269,8 @@ same point, which is measured at signoff's grid points, where the table holds
 katrace's own run. ``python -m katrace.report build/signoff/katrace/report.json``
 lists them.
 
-The figures below come from the signoff run of the same CI run, read with that
-command. The share is the difference as a part of the 5% or 2 ps bound at that point.
+The figures below come from the signoff step of the runs named in section 6, read
+with that command. The share is the difference as a part of the 5% or 2 ps bound at that point.
 
 .. list-table::
    :header-rows: 1
@@ -298,10 +300,44 @@ tt_025C_1v80 and inv_8 at ss_125C_1v62, 169 transients each, against runs at rel
 options up to 1.8% (45.8 ps) from them on the inv_8 deck.
 
 The median error of the tables against the kit's own, from signoff's reference
-check of the same run, is 4.9% at tt_025C_1v80 and 9.8% at ff_n40C_1v95, against a
+check of the same runs, is 4.9% at tt_025C_1v80 and 9.8% at ff_n40C_1v95, against a
 limit of 25% for plain netlists.
 
 6. Run time
 -----------
 
-RUNTIME
+Except where a paragraph names its own run, every figure of this datasheet comes from
+two runs of ``.ci/run`` on clean clones of main at commit 9d44dd5, with an empty HOME,
+on 2026-12-19. One ran on the machine's 8 cores, the other was held to 2 of them with
+``taskset -c 0,1``. Both wrote the same
+libraries, equal to those in ``libs/``, and ended SIGNOFF PASS. The step times below
+are the ones that ``.ci/run`` printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 8 cores (s)
+     - 2 cores (s)
+   * - installs
+     - 27
+     - 29
+   * - unit tests, with the set-up check
+     - 17
+     - 19
+   * - characterisation, 3 cells at 3 corners
+     - 115
+     - 227
+   * - signoff with the planted fault
+     - 132
+     - 148
+   * - total
+     - 291
+     - 423
+
+The speed target of the three inverters at three corners in under 2 minutes on
+2 cores is not met. The run took 227 s, 1.9 times the target. It simulates 8,914
+transients. One transient of inv_8 takes about 87 ms and one of inv_1 about 16 ms,
+and the refined grids need about four times as many transients as they have points,
+since every axis midpoint and cell centre of the final grid is simulated. The pool
+starts the largest cells first.

@@ -110,3 +110,10 @@ def test_unsimulated_probe_fails():
     refiner.take({(0.0, 0.0): {"cell_rise": 1.0}})
     with pytest.raises(KatraceError, match="not simulated"):
         refiner.step()
+
+
+@pytest.mark.parametrize("function, where", [(lambda s: s ** 3, "slew 1.5 ns"), (lambda s: (2 - s) ** 3, "slew 0.5 ns")])
+def test_error_names_the_largest_miss(function, where):
+    refiner = Refiner([0.0, 1.0, 2.0], [0.0, 1.0], rounds=0)
+    with pytest.raises(KatraceError, match=where):
+        settle(refiner, lambda s, l: {"cell_rise": 1.0 + function(s)})

@@ -10,7 +10,7 @@ from katrace import corners, ngspice
 from katrace.characterise import capacitance, leakage, timing
 from katrace.characterise.arcs import arcs as cell_arcs, when
 from katrace.characterise.bench import Bench
-from katrace.characterise.grid import Refiner
+from katrace.characterise.grid import ROUNDS, Refiner
 from katrace.netlist import cell_set
 
 
@@ -28,7 +28,7 @@ def characterise(job):
 
     # timing, refined round by round
     arcs = cell_arcs(cell)
-    refiners = [Refiner(index["slew"], index["load"], rounds=job.get("rounds", 4)) for _ in arcs]
+    refiners = [Refiner(index["slew"], index["load"], rounds=job.get("rounds", ROUNDS)) for _ in arcs]
     done = [False] * len(arcs)
     transients, decks, round_number = 0, 0, 0
     while not all(done):

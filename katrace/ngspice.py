@@ -61,6 +61,12 @@ def run(text, folder, stem):
     return done.stdout
 
 
+def measure(text, names, folder, stem):
+    """Run a deck and return its named results."""
+    log = run(text, folder, stem)
+    return values(log, names, Path(folder) / f"{stem}.sp", Path(folder) / f"{stem}.log")
+
+
 def values(text, names, deck_path="deck", log="log"):
     """The named results of a log. A failed or missing one is an error."""
     failed = {a or b for a, b in FAILED.findall(text)}

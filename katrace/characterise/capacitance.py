@@ -4,6 +4,7 @@
 import itertools
 
 from katrace import KatraceError
+from katrace.characterise.bench import LEAD
 
 
 def block(bench, tag, pin, state, slew, load):
@@ -11,8 +12,8 @@ def block(bench, tag, pin, state, slew, load):
     levels = {other: (state[other], state[other]) for other in state}
     levels[pin] = (0, 1)
     lines, second, stop = bench.setup(slew, levels, {output: load for output in bench.cell.outputs})
-    node, start = bench.node(pin), 0.5e-10
-    lines += [f"meas tran {tag}_qr integ i(v{node}) from={start:.6g} to={second:.9g}",
+    node = bench.node(pin)
+    lines += [f"meas tran {tag}_qr integ i(v{node}) from={LEAD:.6g} to={second:.9g}",
               f"meas tran {tag}_qf integ i(v{node}) from={second:.9g} to={stop:.9g}", "destroy all"]
     return lines, [f"{tag}_qr", f"{tag}_qf"]
 

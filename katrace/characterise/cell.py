@@ -109,6 +109,4 @@ def characterise(job):
 
 
 def run_blocks(bench, lines, names, folder, stem):
-    text = bench.transient(lines)
-    log = ngspice.run(text, folder, stem)
-    return ngspice.values(log, names, Path(folder) / f"{stem}.sp", Path(folder) / f"{stem}.log")
+    return ngspice.measure(bench.transient(lines), names, folder, stem)

@@ -2,7 +2,6 @@
 # leakage.py  static power of every input state at gmin 1e-15
 # ------------------------------------------------------------------------------
 import itertools
-from pathlib import Path
 
 from katrace import KatraceError, ngspice
 from katrace.characterise.arcs import when
@@ -33,9 +32,8 @@ def deck(bench, states):
 def leakage(bench, folder, stem):
     """[(when, nW)] over every input state, from all supplies."""
     states = input_states(bench.cell)
-    log = ngspice.run(deck(bench, states), folder, stem)
     names = [f"leak_{number}" for number in range(len(states))]
-    found = ngspice.values(log, names, Path(folder) / f"{stem}.sp", Path(folder) / f"{stem}.log")
+    found = ngspice.measure(deck(bench, states), names, folder, stem)
     result = []
     for number, state in enumerate(states):
         watts = found[f"leak_{number}"]

@@ -11,7 +11,8 @@ built yet. Test names are those of ``tests/``.
 1. Faults of the first review
 -----------------------------
 
-The first review found the faults listed below.
+The first review found the faults listed below. The figures of its failing cases are
+the reviewers' own, from the runs that showed each case.
 
 .. list-table::
    :header-rows: 1

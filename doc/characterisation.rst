@@ -101,8 +101,8 @@ midpoints hold splits the axis along which the centre bends most. Refinement end
 after at most four rounds, and a table that still misses is an error. The four tables
 of an arc share one index.
 
-The grids below were written by the runs named in section 6. The
-ranges are the twins' own, so only points inside them were added.
+The grids below were written by the runs named in section 6. The ranges are the
+twins' own, so only points inside them were added.
 
 .. list-table::
    :header-rows: 1

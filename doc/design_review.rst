@@ -49,8 +49,8 @@ the reviewers' own, from the runs that showed each case.
        ``test_ngspice.py::test_failed_measure_names_deck_and_log``,
        ``test_values_parse_and_fail`` and, for a delay arc whose output never crosses,
        ``test_linear.py::test_missing_output_crossing_names_deck_and_log``. The
-       bisection and the disable arcs come with
-       dfxtp_1 and einvp_1 and are not built yet.
+       bisection and the disable arcs come with dfxtp_1 and einvp_1 and are not
+       built yet.
    * - R4
      - ABC cannot map onto INV, AOI22, MUX2, FA, EINV and DFF and stops with "ABC
        failed with status B".

@@ -18,6 +18,9 @@ xdut   {ports}  {cell}
 * output loads, set by alter before each transient
 {loads}
 
+* charge meters
+{meters}
+
 .control
 set num_threads=1
 {points}

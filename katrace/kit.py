@@ -19,6 +19,9 @@ THRESHOLDS = tuple(f"{kind}_pct_{edge}" for kind in ("input_threshold", "output_
                    for edge in ("rise", "fall"))
 NEEDED = UNITS + THRESHOLDS + ("slew_derate_from_library",)
 
+# Raised whenever read_header stores more, so that older caches are read again
+FACTS_VERSION = 2
+
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -98,7 +101,7 @@ class Kit:
     def facts(self, library, cells, cache=None):
         """Units, thresholds and the twins' index of one kit Liberty file, cached as JSON."""
         path = self.liberty(library)
-        stamp = [str(path), path.stat().st_size, int(path.stat().st_mtime), sorted(cells)]
+        stamp = [str(path), path.stat().st_size, int(path.stat().st_mtime), sorted(cells), FACTS_VERSION]
         if cache and Path(cache).is_file():
             kept = json.loads(Path(cache).read_text())
             if kept.get("stamp") == stamp:
@@ -168,7 +171,7 @@ def read_header(text, cells):
         if value is None:
             raise KatraceError(f"the kit's Liberty header lacks {key}")
         facts[key] = unquote(value) if key.endswith("_unit") else float(value)
-    facts["index"] = {}
+    facts["index"], facts["power"] = {}, {}
     for group in library.get_groups("cell"):
         name = unquote(group.args[0])
         for pin in group.get_groups("pin"):
@@ -179,5 +182,30 @@ def read_header(text, cells):
                         "load": [float(v) for v in table.get_array("index_2")[0]]})
         if name not in facts["index"]:
             raise KatraceError(f"twin {name} has no delay table to take its index from")
+        facts["power"][name] = power_groups(group)
     return facts
+
+
+def lookup(table):
+    """A kit table as {index_1, index_2, values}; a 1-D table has no index_2."""
+    found = {"index_1": [float(v) for v in table.get_array("index_1")[0]],
+             "values": [[float(v) for v in line] for line in table.get_array("values")]}
+    if table.get("index_2") is not None:
+        found["index_2"] = [float(v) for v in table.get_array("index_2")[0]]
+    return found
+
+
+def power_groups(cell):
+    """The internal_power groups of a kit cell: pin, related pin, when and their tables."""
+    groups = []
+    for pin in cell.get_groups("pin"):
+        for group in pin.get_groups("internal_power"):
+            entry = {"pin": unquote(pin.args[0]), "related": unquote(group.get("related_pin") or ""),
+                     "when": unquote(group.get("when") or "") or None}
+            for kind in ("rise_power", "fall_power"):
+                tables = group.get_groups(kind)
+                if tables:
+                    entry[kind] = lookup(tables[0])
+            groups.append(entry)
+    return groups
 

@@ -5,14 +5,22 @@ import json
 import os
 from pathlib import Path
 
+from liberty.parser import parse_liberty
+
 from katrace import KatraceError
-from katrace.kit import THRESHOLDS
+from katrace.kit import THRESHOLDS, power_groups, unquote
 from katrace.netlist import PG_TYPES
 
 TEMPLATE = "katrace_delay"
+POWER    = "katrace_power"
 TIME     = {"1ns": 1.0, "1ps": 1e3}
 CAP      = {"pf": 1.0, "ff": 1e3}
 LEAKAGE  = {"1nw": 1.0, "1pw": 1e3, "1uw": 1e-3}
+
+# Energy is written in the unit of time x voltage x current, and stored in pJ.
+SECONDS = {"1ns": 1e-9, "1ps": 1e-12}
+VOLTS   = {"1v": 1.0, "1mv": 1e-3}
+AMPERES = {"1ma": 1e-3, "1ua": 1e-6}
 
 
 def number(value):
@@ -24,19 +32,23 @@ def row(values):
 
 
 def scales(facts):
-    """Factors from katrace's ns, pF and nW to the units of the kit header."""
+    """Factors from katrace's ns, pF, nW and pJ to the units of the kit header."""
     size, unit = facts["capacitive_load_unit"]
     try:
+        energy = 1e-12 / (SECONDS[facts["time_unit"].lower()] * VOLTS[facts["voltage_unit"].lower()]
+                          * AMPERES[facts["current_unit"].lower()])
         return (TIME[facts["time_unit"].lower()], CAP[unit.lower()] / size,
-                LEAKAGE[facts["leakage_power_unit"].lower()])
+                LEAKAGE[facts["leakage_power_unit"].lower()], energy)
     except KeyError as error:
         raise KatraceError(f"the kit header's unit {error} is not one katrace writes") from None
 
 
-def table(kind, data, time, cap, indent):
+def table(kind, data, time, cap, indent, scale=None, template=TEMPLATE):
+    """A 2-D table of slew and load, its values multiplied by scale (default: the time factor)."""
     pad = " " * indent
-    values = [row(time * value for value in line) for line in data["values"]]
-    lines = [f'{pad}{kind} ("{TEMPLATE}") {{',
+    scale = time if scale is None else scale
+    values = [row(scale * value for value in line) for line in data["values"]]
+    lines = [f'{pad}{kind} ("{template}") {{',
              f'{pad}    index_1 ("{row(time * value for value in data["index_1"])}");',
              f'{pad}    index_2 ("{row(cap * value for value in data["index_2"])}");',
              f'{pad}    values ("{values[0]}"' + "".join(f', \\\n{pad}            "{line}"' for line in values[1:]) + ");",
@@ -45,7 +57,7 @@ def table(kind, data, time, cap, indent):
 
 
 def cell_text(data, facts):
-    time, cap, leak = scales(facts)
+    time, cap, leak, energy = scales(facts)
     lines = [f'    cell ("{data["cell"]}") {{',
              f'        area : {number(data["area"])};',
              f'        cell_leakage_power : {number(leak * data["cell_leakage_power"])};']
@@ -65,6 +77,16 @@ def cell_text(data, facts):
         else:
             lines += [f'            function : "{pin["function"]}";',
                       f'            max_capacitance : {number(cap * pin["max_capacitance"])};']
+            for arc in data["arcs"]:
+                if arc["output"] != name:
+                    continue
+                for group in arc["power"]:
+                    lines += ["            internal_power () {", f'                related_pin : "{arc["related"]}";']
+                    if group["when"]:
+                        lines.append(f'                when : "{group["when"]}";')
+                    for kind in ("rise_power", "fall_power"):
+                        lines += table(kind, group["tables"][kind], time, cap, 16, energy, POWER)
+                    lines.append("            }")
             for arc in data["arcs"]:
                 if arc["output"] != name:
                     continue
@@ -106,6 +128,9 @@ def library_text(corner, facts, cells):
         lines.append(f"    voltage_map ({supply}, {number(volts)});")
     lines += [f'    lu_table_template ("{TEMPLATE}") {{',
               "        variable_1 : input_net_transition;",
+              "        variable_2 : total_output_net_capacitance;", "    }",
+              f'    power_lut_template ("{POWER}") {{',
+              "        variable_1 : input_transition_time;",
               "        variable_2 : total_output_net_capacitance;", "    }"]
     for data in cells:
         if data["corner"] != corner.name or abs(data["vdd"] - corner.vdd) > 1e-9 or data["temp"] != corner.temp:
@@ -133,3 +158,45 @@ def write(corner, facts, cell_names, build):
     partial.replace(path)
     return path
 
+
+
+# ------------------------------------------------------------------------------
+# reading a written library back
+# ------------------------------------------------------------------------------
+def read(path):
+    """A library that katrace wrote: header facts, unit scales and each cell's pins and power groups."""
+    path = Path(path)
+    if not path.is_file():
+        raise KatraceError(f"no library {path}")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise KatraceError(f"{path} is not readable Liberty ({str(error).splitlines()[0][:120]})") from None
+    header = {}
+    for key in THRESHOLDS + ("slew_derate_from_library",):
+        if library.get(key) is None:
+            raise KatraceError(f"{path} lacks {key}")
+        header[key] = float(library[key])
+    for key in ("time_unit", "voltage_unit", "current_unit"):
+        if library.get(key) is None:
+            raise KatraceError(f"{path} lacks {key}")
+        header[key] = unquote(library[key]).lower()
+    load = library.get("capacitive_load_unit")
+    if load is None:
+        raise KatraceError(f"{path} lacks capacitive_load_unit")
+    try:
+        seconds = SECONDS[header["time_unit"]]
+        farads = float(load[0]) * {"pf": 1e-12, "ff": 1e-15}[unquote(load[1]).lower()]
+        joules = seconds * VOLTS[header["voltage_unit"]] * AMPERES[header["current_unit"]]
+    except KeyError as error:
+        raise KatraceError(f"{path}: unit {error} is not one katrace reads") from None
+    cells = []
+    for group in library.get_groups("cell"):
+        pins = {}
+        for pin in group.get_groups("pin"):
+            name = unquote(pin.args[0])
+            pins[name] = {"direction": unquote(pin.get("direction") or ""),
+                          "function": unquote(pin.get("function") or "") or None}
+        cells.append({"name": unquote(group.args[0]), "pins": pins, "power": power_groups(group)})
+    return {"header": header, "cells": cells,
+            "scale": {"time": seconds, "cap": farads, "energy": joules / 1e-12}}

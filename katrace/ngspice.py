@@ -19,6 +19,7 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 OPTIONS = "method=trap reltol=3e-3 chgtol=1e-16 trtol=1e-3"
 DC_OPTIONS = "reltol=1e-4"
 
+NAN = re.compile(r"\b(?:from|to|targ|trig|at)=\s*nan\b", re.I)
 PLACEHOLDER = re.compile(r"\{([A-Za-z_]\w*)\}")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 FAILED = re.compile(r"(?:error:\s*measure\s+(\w+)|meas(?:ure)?\s+\w+\s+(\w+).*failed)", re.I)
@@ -74,6 +75,9 @@ def values(text, names, deck_path="deck", log="log"):
     for line in text.splitlines():
         match = VALUE.match(line)
         if match and match[1] in names:
+            # An integral whose window lies outside the run prints zero with a from or to of nan.
+            if NAN.search(line):
+                failed.add(match[1])
             found[match[1]] = float(match[2])
     for name in names:
         if name in failed or name not in found:

@@ -2,13 +2,14 @@
 # test_cell.py  one cell at one corner, on a small index
 # ------------------------------------------------------------------------------
 import json
+from pathlib import Path
 
 import pytest
 
 from katrace import KatraceError, ngspice
-from katrace.characterise.cell import characterise
+from katrace.characterise.cell import characterise, single_state_arcs
 from katrace.corners import corner
-from katrace.netlist import cell_set, write
+from katrace.netlist import Cell, cell_set, write
 
 INVERTER = "sky130_fd_sc_hd__inv_1"
 
@@ -66,3 +67,11 @@ quit
         delays.append(ngspice.values(ngspice.run(text, tmp_path, what.split()[1]), ["delay"])["delay"])
     assert delays[0] == delays[1]
     assert 20e-12 < delays[0] < 100e-12
+
+
+def test_arc_of_several_side_states_is_refused():
+    nand = Cell("case_nand", "same", ("A", "B"), {"Y": "!(A&B)"}, Path("unused"))
+    assert [arc.related for arc in single_state_arcs(nand)] == ["A", "B"]
+    aoi = Cell("case_aoi", "same", ("A", "B", "C"), {"Y": "!(A&(B|C))"}, Path("unused"))
+    with pytest.raises(KatraceError, match="arc A to Y has 3 side states"):
+        single_state_arcs(aoi)

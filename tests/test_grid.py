@@ -4,7 +4,7 @@
 import pytest
 
 from katrace import KatraceError
-from katrace.characterise.grid import Refiner, bilinear, missed
+from katrace.characterise.grid import POWER_BOUND, Refiner, bilinear, missed
 
 SLEWS = [0.01, 0.05, 0.2, 1.0]
 LOADS = [0.001, 0.004, 0.02]
@@ -117,3 +117,33 @@ def test_error_names_the_largest_miss(function, where):
     refiner = Refiner([0.0, 1.0, 2.0], [0.0, 1.0], rounds=0)
     with pytest.raises(KatraceError, match=where):
         settle(refiner, lambda s, l: {"cell_rise": 1.0 + function(s)})
+
+
+def centre_miss(share):
+    # Every corner differs, the axis midpoints lie on the bilinear surface, and the centre lies
+    # above it by share of its own value.
+    plane = 1.0 + 0.2 * 0.5 + 0.3 * 0.5 + 0.1 * 0.25
+    bump = plane * share / (1 - share)
+    return lambda s, l: 1.0 + 0.2 * s + 0.3 * l + 0.1 * s * l + bump * 16 * s * (1 - s) * l * (1 - l)
+
+
+@pytest.mark.parametrize("share, refines", [(0.0249, False), (0.0251, True)])
+def test_energy_tables_refine_at_their_own_bound(share, refines):
+    # 2.5% of a 1.3 pJ centre lies far above the floor and past the timing tables' 2%.
+    refiner = Refiner([0.0, 1.0], [0.0, 1.0], rounds=1, bounds={"rise_power": POWER_BOUND})
+    refiner.take({point: {"rise_power": centre_miss(share)(*point)} for point in refiner.wanted()})
+    assert refiner.step() is not refines
+    timing = Refiner([0.0, 1.0], [0.0, 1.0], rounds=1)
+    timing.take({point: {"cell_rise": centre_miss(share)(*point)} for point in timing.wanted()})
+    assert not timing.step()
+
+
+def test_energy_floor_of_2_5_fj():
+    refiner = Refiner([0.0, 1.0], [0.0, 1.0], rounds=1, bounds={"fall_power": POWER_BOUND})
+    refiner.take({point: {"fall_power": 0.0024 * 16 * point[0] * (1 - point[0]) * point[1] * (1 - point[1])}
+                  for point in refiner.wanted()})
+    assert refiner.step()
+    refiner = Refiner([0.0, 1.0], [0.0, 1.0], rounds=1, bounds={"fall_power": POWER_BOUND})
+    refiner.take({point: {"fall_power": 0.0026 * 16 * point[0] * (1 - point[0]) * point[1] * (1 - point[1])}
+                  for point in refiner.wanted()})
+    assert not refiner.step()

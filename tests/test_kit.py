@@ -79,3 +79,14 @@ def test_facts_are_cached(kit, tmp_path):
     assert cache.is_file()
     assert kit.facts("sky130_fd_sc_hd__tt_025C_1v80", ["sky130_fd_sc_hd__inv_1"], cache) == first
     assert first["index"]["sky130_fd_sc_hd__inv_1"]["slew"][0] == 0.01
+
+
+def test_twin_power_groups(cases):
+    facts = read_header((cases / "kit_header.lib").read_text(), ["case_inv"])
+    hidden, output = facts["power"]["case_inv"]
+    assert (hidden["pin"], hidden["related"], hidden["when"]) == ("A", "", None)
+    assert hidden["rise_power"] == {"index_1": [0.01, 0.1], "values": [[0.001, 0.002]]}
+    assert "fall_power" not in hidden
+    assert (output["pin"], output["related"]) == ("Y", "A")
+    assert output["rise_power"]["index_2"] == [0.0005, 0.01]
+    assert output["fall_power"]["values"] == [[-0.002, -0.016], [-0.001, -0.015]]

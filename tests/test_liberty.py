@@ -10,7 +10,7 @@ from liberty.parser import parse_liberty
 from katrace import KatraceError
 from katrace.corners import corner
 from katrace.kit import read_header
-from katrace.liberty import library_text, write
+from katrace.liberty import library_text, read, write
 
 TT = corner("tt_025C_1v80")
 
@@ -74,3 +74,56 @@ def test_write_from_stored_tables(facts, cases, tmp_path):
     path = write(TT, facts, ["case_inv"], tmp_path)
     assert path == tmp_path / "lib" / "tt_025C_1v80" / "katrace__tt_025C_1v80.lib"
     assert [item.name for item in path.parent.iterdir()] == [path.name]
+
+
+def power_group(cell):
+    pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
+    (group,) = pins["Y"].get_groups("internal_power")
+    return group
+
+
+def test_internal_power_groups(facts, stored):
+    library = parse_liberty(library_text(TT, facts, [stored]))
+    (template,) = library.get_groups("power_lut_template")
+    assert str(template["variable_1"]) == "input_transition_time"
+    assert str(template["variable_2"]) == "total_output_net_capacitance"
+    group = power_group(library.get_groups("cell")[0])
+    assert str(group["related_pin"]).strip('"') == "A"
+    assert group.get("when") is None
+    rise, fall = group.get_groups("rise_power")[0], group.get_groups("fall_power")[0]
+    assert str(rise.args[0]).strip('"') == "katrace_power"
+    assert rise.get_array("values").tolist() == [[0.0061, 0.0072], [0.0083, 0.0095]]
+    assert fall.get_array("values").tolist() == [[-0.0011, -0.0004], [0.0013, 0.0021]]
+
+
+def test_energy_unit_follows_time_voltage_and_current(facts, stored):
+    # 1 V x 1 mA x 1 ps is 1 fJ, so energies stored in pJ are written a thousand times larger.
+    library = parse_liberty(library_text(TT, {**facts, "time_unit": "1ps"}, [stored]))
+    rise = power_group(library.get_groups("cell")[0]).get_groups("rise_power")[0]
+    assert rise.get_array("values").tolist() == [[6.1, 7.2], [8.3, 9.5]]
+    assert rise.get_array("index_1").tolist() == [[10.0, 100.0]]
+    library = parse_liberty(library_text(TT, {**facts, "current_unit": "1uA"}, [stored]))
+    rise = power_group(library.get_groups("cell")[0]).get_groups("rise_power")[0]
+    assert rise.get_array("values").tolist() == [[6.1, 7.2], [8.3, 9.5]]
+    with pytest.raises(KatraceError, match="unit"):
+        library_text(TT, {**facts, "voltage_unit": "1kV"}, [stored])
+
+
+def test_written_library_reads_back_with_its_power(facts, stored, tmp_path):
+    path = tmp_path / "case.lib"
+    path.write_text(library_text(TT, {**facts, "time_unit": "1ps"}, [stored]))
+    library = read(path)
+    assert library["scale"] == {"time": 1e-12, "cap": 1e-12, "energy": pytest.approx(1e-3)}
+    assert library["header"]["slew_upper_threshold_pct_rise"] == 80.0
+    (cell,) = library["cells"]
+    assert cell["pins"]["Y"] == {"direction": "output", "function": "(!A)"}
+    (group,) = cell["power"]
+    assert (group["pin"], group["related"], group["when"]) == ("Y", "A", None)
+    assert group["fall_power"]["values"] == [[-1.1, -0.4], [1.3, 2.1]]
+
+
+def test_library_without_a_threshold_fails(facts, stored, tmp_path):
+    path = tmp_path / "case.lib"
+    path.write_text(library_text(TT, facts, [stored]).replace("    slew_derate_from_library", "    slew_derate"))
+    with pytest.raises(KatraceError, match="lacks slew_derate_from_library"):
+        read(path)

@@ -41,6 +41,6 @@ def test_resistor_power_from_the_supplies(cases, tmp_path):
 def test_missing_output_crossing_names_deck_and_log(cases, tmp_path):
     # The resistor case holds Y at VGND, so the output never crosses and the delay measure fails.
     bench = linear(cases, "resistor")
-    lines, names = timing.block(bench, "p0", Arc("Y", "A", "negative_unate", ({},), None), {}, 0.05, 0.01, 0.001)
+    lines, names, _ = timing.block(bench, "p0", Arc("Y", "A", "negative_unate", ({},), None), {}, 0.05, 0.01, 0.001)
     with pytest.raises(KatraceError, match=r"measure p0_d1 failed in .*missing\.sp, see .*missing\.log"):
         run_blocks(bench, lines, names, tmp_path, "missing")

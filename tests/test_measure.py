@@ -42,33 +42,46 @@ def test_levels_in_volts():
 
 
 def found(level_after_first=0.0, level_at_end=1.8):
-    return {"p_d1": 20e-12, "p_t1": 15e-12, "p_v1": level_after_first,
-            "p_d2": 30e-12, "p_t2": 25e-12, "p_v2": level_at_end}
+    values = {"p_d1": 20e-12, "p_t1": 15e-12, "p_d2": 30e-12, "p_t2": 25e-12,
+              "p_a1y": 1.8 - level_after_first, "p_b1y": level_after_first,
+              "p_a2y": level_after_first, "p_b2y": level_at_end}
+    for number in (1, 2):
+        values.update({f"p_qs{number}s": 0.0, f"p_qs{number}a": 0.0, f"p_qs{number}b": -0.005,
+                       f"p_qr{number}a": 0.0, f"p_qr{number}b": 0.0})
+    return values
+
+
+def run(arc=INVERTER, slew=0.05, load=0.01):
+    return timing.block(bench(), "p", arc, {}, slew, load, 0.001)[2]
 
 
 def test_negative_unate_mapping():
-    values = timing.tables(bench(), "p", INVERTER, found())
-    assert values == pytest.approx({"cell_fall": 0.020, "fall_transition": 0.015, "cell_rise": 0.030, "rise_transition": 0.025})
+    values = timing.tables(bench(), run(), found())
+    assert {name: values[name] for name in timing.TABLES} == pytest.approx(
+        {"cell_fall": 0.020, "fall_transition": 0.015, "cell_rise": 0.030, "rise_transition": 0.025})
 
 
 def test_positive_unate_mapping():
-    values = timing.tables(bench(), "p", BUFFER, found(1.8, 0.0))
-    assert values == pytest.approx({"cell_rise": 0.020, "rise_transition": 0.015, "cell_fall": 0.030, "fall_transition": 0.025})
+    values = found(1.8, 0.0)
+    values.update({"p_a1y": 0.0, "p_b1y": 1.8, "p_a2y": 1.8, "p_b2y": 0.0})
+    values = timing.tables(bench(), run(BUFFER), values)
+    assert {name: values[name] for name in timing.TABLES} == pytest.approx(
+        {"cell_rise": 0.020, "rise_transition": 0.015, "cell_fall": 0.030, "fall_transition": 0.025})
 
 
 def test_settling_just_past_the_limit_fails():
-    assert timing.tables(bench(), "p", INVERTER, found(level_after_first=0.00179))
+    assert timing.tables(bench(), run(), found(level_after_first=0.00179))
     with pytest.raises(KatraceError, match="not within 0.1%"):
-        timing.tables(bench(), "p", INVERTER, found(level_after_first=0.00181))
+        timing.tables(bench(), run(), found(level_after_first=0.00181))
     with pytest.raises(KatraceError, match="not within 0.1%"):
-        timing.tables(bench(), "p", INVERTER, found(level_at_end=1.8 - 0.00181))
+        timing.tables(bench(), run(), found(level_at_end=1.8 - 0.00181))
 
 
 def test_zero_transition_fails():
     values = found()
     values["p_t2"] = 0.0
     with pytest.raises(KatraceError, match="transition"):
-        timing.tables(bench(), "p", INVERTER, values)
+        timing.tables(bench(), run(), values)
 
 
 def test_slowest_state_in_both_orders():

@@ -6,11 +6,11 @@ import os
 import time
 from pathlib import Path
 
-from katrace import corners, ngspice
-from katrace.characterise import capacitance, leakage, timing
+from katrace import KatraceError, corners, ngspice
+from katrace.characterise import capacitance, leakage, power, timing
 from katrace.characterise.arcs import arcs as cell_arcs, when
 from katrace.characterise.bench import Bench
-from katrace.characterise.grid import ROUNDS, Refiner
+from katrace.characterise.grid import POWER_BOUND, ROUNDS, Refiner
 from katrace.netlist import cell_set
 
 
@@ -26,9 +26,10 @@ def characterise(job):
     stem = f"{cell.name}.{corner.name}"
     light = index["load"][0]
 
-    # timing, refined round by round
-    arcs = cell_arcs(cell)
-    refiners = [Refiner(index["slew"], index["load"], rounds=job.get("rounds", ROUNDS)) for _ in arcs]
+    # timing and energy, refined round by round
+    arcs = single_state_arcs(cell)
+    bounds = {name: POWER_BOUND for name in power.POWER}
+    refiners = [Refiner(index["slew"], index["load"], rounds=job.get("rounds", ROUNDS), bounds=bounds) for _ in arcs]
     done = [False] * len(arcs)
     transients, decks, round_number = 0, 0, 0
     while not all(done):
@@ -38,24 +39,24 @@ def characterise(job):
                 continue
             for point in refiner.wanted():
                 for state in arc.states:
-                    tag = f"p{len(plan)}"
-                    block, wanted = timing.block(bench, tag, arc, state, point[0], point[1], light)
+                    block, wanted, run = timing.block(bench, f"p{len(plan)}", arc, state, point[0], point[1], light)
                     lines += block
                     names += wanted
-                    plan.append((number, point, tag))
+                    plan.append((number, point, run))
         found = {}
+        deck = f"{stem}.timing{round_number}"
         if plan:
-            found = run_blocks(bench, lines, names, folder, f"{stem}.timing{round_number}")
+            found = run_blocks(bench, lines, names, folder, deck)
             transients += len(plan)
             decks += 1
         measured = {}
-        for number, point, tag in plan:
-            place = f" at slew {point[0]:.6g} ns, load {point[1]:.6g} pF, see {folder}/{stem}.timing{round_number}.log"
-            measured.setdefault(number, {}).setdefault(point, []).append(timing.tables(bench, tag, arcs[number], found, place))
+        for number, point, run in plan:
+            place = f" at slew {point[0]:.6g} ns, load {point[1]:.6g} pF in {folder}/{deck}.sp, see {deck}.log"
+            measured.setdefault(number, {}).setdefault(point, []).append(timing.tables(bench, run, found, place))
         for number, refiner in enumerate(refiners):
             if done[number]:
                 continue
-            refiner.take({point: timing.slowest(states) for point, states in measured.get(number, {}).items()})
+            refiner.take({point: point_values(states) for point, states in measured.get(number, {}).items()})
             done[number] = refiner.step()
         round_number += 1
 
@@ -94,6 +95,9 @@ def characterise(job):
                   "states": [when(state) for state in arc.states],
                   "tables": {name: {"index_1": refiner.slews, "index_2": refiner.loads, "values": refiner.table(name)}
                              for name in timing.TABLES},
+                  "power": [{"when": arc.when, "states": [when(state) for state in arc.states],
+                             "tables": {name: {"index_1": refiner.slews, "index_2": refiner.loads,
+                                               "values": refiner.table(name)} for name in power.POWER}}],
                   "rounds": refiner.round}
                  for arc, refiner in zip(arcs, refiners)],
         "capacitance_point": {"slew": slew, "load": load},
@@ -106,6 +110,25 @@ def characterise(job):
     partial.replace(path)
     return {"cell": cell.name, "corner": corner.name, "transients": transients, "decks": decks,
             "rounds": max(refiner.round for refiner in refiners), "seconds": time.monotonic() - started}
+
+
+def single_state_arcs(cell):
+    """The arcs of a cell, refused while one of them has more than one side state, since the
+    internal power of each state under its own when is not built."""
+    arcs = cell_arcs(cell)
+    for arc in arcs:
+        if len(arc.states) > 1:
+            raise KatraceError(f"{cell.name}: arc {arc.related} to {arc.output} has {len(arc.states)} side states, "
+                               f"and internal power per side state is not built")
+    return arcs
+
+
+def point_values(per_state):
+    """Timing of the slowest side state and the energy of the arc's one state, at one point."""
+    values = timing.slowest(per_state)
+    (only,) = per_state
+    values.update({name: only[name] for name in power.POWER})
+    return values
 
 
 def run_blocks(bench, lines, names, folder, stem):

@@ -10,6 +10,9 @@ MISS_PCT = 2.0
 MISS_NS  = 0.0008
 ROUNDS   = 4
 
+# Energy tables are refined at half of the power bound of 5% or 5 fJ, in pJ.
+POWER_BOUND = (2.5, 0.0025)
+
 
 def key(value):
     return round(float(value), 12)
@@ -43,10 +46,15 @@ class Refiner:
     """Grows one arc's slew and load index until bilinear interpolation holds at every
     axis midpoint and cell centre."""
 
-    def __init__(self, slews, loads, rounds=ROUNDS, pct=MISS_PCT, floor=MISS_NS):
+    def __init__(self, slews, loads, rounds=ROUNDS, pct=MISS_PCT, floor=MISS_NS, bounds=None):
         self.slews, self.loads = sorted(map(key, slews)), sorted(map(key, loads))
         self.rounds, self.pct, self.floor = rounds, pct, floor
+        self.bounds = dict(bounds or {})
         self.known, self.round, self.last = {}, 0, None
+
+    def bound(self, name):
+        """(percent, floor) of one table."""
+        return self.bounds.get(name, (self.pct, self.floor))
 
     def probes(self):
         slews, loads = self.slews, self.loads
@@ -81,7 +89,7 @@ class Refiner:
             for name in names:
                 simulated = self.known[(s, l)][name]
                 interpolated = bilinear(slews, loads, tables[name], s, l)
-                if missed(simulated, interpolated, self.pct, self.floor):
+                if missed(simulated, interpolated, *self.bound(name)):
                     hit = True
                     error = abs(simulated - interpolated)
                     if worst is None or error > worst[0]:
@@ -109,7 +117,8 @@ class Refiner:
         """How far the centre leaves the line through two probes, as a share of the bound."""
         value = self.known[centre][name]
         straight = (self.known[one][name] + self.known[other][name]) / 2
-        return abs(value - straight) / max(self.pct / 100 * abs(value), self.floor)
+        pct, floor = self.bound(name)
+        return abs(value - straight) / max(pct / 100 * abs(value), floor)
 
     def step(self):
         """Judge the probes and insert points. True once nothing misses."""
@@ -122,8 +131,9 @@ class Refiner:
             return True
         if self.round >= self.rounds:
             error, name, s, l, simulated, interpolated = worst
+            unit = "pJ" if name.endswith("_power") else "ns"
             raise KatraceError(f"{name} still misses after {self.rounds} rounds: {interpolated:.6g} against "
-                               f"{simulated:.6g} ns at slew {s:.6g} ns, load {l:.6g} pF")
+                               f"{simulated:.6g} {unit} at slew {s:.6g} ns, load {l:.6g} pF")
         slews, loads = self.slews, self.loads
         self.slews = sorted(set(slews) | {midpoint(slews[i], slews[i + 1]) for i in bad_slews})
         self.loads = sorted(set(loads) | {midpoint(loads[j], loads[j + 1]) for j in bad_loads})

@@ -1,12 +1,26 @@
 # ------------------------------------------------------------------------------
-# timing.py  delay and slew of each arc at each grid point
+# timing.py  delay, slew and energy of each arc at each grid point
 # ------------------------------------------------------------------------------
+from dataclasses import dataclass
+
 from katrace import KatraceError
 from katrace.characterise import arcs as arcs_module
+from katrace.characterise import power
 from katrace.characterise.bench import SETTLED
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 OTHER  = {"rise": "fall", "fall": "rise"}
+
+
+@dataclass(frozen=True)
+class Run:
+    """One transient of an arc: the related pin rises, then falls, in one side state."""
+    tag:   str
+    arc:   object
+    state: dict
+    slew:  float
+    loads: dict
+    edges: tuple
 
 
 def edges(arc):
@@ -16,16 +30,16 @@ def edges(arc):
 
 
 def block(bench, tag, arc, state, slew, load, light):
-    """Control lines and result names of one transient: the related pin rises, then falls."""
+    """Control lines, result names and the run of one transient."""
     levels = {pin: (state[pin], state[pin]) for pin in state}
     levels[arc.related] = (0, 1)
     loads = {pin: (load if pin == arc.output else light) for pin in bench.cell.outputs}
-    lines, second, stop = bench.setup(slew, levels, loads)
+    lines, _, _ = bench.setup(slew, levels, loads)
+    run = Run(tag, arc, state, slew, loads, bench.edges(slew, max(loads.values())))
     related, output = bench.node(arc.related), bench.node(arc.output)
     names = []
-    # The end level is read a little before the stop, since ngspice finds nothing at the stop itself.
-    ends = (second, stop - 1e-3 * (stop - second))
-    for number, (in_edge, out_edge, at) in enumerate(zip(("rise", "fall"), edges(arc), ends), 1):
+    for number, (edge, out_edge) in enumerate(zip(run.edges, edges(arc)), 1):
+        in_edge = edge.edge
         start = bench.level("input_threshold", in_edge)
         end = bench.level("output_threshold", out_edge)
         lower, upper = bench.level("slew_lower_threshold", out_edge), bench.level("slew_upper_threshold", out_edge)
@@ -33,19 +47,23 @@ def block(bench, tag, arc, state, slew, load, light):
         lines += [f"meas tran {tag}_d{number} trig v({related}) val={start:.6g} {in_edge}=1 "
                   f"targ v({output}) val={end:.6g} {out_edge}=1",
                   f"meas tran {tag}_t{number} trig v({output}) val={first:.6g} {out_edge}=1 "
-                  f"targ v({output}) val={last:.6g} {out_edge}=1",
-                  f"meas tran {tag}_v{number} find v({output}) at={at:.9g}"]
-        names += [f"{tag}_d{number}", f"{tag}_t{number}", f"{tag}_v{number}"]
-    return lines + ["destroy all"], names
+                  f"targ v({output}) val={last:.6g} {out_edge}=1"]
+        names += [f"{tag}_d{number}", f"{tag}_t{number}"]
+        charges, wanted = power.measures(bench, tag, number, edge)
+        lines += charges
+        names += wanted
+    return lines + ["destroy all"], names, run
 
 
-def tables(bench, tag, arc, found, place=""):
-    """The four table values of one transient, in ns, after checking that the output settled."""
+def tables(bench, run, found, place=""):
+    """The table values of one transient, delay and slew in ns and energy in pJ, after checking
+    that the output settled."""
     vdd, derate = bench.corner.vdd, bench.facts["slew_derate_from_library"]
+    arc, tag, output = run.arc, run.tag, bench.node(run.arc.output)
     values = {}
-    for number, out_edge in enumerate(edges(arc), 1):
+    for number, (edge, out_edge) in enumerate(zip(run.edges, edges(arc)), 1):
         rail = vdd if out_edge == "rise" else 0.0
-        level = found[f"{tag}_v{number}"]
+        level = found[f"{tag}_b{number}{output}"]
         if abs(level - rail) > SETTLED * vdd:
             raise KatraceError(f"{bench.cell.name} {arc.output} is at {level:.4g} V, not within "
                                f"{SETTLED:.1%} of its {out_edge} rail before the next edge{place}")
@@ -54,9 +72,11 @@ def tables(bench, tag, arc, found, place=""):
         if slew <= 0:
             raise KatraceError(f"{bench.cell.name} {arc.output} has a {out_edge} transition of {slew:.4g} ns{place}")
         values[f"{out_edge}_transition"] = slew
+        values[f"{out_edge}_power"] = power.energy(bench, tag, number, edge, run.loads, found,
+                                                   f"{place}, input {edge.edge}")
     return values
 
 
 def slowest(per_state):
-    """Each table's value at one point, from the slowest side state."""
+    """Each timing table's value at one point, from the slowest side state."""
     return {name: arcs_module.worst(values[name] for values in per_state) for name in TABLES}

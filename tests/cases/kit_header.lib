@@ -20,10 +20,29 @@ library ("case_tt_025C_1v80") {
         area : 1.0;
         pin ("A") {
             direction : "input";
+            internal_power () {
+                rise_power ("power_inputs_1") {
+                    index_1("0.0100000000, 0.1000000000");
+                    values("0.0010000000, 0.0020000000");
+                }
+            }
         }
         pin ("Y") {
             direction : "output";
             function : "(!A)";
+            internal_power () {
+                related_pin : "A";
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.1000000000");
+                    index_2("0.0005000000, 0.0100000000");
+                    values("-0.0020000000, -0.0160000000", "-0.0010000000, -0.0150000000");
+                }
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.1000000000");
+                    index_2("0.0005000000, 0.0100000000");
+                    values("0.0080000000, 0.0230000000", "0.0090000000, 0.0250000000");
+                }
+            }
             timing () {
                 related_pin : "A";
                 cell_rise ("del_1_7_7") {

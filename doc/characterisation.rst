@@ -79,11 +79,13 @@ crossings of the output divided by slew_derate_from_library. Each edge waits
 2 ramps + 100 kohm x (C_load + 20 fF) + 0.3 ns before the next, and the output must
 then lie within 0.1% of the swing from its rail, or the run is an error. A failed
 measure, a non-zero exit of ngspice or a missing value is an error that names the
-deck and its log, and no library is written.
+deck and its log, and no library is written. An integral whose window misses the run,
+which ngspice prints as zero with a bound of nan, counts as a failed measure.
 
 Every transient runs with ``method=trap reltol=3e-3 chgtol=1e-16 trtol=1e-3``, a first
 step of 1/2000 and a largest step of 1/5 of the transient, and is set up by ``alter`` on
-the input sources and the loads. Each ngspice process runs on one thread, in a run
+the input sources and the loads. The options were chosen for delay in the first part
+and hold energy too (section 5). Each ngspice process runs on one thread, in a run
 folder for each worker, and the pool has as many workers as the cores the process may
 use.
 
@@ -101,7 +103,7 @@ midpoints hold splits the axis along which the centre bends most. Refinement end
 after at most four rounds, and a table that still misses is an error. The four tables
 of an arc share one index.
 
-The grids below were written by the runs named in section 6. The ranges are the
+The grids below were written by the runs named in section 7. The ranges are the
 twins' own, so only points inside them were added.
 
 .. list-table::
@@ -259,7 +261,214 @@ leakage in pW.
      - 0.0787
      - 75.58
 
-5. Accuracy against signoff's runs
+5. Internal power
+-----------------
+
+The internal energy of an output edge is the energy drawn from VPWR and VPB over the
+edge's window, less the energy delivered to the load of each output that rises and less
+the standing current over the window.
+
+::
+
+    E_int = VDD (Q_VPWR + Q_VPB - Q_load) - VDD I_standing t_window
+
+Q_load is C_load (V_end - V_start) for an output that rises and zero for one that falls,
+since a falling output returns its load's charge to VGND. The load energy is the net's
+switching power, which OpenSTA adds itself. The gate charge of the input comes from the
+input's driver and is not counted.
+
+Energies come from the timing transients, so they cost no extra runs. The window of an
+edge opens as the input ramp starts and closes at the end of the settle that the
+transient waits for before the next edge (section 2), where every output must lie
+within 0.1% of its rail. A window that closes before its ramp has ended is an error.
+I_standing is the mean supply current over the last tenth of the settle before the
+edge, or from the operating point to the first edge, so the transient's gmin floor
+(about 1.9 pA at tt, against a true leakage of 0.1 pA) cancels. These times are
+breakpoints of the input sources.
+
+The charges are read from two meters in the deck. Current-controlled sources copy the
+currents of VPWR and VPB into one small capacitor, and the currents of every source into
+another, so each reads 1 V for each pC. ngspice integrates a meter with the same method
+and step as the devices' own charges, so the meter keeps their charge exactly. In an
+earlier version of the study below, which integrated the saved supply current after the
+run instead, the rising edge of inv_8 at ss_125C_1v62 (slew 0.01 ns, 2.23 pF) came out
+46.09 fJ against 41.86 fJ. The meters' gain of 1e-6 into 1e-18 F keeps their own charge
+far below chgtol, so they do not shorten a time step. On 34 transients of the second
+round of inv_4 at ff_n40C_1v95, counted with callgrind, the meters, the energy measures
+and the extra breakpoints add 4.2% to the instructions of the transients.
+
+Every load capacitor returns to VGND behind its zero-volt source. The charge into VPWR and
+VPB must equal the charge out of VGND, VNB and every input source within 1% or 0.01 fC,
+or the run is an error that names the deck, the point and both charges. A 200 fF load
+returned to node 0 instead fails this balance (``tests/test_power.py``).
+
+Each output pin carries an internal_power group per related pin with rise_power and
+fall_power on the arc's timing index, in the template ``katrace_power``
+(input_transition_time, total_output_net_capacitance). The unit is time_unit x
+voltage_unit x current_unit, 1 pJ for the kit's units. The energy tables are refined
+with the timing tables, at 2.5% or 2.5 fJ, half of the power bound. In the runs named in
+section 7 they inserted no point, and every table has the transient count of the first
+part.
+
+The kit's tables carry the load's energy as +1/2 C VDD^2 on rise_power and -1/2 C VDD^2
+on fall_power, and katrace's carry none of it. Only the sum of rise and fall can be
+compared with the kit.
+
+The transient options were chosen by the study below, run by
+``tools/energy_convergence.py``. It simulates inv_1 and inv_8 at ff_n40C_1v95 and
+ss_125C_1v62, at the slowest slew with the lightest load and at the fastest slew with the
+heaviest load, under the chosen options and under variants of reltol (1e-3 to 1e-5),
+abstol (1e-13), chgtol (1e-18) and the largest step (1/50 of the transient). The
+reference run has reltol 1e-6, chgtol 1e-18, ngspice's own trtol of 7 and a largest step
+of 1/50, since reltol 1e-6 with a smaller abstol or trtol stopped on a time step too
+small. The table gives the reference energies and how far the chosen options lie from
+them, from one run of the study on the committed code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cell
+     - Slew (ns)
+     - Load (pF)
+     - Reference rise / fall (fJ)
+     - Chosen, difference (fJ)
+     - Delay difference
+   * - ff_n40C_1v95
+     - inv_1
+     - 1.5
+     - 0.0005
+     - 14.525 / 6.618
+     - 0.001 / 0.001
+     - 0.005%
+   * - ff_n40C_1v95
+     - inv_1
+     - 0.01
+     - 0.2371
+     - 7.220 / -0.629
+     - 0.000 / -0.017
+     - 0.030%
+   * - ff_n40C_1v95
+     - inv_8
+     - 1.5
+     - 0.0005
+     - 119.891 / 56.834
+     - 0.012 / 0.011
+     - 0.002%
+   * - ff_n40C_1v95
+     - inv_8
+     - 0.01
+     - 1.351
+     - 57.711 / -5.031
+     - -0.001 / -0.734
+     - 0.007%
+   * - ss_125C_1v62
+     - inv_1
+     - 5.0
+     - 0.0005
+     - 10.732 / 5.451
+     - -0.005 / -0.004
+     - 0.042%
+   * - ss_125C_1v62
+     - inv_1
+     - 0.01
+     - 0.4097
+     - 5.233 / -0.171
+     - 0.000 / 0.000
+     - 0.019%
+   * - ss_125C_1v62
+     - inv_8
+     - 5.0
+     - 0.0005
+     - 87.780 / 45.203
+     - -0.041 / -0.029
+     - 0.003%
+   * - ss_125C_1v62
+     - inv_8
+     - 0.01
+     - 2.229
+     - 41.862 / -1.373
+     - -0.002 / 0.000
+     - 0.038%
+
+The chosen options, the first part's ``method=trap reltol=3e-3 chgtol=1e-16 trtol=1e-3``,
+lie within 0.05 fJ of the reference on every edge but one, and every delay within
+0.05%. The falling edge of inv_8 at ff_n40C_1v95 into 1.351 pF, an energy of -5.03 fJ,
+is 0.73 fJ low, which is 15% of the 5 fJ floor of the power bound. reltol 1e-3 removes
+it, at a higher run time, and chgtol 1e-18 does not. abstol 1e-13 and the shorter
+largest step move no energy by more than 0.002 fJ. reltol 1e-5 lies within 0.08 fJ of
+the reference everywhere.
+
+The own check of internal power is a bench that signoff runs at each corner
+(``python -m katrace.check.power``). For every internal_power table of the written
+library it draws four points with a fixed seed, off the grid in both axes and away from
+the midpoints that refinement simulated: two anywhere, one in the last slew interval
+and one in the last load interval. At each it interpolates the table as OpenSTA does and
+runs the same event afresh, one edge a transient, from its own deck
+(``decks/power_check.sp``) with signoff's model header of the corner, a longer settle
+and its own window. The figure of each arc class is the largest error as a share of 5%
+or 5 fJ, whichever is larger, and must not exceed 1, or signoff fails. A switch-level
+linear cell whose rising output draws 3 fF x 1.8 V x 1.8 V = 9.72 fJ passes the check
+with a share below 0.01, and a table of twice the energy, of the edges swapped or of the
+load's charge kept fails it (``tests/test_check_power.py``). The table gives the
+figures of the signoff step of the runs named in section 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc class
+     - Corner
+     - Points
+     - Worst share
+     - Worst point
+   * - output
+     - tt_025C_1v80
+     - 24
+     - 0.027
+     - inv_8 rise_power, slew 1.427 ns, 404 fF: table 48.49 fJ, ngspice 48.35 fJ
+   * - output
+     - ss_125C_1v62
+     - 24
+     - 0.040
+     - inv_8 rise_power, slew 4.461 ns, 101 fF: table 64.12 fJ, ngspice 63.92 fJ
+   * - output
+     - ff_n40C_1v95
+     - 24
+     - 0.126
+     - inv_8 fall_power, slew 0.0205 ns, 1.204 pF: table -5.73 fJ, ngspice -6.36 fJ
+
+The worst point lies where the study found the chosen options 0.73 fJ off.
+
+The second bench (``python -m katrace.check.twins``) compares rise plus fall internal
+energy with the twin's tables at the twin's own index points, 49 points for each pin and
+related pin, and takes the median of the errors as a share of the twin's sum. The limit
+is 40%. The kit ships no tables at ss_125C_1v62, so that corner is not compared. The
+table gives the figures of the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - All cells
+     - inv_1
+     - inv_4
+     - inv_8
+   * - tt_025C_1v80
+     - 10.9%
+     - 15.7%
+     - 10.8%
+     - 7.2%
+   * - ff_n40C_1v95
+     - 18.1%
+     - 19.7%
+     - 20.8%
+     - 15.0%
+
+signoff's own arcs check compares rise plus fall energy of each pin at one grid point,
+slew 10 ps and load 0.5 fF, within a factor of 1.35. In the same runs the tables lie
+within 0.5% of its ngspice figures (inv_1 at tt_025C_1v80: 4.929 fJ against 4.916 fJ).
+
+6. Accuracy against signoff's runs
 ----------------------------------
 
 signoff simulates each table again at one grid point and at one point between grid
@@ -269,7 +478,7 @@ same point, which is measured at signoff's grid points, where the table holds
 katrace's own run. ``python -m katrace.report build/signoff/katrace/report.json``
 lists them.
 
-The figures below come from the signoff step of the runs named in section 6, read
+The figures below come from the signoff step of the runs named in section 7, read
 with that command. The share is the difference as a part of the 5% or 2 ps bound at that point.
 
 .. list-table::
@@ -303,7 +512,7 @@ The median error of the tables against the kit's own, from signoff's reference
 check of the same runs, is 4.9% at tt_025C_1v80 and 9.8% at ff_n40C_1v95, against a
 limit of 25% for plain netlists.
 
-6. Run time
+7. Run time
 -----------
 
 Except where a paragraph names its own run, every figure of this datasheet comes from

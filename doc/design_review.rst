@@ -4,9 +4,10 @@ katrace design review
 The plan of katrace was reviewed before any design work by reviewers who had no part
 in it and had only the requirements and the plan. Each fault below was shown with a
 failing case and the plan was fixed as stated. A second round of cases, found by
-reading the plan and the specification, was taken with the first part. The table
-gives each fault with the test or run that covers it, or says that its part is not
-built yet. Test names are those of ``tests/``.
+reading the plan and the specification, was taken with the first part, and the plan
+as revised after the first part had one more round. The tables give each fault with
+the test or run that covers it, or say which part it waits for. Test names are those
+of ``tests/``.
 
 1. Faults of the first review
 -----------------------------
@@ -31,14 +32,23 @@ the reviewers' own, from the runs that showed each case.
      - Standing current taken from the same transient before the event, window closed
        after a fixed count of output time constants, tolerances set by a measured
        convergence study.
-     - Not built yet. Internal power is the next part and stands in ``signoff/pending``
-       as ``release1:power:internal``.
+     - The window closes at the end of the settle that the transient already waits for
+       before the next edge, and the standing current is the charge meter's slope over
+       the last tenth of the settle before it. ``test_power.py::test_inverter_window_closes_and_repeats``
+       runs one inv_1 transient at tt_025C_1v80 and at ff_n40C_1v95 twice and finds
+       finite energies equal to the last digit, and ``test_switch_cell_by_hand[switch_leaky]``
+       finds 9.72 fJ with a standing 1.8 uA drawn from VPWR. The convergence study is in
+       section 5 of the characterisation datasheet.
    * - R2
      - The load charge taken as C VDD although the window may close 1% short of the
        rail, 51 fJ for inv_8 at 1.351 pF and 1.95 V.
      - high
      - Q_load is C (V_end - V_start).
-     - Not built yet (internal power).
+     - ``test_power.py::test_energy_less_load_and_standing_by_hand`` and
+       ``test_falling_output_keeps_no_load_charge``.
+       ``test_longer_window_adds_nothing[sky130_fd_sc_hd__inv_1-0.01-0.1813]`` runs
+       inv_1 at tt into 181 fF again with a settle 5 ns longer and finds both energies
+       within 0.01 fJ.
    * - R3
      - A failed measure stops the whole table, yet a setup bisection always has a probe
        where Q never switches and a three-state disable never reaches 50%.
@@ -114,7 +124,9 @@ the reviewers' own, from the runs that showed each case.
      - medium
      - Balance over VPWR and VPB against VGND, VNB and the inputs, with a 0.01 fC
        floor, and one unmeasured event before each measured one.
-     - Not built yet (a22oi_1, internal power).
+     - The balance counts VPWR and VPB against VGND, VNB and every input source, with
+       the 0.01 fC floor (``test_power.py::test_balance_just_past_the_floor``). The
+       unmeasured event before a hidden one comes with a22oi_1 and is not built yet.
    * - R13
      - The 5 fJ floor of the power bound exceeds most hidden energies, so a table of
        zeros or of twice the true value passes.
@@ -152,5 +164,67 @@ simulation that shows it.
      - Every energy window closes only after the input ramp has ended and all outputs
        and internal nodes have settled, hidden events too, and the convergence study
        runs at the slowest slew and lightest load.
-     - Not built yet. The rule stands in the ``release1:power:internal`` row of
-       ``signoff/pending``, and its check comes with internal power.
+     - The window of each edge opens as the ramp starts and closes at the end of the
+       settle before the next edge, and a window that closes before its ramp ends is an
+       error (``test_power.py::test_window_that_ends_before_the_ramp_fails``).
+       ``test_longer_window_adds_nothing[sky130_fd_sc_hd__inv_8-1.5-0.0005]`` runs the
+       case itself again with a settle 5 ns longer and finds both energies within
+       0.01 fJ. The convergence study runs at the slowest slew and lightest load of
+       inv_1 and inv_8. Hidden events come with a22oi_1.
+
+3. Faults of the review of the revised plan
+-------------------------------------------
+
+The revised plan (energies from the timing transients, chunked work units, one-cell fault
+builds and the fixed CI sample) was reviewed once more by working concrete cases through
+it. The figures are the reviewer's own, from short ngspice runs of the kit's twin netlists
+at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R14
+     - The CI sample cannot hold the full adder. Its nine timing tables need about
+       24,000 transients over three corners at 0.42 to 0.50 s each, 85 minutes of two
+       cores for fa_1 alone.
+     - high
+     - The sample is chosen by measured cost, with inv_1 at every corner and one cell of
+       each method at tt as its least form. Cells outside it are read back from
+       ``libs/`` and judged like the rest.
+     - Not built yet. It comes with fa_1, mux2_1 and einvp_1, which stand in
+       ``signoff/pending``.
+   * - R15
+     - The charge balance cannot close while load capacitors return to node 0. For
+       a22oi_1 at tt, A1 rising, slew 1.478 ns, 80.2 fF, the supplies and inputs give
+       9.64 fC and VGND and VNB take back 154.0 fC, a miss of exactly 80.2 fF x 1.8 V.
+       The still inputs carry 2.6 fC through gate-drain coupling.
+     - high
+     - Every load returns to VGND behind its source, and the balance counts every input
+       source.
+     - ``test_power.py::test_load_returned_to_node_0_fails_the_balance`` runs a 200 fF
+       event with the load moved to node 0 and the balance fails. Every input source is
+       summed by the deck's charge meter. The still inputs of a22oi_1 come with that
+       cell and are not built yet.
+   * - R16
+     - Side states that are never the slowest get no energy at inserted points. For
+       a22oi_1 A1 to Y at tt, state B1 B2 = 01 is the slowest nowhere, and filled from
+       state 10 its rise_power is 3.6 fJ (22%) high, under the 5 fJ floor.
+     - medium
+     - Each ``when``'s power table is written on the base index, refined on its own
+       energies and tested off the grid. Only a single-state arc shares the timing index.
+     - Not built yet. The characteriser refuses an arc with more than one side state
+       until per-state power lands with a22oi_1, nand2_1 and nor2_1.
+   * - R17
+     - The disable arc's pull resistor sits inside the enable arc's energy window. For
+       einvp_1 at tt a 10 Mohm pull makes the enable energy 15.9 fJ against 11.1 fJ and
+       the disable energy 0.35 fJ against 5.50 fJ, while rise plus fall hardly moves.
+     - medium
+     - Enable and disable energies are measured without the pull resistor, Z preset by a
+       source that a switch takes out before the edge.
+     - Not built yet. It comes with einvp_1.

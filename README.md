@@ -8,8 +8,9 @@ takes, so that a netlist mapped onto the kit's names can be timed with katrace's
 corners. Later parts set OpenSTA's path delay and path energy against
 transistor-level runs of the same path.
 
-The cells built so far are sky130_fd_sc_hd__inv_1, inv_4 and inv_8, at the corners
-below. The committed libraries are in `libs/`, one file for each corner.
+The cells built so far are sky130_fd_sc_hd__inv_1, inv_4 and inv_8, with timing,
+internal power, capacitance and leakage, at the corners below. The committed libraries
+are in `libs/`, one file for each corner.
 
 | Corner | Process | VDD (V) | Temperature (C) |
 |---|---|---|---|
@@ -19,7 +20,8 @@ below. The committed libraries are in `libs/`, one file for each corner.
 
 125 C is the upper edge of the device models' range, and nothing beyond it was
 simulated. The method, the grids and the measured figures are in
-`doc/characterisation.rst`.
+`doc/characterisation.rst`, and the design review's faults with the tests that cover
+them in `doc/design_review.rst`.
 
 ## Use
 
@@ -48,3 +50,9 @@ command:
 
 Only a last line of SIGNOFF PASS is signed off. Items not built yet, and models
 left out of a library, stand in `signoff/pending` with their reasons.
+
+signoff runs katrace's own checks as benches, at each corner: internal power against
+fresh ngspice runs at unseen points (`python -m katrace.check.power`) and rise plus
+fall internal energy against the twins' tables (`python -m katrace.check.twins`).
+Either runs alone from the checkout with `--corner`, and the power check also needs
+`--header` (a deck header that loads the corner's models) and `--vdd`.

@@ -208,4 +208,3 @@ def power_groups(cell):
                     entry[kind] = lookup(tables[0])
             groups.append(entry)
     return groups
-

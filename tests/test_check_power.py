@@ -5,14 +5,7 @@ import pytest
 
 from katrace import KatraceError, liberty
 from katrace.check import power
-
-SLEWS = [0.01, 0.05, 0.2, 1.0]
-LOADS = [0.001, 0.004, 0.02]
-# no two corners of any cell alike
-VALUES = [[10.0, 14.0, 31.0],
-          [12.0, 17.0, 35.0],
-          [20.0, 26.0, 47.0],
-          [55.0, 63.0, 90.0]]
+from test_grid import LOADS, SLEWS, VALUES, hand
 
 
 def table(values=VALUES):
@@ -24,11 +17,6 @@ def library(**groups):
     cell = {"name": "case_inv", "pins": {"A": {"direction": "input", "function": None},
                                          "Y": {"direction": "output", "function": "(!A)"}}, "power": [group]}
     return {"header": {}, "cells": [cell], "scale": {"time": 1e-9, "cap": 1e-12, "energy": 1.0}}
-
-
-def hand(x0, x1, y0, y1, q00, q10, q01, q11, x, y):
-    u, v = (x - x0) / (x1 - x0), (y - y0) / (y1 - y0)
-    return q00 * (1 - u) * (1 - v) + q10 * u * (1 - v) + q01 * (1 - u) * v + q11 * u * v
 
 
 def test_unseen_points_lie_off_the_grid_and_in_the_last_intervals():

@@ -283,7 +283,8 @@ transient waits for before the next edge (section 2), where every output must li
 within 0.1% of its rail. A window that closes before its ramp has ended is an error.
 I_standing is the mean supply current over the last tenth of the settle before the
 edge, or from the operating point to the first edge, so the transient's gmin floor
-(about 1.9 pA at tt, against a true leakage of 0.1 pA) cancels. These times are
+cancels (1.92 pA for inv_1 at tt, against 0.125 pA of leakage at gmin 1e-15, in fault R1
+of the design review). These times are
 breakpoints of the input sources.
 
 The charges are read from two meters in the deck. Current-controlled sources copy the
@@ -293,9 +294,11 @@ and step as the devices' own charges, so the meter keeps their charge exactly. I
 earlier version of the study below, which integrated the saved supply current after the
 run instead, the rising edge of inv_8 at ss_125C_1v62 (slew 0.01 ns, 2.23 pF) came out
 46.09 fJ against 41.86 fJ. The meters' gain of 1e-6 into 1e-18 F keeps their own charge
-far below chgtol, so they do not shorten a time step. On 34 transients of the second
-round of inv_4 at ff_n40C_1v95, counted with callgrind, the meters, the energy measures
-and the extra breakpoints add 4.2% to the instructions of the transients.
+far below chgtol, so they do not shorten a time step. The meters, the energy measures
+and the extra breakpoints add 4.3% to the instructions of a transient, counted with
+callgrind on every eighth transient (34) of the second-round deck of inv_4 at
+ff_n40C_1v95 from the 2-core characterisation of section 7, against the same deck with
+them taken out.
 
 Every load capacitor returns to VGND behind its zero-volt source. The charge into VPWR and
 VPB must equal the charge out of VGND, VNB and every input source within 1% or 0.01 fC,
@@ -314,15 +317,15 @@ The kit's tables carry the load's energy as +1/2 C VDD^2 on rise_power and -1/2 
 on fall_power, and katrace's carry none of it. Only the sum of rise and fall can be
 compared with the kit.
 
-The transient options were chosen by the study below, run by
-``tools/energy_convergence.py``. It simulates inv_1 and inv_8 at ff_n40C_1v95 and
-ss_125C_1v62, at the slowest slew with the lightest load and at the fastest slew with the
-heaviest load, under the chosen options and under variants of reltol (1e-3 to 1e-5),
-abstol (1e-13), chgtol (1e-18) and the largest step (1/50 of the transient). The
-reference run has reltol 1e-6, chgtol 1e-18, ngspice's own trtol of 7 and a largest step
-of 1/50, since reltol 1e-6 with a smaller abstol or trtol stopped on a time step too
-small. The table gives the reference energies and how far the chosen options lie from
-them, from one run of the study on the committed code.
+The transient options were chosen by the study below. It simulates inv_1 and inv_8 at
+ff_n40C_1v95 and ss_125C_1v62, at the slowest slew with the lightest load and at the
+fastest slew with the heaviest load, under the chosen options and under variants of
+reltol (1e-3 to 1e-5), abstol (1e-13), chgtol (1e-18) and the largest step (1/50 of the
+transient). The reference run has reltol 1e-6, chgtol 1e-18, ngspice's own trtol of 7
+and a largest step of 1/50, since reltol 1e-6 with a smaller abstol or trtol stopped on
+a time step too small. The table gives the reference energies and how far the chosen
+options lie from them, from one run of the study on 2026-12-19 with the code of commit
+9766f21 (``.venv/bin/python tools/energy_convergence.py``).
 
 .. list-table::
    :header-rows: 1
@@ -479,7 +482,8 @@ katrace's own run. ``python -m katrace.report build/signoff/katrace/report.json`
 lists them.
 
 The figures below come from the signoff step of the runs named in section 7, read
-with that command. The share is the difference as a part of the 5% or 2 ps bound at that point.
+with that command. The share is the difference as a part of the 5% or 2 ps bound at
+that point.
 
 .. list-table::
    :header-rows: 1
@@ -489,13 +493,14 @@ with that command. The share is the difference as a part of the 5% or 2 ps bound
      - Largest share of the bound
      - Median difference
    * - 36 grid points, katrace's run against signoff's
-     - 0.72% (inv_8 ss_125C_1v62 delay A-Y fall, 0.14 ps), 2.71 ps (inv_4
+     - 0.72% (inv_8 ss_125C_1v62 delay A-Y fall, 0.14 ps), 2.74 ps (inv_4
        tt_025C_1v80 slew A-Y rise, 0.28%)
-     - 13.7% (inv_4 ss_125C_1v62 slew A-Y rise)
+     - 13.6% (inv_4 ss_125C_1v62 slew A-Y rise)
      - 0.27%
    * - 36 points between grid points, the table against signoff's run
-     - 1.61% (inv_1 tt_025C_1v80 slew A-Y fall)
-     - 32.3% (the same point)
+     - 7.2% (inv_4 ff_n40C_1v95 delay A-Y fall, 0.33 ps of 4.63 ps), 5.48 ps
+       (inv_1 tt_025C_1v80 delay A-Y fall, 1.53%)
+     - 32.3% (inv_1 tt_025C_1v80 slew A-Y fall)
      - 0.44%
 
 katrace's slews read 0.1% to 0.7% below signoff's at the grid points, so most of the
@@ -516,10 +521,10 @@ limit of 25% for plain netlists.
 -----------
 
 Except where a paragraph names its own run, every figure of this datasheet comes from
-two runs of ``.ci/run`` on clean clones of main at commit 9d44dd5, with an empty HOME,
-on 2026-12-19. One ran on the machine's 8 cores, the other was held to 2 of them with
-``taskset -c 0,1``. Both wrote the same
-libraries, equal to those in ``libs/``, and ended SIGNOFF PASS. The step times below
+two runs of ``.ci/run`` on clean clones of main, with an empty HOME, on 2026-12-19. One
+ran at commit 9766f21 on the machine's 8 cores, the other at commit d6eb84f, which
+changes tests only, held to 2 of them with ``taskset -c 0,1``. Both wrote libraries
+equal byte for byte to those in ``libs/`` and ended SIGNOFF PASS. The step times below
 are the ones that ``.ci/run`` printed.
 
 .. list-table::
@@ -529,24 +534,32 @@ are the ones that ``.ci/run`` printed.
      - 8 cores (s)
      - 2 cores (s)
    * - installs
-     - 27
-     - 29
+     - 36
+     - 37
    * - unit tests, with the set-up check
-     - 17
-     - 19
+     - 24
+     - 26
    * - characterisation, 3 cells at 3 corners
-     - 115
-     - 227
-   * - signoff with the planted fault
-     - 132
-     - 148
+     - 141
+     - 321
+   * - signoff with the two planted faults
+     - 202
+     - 235
    * - total
-     - 291
-     - 423
+     - 403
+     - 618
+
+Energy costs no transient of its own. The three inverters at three corners were
+characterised on the same 2 cores (``taskset -c 0,1``), back to back, by the first
+part's code (commit c0fe4aa) and by the code of commit 9766f21. The first took 320.6 s
+and the second 321.9 s, 0.4% longer, within the 10% allowed for energy. Both simulated
+the same 8,914 transients. The first part recorded 227 s for the same characterisation
+on 2 cores, so the machine ran about 40% slower on this day, which is why the two were
+timed back to back.
 
 The speed target of the three inverters at three corners in under 2 minutes on
-2 cores is not met. The run took 227 s, 1.9 times the target. It simulates 8,914
-transients. One transient of inv_8 takes about 87 ms and one of inv_1 about 16 ms,
-and the refined grids need about four times as many transients as they have points,
-since every axis midpoint and cell centre of the final grid is simulated. The pool
-starts the largest cells first.
+2 cores is not met. The run took 321 s on this day, 2.7 times the target. In the
+2-core run one transient of inv_8 took 117 to 126 ms and one of inv_1 25 to 28 ms, and
+the refined grids need about four times as many transients as they have points, since
+every axis midpoint and cell centre of the final grid is simulated. The pool starts
+the largest cells first.

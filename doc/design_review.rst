@@ -34,10 +34,11 @@ the reviewers' own, from the runs that showed each case.
        convergence study.
      - The window closes at the end of the settle that the transient already waits for
        before the next edge, and the standing current is the charge meter's slope over
-       the last tenth of the settle before it. ``test_power.py::test_inverter_window_closes_and_repeats``
-       runs one inv_1 transient at tt_025C_1v80 and at ff_n40C_1v95 twice and finds
-       finite energies equal to the last digit, and ``test_switch_cell_by_hand[switch_leaky]``
-       finds 9.72 fJ with a standing 1.8 uA drawn from VPWR. The convergence study is in
+       the last tenth of the settle before it.
+       ``test_power.py::test_inverter_window_closes_and_repeats`` runs one inv_1
+       transient at tt_025C_1v80 and at ff_n40C_1v95 twice and finds finite energies
+       equal to the last digit, and ``test_switch_cell_by_hand[switch_leaky]`` finds
+       9.72 fJ with a standing 1.8 uA drawn from VPWR. The convergence study is in
        section 5 of the characterisation datasheet.
    * - R2
      - The load charge taken as C VDD although the window may close 1% short of the

@@ -31,12 +31,16 @@ def row(values):
     return ", ".join(number(value) for value in values)
 
 
+def energy_unit(time, voltage, current):
+    """pJ in one energy unit of a Liberty file, the product of its time, voltage and current units."""
+    return SECONDS[time.lower()] * VOLTS[voltage.lower()] * AMPERES[current.lower()] / 1e-12
+
+
 def scales(facts):
     """Factors from katrace's ns, pF, nW and pJ to the units of the kit header."""
     size, unit = facts["capacitive_load_unit"]
     try:
-        energy = 1e-12 / (SECONDS[facts["time_unit"].lower()] * VOLTS[facts["voltage_unit"].lower()]
-                          * AMPERES[facts["current_unit"].lower()])
+        energy = 1 / energy_unit(facts["time_unit"], facts["voltage_unit"], facts["current_unit"])
         return (TIME[facts["time_unit"].lower()], CAP[unit.lower()] / size,
                 LEAKAGE[facts["leakage_power_unit"].lower()], energy)
     except KeyError as error:
@@ -186,7 +190,7 @@ def read(path):
     try:
         seconds = SECONDS[header["time_unit"]]
         farads = float(load[0]) * {"pf": 1e-12, "ff": 1e-15}[unquote(load[1]).lower()]
-        joules = seconds * VOLTS[header["voltage_unit"]] * AMPERES[header["current_unit"]]
+        energy = energy_unit(header["time_unit"], header["voltage_unit"], header["current_unit"])
     except KeyError as error:
         raise KatraceError(f"{path}: unit {error} is not one katrace reads") from None
     cells = []
@@ -198,4 +202,4 @@ def read(path):
                           "function": unquote(pin.get("function") or "") or None}
         cells.append({"name": unquote(group.args[0]), "pins": pins, "power": power_groups(group)})
     return {"header": header, "cells": cells,
-            "scale": {"time": seconds, "cap": farads, "energy": joules / 1e-12}}
+            "scale": {"time": seconds, "cap": farads, "energy": energy}}

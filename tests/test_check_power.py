@@ -158,3 +158,7 @@ def test_missing_header_or_netlist_fails(cases, tmp_path):
         power.check(path, tmp_path / "none.spice", 1.8, str(cases / "linear" / "switch.spice"), tmp_path)
     with pytest.raises(KatraceError, match="no netlist"):
         power.check(path, header, 1.8, str(tmp_path / "{cell}.spice"), tmp_path)
+    other = tmp_path / "other.spice"
+    other.write_text((cases / "linear" / "switch.spice").read_text().replace("linear_switch ", "linear_other "))
+    with pytest.raises(KatraceError, match="holds no subckt linear_switch"):
+        power.check(path, header, 1.8, str(other), tmp_path, jobs=1)

@@ -85,7 +85,7 @@ class Bench:
         return ngspice.deck("transient", models="\n".join(self.models), netlist=self.netlist.resolve(),
                             temp=self.corner.temp, options=self.options, vdd=self.corner.vdd,
                             inputs="\n".join(inputs), ports=" ".join(self.node(port) for port in self.ports),
-                            cell=self.cell.name, loads="\n".join(loads), meters="\n".join(power.meters(self)),
+                            cell=self.cell.name, loads="\n".join(loads), meters="\n".join(power.meters([self.node(pin) for pin in self.cell.inputs])),
                             points="\n".join(points))
 
     def setup(self, slew, levels, loads):

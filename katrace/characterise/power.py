@@ -21,14 +21,14 @@ BALANCE_SHARE = 0.01
 BALANCE_FLOOR = 0.01e-15
 
 
-def meters(bench):
-    """Deck lines of two charge meters: qs holds the charge of VPWR and VPB, qr the sum over every
+def meters(inputs):
+    """Deck lines of two charge meters for the given input nodes: qs holds the charge of VPWR and VPB, qr the sum over every
     source. A source takes current in at its positive node, so a supply delivers negative charge,
     and qr stays at zero by Kirchhoff's law unless charge leaves through node 0."""
     # ngspice integrates a meter with the same method and step as the devices' charges, so it
     # keeps their charge exactly. Integrating the saved current afterwards put the rising edge of
     # inv_8 at ss, 2.2 pF, 4 fJ high.
-    sources = [*SUPPLY, *RETURN, *(bench.node(pin) for pin in bench.cell.inputs)]
+    sources = [*SUPPLY, *RETURN, *inputs]
     lines = [f"fqs_{node} 0 qs v{node} {GAIN:g}" for node in SUPPLY]
     lines += [f"fqr_{node} 0 qr v{node} {GAIN:g}" for node in sources]
     for meter in ("qs", "qr"):

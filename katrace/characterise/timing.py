@@ -17,8 +17,6 @@ class Run:
     """One transient of an arc: the related pin rises, then falls, in one side state."""
     tag:   str
     arc:   object
-    state: dict
-    slew:  float
     loads: dict
     edges: tuple
 
@@ -35,7 +33,7 @@ def block(bench, tag, arc, state, slew, load, light):
     levels[arc.related] = (0, 1)
     loads = {pin: (load if pin == arc.output else light) for pin in bench.cell.outputs}
     lines, _, _ = bench.setup(slew, levels, loads)
-    run = Run(tag, arc, state, slew, loads, bench.edges(slew, max(loads.values())))
+    run = Run(tag, arc, loads, bench.edges(slew, max(loads.values())))
     related, output = bench.node(arc.related), bench.node(arc.output)
     names = []
     for number, (edge, out_edge) in enumerate(zip(run.edges, edges(arc)), 1):

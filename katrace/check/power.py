@@ -13,6 +13,8 @@ from pathlib import Path
 from katrace import KatraceError, liberty, ngspice, project
 from katrace.characterise.arcs import evaluate, parse, pins_of
 from katrace.characterise.grid import bilinear
+from katrace.characterise.power import METER, balance, meters
+from katrace.kit import read_subckts
 
 # Bound of the specification: 5% or 5 fJ, whichever is larger
 BOUND_PCT = 5.0
@@ -32,11 +34,6 @@ SETTLE_OHMS = 200e3
 SETTLE_PAD  = 50e-15
 SETTLE_BASE = 1e-9
 SETTLED     = 1e-3
-
-# Charge balance, as in the characteriser
-BALANCE_SHARE = 0.01
-BALANCE_FLOOR = 0.01e-15
-
 
 @dataclass(frozen=True)
 class Point:
@@ -154,26 +151,15 @@ def runs(library, cell, chosen, vdd):
     return lines, plan
 
 
-def meters(inputs):
-    """Charge meters of 1 V a pC: qs integrates VPWR and VPB, qr every source, which sum to zero.
-    The small gain keeps the meters out of the time step control."""
-    sources = ["vpwr", "vpb", "vgnd", "vnb", *(pin.lower() for pin in inputs)]
-    lines = [f"fqs_{node} 0 qs v{node} 1e-6" for node in ("vpwr", "vpb")]
-    lines += [f"fqr_{node} 0 qr v{node} 1e-6" for node in sources]
-    return lines + ["cqs qs 0 1e-18", "cqr qr 0 1e-18", "rqs qs 0 1e21", "rqr qr 0 1e21", ".ic v(qs)=0 v(qr)=0"]
-
-
 def energy(point, tag, load, end, found, vdd, place=""):
     """Internal energy of one checked event in pJ, by the check's own window."""
-    into = -(found[f"{tag}_q"] - found[f"{tag}_s"]) * 1e-12
-    out = into + (found[f"{tag}_r"] - found[f"{tag}_t"]) * 1e-12
-    if abs(into - out) > max(BALANCE_SHARE * abs(into), BALANCE_FLOOR):
-        raise KatraceError(f"charge balance misses{place}: {into * 1e15:.5g} fC in, {out * 1e15:.5g} fC out")
+    into = -(found[f"{tag}_q"] - found[f"{tag}_s"]) * METER
+    balance(into, into + (found[f"{tag}_r"] - found[f"{tag}_t"]) * METER, place)
     start, final = found[f"{tag}_a"], found[f"{tag}_b"]
     rail = vdd if point.kind == "rise_power" else 0.0
     if abs(final - rail) > SETTLED * vdd:
         raise KatraceError(f"{point.cell} {point.pin} is at {final:.4g} V, not settled at its rail{place}")
-    standing = -found[f"{tag}_s"] * 1e-12 / LEAD
+    standing = -found[f"{tag}_s"] * METER / LEAD
     kept = load * max(final - start, 0.0) if point.kind == "rise_power" else 0.0
     joules = vdd * (into - kept - standing * (end - LEAD))
     if not math.isfinite(joules):
@@ -198,7 +184,10 @@ def check_cell(task):
     """Fresh runs of one cell's points; rows with the table's and ngspice's energy."""
     library, cell, chosen, header_path, vdd, netlist, folder = task
     run_folder = ngspice.run_folder(folder)
-    ports = netlist_ports(netlist, cell["name"])
+    subckts = read_subckts(Path(netlist).read_text())
+    if cell["name"] not in subckts:
+        raise KatraceError(f"{netlist} holds no subckt {cell['name']}")
+    ports = subckts[cell["name"]]["ports"]
     inputs = [name for name, data in cell["pins"].items() if data["direction"] == "input"]
     outputs = [name for name, data in cell["pins"].items() if data["direction"] == "output"]
     lines, plan = runs(library, cell, chosen, vdd)
@@ -207,7 +196,7 @@ def check_cell(task):
                         inputs="\n".join(f"v{pin.lower():<5} {pin.lower():<5} 0  pwl(0 0 1e-9 0)" for pin in inputs),
                         ports=" ".join(port.lower() for port in ports), cell=cell["name"],
                         loads="\n".join(f"cl_{pin.lower():<4} {pin.lower():<5} vgnd  1e-15" for pin in outputs),
-                        meters="\n".join(meters(inputs)), runs="\n".join(lines))
+                        meters="\n".join(meters([pin.lower() for pin in inputs])), runs="\n".join(lines))
     stem = f"{cell['name']}.power_check"
     names = [f"{tag}_{part}" for _, tag, _, _ in plan for part in "sqrtab"]
     found = ngspice.measure(text, names, run_folder, stem)
@@ -220,14 +209,6 @@ def check_cell(task):
                      "kind": point.kind, "class": "output", "slew": point.slew, "load": point.load,
                      "table": point.table, "ngspice": simulated, "share": share(point.table, simulated)})
     return rows
-
-
-def netlist_ports(path, cell):
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise KatraceError(f"{path} holds no subckt {cell}")
 
 
 def check(library_path, header_path, vdd, netlists, folder, jobs=None):

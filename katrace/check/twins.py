@@ -16,8 +16,7 @@ from katrace.kit import Kit
 def kit_scale(facts):
     """pJ in one energy unit of the kit's Liberty."""
     try:
-        return (liberty.SECONDS[facts["time_unit"].lower()] * liberty.VOLTS[facts["voltage_unit"].lower()]
-                * liberty.AMPERES[facts["current_unit"].lower()]) / 1e-12
+        return liberty.energy_unit(facts["time_unit"], facts["voltage_unit"], facts["current_unit"])
     except KeyError as error:
         raise KatraceError(f"the kit's unit {error} is not one katrace reads") from None
 

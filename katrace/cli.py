@@ -18,6 +18,10 @@ def arguments(argv):
     parser.add_argument("--corners", nargs="+", help="corners to work on (default: all)")
     parser.add_argument("--jobs", type=int, help="workers (default: the cores this process may use)")
     parser.add_argument("--build", default="build", help="build folder (default: build)")
+    parser.add_argument("--alone", action="store_true",
+                        help="write libraries of the chosen cells only, not reassembled with the stored others")
+    parser.add_argument("--assemble", action="store_true",
+                        help="simulate nothing and write the libraries again from the stored tables")
     parser.add_argument("--publish", metavar="FOLDER", help="copy the written libraries into FOLDER, such as libs")
     return parser.parse_args(argv)
 
@@ -58,21 +62,20 @@ def run(options):
                          "models": models[corner.name], "ports": list(kit.twin(name)["ports"]),
                          "area": round(width * height, 6), "build": str(build)})
 
-    # characterisation, the largest cells first so that the pool ends together
-    jobs.sort(key=lambda job: -len(kit.twin(job["cell"])["devices"]))
-    print(f"katrace: {len(chosen)} cells at {len(chosen_corners)} corners, {len(jobs)} runs on {workers} workers", flush=True)
-    count = [0]
-
-    def progress(result):
-        count[0] += 1
-        print(f"[{count[0]}/{len(jobs)}] {result['cell']} at {result['corner']}: {result['transients']} transients "
-              f"in {result['decks']} decks, {result['rounds']} refinement rounds, {result['seconds']:.1f} s", flush=True)
-
-    ngspice.pool(jobs, characterise, options.jobs, build, progress)
+    # characterisation in chunks of every cell and corner
+    if options.assemble:
+        print(f"katrace: {len(chosen_corners)} libraries written again from the stored tables", flush=True)
+    else:
+        print(f"katrace: {len(chosen)} cells at {len(chosen_corners)} corners on {workers} workers", flush=True)
+        begun = time.monotonic()
+        summaries = characterise(jobs, workers, build, lambda line: print(f"katrace: {line}", flush=True))
+        seconds = sum(summary["seconds"] for summary in summaries)
+        print(f"katrace: characterised in {time.monotonic() - begun:.1f} s, {seconds:.1f} s of one core in "
+              f"{sum(summary['transients'] for summary in summaries)} transients", flush=True)
 
     # libraries
     for corner in chosen_corners:
-        path = liberty.write(corner, facts[corner.name], list(cells), build)
+        path = liberty.write(corner, facts[corner.name], chosen if options.alone else list(cells), build)
         print(f"katrace: wrote {path}", flush=True)
         if options.publish:
             target = Path(options.publish) / path.name

@@ -13,6 +13,7 @@ from katrace.netlist import PG_TYPES
 
 TEMPLATE = "katrace_delay"
 POWER    = "katrace_power"
+INPUT    = "katrace_power_input"
 TIME     = {"1ns": 1.0, "1ps": 1e3}
 CAP      = {"pf": 1.0, "ff": 1e3}
 LEAKAGE  = {"1nw": 1.0, "1pw": 1e3, "1uw": 1e-3}
@@ -47,20 +48,55 @@ def scales(facts):
         raise KatraceError(f"the kit header's unit {error} is not one katrace writes") from None
 
 
-def table(kind, data, time, cap, indent, scale=None, template=TEMPLATE):
+def shaped(templates, prefix, *indexes):
+    """The name of the template of a table's shape, kept with its first index. ABC's Liberty
+    reader fails on a template without an index or with one of another size."""
+    name = f"{prefix}_{'x'.join(str(len(index)) for index in indexes)}"
+    templates.setdefault(name, (prefix, indexes))
+    return name
+
+
+def table(kind, data, time, cap, indent, templates, scale=None, prefix=TEMPLATE):
     """A 2-D table of slew and load, its values multiplied by scale (default: the time factor)."""
     pad = " " * indent
     scale = time if scale is None else scale
+    slews = row(time * value for value in data["index_1"])
+    loads = row(cap * value for value in data["index_2"])
     values = [row(scale * value for value in line) for line in data["values"]]
-    lines = [f'{pad}{kind} ("{template}") {{',
-             f'{pad}    index_1 ("{row(time * value for value in data["index_1"])}");',
-             f'{pad}    index_2 ("{row(cap * value for value in data["index_2"])}");',
+    lines = [f'{pad}{kind} ("{shaped(templates, prefix, slews.split(", "), loads.split(", "))}") {{',
+             f'{pad}    index_1 ("{slews}");',
+             f'{pad}    index_2 ("{loads}");',
              f'{pad}    values ("{values[0]}"' + "".join(f', \\\n{pad}            "{line}"' for line in values[1:]) + ");",
              f"{pad}}}"]
     return lines
 
 
-def cell_text(data, facts):
+def slew_table(kind, data, time, indent, templates, scale):
+    """A 1-D table over the input's slew."""
+    pad = " " * indent
+    slews = row(time * value for value in data["index_1"])
+    return [f'{pad}{kind} ("{shaped(templates, INPUT, slews.split(", "))}") {{',
+            f'{pad}    index_1 ("{slews}");',
+            f'{pad}    values ("{row(scale * value for value in data["values"])}");',
+            f"{pad}}}"]
+
+
+def template_text(templates):
+    """lu_table_template and power_lut_template groups, each with the index of its first table."""
+    variables = {TEMPLATE: ("lu_table_template", ("input_net_transition", "total_output_net_capacitance")),
+                 POWER: ("power_lut_template", ("input_transition_time", "total_output_net_capacitance")),
+                 INPUT: ("power_lut_template", ("input_transition_time",))}
+    lines = []
+    for name, (prefix, indexes) in sorted(templates.items()):
+        group, names = variables[prefix]
+        lines.append(f'    {group} ("{name}") {{')
+        lines += [f"        variable_{number} : {variable};" for number, variable in enumerate(names, 1)]
+        lines += [f'        index_{number} ("{", ".join(index)}");' for number, index in enumerate(indexes, 1)]
+        lines.append("    }")
+    return lines
+
+
+def cell_text(data, facts, templates):
     time, cap, leak, energy = scales(facts)
     lines = [f'    cell ("{data["cell"]}") {{',
              f'        area : {number(data["area"])};',
@@ -78,6 +114,11 @@ def cell_text(data, facts):
                       f'            rise_capacitance : {number(cap * pin["rise_capacitance"])};',
                       f'            fall_capacitance : {number(cap * pin["fall_capacitance"])};',
                       f'            max_transition : {number(time * pin["max_transition"])};']
+            for group in pin.get("power", []):
+                lines += ["            internal_power () {", f'                when : "{group["when"]}";']
+                for kind in ("rise_power", "fall_power"):
+                    lines += slew_table(kind, group["tables"][kind], time, 16, templates, energy)
+                lines.append("            }")
         else:
             lines += [f'            function : "{pin["function"]}";',
                       f'            max_capacitance : {number(cap * pin["max_capacitance"])};']
@@ -89,7 +130,7 @@ def cell_text(data, facts):
                     if group["when"]:
                         lines.append(f'                when : "{group["when"]}";')
                     for kind in ("rise_power", "fall_power"):
-                        lines += table(kind, group["tables"][kind], time, cap, 16, energy, POWER)
+                        lines += table(kind, group["tables"][kind], time, cap, 16, templates, energy, POWER)
                     lines.append("            }")
             for arc in data["arcs"]:
                 if arc["output"] != name:
@@ -99,7 +140,7 @@ def cell_text(data, facts):
                 if arc["when"]:
                     lines += [f'                when : "{arc["when"]}";', f'                sdf_cond : "{arc["when"]}";']
                 for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                    lines += table(kind, arc["tables"][kind], time, cap, 16)
+                    lines += table(kind, arc["tables"][kind], time, cap, 16, templates)
                 lines.append("            }")
         lines.append("        }")
     lines.append("    }")
@@ -130,18 +171,13 @@ def library_text(corner, facts, cells):
               f'    default_operating_conditions : "{corner.name}";']
     for supply, volts in (("VPWR", corner.vdd), ("VGND", 0.0), ("VPB", corner.vdd), ("VNB", 0.0)):
         lines.append(f"    voltage_map ({supply}, {number(volts)});")
-    lines += [f'    lu_table_template ("{TEMPLATE}") {{',
-              "        variable_1 : input_net_transition;",
-              "        variable_2 : total_output_net_capacitance;", "    }",
-              f'    power_lut_template ("{POWER}") {{',
-              "        variable_1 : input_transition_time;",
-              "        variable_2 : total_output_net_capacitance;", "    }"]
+    templates, body = {}, []
     for data in cells:
         if data["corner"] != corner.name or abs(data["vdd"] - corner.vdd) > 1e-9 or data["temp"] != corner.temp:
             raise KatraceError(f"{data['cell']} was measured at {data['corner']}, {data['vdd']} V, {data['temp']} C, "
                                f"not at {corner.name}")
-        lines += cell_text(data, facts)
-    lines.append("}")
+        body += cell_text(data, facts, templates)
+    lines += template_text(templates) + body + ["}"]
     return "\n".join(lines) + "\n"
 
 

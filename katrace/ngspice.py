@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from katrace import KatraceError, project
@@ -109,6 +110,13 @@ def _start(counter, build):
 def run_folder(build="build"):
     """This worker's own run folder."""
     return _worker["folder"] or Path(build) / "run" / "0"
+
+
+def executor(workers, build="build"):
+    """A pool of workers, each with its own run folder, for tasks submitted one by one."""
+    context = multiprocessing.get_context("fork")
+    counter = context.Value("i", 0)
+    return ProcessPoolExecutor(workers, mp_context=context, initializer=_start, initargs=(counter, build))
 
 
 def pool(tasks, function, jobs=None, build="build", done=None):

@@ -107,18 +107,26 @@ def test_library_without_power_or_with_a_flat_table_fails():
         power.points(library(fall_power={"index_1": SLEWS, "values": [[1.0] * 4]}))
 
 
-def found(charge=-40e-15, residual=0.0, start=0.0, end=1.8):
-    """Meter readings in V, 1 V a pC."""
-    return {"k_s": 0.0, "k_q": charge / 1e-12, "k_t": 0.0, "k_r": residual / 1e-12, "k_a": start, "k_b": end}
+def found(charge=-40e-15, residual=0.0, start=0.0, end=1.8, standing=0.0):
+    """Meter readings in V, 1 V a pC, for a window from 1 ns to 2 ns after a settle from 0.9 ns."""
+    before = -standing * 0.1e-9 / 1e-12
+    return {"k_s": 0.0, "k_p": before, "k_q": before + charge / 1e-12, "k_t": 0.0, "k_r": residual / 1e-12,
+            "k_a_y": start, "k_b_y": end}
+
+
+TIMES = (0.9e-9, 1e-9, 2e-9)
 
 
 def test_energy_by_hand_and_its_guards():
     point = power.Point("case_inv", "Y", "A", None, "rise_power", 0.05, 0.02, 0.0)
-    assert power.energy(point, "k", 20e-15, 1e-9, found(), 1.8) == pytest.approx(1.8 * 4e-15 * 1e12)
+    assert power.energy(point, "k", 20e-15, TIMES, found(), 1.8) == pytest.approx(1.8 * 4e-15 * 1e12)
+    # 1 uA standing over the 1 ns window
+    assert power.energy(point, "k", 20e-15, TIMES, found(charge=-41e-15, standing=1e-6), 1.8) == \
+        pytest.approx(1.8 * 4e-15 * 1e12)
     with pytest.raises(KatraceError, match="balance"):
-        power.energy(point, "k", 20e-15, 1e-9, found(residual=0.5e-15), 1.8)
+        power.energy(point, "k", 20e-15, TIMES, found(residual=0.5e-15), 1.8)
     with pytest.raises(KatraceError, match="not settled"):
-        power.energy(point, "k", 20e-15, 1e-9, found(end=1.8 - 0.0019), 1.8)
+        power.energy(point, "k", 20e-15, TIMES, found(end=1.8 - 0.0019), 1.8)
 
 
 def test_garbled_or_missing_library_fails(tmp_path):
@@ -144,8 +152,8 @@ def write_case(cases, tmp_path, rise, fall):
 def test_switch_cell_against_its_hand_value(cases, tmp_path, rise, fall, passes):
     # A right table, twice the energy, the edges swapped, and the load's charge kept at 20 fF.
     path, header = write_case(cases, tmp_path, rise, fall)
-    rows = power.check(path, header, 1.8, str(cases / "linear" / "switch.spice"), tmp_path, jobs=1)
-    assert len(rows) == 8
+    rows, wrong = power.check(path, header, 1.8, str(cases / "linear" / "switch.spice"), tmp_path, jobs=1)
+    assert (len(rows), wrong) == (8, [])
     top = power.worst(rows)
     assert (top["share"] <= 1) == passes
     if passes:
@@ -162,3 +170,67 @@ def test_missing_header_or_netlist_fails(cases, tmp_path):
     other.write_text((cases / "linear" / "switch.spice").read_text().replace("linear_switch ", "linear_other "))
     with pytest.raises(KatraceError, match="holds no subckt linear_switch"):
         power.check(path, header, 1.8, str(other), tmp_path, jobs=1)
+
+
+def write_nand(cases, tmp_path, rise, fall, when="!B"):
+    text = (cases / "check" / "nand.lib").read_text()
+    path = tmp_path / "nand.lib"
+    path.write_text(text.replace("{rise}", str(rise)).replace("{fall}", str(fall)).replace("{when}", when))
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
+    return path, header
+
+
+@pytest.mark.parametrize("rise, fall, passes", [(-0.0324, 0.0324, True), (-0.0648, 0.0648, False),
+                                                (0.0324, -0.0324, False), (-0.0162, 0.0162, False)])
+def test_hidden_toggle_against_its_hand_value(cases, tmp_path, rise, fall, passes):
+    # A right table, twice and half the energy, and rise and fall swapped.
+    path, header = write_nand(cases, tmp_path, rise, fall)
+    rows, wrong = power.check(path, header, 1.8, str(cases / "linear" / "nand.spice"), tmp_path, jobs=1)
+    assert wrong == []
+    assert sorted({row["class"] for row in rows}) == ["hidden", "repeat"]
+    assert len(rows) == 2 * (power.FREE + 2)
+    assert {row["state"] for row in rows} == {"B=0"}
+    top = max(rows, key=lambda row: row["own_share"])
+    assert (top["own_share"] <= 1) == passes
+    if passes:
+        assert max(row["difference_fj"] for row in rows) < 0.01
+
+
+def test_hidden_when_that_admits_a_switching_state_is_counted(cases, tmp_path):
+    path, header = write_nand(cases, tmp_path, -0.0324, 0.0324, when="B|!B")
+    rows, wrong = power.check(path, header, 1.8, str(cases / "linear" / "nand.spice"), tmp_path, jobs=1)
+    assert wrong == ["linear_nand A when B|!B admits B=1"]
+    lines = power.figures(rows, wrong)
+    assert lines[-1] == "hidden_when_switching = 1"
+
+
+def test_hidden_when_naming_its_own_pin_or_no_input_fails(cases, tmp_path):
+    for when, message in (("A&!B", "names the pin itself"), ("!C", "no input")):
+        path, header = write_nand(cases, tmp_path, -0.0324, 0.0324, when=when)
+        with pytest.raises(KatraceError, match=message):
+            power.check(path, header, 1.8, str(cases / "linear" / "nand.spice"), tmp_path, jobs=1)
+
+
+def test_hidden_shares_just_past_the_own_floor():
+    assert power.share(0.00049, 0.0, power.HIDDEN_PJ) < 1
+    assert power.share(0.00051, 0.0, power.HIDDEN_PJ) > 1
+    assert power.share(-0.00049, 0.0, power.HIDDEN_PJ) < 1
+    assert power.share(-0.00051, 0.0, power.HIDDEN_PJ) > 1
+    assert power.share(0.00051, 0.0) < 1
+
+
+def test_figures_pick_the_worst_hidden_rows_in_both_orders():
+    def row(share, own, difference, klass="hidden"):
+        return {"cell": "c", "pin": "A", "related": "A", "when": "!B", "kind": "rise_power", "slew": 0.1,
+                "load": 0.0, "table": 0.0, "ngspice": 0.0, "class": klass, "share": share, "own_share": own,
+                "difference_fj": difference}
+
+    low, high = row(0.1, 0.9, 0.2), row(0.2, 0.3, 0.1)
+    near, far = row(0, 0, 0.05, "repeat"), row(0, 0, 0.12, "repeat")
+    for rows in ([low, high, near, far], [high, low, far, near]):
+        lines = power.figures(rows, [])
+        assert "hidden_share = 0.2000" in lines
+        assert "hidden_own_share = 0.9000" in lines
+        assert "hidden_repeat_fj = 0.1200" in lines
+        assert not any(line.startswith("output_share") for line in lines)

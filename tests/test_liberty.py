@@ -85,13 +85,14 @@ def power_group(cell):
 def test_internal_power_groups(facts, stored):
     library = parse_liberty(library_text(TT, facts, [stored]))
     (template,) = library.get_groups("power_lut_template")
+    assert str(template.args[0]).strip('"') == "katrace_power_2x2"
     assert str(template["variable_1"]) == "input_transition_time"
     assert str(template["variable_2"]) == "total_output_net_capacitance"
     group = power_group(library.get_groups("cell")[0])
     assert str(group["related_pin"]).strip('"') == "A"
     assert group.get("when") is None
     rise, fall = group.get_groups("rise_power")[0], group.get_groups("fall_power")[0]
-    assert str(rise.args[0]).strip('"') == "katrace_power"
+    assert str(rise.args[0]).strip('"') == "katrace_power_2x2"
     assert rise.get_array("values").tolist() == [[0.0061, 0.0072], [0.0083, 0.0095]]
     assert fall.get_array("values").tolist() == [[-0.0011, -0.0004], [0.0013, 0.0021]]
 
@@ -127,3 +128,32 @@ def test_library_without_a_threshold_fails(facts, stored, tmp_path):
     path.write_text(library_text(TT, facts, [stored]).replace("    slew_derate_from_library", "    slew_derate"))
     with pytest.raises(KatraceError, match="lacks slew_derate_from_library"):
         read(path)
+
+
+def test_every_table_has_a_template_of_its_own_shape(facts, stored):
+    # ABC's Liberty reader fails on a template without an index or with one of another size.
+    stored["arcs"][0]["tables"]["cell_rise"] = {"index_1": [0.01, 0.05, 0.1], "index_2": [0.001, 0.02],
+                                                "values": [[0.1, 0.2], [0.3, 0.4], [0.5, 0.6]]}
+    stored["pins"]["A"]["power"] = [{"when": "!B", "held": {"Y": 1},
+                                     "tables": {"rise_power": {"index_1": [0.01, 0.1, 0.5], "values": [-1e-3, -2e-3, -3e-3]},
+                                                "fall_power": {"index_1": [0.01, 0.1, 0.5], "values": [1e-3, 2e-3, 3e-3]}}}]
+    library = parse_liberty(library_text(TT, facts, [stored]))
+    templates = {str(group.args[0]).strip('"'): group
+                 for kind in ("lu_table_template", "power_lut_template") for group in library.get_groups(kind)}
+    assert sorted(templates) == ["katrace_delay_2x2", "katrace_delay_3x2", "katrace_power_2x2", "katrace_power_input_3"]
+    cell = library.get_groups("cell")[0]
+    tables = [table for pin in cell.get_groups("pin") for group in pin.get_groups("timing") + pin.get_groups("internal_power")
+              for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+              for table in group.get_groups(kind)]
+    assert len(tables) == 8
+    for table in tables:
+        template = templates[str(table.args[0]).strip('"')]
+        for number in (1, 2):
+            if table.get(f"index_{number}") is not None:
+                assert len(template.get_array(f"index_{number}")[0]) == len(table.get_array(f"index_{number}")[0])
+            else:
+                assert template.get(f"index_{number}") is None
+    (hidden,) = [pin for pin in cell.get_groups("pin") if str(pin.args[0]).strip('"') == "A"][0].get_groups("internal_power")
+    assert str(hidden["when"]).strip('"') == "!B"
+    assert hidden.get("related_pin") is None
+    assert hidden.get_groups("fall_power")[0].get_array("values").tolist() == [[1e-3, 2e-3, 3e-3]]

@@ -6,8 +6,8 @@ from pathlib import Path
 import pytest
 
 from katrace import KatraceError
-from katrace.characterise import capacitance, leakage, timing
-from katrace.characterise.arcs import Arc
+from katrace.characterise import capacitance, hidden, leakage, timing
+from katrace.characterise.arcs import Arc, held_states
 from katrace.characterise.bench import Bench
 from katrace.characterise.cell import run_blocks
 from katrace.corners import corner
@@ -44,3 +44,17 @@ def test_missing_output_crossing_names_deck_and_log(cases, tmp_path):
     lines, names, _ = timing.block(bench, "p0", Arc("Y", "A", "negative_unate", ({},), None), {}, 0.05, 0.01, 0.001)
     with pytest.raises(KatraceError, match=r"measure p0_d1 failed in .*missing\.sp, see .*missing\.log"):
         run_blocks(bench, lines, names, tmp_path, "missing")
+
+
+@pytest.mark.parametrize("slew", [0.05, 0.6])
+def test_hidden_toggle_moves_the_input_capacitor_charge(cases, tmp_path, slew):
+    # With B low, Y stays high while A charges 10 fF against VPWR, so VPWR takes back C VDD as A
+    # rises and gives it as A falls: -32.4 fJ and +32.4 fJ, whatever the slew.
+    cell = Cell("linear_nand", "differs", ("A", "B"), {"Y": "!(A&B)"}, Path("unused"))
+    bench = Bench(cell, corner("tt_025C_1v80"), FACTS, cases / "linear" / "nand.spice", [],
+                  ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"))
+    (state, held), = [entry for entry in held_states(cell, "A") if entry[0] == {"B": 0}]
+    lines, names, toggle = hidden.block(bench, "h0", "A", state, held, slew, 0.001)
+    values = hidden.tables(bench, toggle, run_blocks(bench, lines, names, tmp_path, "nand"))
+    assert values["rise_power"] == pytest.approx(-10e-15 * 1.8 ** 2 * 1e12, rel=0.002)
+    assert values["fall_power"] == pytest.approx(10e-15 * 1.8 ** 2 * 1e12, rel=0.002)

@@ -93,7 +93,7 @@ def test_slowest_state_in_both_orders():
 
 
 def test_window_holds_the_settling_time():
-    second, stop = bench().window(1.5, 0.2)
+    _, second, stop = bench().window(1.5, 0.2)
     assert second > 100e3 * 0.2e-12
     assert stop - second > 100e3 * 0.2e-12 + bench().ramp(1.5, "fall")
 

@@ -21,9 +21,20 @@ def test_inverter_sizes_and_geometry(kit):
     assert "w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" in lines[1]
 
 
-def test_every_inverter_builds(kit):
+def test_every_cell_builds_with_the_twins_ports(kit):
     for name, cell in cell_set().items():
-        assert f".subckt {name} A VGND VNB VPB VPWR Y" in build(cell, kit)
+        ports = " ".join(kit.twin(name)["ports"])
+        text = build(cell, kit)
+        assert f".subckt {name} {ports}" in text
+        assert text.count(" w=") == len(kit.twin(name)["devices"])
+
+
+def test_aoi_stack_widths(kit):
+    lines = {line.split()[0]: line for line in build(cell_set()["sky130_fd_sc_hd__a22oi_1"], kit).splitlines()
+             if line.startswith("XM")}
+    assert len(lines) == 8
+    assert all(" w=1 l=0.15 " in lines[name] for name in ("XMP0", "XMP1", "XMP2", "XMP3"))
+    assert all(" w=0.65 l=0.15 " in lines[name] for name in ("XMN0", "XMN1", "XMN2", "XMN3"))
 
 
 @pytest.mark.parametrize("case, message", [

@@ -154,3 +154,21 @@ def test_longer_window_adds_nothing(kit, tmp_path, monkeypatch, name, slew, load
     longer = energies(case, tmp_path, slew, load, "longer")
     for one, other in zip(usual, longer):
         assert one == pytest.approx(other, abs=1e-5)
+
+
+def test_hidden_toggle_needs_its_output_held():
+    from katrace.characterise import hidden
+    edges = (Edge("rise", 1e-9, 2e-9, 2.1e-9, 4e-9), Edge("fall", 5e-9, 6e-9, 6.1e-9, 8e-9))
+    toggle = hidden.Toggle("h", "A", (("Y", 1),), {"Y": 0.001}, edges)
+
+    def readings(level):
+        values = {}
+        for number in (1, 2):
+            values.update({f"h_qs{number}s": 0.0, f"h_qs{number}a": 0.0, f"h_qs{number}b": -3e-15 / 1e-12,
+                           f"h_qr{number}a": 0.0, f"h_qr{number}b": 0.0, f"h_a{number}y": 1.8, f"h_b{number}y": level})
+        return values
+
+    values = hidden.tables(bench(), toggle, readings(1.8 - 0.00179))
+    assert values == {"rise_power": pytest.approx(1.8 * 3e-15 * 1e12), "fall_power": pytest.approx(1.8 * 3e-15 * 1e12)}
+    with pytest.raises(KatraceError, match="not held at 1.8 V while A toggles"):
+        hidden.tables(bench(), toggle, readings(1.8 - 0.00181))

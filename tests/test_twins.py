@@ -16,7 +16,7 @@ def group(pin="Y", related="A", rise=((8.0, 23.0), (9.0, 25.0)), fall=((-2.0, -1
 def test_rise_plus_fall_against_the_twin_by_hand():
     # Ours puts the load energy on neither edge; the twin splits it, so only the sums compare.
     mine = group(rise=((7.0, 8.0), (9.0, 10.0)), fall=((-1.0, -0.5), (1.0, 0.0)))
-    rows = twins.errors(mine, group(), 1.0, 1.0)
+    rows = twins.errors([mine], group(), 1.0, 1.0)
     assert [row["ours_pj"] for row in rows] == [6.0, 7.5, 10.0, 10.0]
     assert [row["kit_pj"] for row in rows] == [6.0, 7.0, 8.0, 10.0]
     assert [row["error"] for row in rows] == pytest.approx([0.0, 0.5 / 7.0, 0.25, 0.0])
@@ -27,7 +27,7 @@ def test_tables_on_another_index_are_interpolated():
     mine = group()
     mine["rise_power"] = {"index_1": [0.0, 0.2], "index_2": [0.0005, 0.01], "values": [[8.0, 23.0], [10.0, 27.0]]}
     mine["fall_power"] = {"index_1": [0.0, 0.2], "index_2": [0.0005, 0.01], "values": [[-2.0, -16.0], [0.0, -14.0]]}
-    rows = twins.errors(mine, group(), 1.0, 1.0)
+    rows = twins.errors([mine], group(), 1.0, 1.0)
     assert rows[0]["ours_pj"] == pytest.approx(8.1 - 1.9)
     assert rows[3]["ours_pj"] == pytest.approx(25.0 - 15.0)
 
@@ -47,14 +47,22 @@ def test_twin_without_a_matching_table_fails():
         twins.pairs("case_inv", [], [group()])
 
 
-def test_several_when_groups_are_refused():
-    with pytest.raises(KatraceError, match="2 when groups"):
-        twins.pairs("case_nand", [group(when="B"), group(when="!B")], [group()])
+def test_when_groups_of_one_arc_compare_as_their_mean():
+    # Two side states of unequal energy, in both orders, against the twin's one group.
+    low = group(rise=((6.0, 21.0), (7.0, 23.0)), when="B&!C")
+    high = group(rise=((10.0, 25.0), (11.0, 27.0)), when="!B&C")
+    for order in ([low, high], [high, low]):
+        ((mine, theirs),) = twins.pairs("case_aoi", order, [group()])
+        assert [item["when"] for item in mine] == [item["when"] for item in order]
+        rows = twins.errors(mine, theirs, 1.0, 1.0)
+        assert [row["error"] for row in rows] == pytest.approx([0.0, 0.0, 0.0, 0.0])
+    rows = twins.errors([high], group(), 1.0, 1.0)
+    assert rows[0]["error"] == pytest.approx(2.0 / 6.0)
 
 
 def test_zero_twin_sum_fails():
     with pytest.raises(KatraceError, match="zero"):
-        twins.errors(group(), group(rise=((1.0, 1.0), (1.0, 1.0)), fall=((-1.0, 0.0), (0.0, 0.0))), 1.0, 1.0)
+        twins.errors([group()], group(rise=((1.0, 1.0), (1.0, 1.0)), fall=((-1.0, 0.0), (0.0, 0.0))), 1.0, 1.0)
 
 
 def test_unknown_kit_unit_fails():

@@ -137,6 +137,48 @@ def arcs(cell):
     return found
 
 
+def held_states(cell, pin):
+    """States of the other inputs in which no output follows the pin, with each output's level."""
+    trees = {output: parse(function) for output, function in cell.outputs.items()}
+    others = [other for other in cell.inputs if other != pin]
+    found = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        state = dict(zip(others, levels))
+        low = {output: evaluate(tree, {**state, pin: 0}) for output, tree in trees.items()}
+        high = {output: evaluate(tree, {**state, pin: 1}) for output, tree in trees.items()}
+        if low == high:
+            found.append((state, {output: int(level) for output, level in low.items()}))
+    return found
+
+
+def switching_states(inputs, outputs, pin, text):
+    """The input states that a hidden group's when admits and in which an output follows the pin."""
+    guard = parse(text)
+    unknown = pins_of(guard) - set(inputs)
+    if unknown:
+        raise KatraceError(f"when {text!r} of {pin} names {', '.join(sorted(unknown))}, no input")
+    trees = [parse(function) for function in outputs.values()]
+    found = []
+    for levels in itertools.product((0, 1), repeat=len(inputs)):
+        state = dict(zip(inputs, levels))
+        if not evaluate(guard, state):
+            continue
+        if any(evaluate(tree, {**state, pin: 0}) != evaluate(tree, {**state, pin: 1}) for tree in trees):
+            found.append(state)
+    return found
+
+
+def hidden_when(cell, pin, state):
+    """The when of a hidden group, refused if it admits a state in which an output follows the pin,
+    because OpenSTA would add the group's energy to that pin's output events too."""
+    text = when(state)
+    wrong = switching_states(cell.inputs, cell.outputs, pin, text)
+    if wrong:
+        raise KatraceError(f"{cell.name}: hidden power of {pin} when {text!r} admits {when(wrong[0])}, "
+                           f"in which an output switches")
+    return text
+
+
 def worst(values):
     """The slowest of the side states' values at one point."""
     values = list(values)

@@ -63,20 +63,33 @@ class Bench:
             raise KatraceError(f"slew thresholds of {edge} give a span of {span}")
         return slew * 1e-9 * self.facts["slew_derate_from_library"] / span
 
-    def window(self, slew, load):
-        """(t_second, t_stop) of a transient with a rising then a falling edge, in s."""
+    def ramps(self, slew, count):
+        """Rail-to-rail times of count alternating edges, the first rising."""
         rise, fall = self.ramp(slew, "rise"), self.ramp(slew, "fall")
-        settle = 2 * max(rise, fall) + SETTLE_OHMS * (load * 1e-12 + SETTLE_PAD) + SETTLE_BASE
-        second = float(f"{LEAD + rise + settle:.9g}")
-        return second, float(f"{second + fall + settle:.9g}")
+        return [rise if number % 2 == 0 else fall for number in range(count)]
 
-    def edges(self, slew, load):
-        """The related pin's rising and falling edge of one transient."""
-        second, stop = self.window(slew, load)
-        rise, fall = self.ramp(slew, "rise"), self.ramp(slew, "fall")
-        settled = float(f"{second - STANDING * (second - LEAD - rise):.9g}")
-        end = float(f"{stop - BEFORE_STOP * (stop - second):.9g}")
-        return Edge("rise", 0.0, LEAD, LEAD + rise, second), Edge("fall", settled, second, second + fall, end)
+    def window(self, slew, load, count=2):
+        """Start of each of count alternating edges and the stop of the transient, in s."""
+        ramps = self.ramps(slew, count)
+        settle = 2 * max(ramps[:2]) + SETTLE_OHMS * (load * 1e-12 + SETTLE_PAD) + SETTLE_BASE
+        starts = [LEAD]
+        for ramp in ramps:
+            starts.append(float(f"{starts[-1] + ramp + settle:.9g}"))
+        return starts
+
+    def edges(self, slew, load, count=2):
+        """The related pin's alternating edges of one transient, the first rising."""
+        starts = self.window(slew, load, count)
+        ramps = self.ramps(slew, count)
+        found = []
+        for number, ramp in enumerate(ramps):
+            start = starts[number]
+            settled = 0.0 if number == 0 else float(f"{start - STANDING * (start - found[-1].ramp):.9g}")
+            end = starts[number + 1]
+            if number == count - 1:
+                end = float(f"{end - BEFORE_STOP * (end - start):.9g}")
+            found.append(Edge("rise" if number % 2 == 0 else "fall", settled, start, start + ramp, end))
+        return found
 
     def transient(self, points):
         inputs = [f"v{self.node(pin):<5} {self.node(pin):<5} 0  pwl(0 0 1e-9 0)" for pin in self.cell.inputs]
@@ -88,17 +101,23 @@ class Bench:
                             cell=self.cell.name, loads="\n".join(loads), meters="\n".join(power.meters([self.node(pin) for pin in self.cell.inputs])),
                             points="\n".join(points))
 
-    def setup(self, slew, levels, loads):
-        """Control lines that set one transient: input levels {pin: (before, after)} and loads in pF."""
-        second, stop = self.window(slew, max(loads.values()))
-        first, last = self.edges(slew, max(loads.values()))
+    def setup(self, slew, levels, loads, count=2):
+        """Control lines and edges of one transient of count edges. Each input starts at the first of
+        its levels {pin: (first, second)} and toggles at every edge where the two differ. Loads in pF."""
+        edges = self.edges(slew, max(loads.values()), count)
+        stop = self.window(slew, max(loads.values()), count)[-1]
         vdd = self.corner.vdd
         lines = []
         for pin in self.cell.inputs:
-            before, after = levels[pin][0] * vdd, levels[pin][1] * vdd
-            pairs = ((0, before), (first.start, before), (first.ramp, after), (last.settled, after),
-                     (last.start, after), (last.ramp, before), (last.end, before))
+            first, other = levels[pin][0] * vdd, levels[pin][1] * vdd
+            pairs, level = [(0, first)], first
+            for edge in edges:
+                if edge.settled:
+                    pairs.append((edge.settled, level))
+                level = other if level == first else first
+                pairs += [(edge.start, pairs[-1][1]), (edge.ramp, level)]
+            pairs.append((edges[-1].end, level))
             lines.append(f"alter @v{self.node(pin)}[pwl] = [ " + " ".join(f"{t:.9g} {v:.6g}" for t, v in pairs) + " ]")
         lines += [f"alter cl_{self.node(pin)} = {loads[pin] * 1e-12:.6g}" for pin in self.cell.outputs]
         lines.append(f"tran {stop / FIRST_STEP:.6g} {stop:.6g} 0 {stop / LARGEST_STEP:.6g}")
-        return lines, second, stop
+        return lines, edges

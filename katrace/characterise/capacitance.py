@@ -4,17 +4,17 @@
 import itertools
 
 from katrace import KatraceError
-from katrace.characterise.bench import LEAD
 
 
 def block(bench, tag, pin, state, slew, load):
     """The pin rises, then falls, with the other inputs held; charge of its source over each edge."""
     levels = {other: (state[other], state[other]) for other in state}
     levels[pin] = (0, 1)
-    lines, second, stop = bench.setup(slew, levels, {output: load for output in bench.cell.outputs})
+    lines, (rise, fall) = bench.setup(slew, levels, {output: load for output in bench.cell.outputs})
     node = bench.node(pin)
-    lines += [f"meas tran {tag}_qr integ i(v{node}) from={LEAD:.6g} to={second:.9g}",
-              f"meas tran {tag}_qf integ i(v{node}) from={second:.9g} to={stop:.9g}", "destroy all"]
+    stop = bench.window(slew, load)[-1]
+    lines += [f"meas tran {tag}_qr integ i(v{node}) from={rise.start:.6g} to={fall.start:.9g}",
+              f"meas tran {tag}_qf integ i(v{node}) from={fall.start:.9g} to={stop:.9g}", "destroy all"]
     return lines, [f"{tag}_qr", f"{tag}_qf"]
 
 

@@ -1,134 +1,433 @@
 # ------------------------------------------------------------------------------
-# cell.py  characterisation of one cell at one corner
+# cell.py  characterisation of one cell at one corner, round by round
 # ------------------------------------------------------------------------------
+import itertools
 import json
+import math
 import os
 import time
+from concurrent.futures import FIRST_COMPLETED, wait
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from katrace import KatraceError, corners, ngspice
-from katrace.characterise import capacitance, leakage, power, timing
-from katrace.characterise.arcs import arcs as cell_arcs, when
+from katrace.characterise import capacitance, hidden, leakage, power, timing
+from katrace.characterise.arcs import arcs as cell_arcs, held_states, hidden_when, when, worst
 from katrace.characterise.bench import Bench
-from katrace.characterise.grid import POWER_BOUND, ROUNDS, Refiner
+from katrace.characterise.grid import HIDDEN_BOUND, POWER_BOUND, ROUNDS, Refiner, Refiner1D, key
 from katrace.netlist import cell_set
 
+# An output event is measured after one unmeasured event of the same kind where that moves its
+# energy by more than this, found at one point of each arc and state (pJ, share).
+LEAD_FLOOR = 0.0001
+LEAD_SHARE = 0.005
 
-def characterise(job):
-    """Measured tables of one cell at one corner, written to build/char/CORNER/CELL.json."""
+
+@dataclass
+class Unit:
+    """One transient (or one deck) of a round and what its results feed."""
+    kind:  str
+    key:   tuple
+    lines: list
+    names: list
+    run:   object = None
+    deck:  str | None = None
+    count: int = 1
+    place: str = ""
+
+
+@dataclass
+class Arc:
+    """An arc's timing refiner, the per-state power refiners of a multi-state arc, and every run."""
+    arc:     object
+    timing:  Refiner
+    power:   dict
+    lead:    dict = field(default_factory=dict)
+    study:   dict = field(default_factory=dict)
+    runs:    dict = field(default_factory=dict)
+    timed:   bool = False
+    powered: set = field(default_factory=set)
+
+    @property
+    def done(self):
+        return self.timed and self.powered == set(self.power)
+
+
+class Work:
+    """The rounds of one cell at one corner. plan() gives the next round's units, take() reads
+    their results, and result() writes the stored tables once plan() has nothing left."""
+
+    def __init__(self, job):
+        self.job = job
+        self.seconds = 0.0
+        self.cell = cell_set()[job["cell"]]
+        self.corner = corners.corner(job["corner"])
+        facts = job["facts"]
+        self.index = facts["index"][self.cell.name]
+        self.bench = Bench(self.cell, self.corner, facts, Path(job["netlist"]), job["models"], tuple(job["ports"]))
+        self.light = self.index["load"][0]
+        rounds = job.get("rounds", ROUNDS)
+        self.round, self.transients, self.decks, self.planned = 0, 0, 0, 0
+        self.arcs = []
+        for arc in cell_arcs(self.cell):
+            single = len(arc.states) == 1
+            bounds = {name: POWER_BOUND for name in power.POWER} if single else {}
+            refiners = {} if single else {
+                number: Refiner(self.index["slew"], self.index["load"], rounds=rounds,
+                                bounds={name: POWER_BOUND for name in power.POWER})
+                for number in range(len(arc.states))}
+            self.arcs.append(Arc(arc, Refiner(self.index["slew"], self.index["load"], rounds=rounds, bounds=bounds),
+                                 refiners))
+        self.hidden = []
+        for pin in self.cell.inputs:
+            for state, held in held_states(self.cell, pin):
+                self.hidden.append({"pin": pin, "state": state, "held": held,
+                                    "when": hidden_when(self.cell, pin, state),
+                                    "refiner": Refiner1D(self.index["slew"], rounds=rounds, bound=HIDDEN_BOUND),
+                                    "done": False})
+        self.capacitances, self.states, self.leakage = {}, None, None
+
+    # ------------------------------------------------------------------------------
+    # planning
+    # ------------------------------------------------------------------------------
+    def plan(self):
+        """The units of the next round, empty once every table holds."""
+        units = []
+        if self.round == 0:
+            units += self.study_units() + self.capacitance_units() + [self.leakage_unit()]
+        else:
+            for number, entry in enumerate(self.arcs):
+                if not entry.done:
+                    units += self.arc_units(number, entry)
+        for number, entry in enumerate(self.hidden):
+            if not entry["done"]:
+                for slew in entry["refiner"].wanted():
+                    tag = f"h{number}_{len(units)}"
+                    lines, names, toggle = hidden.block(self.bench, tag, entry["pin"], entry["state"], entry["held"],
+                                                       slew, self.light)
+                    units.append(Unit("hidden", (number, slew), lines, names, toggle))
+        self.planned += sum(unit.count for unit in units)
+        return units
+
+    def study_units(self):
+        """Each arc and state with and without a leading event, at the middle slew and lightest load."""
+        slew, load = key(self.index["slew"][len(self.index["slew"]) // 2]), key(self.light)
+        units = []
+        for number, entry in enumerate(self.arcs):
+            for state_number, state in enumerate(entry.arc.states):
+                for lead in (False, True):
+                    tag = f"s{number}_{state_number}_{int(lead)}"
+                    lines, names, run = timing.block(self.bench, tag, entry.arc, state, slew, load, self.light, lead)
+                    units.append(Unit("study", (number, state_number, lead, (slew, load)), lines, names, run))
+        return units
+
+    def capacitance_units(self):
+        slew = self.index["slew"][len(self.index["slew"]) // 2]
+        load = self.index["load"][len(self.index["load"]) // 2]
+        self.capacitance_point = {"slew": slew, "load": load}
+        units = []
+        for pin in self.cell.inputs:
+            for state in capacitance.states(self.cell, pin):
+                tag = f"c{len(units)}"
+                lines, names = capacitance.block(self.bench, tag, pin, state, slew, load)
+                units.append(Unit("capacitance", (pin, tag), lines, names))
+        return units
+
+    def leakage_unit(self):
+        self.states = leakage.input_states(self.cell)
+        names = [f"leak_{number}" for number in range(len(self.states))]
+        return Unit("leakage", (), [], names, deck=leakage.deck(self.bench, self.states), count=0)
+
+    def arc_units(self, number, entry):
+        """The runs that the timing refiner and the per-state power refiners still need."""
+        wanted = set()
+        for state_number, refiner in entry.power.items():
+            if state_number not in entry.powered:
+                wanted |= {(state_number, point) for point in refiner.wanted()}
+        if not entry.timed:
+            for point in entry.timing.wanted():
+                wanted |= {(state_number, point) for state_number in self.timing_states(entry, point)}
+        units = []
+        for state_number, point in sorted(wanted):
+            if state_number in entry.runs.get(point, {}):
+                continue
+            tag = f"p{number}_{len(units)}"
+            lines, names, run = timing.block(self.bench, tag, entry.arc, entry.arc.states[state_number],
+                                             point[0], point[1], self.light, entry.lead[state_number])
+            units.append(Unit("arc", (number, state_number, point), lines, names, run))
+        return units
+
+    def timing_states(self, entry, point):
+        """The side states to simulate for the timing tables at a point: every state on the base
+        grid, else the states that were slowest at the grid points around it."""
+        every = range(len(entry.arc.states))
+        slews, loads = entry.timing.slews, entry.timing.loads
+        around = list(itertools.product(bracket(slews, point[0]), bracket(loads, point[1])))
+        base = key(point[0]) in map(key, self.index["slew"]) and key(point[1]) in map(key, self.index["load"])
+        if base or any(corner not in entry.runs for corner in around):
+            return list(every)
+        return sorted(set().union(*(slowest_states(entry.runs[corner]) for corner in around)))
+
+    # ------------------------------------------------------------------------------
+    # results
+    # ------------------------------------------------------------------------------
+    def take(self, units, found):
+        """Read one round's results and judge every refiner."""
+        for unit in units:
+            self.transients += unit.count
+            place = unit.place
+            if unit.kind in ("study", "arc"):
+                at = f" at slew {unit.key[-1][0]:.6g} ns, load {unit.key[-1][1]:.6g} pF{place}"
+                values = timing.tables(self.bench, unit.run, found, at)
+                if unit.kind == "study":
+                    number, state_number, lead, point = unit.key
+                    self.arcs[number].study.setdefault(state_number, {})[lead] = (point, values)
+                else:
+                    number, state_number, point = unit.key
+                    self.arcs[number].runs.setdefault(point, {})[state_number] = values
+            elif unit.kind == "hidden":
+                number, slew = unit.key
+                values = hidden.tables(self.bench, unit.run, found, f" at slew {slew:.6g} ns{place}")
+                self.hidden[number]["refiner"].take({slew: values})
+            elif unit.kind == "capacitance":
+                pin, tag = unit.key
+                self.capacitances.setdefault(pin, []).append(
+                    capacitance.capacitance(self.bench, tag, found, f" on {pin}{place}"))
+            elif unit.kind == "leakage":
+                self.leakage = leakage.values(self.bench, self.states, found)
+        if self.round == 0:
+            self.decide_leads()
+        else:
+            for entry in self.arcs:
+                if not entry.done:
+                    self.judge(entry)
+        for entry in self.hidden:
+            if not entry["done"]:
+                try:
+                    entry["done"] = entry["refiner"].step()
+                except KatraceError as error:
+                    raise KatraceError(f"{self.cell.name} at {self.corner.name}, hidden power of {entry['pin']} "
+                                       f"when {entry['when']}: {error}") from None
+        self.round += 1
+
+    def decide_leads(self):
+        """Measure an arc and state after a leading event wherever that moves the energy."""
+        for entry in self.arcs:
+            for state_number, runs in entry.study.items():
+                (point, plain), (_, led) = runs[False], runs[True]
+                entry.lead[state_number] = needs_lead(plain, led)
+                entry.runs.setdefault(point, {})[state_number] = led if entry.lead[state_number] else plain
+
+    def judge(self, entry):
+        arc = entry.arc
+        try:
+            if not entry.timed:
+                entry.timing.take({point: self.point_values(entry, point) for point in entry.timing.wanted()})
+                entry.timed = entry.timing.step()
+            for state_number, refiner in entry.power.items():
+                if state_number in entry.powered:
+                    continue
+                refiner.take({point: {name: entry.runs[point][state_number][name] for name in power.POWER}
+                              for point in refiner.wanted()})
+                if refiner.step():
+                    entry.powered.add(state_number)
+        except KatraceError as error:
+            raise KatraceError(f"{self.cell.name} at {self.corner.name}, {arc.related} to {arc.output}: "
+                               f"{error}") from None
+
+    def point_values(self, entry, point):
+        """Timing of the slowest state simulated at a point, and the energy of a single-state arc."""
+        per_state = entry.runs[point]
+        values = timing.slowest(per_state.values())
+        if not entry.power:
+            (only,) = per_state.values()
+            values.update({name: only[name] for name in power.POWER})
+        return values
+
+    # ------------------------------------------------------------------------------
+    # stored tables
+    # ------------------------------------------------------------------------------
+    def result(self):
+        """Write build/char/CORNER/CELL.json and return a summary."""
+        cell, corner = self.cell, self.corner
+        pins = {}
+        for pin in cell.inputs:
+            rise, fall = capacitance.largest(self.capacitances[pin])
+            pins[pin] = {"direction": "input", "rise_capacitance": rise, "fall_capacitance": fall,
+                         "capacitance": max(rise, fall), "max_transition": max(self.index["slew"]),
+                         "power": [{"when": entry["when"], "held": entry["held"],
+                                    "tables": {name: {"index_1": entry["refiner"].slews,
+                                                      "values": entry["refiner"].table(name)}
+                                               for name in power.POWER}}
+                                   for entry in self.hidden if entry["pin"] == pin]}
+        for pin, function in cell.outputs.items():
+            pins[pin] = {"direction": "output", "function": function, "max_capacitance": max(self.index["load"])}
+        arcs = []
+        for entry in self.arcs:
+            arc, refiner = entry.arc, entry.timing
+            if entry.power:
+                groups = [{"when": when(arc.states[number]), "states": [when(arc.states[number])],
+                           "tables": {name: {"index_1": state_refiner.slews, "index_2": state_refiner.loads,
+                                             "values": state_refiner.table(name)} for name in power.POWER}}
+                          for number, state_refiner in entry.power.items()]
+            else:
+                groups = [{"when": arc.when, "states": [when(state) for state in arc.states],
+                           "tables": {name: {"index_1": refiner.slews, "index_2": refiner.loads,
+                                             "values": refiner.table(name)} for name in power.POWER}}]
+            arcs.append({"output": arc.output, "related": arc.related, "sense": arc.sense, "when": arc.when,
+                         "states": [when(state) for state in arc.states],
+                         "tables": {name: {"index_1": refiner.slews, "index_2": refiner.loads,
+                                           "values": refiner.table(name)} for name in timing.TABLES},
+                         "slowest": self.slowest_counts(entry),
+                         "lead": [{"when": when(state), "lead": entry.lead[number],
+                                   "moved": max(abs(entry.study[number][False][1][name]
+                                                    - entry.study[number][True][1][name]) for name in power.POWER)}
+                                  for number, state in enumerate(arc.states)],
+                         "power": groups, "rounds": refiner.round})
+        result = {
+            "cell": cell.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+            "area": self.job["area"], "pins": pins,
+            "leakage": [{"when": text, "value": value} for text, value in self.leakage],
+            "cell_leakage_power": sum(value for _, value in self.leakage) / len(self.leakage),
+            "arcs": arcs,
+            "capacitance_point": self.capacitance_point,
+            "runs": {"transients": self.transients, "decks": self.decks},
+        }
+        path = Path(self.job["build"]) / "char" / corner.name / f"{cell.name}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial = path.with_suffix(f".json.{os.getpid()}")
+        partial.write_text(json.dumps(result, indent=1))
+        partial.replace(path)
+        return {"cell": cell.name, "corner": corner.name, "transients": self.transients, "decks": self.decks,
+                "rounds": self.round, "seconds": self.seconds}
+
+    def slowest_counts(self, entry):
+        """How many points of the timing index each state was slowest at, per table."""
+        counts = {}
+        for point in itertools.product(entry.timing.slews, entry.timing.loads):
+            for name in timing.TABLES:
+                per_state = entry.runs[point]
+                top = max(per_state, key=lambda number: per_state[number][name])
+                text = when(entry.arc.states[top])
+                counts.setdefault(name, {}).setdefault(text, 0)
+                counts[name][text] += 1
+        return counts
+
+
+def needs_lead(plain, led):
+    """Whether a leading event moves either energy of an arc by more than the bound."""
+    moved = max(abs(plain[name] - led[name]) for name in power.POWER)
+    size = max(abs(led[name]) for name in power.POWER)
+    return moved > max(LEAD_SHARE * size, LEAD_FLOOR)
+
+
+def bracket(index, value):
+    """The index values around a value, or the value itself where it lies on the index."""
+    value = key(value)
+    if value in index:
+        return [value]
+    above = [at for at in index if at > value]
+    below = [at for at in index if at < value]
+    if not above or not below:
+        raise KatraceError(f"{value} lies outside the index {index[0]} to {index[-1]}")
+    return [below[-1], above[0]]
+
+
+def slowest_states(per_state):
+    """The states that are slowest in any timing table, from {state number: values}."""
+    found = set()
+    for name in timing.TABLES:
+        top = worst(values[name] for values in per_state.values())
+        found |= {number for number, values in per_state.items() if values[name] == top}
+    return found
+
+
+# ------------------------------------------------------------------------------
+# work units over the pool
+# ------------------------------------------------------------------------------
+CHUNK = 64
+
+
+def chunks(units, size=CHUNK):
+    """Units in groups of at most size transients, as even as they can be. A unit with its own deck
+    goes alone."""
+    if size < 1:
+        raise KatraceError(f"a chunk of {size} transients holds nothing")
+    alone = [[unit] for unit in units if unit.deck]
+    rest = [unit for unit in units if not unit.deck]
+    count = math.ceil(len(rest) / size) if rest else 0
+    return alone + [rest[number::count] for number in range(count)]
+
+
+def following(ready, busy):
+    """Where in the ready chunks ((transients, inputs), job, ...) the next one to run lies. Every
+    cell and corner with work takes its turn, so that each advances round by round, and among
+    equals the largest chunk goes first."""
+    if not ready:
+        raise KatraceError("no chunk is ready")
+    return min(range(len(ready)), key=lambda at: (busy.count(ready[at][1]), -ready[at][0][0], -ready[at][0][1], at))
+
+
+def run_chunk(task):
+    """One chunk's deck in this worker's run folder: its results, folder and seconds."""
+    text, names, stem, build = task
     started = time.monotonic()
-    cell = cell_set()[job["cell"]]
-    corner = corners.corner(job["corner"])
-    facts = job["facts"]
-    index = facts["index"][cell.name]
-    bench = Bench(cell, corner, facts, Path(job["netlist"]), job["models"], tuple(job["ports"]))
-    folder = ngspice.run_folder(job["build"])
-    stem = f"{cell.name}.{corner.name}"
-    light = index["load"][0]
-
-    # timing and energy, refined round by round
-    arcs = single_state_arcs(cell)
-    bounds = {name: POWER_BOUND for name in power.POWER}
-    refiners = [Refiner(index["slew"], index["load"], rounds=job.get("rounds", ROUNDS), bounds=bounds) for _ in arcs]
-    done = [False] * len(arcs)
-    transients, decks, round_number = 0, 0, 0
-    while not all(done):
-        lines, names, plan = [], [], []
-        for number, (arc, refiner) in enumerate(zip(arcs, refiners)):
-            if done[number]:
-                continue
-            for point in refiner.wanted():
-                for state in arc.states:
-                    block, wanted, run = timing.block(bench, f"p{len(plan)}", arc, state, point[0], point[1], light)
-                    lines += block
-                    names += wanted
-                    plan.append((number, point, run))
-        found = {}
-        deck = f"{stem}.timing{round_number}"
-        if plan:
-            found = run_blocks(bench, lines, names, folder, deck)
-            transients += len(plan)
-            decks += 1
-        measured = {}
-        for number, point, run in plan:
-            place = f" at slew {point[0]:.6g} ns, load {point[1]:.6g} pF in {folder}/{deck}.sp, see {deck}.log"
-            measured.setdefault(number, {}).setdefault(point, []).append(timing.tables(bench, run, found, place))
-        for number, refiner in enumerate(refiners):
-            if done[number]:
-                continue
-            refiner.take({point: point_values(states) for point, states in measured.get(number, {}).items()})
-            done[number] = refiner.step()
-        round_number += 1
-
-    # input capacitance, at the middle slew and load of the twin's index
-    slew, load = index["slew"][len(index["slew"]) // 2], index["load"][len(index["load"]) // 2]
-    lines, names, plan = [], [], []
-    for pin in cell.inputs:
-        for state in capacitance.states(cell, pin):
-            tag = f"c{len(plan)}"
-            block, wanted = capacitance.block(bench, tag, pin, state, slew, load)
-            lines += block
-            names += wanted
-            plan.append((pin, tag))
-    found = run_blocks(bench, lines, names, folder, f"{stem}.capacitance")
-    transients += len(plan)
-    decks += 1
-    pins = {pin: {"direction": "input"} for pin in cell.inputs}
-    for pin in cell.inputs:
-        rise, fall = capacitance.largest(capacitance.capacitance(bench, tag, found, f" on {pin}")
-                                         for name, tag in plan if name == pin)
-        pins[pin].update(rise_capacitance=rise, fall_capacitance=fall, capacitance=max(rise, fall),
-                         max_transition=max(index["slew"]))
-    for pin, function in cell.outputs.items():
-        pins[pin] = {"direction": "output", "function": function, "max_capacitance": max(index["load"])}
-
-    # leakage
-    states = leakage.leakage(bench, folder, f"{stem}.leakage")
-    decks += 1
-
-    result = {
-        "cell": cell.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
-        "area": job["area"], "pins": pins,
-        "leakage": [{"when": text, "value": value} for text, value in states],
-        "cell_leakage_power": sum(value for _, value in states) / len(states),
-        "arcs": [{"output": arc.output, "related": arc.related, "sense": arc.sense, "when": arc.when,
-                  "states": [when(state) for state in arc.states],
-                  "tables": {name: {"index_1": refiner.slews, "index_2": refiner.loads, "values": refiner.table(name)}
-                             for name in timing.TABLES},
-                  "power": [{"when": arc.when, "states": [when(state) for state in arc.states],
-                             "tables": {name: {"index_1": refiner.slews, "index_2": refiner.loads,
-                                               "values": refiner.table(name)} for name in power.POWER}}],
-                  "rounds": refiner.round}
-                 for arc, refiner in zip(arcs, refiners)],
-        "capacitance_point": {"slew": slew, "load": load},
-        "runs": {"transients": transients, "decks": decks},
-    }
-    path = Path(job["build"]) / "char" / corner.name / f"{cell.name}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(f".json.{os.getpid()}")
-    partial.write_text(json.dumps(result, indent=1))
-    partial.replace(path)
-    return {"cell": cell.name, "corner": corner.name, "transients": transients, "decks": decks,
-            "rounds": max(refiner.round for refiner in refiners), "seconds": time.monotonic() - started}
+    folder = ngspice.run_folder(build)
+    found = ngspice.measure(text, names, folder, stem)
+    return found, str(folder), time.monotonic() - started
 
 
-def single_state_arcs(cell):
-    """The arcs of a cell, refused while one of them has more than one side state, since the
-    internal power of each state under its own when is not built."""
-    arcs = cell_arcs(cell)
-    for arc in arcs:
-        if len(arc.states) > 1:
-            raise KatraceError(f"{cell.name}: arc {arc.related} to {arc.output} has {len(arc.states)} side states, "
-                               f"and internal power per side state is not built")
-    return arcs
+def characterise(jobs, workers, build, report=print):
+    """Characterise every job (a cell at a corner) over the workers, chunk by chunk, and return
+    each job's summary in order."""
+    works = [Work(job) for job in jobs]
+    summaries = [None] * len(works)
+    ready, rounds = [], {}
 
+    def plan(number):
+        work = works[number]
+        units = work.plan()
+        if not units:
+            summaries[number] = work.result()
+            report(f"{work.cell.name} at {work.corner.name}: done, {work.transients} transients in {work.decks} "
+                   f"decks, {work.round} rounds, {work.seconds:.1f} s of one core")
+            return
+        groups = chunks(units)
+        rounds[number] = {"units": units, "found": {}, "left": len(groups)}
+        size = len(work.bench.cell.inputs)
+        for part, group in enumerate(groups):
+            text = group[0].deck or work.bench.transient([line for unit in group for line in unit.lines])
+            names = [name for unit in group for name in unit.names]
+            stem = f"{work.cell.name}.{work.corner.name}.r{work.round}.{part}"
+            ready.append(((sum(unit.count for unit in group), size), number, group, (text, names, stem, str(build))))
 
-def point_values(per_state):
-    """Timing of the slowest side state and the energy of the arc's one state, at one point."""
-    values = timing.slowest(per_state)
-    (only,) = per_state
-    values.update({name: only[name] for name in power.POWER})
-    return values
+    for number in range(len(works)):
+        plan(number)
+    with ngspice.executor(workers, build) as pool:
+        running = {}
+        while ready or running:
+            while ready and len(running) < workers:
+                _, number, group, task = ready.pop(following(ready, [entry[0] for entry in running.values()]))
+                running[pool.submit(run_chunk, task)] = (number, group, task[2])
+            finished, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in finished:
+                number, group, stem = running.pop(future)
+                found, folder, seconds = future.result()
+                work, entry = works[number], rounds[number]
+                work.seconds += seconds
+                work.decks += 1
+                for unit in group:
+                    unit.place = f" in {folder}/{stem}.sp, see {stem}.log"
+                entry["found"].update(found)
+                entry["left"] -= 1
+                if entry["left"]:
+                    continue
+                work.take(entry["units"], entry["found"])
+                plan(number)
+                if summaries[number] is None:
+                    report(f"{work.cell.name} at {work.corner.name}, round {work.round - 1} done: "
+                           f"{work.transients} of {work.planned} transients")
+    return summaries
 
 
 def run_blocks(bench, lines, names, folder, stem):

@@ -10,8 +10,10 @@ MISS_PCT = 2.0
 MISS_NS  = 0.0008
 ROUNDS   = 4
 
-# Energy tables are refined at half of the power bound of 5% or 5 fJ, in pJ.
-POWER_BOUND = (2.5, 0.0025)
+# Energy tables are refined at half of the power bound of 5% or 5 fJ, in pJ, and hidden
+# energies at half of the project's own 5% or 0.5 fJ.
+POWER_BOUND  = (2.5, 0.0025)
+HIDDEN_BOUND = (2.5, 0.00025)
 
 
 def key(value):
@@ -36,6 +38,13 @@ def bilinear(index_1, index_2, values, x, y):
     u, v = (x - x0) / (x1 - x0), (y - y0) / (y1 - y0)
     return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+def linear(index, values, x):
+    """A 1-D table at x, interpolated as OpenSTA does."""
+    i = interval(index, x)
+    u = (x - index[i]) / (index[i + 1] - index[i])
+    return (1 - u) * values[i] + u * values[i + 1]
 
 
 def missed(simulated, interpolated, pct=MISS_PCT, floor=MISS_NS):
@@ -137,5 +146,55 @@ class Refiner:
         slews, loads = self.slews, self.loads
         self.slews = sorted(set(slews) | {midpoint(slews[i], slews[i + 1]) for i in bad_slews})
         self.loads = sorted(set(loads) | {midpoint(loads[j], loads[j + 1]) for j in bad_loads})
+        self.round += 1
+        return False
+
+
+class Refiner1D:
+    """Grows the slew index of a 1-D table until linear interpolation holds at every midpoint."""
+
+    def __init__(self, slews, rounds=ROUNDS, bound=HIDDEN_BOUND):
+        self.slews = sorted(map(key, slews))
+        self.rounds, self.bound = rounds, bound
+        self.known, self.round, self.last = {}, 0, None
+
+    def probes(self):
+        return self.slews + [midpoint(a, b) for a, b in zip(self.slews, self.slews[1:])]
+
+    def wanted(self):
+        return [slew for slew in self.probes() if slew not in self.known]
+
+    def take(self, results):
+        for slew, tables in results.items():
+            self.known[key(slew)] = dict(tables)
+
+    def table(self, name):
+        return [self.known[slew][name] for slew in self.slews]
+
+    def step(self):
+        """Judge the midpoints and insert them where they miss. True once nothing misses."""
+        missing = self.wanted()
+        if missing:
+            raise KatraceError(f"{len(missing)} probe slews were not simulated, first {missing[0]}")
+        slews = self.slews
+        names = sorted(self.known[slews[0]])
+        bad, worst = set(), None
+        for i, (a, b) in enumerate(zip(slews, slews[1:])):
+            middle = midpoint(a, b)
+            for name in names:
+                simulated, interpolated = self.known[middle][name], linear(slews, self.table(name), middle)
+                if missed(simulated, interpolated, *self.bound):
+                    bad.add(i)
+                    error = abs(simulated - interpolated)
+                    if worst is None or error > worst[0]:
+                        worst = (error, name, middle, simulated, interpolated)
+        self.last = worst
+        if not worst:
+            return True
+        if self.round >= self.rounds:
+            error, name, slew, simulated, interpolated = worst
+            raise KatraceError(f"{name} still misses after {self.rounds} rounds: {interpolated:.6g} against "
+                               f"{simulated:.6g} pJ at slew {slew:.6g} ns")
+        self.slews = sorted(set(slews) | {midpoint(slews[i], slews[i + 1]) for i in bad})
         self.round += 1
         return False

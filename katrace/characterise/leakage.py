@@ -29,11 +29,8 @@ def deck(bench, states):
                         states="\n".join(blocks))
 
 
-def leakage(bench, folder, stem):
-    """[(when, nW)] over every input state, from all supplies."""
-    states = input_states(bench.cell)
-    names = [f"leak_{number}" for number in range(len(states))]
-    found = ngspice.measure(deck(bench, states), names, folder, stem)
+def values(bench, states, found):
+    """[(when, nW)] of each state from the deck's results."""
     result = []
     for number, state in enumerate(states):
         watts = found[f"leak_{number}"]
@@ -41,3 +38,10 @@ def leakage(bench, folder, stem):
             raise KatraceError(f"{bench.cell.name}: state {when(state)} returns {watts:.4g} W to the supplies")
         result.append((when(state), watts * 1e9))
     return result
+
+
+def leakage(bench, folder, stem):
+    """[(when, nW)] over every input state, from all supplies."""
+    states = input_states(bench.cell)
+    names = [f"leak_{number}" for number in range(len(states))]
+    return values(bench, states, ngspice.measure(deck(bench, states), names, folder, stem))

@@ -14,7 +14,8 @@ OTHER  = {"rise": "fall", "fall": "rise"}
 
 @dataclass(frozen=True)
 class Run:
-    """One transient of an arc: the related pin rises, then falls, in one side state."""
+    """One transient of an arc: the related pin rises, then falls, in one side state, after an
+    unmeasured rise and fall where the state leaves a node floating. edges holds the measured two."""
     tag:   str
     arc:   object
     loads: dict
@@ -27,13 +28,13 @@ def edges(arc):
     return first, OTHER[first]
 
 
-def block(bench, tag, arc, state, slew, load, light):
+def block(bench, tag, arc, state, slew, load, light, lead=False):
     """Control lines, result names and the run of one transient."""
     levels = {pin: (state[pin], state[pin]) for pin in state}
     levels[arc.related] = (0, 1)
     loads = {pin: (load if pin == arc.output else light) for pin in bench.cell.outputs}
-    lines, _, _ = bench.setup(slew, levels, loads)
-    run = Run(tag, arc, loads, bench.edges(slew, max(loads.values())))
+    lines, found = bench.setup(slew, levels, loads, 4 if lead else 2)
+    run = Run(tag, arc, loads, tuple(found[-2:]))
     related, output = bench.node(arc.related), bench.node(arc.output)
     names = []
     for number, (edge, out_edge) in enumerate(zip(run.edges, edges(arc)), 1):

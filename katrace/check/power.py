@@ -12,13 +12,15 @@ from pathlib import Path
 
 from katrace import KatraceError, liberty, ngspice, project
 from katrace.characterise.arcs import evaluate, parse, pins_of
-from katrace.characterise.grid import bilinear
+from katrace.characterise.grid import bilinear, linear
 from katrace.characterise.power import METER, balance, meters
 from katrace.kit import read_subckts
 
-# Bound of the specification: 5% or 5 fJ, whichever is larger
+# Bound of the specification, 5% or 5 fJ, whichever is larger, and the project's own floor
+# for hidden power, whose energies mostly lie under 5 fJ
 BOUND_PCT = 5.0
 BOUND_PJ  = 0.005
+HIDDEN_PJ = 0.0005
 
 # Unseen points of each table: drawn inside an interval but away from its ends and from the
 # midpoint, which refinement simulated. Two lie anywhere, one in the last slew interval and
@@ -27,13 +29,16 @@ SEED      = 1
 SPOTS     = ((0.15, 0.4), (0.6, 0.85))
 FREE      = 2
 
-# One edge a transient. The input holds until LEAD, ramps, and the window closes after a
-# settle longer than the characteriser's, at which the output must lie within SETTLED of its rail.
+# Three edges a transient, of which the last is measured, so that it follows one unmeasured
+# event of the same kind. The input holds until LEAD, and each edge settles longer than the
+# characteriser's. The outputs must lie within SETTLED of their rails as the window closes.
 LEAD        = 0.1e-9
 SETTLE_OHMS = 200e3
 SETTLE_PAD  = 50e-15
 SETTLE_BASE = 1e-9
 SETTLED     = 1e-3
+EDGES       = 3
+STANDING    = 0.1
 
 @dataclass(frozen=True)
 class Point:
@@ -45,6 +50,9 @@ class Point:
     slew:    float
     load:    float
     table:   float
+    klass:   str = "output"
+    state:   tuple = ()
+    held:    tuple = ()
 
 
 def unseen(index_1, index_2, seed):
@@ -88,11 +96,72 @@ def side_state(cell, pin, related, when):
     return found[0]
 
 
-def points(library, seed=SEED):
-    """Every unseen point of every output internal_power table of the library."""
+def unseen_slews(index, seed):
+    """Slews off the grid, one of them in the last interval."""
+    chooser = random.Random(seed)
+    found = []
+    for number in range(FREE + 1):
+        at = len(index) - 2 if number == FREE else chooser.randrange(len(index) - 1)
+        low, high = chooser.choice(SPOTS)
+        found.append(index[at] + chooser.uniform(low, high) * (index[at + 1] - index[at]))
+    return found
+
+
+def pins_by_direction(cell, direction):
+    return [name for name, data in cell["pins"].items() if data["direction"] == direction]
+
+
+def held_states(cell, group):
+    """The other inputs' states that a hidden group's when admits, each with the outputs' held
+    levels, and the states it admits in which an output follows the pin."""
+    inputs, outputs = pins_by_direction(cell, "input"), pins_by_direction(cell, "output")
+    functions = {pin: cell["pins"][pin].get("function") for pin in outputs}
+    missing = sorted(pin for pin, function in functions.items() if not function)
+    if missing:
+        raise KatraceError(f"{cell['name']}: output {', '.join(missing)} has no function")
+    pin, text = group["pin"], group["when"]
+    if not text:
+        raise KatraceError(f"{cell['name']} {pin}: hidden power without a when")
+    guard = parse(text)
+    if not pins_of(guard) <= set(inputs):
+        raise KatraceError(f"{cell['name']} {pin}: when {text!r} names a pin that is no input")
+    if pin in pins_of(guard):
+        raise KatraceError(f"{cell['name']} {pin}: the when {text!r} of its hidden power names the pin itself")
+    trees = {output: parse(function) for output, function in functions.items()}
+    others = [name for name in inputs if name != pin]
+    held, switching = [], []
+    for number in range(2 ** len(others)):
+        state = {name: (number >> bit) & 1 for bit, name in enumerate(others)}
+        if not evaluate(guard, state):
+            continue
+        low = {output: int(evaluate(tree, {**state, pin: 0})) for output, tree in trees.items()}
+        high = {output: int(evaluate(tree, {**state, pin: 1})) for output, tree in trees.items()}
+        (held if low == high else switching).append((state, low))
+    return held, switching
+
+
+def wrong_whens(library):
+    """Hidden groups whose when admits a state in which an output switches, as text."""
     found = []
     for cell in library["cells"]:
         for group in cell["power"]:
+            if cell["pins"][group["pin"]]["direction"] == "input":
+                _, switching = held_states(cell, group)
+                found += [f"{cell['name']} {group['pin']} when {group['when']} admits "
+                          + "&".join(f"{name}={level}" for name, level in state.items())
+                          for state, _ in switching]
+    return found
+
+
+def points(library, seed=SEED):
+    """Every unseen point of every internal_power table of the library. A hidden group whose when
+    admits a switching state has no event to simulate and is left to wrong_whens."""
+    found = []
+    for cell in library["cells"]:
+        for group in cell["power"]:
+            if cell["pins"][group["pin"]]["direction"] == "input":
+                found += hidden_points(cell, group, seed)
+                continue
             if not cell["pins"][group["pin"]].get("function"):
                 raise KatraceError(f"{cell['name']} {group['pin']}: internal power on a pin with no function")
             for kind in ("rise_power", "fall_power"):
@@ -104,8 +173,30 @@ def points(library, seed=SEED):
                     value = bilinear(table["index_1"], table["index_2"], table["values"], slew, load)
                     found.append(Point(cell["name"], group["pin"], group["related"], group["when"], kind,
                                        slew, load, value))
-    if not found:
+    if not any(cell["power"] for cell in library["cells"]):
         raise KatraceError("the library holds no internal_power table")
+    return found
+
+
+def hidden_points(cell, group, seed):
+    """Unseen slews of a hidden group in each held state, and one slew of its grid to measure the
+    scatter between two runs of the same event."""
+    held, switching = held_states(cell, group)
+    if switching:
+        return []
+    found = []
+    for kind in ("rise_power", "fall_power"):
+        table = group.get(kind)
+        if not table or "index_2" in table:
+            raise KatraceError(f"{cell['name']} {group['pin']} when {group['when']}: no 1-D {kind} table")
+        index, values = table["index_1"], table["values"][0]
+        key = f"{seed}:{cell['name']}:{group['pin']}:{group['when']}:{kind}"
+        slews = [(slew, "hidden") for slew in unseen_slews(index, key)] + [(index[len(index) // 2], "repeat")]
+        for state, levels in held:
+            for slew, klass in slews:
+                found.append(Point(cell["name"], group["pin"], group["pin"], group["when"], kind, slew, 0.0,
+                                   linear(index, values, slew), klass, tuple(sorted(state.items())),
+                                   tuple(sorted(levels.items()))))
     return found
 
 
@@ -115,61 +206,78 @@ def ramp(header, slew, edge):
 
 
 def runs(library, cell, chosen, vdd):
-    """Control lines of one transient for each point, and the result names and loads of each."""
+    """Control lines of one transient for each point, and what each needs to be read."""
     lines, plan = [], []
     header, scale = library["header"], library["scale"]
-    inputs = [name for name, data in cell["pins"].items() if data["direction"] == "input"]
-    outputs = [name for name, data in cell["pins"].items() if data["direction"] == "output"]
+    inputs, outputs = pins_by_direction(cell, "input"), pins_by_direction(cell, "output")
     lightest = {pin: min(min(group["rise_power"]["index_2"]) for group in cell["power"] if group["pin"] == pin)
                 for pin in outputs if any(group["pin"] == pin for group in cell["power"])}
     for number, point in enumerate(chosen):
-        state, _, high = side_state(cell, point.pin, point.related, point.when)
-        rising_out = point.kind == "rise_power"
-        related_from = 0 if (high == rising_out) else 1
-        edge = "rise" if related_from == 0 else "fall"
+        if point.klass == "output":
+            state, _, high = side_state(cell, point.pin, point.related, point.when)
+            rising_out = point.kind == "rise_power"
+            first = 0 if (high == rising_out) else 1
+        else:
+            state = dict(point.state)
+            first = 0 if point.kind == "rise_power" else 1
+        edge = "rise" if first == 0 else "fall"
         seconds = ramp(header, point.slew, edge) * scale["time"]
         load = point.load * scale["cap"]
         loads = {pin: (load if pin == point.pin else lightest.get(pin, 0.0) * scale["cap"]) for pin in outputs}
-        end = LEAD + 2 * seconds + SETTLE_OHMS * (max(loads.values()) + SETTLE_PAD) + SETTLE_BASE
+        settle = 2 * seconds + SETTLE_OHMS * (max(loads.values()) + SETTLE_PAD) + SETTLE_BASE
+        starts = [LEAD + edge_number * (seconds + settle) for edge_number in range(EDGES)]
+        start, end = starts[-1], starts[-1] + seconds + settle
         tag = f"k{number}"
         for pin in inputs:
-            before = state.get(pin, related_from) * vdd
-            after = (1 - related_from) * vdd if pin == point.related else before
-            pairs = ((0, before), (LEAD, before), (LEAD + seconds, after), (end, after))
+            level = state.get(pin, first) * vdd
+            pairs = [(0, level)]
+            for at in starts:
+                other = (1 - first) * vdd if level == first * vdd else first * vdd
+                after = other if pin == point.related else level
+                pairs += [(at, level), (at + seconds, after)]
+                level = after
+            pairs.append((end, level))
             lines.append(f"alter @v{pin.lower()}[pwl] = [ " + " ".join(f"{t:.9g} {v:.6g}" for t, v in pairs) + " ]")
         lines += [f"alter cl_{pin.lower()} = {value:.6g}" for pin, value in loads.items()]
-        node = point.pin.lower()
-        lines += [f"tran {end / 2000:.6g} {end * 1.001:.6g} 0 {end / 5:.6g}",
-                  f"meas tran {tag}_s find v(qs) at={LEAD:.9g}",
-                  f"meas tran {tag}_q find v(qs) at={end:.9g}",
-                  f"meas tran {tag}_r find v(qr) at={end:.9g}",
-                  f"meas tran {tag}_t find v(qr) at={LEAD:.9g}",
-                  f"meas tran {tag}_a find v({node}) at={LEAD:.9g}",
-                  f"meas tran {tag}_b find v({node}) at={end:.9g}",
-                  "destroy all"]
-        plan.append((point, tag, loads[point.pin], end))
+        settled = start - STANDING * settle
+        reads = [("s", "qs", settled), ("p", "qs", start), ("q", "qs", end), ("t", "qr", start), ("r", "qr", end)]
+        reads += [(f"a_{pin.lower()}", pin.lower(), start) for pin in outputs]
+        reads += [(f"b_{pin.lower()}", pin.lower(), end) for pin in outputs]
+        lines.append(f"tran {end / 2000:.6g} {end * 1.001:.6g} 0 {end / 5:.6g}")
+        lines += [f"meas tran {tag}_{name} find v({node}) at={at:.9g}" for name, node, at in reads]
+        lines.append("destroy all")
+        plan.append((point, tag, loads.get(point.pin, 0.0), (settled, start, end), [f"{tag}_{name}" for name, _, _ in reads]))
     return lines, plan
 
 
-def energy(point, tag, load, end, found, vdd, place=""):
+def energy(point, tag, load, times, found, vdd, place=""):
     """Internal energy of one checked event in pJ, by the check's own window."""
-    into = -(found[f"{tag}_q"] - found[f"{tag}_s"]) * METER
+    settled, start, end = times
+    into = -(found[f"{tag}_q"] - found[f"{tag}_p"]) * METER
     balance(into, into + (found[f"{tag}_r"] - found[f"{tag}_t"]) * METER, place)
-    start, final = found[f"{tag}_a"], found[f"{tag}_b"]
-    rail = vdd if point.kind == "rise_power" else 0.0
-    if abs(final - rail) > SETTLED * vdd:
-        raise KatraceError(f"{point.cell} {point.pin} is at {final:.4g} V, not settled at its rail{place}")
-    standing = -found[f"{tag}_s"] * METER / LEAD
-    kept = load * max(final - start, 0.0) if point.kind == "rise_power" else 0.0
-    joules = vdd * (into - kept - standing * (end - LEAD))
+    kept = 0.0
+    if point.klass == "output":
+        before, final = found[f"{tag}_a_{point.pin.lower()}"], found[f"{tag}_b_{point.pin.lower()}"]
+        rail = vdd if point.kind == "rise_power" else 0.0
+        if abs(final - rail) > SETTLED * vdd:
+            raise KatraceError(f"{point.cell} {point.pin} is at {final:.4g} V, not settled at its rail{place}")
+        kept = load * max(final - before, 0.0) if point.kind == "rise_power" else 0.0
+    else:
+        for output, level in point.held:
+            for side in "ab":
+                volts = found[f"{tag}_{side}_{output.lower()}"]
+                if abs(volts - level * vdd) > SETTLED * vdd:
+                    raise KatraceError(f"{point.cell} {output} is at {volts:.4g} V, not held at its rail{place}")
+    standing = -(found[f"{tag}_p"] - found[f"{tag}_s"]) * METER / (start - settled)
+    joules = vdd * (into - kept - standing * (end - start))
     if not math.isfinite(joules):
         raise KatraceError(f"energy is not a number{place}")
     return joules * 1e12
 
 
-def share(table, simulated):
-    """The table's error as a share of 5% or 5 fJ, whichever is larger."""
-    return abs(table - simulated) / max(BOUND_PCT / 100 * abs(simulated), BOUND_PJ)
+def share(table, simulated, floor=BOUND_PJ):
+    """The table's error as a share of 5% or the floor (5 fJ unless given), whichever is larger."""
+    return abs(table - simulated) / max(BOUND_PCT / 100 * abs(simulated), floor)
 
 
 def worst(rows):
@@ -178,6 +286,10 @@ def worst(rows):
     if not rows:
         raise KatraceError("no point was checked")
     return max(rows, key=lambda row: row["share"])
+
+
+FIELDS = ["cell", "pin", "related", "when", "state", "kind", "class", "slew", "load", "table", "ngspice", "share",
+          "own_share", "difference_fj"]
 
 
 def check_cell(task):
@@ -198,22 +310,28 @@ def check_cell(task):
                         loads="\n".join(f"cl_{pin.lower():<4} {pin.lower():<5} vgnd  1e-15" for pin in outputs),
                         meters="\n".join(meters([pin.lower() for pin in inputs])), runs="\n".join(lines))
     stem = f"{cell['name']}.power_check"
-    names = [f"{tag}_{part}" for _, tag, _, _ in plan for part in "sqrtab"]
-    found = ngspice.measure(text, names, run_folder, stem)
+    found = ngspice.measure(text, [name for *_, names in plan for name in names], run_folder, stem)
+    scale = library["scale"]["energy"]
     rows = []
-    for point, tag, load, end in plan:
+    for point, tag, load, times, _ in plan:
         place = (f" for {point.cell} {point.pin} from {point.related} {point.kind} at slew {point.slew:.6g}, "
                  f"load {point.load:.6g} in {run_folder}/{stem}.sp")
-        simulated = energy(point, tag, load, end, found, vdd, place) / library["scale"]["energy"]
+        simulated = energy(point, tag, load, times, found, vdd, place) / scale
         rows.append({"cell": point.cell, "pin": point.pin, "related": point.related, "when": point.when or "",
-                     "kind": point.kind, "class": "output", "slew": point.slew, "load": point.load,
-                     "table": point.table, "ngspice": simulated, "share": share(point.table, simulated)})
+                     "state": "&".join(f"{name}={level}" for name, level in point.state), "kind": point.kind,
+                     "class": point.klass, "slew": point.slew, "load": point.load,
+                     "table": point.table, "ngspice": simulated,
+                     "share": share(point.table, simulated, BOUND_PJ / scale),
+                     "own_share": share(point.table, simulated, HIDDEN_PJ / scale),
+                     "difference_fj": abs(point.table - simulated) * scale * 1e3})
     return rows
 
 
 def check(library_path, header_path, vdd, netlists, folder, jobs=None):
-    """Rows of every checked point of a library, one fresh ngspice run each."""
+    """Rows of every checked point of a library, one fresh ngspice run each, and the hidden
+    groups whose when admits a switching state."""
     library = liberty.read(library_path)
+    wrong = wrong_whens(library)
     if not Path(header_path).is_file():
         raise KatraceError(f"no model header {header_path}")
     chosen = points(library)
@@ -228,7 +346,39 @@ def check(library_path, header_path, vdd, netlists, folder, jobs=None):
     rows = []
     for part in ngspice.pool(tasks, check_cell, jobs, folder):
         rows += part
-    return rows
+    return rows, wrong
+
+
+def figures(rows, wrong):
+    """The printed lines: comments on each worst point, then name = number."""
+    lines = []
+
+    def comment(label, top):
+        lines.append(f"# {label}: worst {top['cell']} {top['pin']} from {top['related']} {top['kind']}"
+                     + (f" when {top['when']}" if top["when"] else "") + f" at slew {top['slew']:.4g}, load "
+                     f"{top['load']:.4g}: table {top['table']:.5g}, ngspice {top['ngspice']:.5g}")
+
+    output = [row for row in rows if row["class"] == "output"]
+    if output:
+        top = worst(output)
+        comment("output", top)
+        lines.append(f"output_share = {top['share']:.4f}")
+    hidden = [row for row in rows if row["class"] == "hidden"]
+    if hidden:
+        top = worst(hidden)
+        comment("hidden, 5% or 5 fJ", top)
+        lines.append(f"hidden_share = {top['share']:.4f}")
+        top = max(hidden, key=lambda row: row["own_share"])
+        comment("hidden, 5% or 0.5 fJ", top)
+        lines.append(f"hidden_own_share = {top['own_share']:.4f}")
+    repeat = [row for row in rows if row["class"] == "repeat"]
+    if repeat:
+        top = max(repeat, key=lambda row: row["difference_fj"])
+        comment("hidden on its own grid", top)
+        lines.append(f"hidden_repeat_fj = {top['difference_fj']:.4f}")
+    lines += [f"# when admits a switching state: {text}" for text in wrong]
+    lines.append(f"hidden_when_switching = {len(wrong)}")
+    return lines
 
 
 def main(argv=None):
@@ -250,19 +400,16 @@ def main(argv=None):
         library = Path(options.lib or f"build/lib/{options.corner}/katrace__{options.corner}.lib")
         out = Path(options.out)
         out.mkdir(parents=True, exist_ok=True)
-        rows = check(library, options.header, options.vdd, options.netlists, out, options.jobs)
+        rows, wrong = check(library, options.header, options.vdd, options.netlists, out, options.jobs)
     except KatraceError as error:
         print(f"katrace.check.power: error: {error}", file=sys.stderr)
         return 1
     with open(out / "power.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer = csv.DictWriter(handle, fieldnames=FIELDS)
         writer.writeheader()
         writer.writerows(rows)
-    for kind in sorted({row["class"] for row in rows}):
-        top = worst(row for row in rows if row["class"] == kind)
-        print(f"# {kind}: worst {top['cell']} {top['pin']} from {top['related']} {top['kind']} at slew "
-              f"{top['slew']:.4g}, load {top['load']:.4g}: table {top['table']:.5g}, ngspice {top['ngspice']:.5g}")
-        print(f"{kind}_share = {top['share']:.4f}")
+    for line in figures(rows, wrong):
+        print(line)
     print(f"# {len(rows)} points checked, see {out / 'power.csv'}")
     return 0
 

@@ -22,34 +22,36 @@ def kit_scale(facts):
 
 
 def pairs(cell, groups, twin):
-    """Each output pin and related pin of the cell, with its own group and the twin's."""
-    found = []
+    """Each output pin and related pin of the cell, with its groups (one for each when) and the
+    twin's one group."""
+    found = {}
     for group in groups:
         if not group["related"] or "index_2" not in group.get("rise_power", {}):
             continue
-        same = [other for other in groups if other["pin"] == group["pin"] and other["related"] == group["related"]]
-        if len(same) > 1:
-            raise KatraceError(f"{cell} {group['pin']} from {group['related']} has {len(same)} when groups, "
-                               f"and only one is compared with the twin")
-        theirs = [other for other in twin if other["pin"] == group["pin"] and other["related"] == group["related"]
-                  and "index_2" in other.get("rise_power", {}) and "index_2" in other.get("fall_power", {})]
-        if len(theirs) != 1:
-            raise KatraceError(f"the twin of {cell} has {len(theirs)} internal_power tables of {group['pin']} "
-                               f"from {group['related']}, not one")
-        found.append((group, theirs[0]))
+        found.setdefault((group["pin"], group["related"]), []).append(group)
     if not found:
         raise KatraceError(f"{cell} has no output internal_power to compare with its twin")
-    return found
+    result = []
+    for (pin, related), mine in found.items():
+        theirs = [other for other in twin if other["pin"] == pin and other["related"] == related
+                  and "index_2" in other.get("rise_power", {}) and "index_2" in other.get("fall_power", {})]
+        if len(theirs) != 1:
+            raise KatraceError(f"the twin of {cell} has {len(theirs)} internal_power tables of {pin} "
+                               f"from {related}, not one")
+        result.append((mine, theirs[0]))
+    return result
 
 
 def errors(mine, theirs, mine_scale, their_scale):
-    """Rise plus fall energy, ours against the twin's, at the twin's index points, as shares."""
+    """Rise plus fall energy against the twin's, at the twin's index points, as shares. Where the
+    arc has a group for each side state, its energy is their mean, since the twin writes one
+    group with no when."""
     rows = []
     table = theirs["rise_power"]
     for i, slew in enumerate(table["index_1"]):
         for j, load in enumerate(table["index_2"]):
-            ours = sum(bilinear(mine[kind]["index_1"], mine[kind]["index_2"], mine[kind]["values"], slew, load)
-                       for kind in ("rise_power", "fall_power")) * mine_scale
+            ours = sum(bilinear(group[kind]["index_1"], group[kind]["index_2"], group[kind]["values"], slew, load)
+                       for group in mine for kind in ("rise_power", "fall_power")) / len(mine) * mine_scale
             kit = (theirs["rise_power"]["values"][i][j] + theirs["fall_power"]["values"][i][j]) * their_scale
             if kit == 0:
                 raise KatraceError(f"the twin's rise plus fall energy is zero at slew {slew}, load {load}")
@@ -73,7 +75,8 @@ def compare(library_path, corner_name, kit=None):
             raise KatraceError(f"the twin of {cell['name']} has no internal_power tables")
         for mine, theirs in pairs(cell["name"], cell["power"], twin):
             for row in errors(mine, theirs, library["scale"]["energy"], kit_scale(facts)):
-                rows.append({"cell": cell["name"], "pin": mine["pin"], "related": mine["related"], **row})
+                rows.append({"cell": cell["name"], "pin": mine[0]["pin"], "related": mine[0]["related"],
+                             "groups": len(mine), **row})
     return rows
 
 

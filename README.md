@@ -8,9 +8,10 @@ takes, so that a netlist mapped onto the kit's names can be timed with katrace's
 corners. Later parts set OpenSTA's path delay and path energy against
 transistor-level runs of the same path.
 
-The cells built so far are sky130_fd_sc_hd__inv_1, inv_4 and inv_8, with timing,
-internal power, capacitance and leakage, at the corners below. The committed libraries
-are in `libs/`, one file for each corner.
+The cells built so far are sky130_fd_sc_hd__inv_1, inv_4, inv_8, nand2_1, nor2_1 and
+a22oi_1, with timing, internal power of every side state, hidden power of the input
+toggles that leave the output still, capacitance and leakage, at the corners below.
+The committed libraries are in `libs/`, one file for each corner.
 
 | Corner | Process | VDD (V) | Temperature (C) |
 |---|---|---|---|
@@ -36,9 +37,11 @@ Set-up and the tests:
 
 katrace runs from the checkout, whose `cells/` and `decks/` it reads.
 `katrace --cells CELL --corners CORNER` characterises some cells again and
-reassembles each library from the stored tables of the others. `--jobs N` limits
-the workers, which default to the cores the process may use. `--publish libs`
-copies the written libraries into `libs/`.
+reassembles each library from the stored tables of the others, or with `--alone`
+writes a library of those cells only. `--assemble` simulates nothing and writes the
+libraries again from the stored tables. `--jobs N` limits the workers, which default
+to the cores the process may use. `--publish libs` copies the written libraries into
+`libs/`.
 
 ## Tools
 
@@ -51,8 +54,10 @@ command:
 Only a last line of SIGNOFF PASS is signed off. Items not built yet, and models
 left out of a library, stand in `signoff/pending` with their reasons.
 
-signoff runs katrace's own checks as benches, at each corner: internal power against
-fresh ngspice runs at unseen points (`python -m katrace.check.power`) and rise plus
-fall internal energy against the twins' tables (`python -m katrace.check.twins`).
-Either runs alone from the checkout with `--corner`, and the power check also needs
-`--header` (a deck header that loads the corner's models) and `--vdd`.
+signoff runs katrace's own checks as benches, at each corner: internal power, output
+and hidden, against fresh ngspice runs at unseen points (`python -m katrace.check.power`),
+rise plus fall internal energy against the twins' tables (`python -m katrace.check.twins`),
+and a small design of random logic mapped onto the library by Yosys and ABC
+(`python -m katrace.check.mapping`, with the script `yosys/map.ys`). Each runs alone
+from the checkout with `--corner`, and the power check also needs `--header` (a deck
+header that loads the corner's models) and `--vdd`.

@@ -10,7 +10,8 @@ from katrace import KatraceError
 
 def run_to_run(path):
     """Rows (item, table ps, ngspice ps, difference ps, difference %) at the grid points of
-    signoff's arcs check, where the table holds katrace's own run of the same point."""
+    signoff's arcs check, where the table holds katrace's own run of the same point. signoff
+    gives the fastest and the slowest side state, and the table holds the slowest."""
     path = Path(path)
     if not path.is_file():
         raise KatraceError(f"no signoff report at {path}")
@@ -26,7 +27,7 @@ def run_to_run(path):
         if not runs or not all(isinstance(value, (int, float)) for value in runs):
             raise KatraceError(f"{path}: item {item['name']} has no ngspice figure")
         table = float(item["table_ps"])
-        ngspice = max(runs, key=lambda value: abs(table - value))
+        ngspice = max(runs)
         rows.append((item["name"], table, ngspice, table - ngspice, (table - ngspice) / abs(ngspice) * 100))
     if not rows:
         raise KatraceError(f"{path} holds no grid point of a delay or slew table")

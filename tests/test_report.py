@@ -20,14 +20,17 @@ ITEMS = [
     {"name": "c/tt/delay/A-Y/fall/between", "table_ps": 50.0, "ngspice_ps": [40.0]},
     {"name": "c/tt/slew/A-Y/rise", "table_ps": 10.0, "ngspice_ps": [10.5]},
     {"name": "c/tt/leakage/A", "text": "no table figure"},
+    {"name": "d/tt/slew/B-Y/rise", "table_ps": 76.26, "ngspice_ps": [43.16, 76.33]},
 ]
 
 
 def test_grid_points_only(tmp_path):
     rows = run_to_run(report(tmp_path, ITEMS))
-    assert [row[0] for row in rows] == ["c/tt/delay/A-Y/fall", "c/tt/slew/A-Y/rise"]
+    assert [row[0] for row in rows] == ["c/tt/delay/A-Y/fall", "c/tt/slew/A-Y/rise", "d/tt/slew/B-Y/rise"]
     assert rows[0][3:] == pytest.approx((1.0, 1.0 / 99.0 * 100))
     assert rows[1][3:] == pytest.approx((-0.5, -0.5 / 10.5 * 100))
+    # The table holds the slowest side state, so it is set against the slower run.
+    assert rows[2][2:] == pytest.approx((76.33, -0.07, -0.07 / 76.33 * 100))
 
 
 def test_worst_in_both_orders(tmp_path):

@@ -67,7 +67,12 @@ the reviewers' own, from the runs that showed each case.
        failed with status B".
      - high
      - NAND2 and NOR2 added to the cell set, the adder written for ``extract_fa``.
-     - Not built yet. nand2_1, nor2_1 and the mapping stand in ``signoff/pending``.
+     - nand2_1 and nor2_1 are characterised at three corners. The bench
+       ``python -m katrace.check.mapping`` maps a small design onto each corner's library
+       inside signoff, with the equivalence proven, and ``tests/test_mapping.py`` shows a
+       library of inverters alone failing. ABC's "status B" on the first libraries was a
+       crash of its Liberty reader on templates without an index, and each table now has
+       a template of its own size (``tests/test_liberty.py``).
    * - R5
      - A falling clock edge with D different from Q flips the master (21.7 fJ for
        dfxtp_1 at tt) and lands in no internal_power group.
@@ -83,15 +88,18 @@ the reviewers' own, from the runs that showed each case.
      - The measured step times are in the characterisation datasheet. The kit's FET
        models are loaded without the section's legacy discrete models, which cuts a
        model load from 7.5 s to 0.3 s with equal results:
-       ``test_cell.py::test_trimmed_models_equal_the_whole_section``.
+       ``test_cell.py::test_trimmed_models_equal_the_whole_section``. The work is cut
+       into chunks of at most 64 transients that spread one cell over every core
+       (``test_cell.py::test_chunks_just_past_the_size``), and the wall time on 2 cores
+       against the single-core total is in section 8 of the datasheet.
    * - R7
      - Fault builds characterise whole corners again and signoff runs the benches a
        second time, 28 minutes or more.
      - high
      - Each fault builds one cell at one corner, benches run once inside signoff.
      - signoff's ``faults`` check in CI, timed in the datasheet. The ss supply fault
-       builds the three inverters at ss_125C_1v62, because the Liberty writer refuses
-       tables measured at two supplies.
+       characterises inv_1 at ss_125C_1v62 alone and writes a library of that one cell
+       (``katrace --alone``), which signoff judges with its fails item on inv_1.
    * - R8
      - ``os.cpu_count()`` gives 8 under an affinity of 2 cores, so 8 ngspice processes
        would share 2 cores.
@@ -126,14 +134,23 @@ the reviewers' own, from the runs that showed each case.
      - Balance over VPWR and VPB against VGND, VNB and the inputs, with a 0.01 fC
        floor, and one unmeasured event before each measured one.
      - The balance counts VPWR and VPB against VGND, VNB and every input source, with
-       the 0.01 fC floor (``test_power.py::test_balance_just_past_the_floor``). The
-       unmeasured event before a hidden one comes with a22oi_1 and is not built yet.
+       the 0.01 fC floor (``test_power.py::test_balance_just_past_the_floor``). Every
+       hidden event of nand2_1, nor2_1 and a22oi_1 follows an unmeasured event of the
+       same kind and balances at all three corners, and
+       ``test_linear.py::test_hidden_toggle_moves_the_input_capacitor_charge`` finds the
+       hand value of a switch-level NAND. Output events that move by more than 0.5% or
+       0.1 fJ with a leading event carry one, found by a run at one point of each arc
+       and state (datasheet section 5.2).
    * - R13
      - The 5 fJ floor of the power bound exceeds most hidden energies, so a table of
        zeros or of twice the true value passes.
      - medium
      - Hidden power also held to 5% or 0.5 fJ.
-     - Not built yet (hidden power).
+     - The own power check holds hidden power to both bounds and the repeat scatter
+       of a hidden event to 0.25 fJ (``test_check_power.py``, tables of twice and half
+       the energy fail). The planted patch ``tests/faults/hidden_when_widened.patch``
+       widens a hidden ``when`` of a22oi_1 to admit a switching state, and signoff
+       catches it on ``spec:hidden_power_when``.
 
 2. Cases of the second review
 -----------------------------
@@ -210,8 +227,8 @@ at tt.
        source.
      - ``test_power.py::test_load_returned_to_node_0_fails_the_balance`` runs a 200 fF
        event with the load moved to node 0 and the balance fails. Every input source is
-       summed by the deck's charge meter. The still inputs of a22oi_1 come with that
-       cell and are not built yet.
+       summed by the deck's charge meter, and every event of a22oi_1, still inputs
+       included, balances at all three corners in the runs of the datasheet.
    * - R16
      - Side states that are never the slowest get no energy at inserted points. For
        a22oi_1 A1 to Y at tt, state B1 B2 = 01 is the slowest nowhere, and filled from
@@ -219,8 +236,10 @@ at tt.
      - medium
      - Each ``when``'s power table is written on the base index, refined on its own
        energies and tested off the grid. Only a single-state arc shares the timing index.
-     - Not built yet. The characteriser refuses an arc with more than one side state
-       until per-state power lands with a22oi_1, nand2_1 and nor2_1.
+     - Each state of a22oi_1 has its own power table on the base index, refined on its
+       own runs (``test_cell.py::test_each_when_takes_only_its_own_states_energy``), and
+       the own check tests every ``when`` at unseen points. The states that were slowest
+       nowhere are listed in section 5.1 of the datasheet.
    * - R17
      - The disable arc's pull resistor sits inside the enable arc's energy window. For
        einvp_1 at tt a 10 Mohm pull makes the enable energy 15.9 fJ against 11.1 fJ and

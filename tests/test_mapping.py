@@ -113,3 +113,16 @@ def test_log_warnings_and_a_missing_proof_fail():
 def test_command_reports_a_failure(tmp_path, capsys):
     assert mapping.main(["--lib", str(tmp_path / "none.lib"), "--out", str(tmp_path)]) == 1
     assert capsys.readouterr().err.startswith("katrace.check.mapping: error: no library")
+
+
+def test_command_prints_the_figures_of_each_library(capsys, tmp_path):
+    assert mapping.main(["--lib", str(GATES), "--out", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "foreign_cells = 0" in lines and "yosys_warnings = 0" in lines
+    assert any(line.startswith("mapped_cells = ") for line in lines)
+
+
+def test_command_with_a_corner_not_written_fails(capsys, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert mapping.main(["--corners", "tt_025C_1v80", "--out", str(tmp_path / "out")]) == 1
+    assert "no library build/lib/tt_025C_1v80/katrace__tt_025C_1v80.lib" in capsys.readouterr().err

@@ -15,7 +15,7 @@ OTHER  = {"rise": "fall", "fall": "rise"}
 @dataclass(frozen=True)
 class Run:
     """One transient of an arc: the related pin rises, then falls, in one side state, after an
-    unmeasured rise and fall where the state leaves a node floating. edges holds the measured two."""
+    unmeasured rise and fall where a leading event moves the energy. edges holds the measured two."""
     tag:   str
     arc:   object
     loads: dict

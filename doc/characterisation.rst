@@ -862,10 +862,11 @@ an AND with them (``tests/test_mapping.py``).
 Except where a paragraph names its own run, every figure of this datasheet comes from
 two runs of ``.ci/run`` on clean clones of main, with an empty HOME, on 2026-12-20. One
 ran at commit d091259 held to 2 of the machine's 8 cores with ``taskset -c 0,1``, the
-other at commit {EIGHT_COMMIT} on all 8, whose later commits change only the run-to-run
+other at commit a37e8d6 on all 8. The commits between them change only the run-to-run
 report and the documents. Both wrote libraries equal byte for byte to those in
-``libs/`` and ended SIGNOFF OPEN, with only the tool's row of section 5.6 open. The step
-times below are the ones that ``.ci/run`` printed.
+``libs/``, printed the same figures for every row of the specification, and ended
+SIGNOFF OPEN, with only the tool's row of section 5.6 open. The step times below are the
+ones that ``.ci/run`` printed.
 
 .. list-table::
    :header-rows: 1
@@ -874,19 +875,19 @@ times below are the ones that ``.ci/run`` printed.
      - 8 cores (s)
      - 2 cores (s)
    * - installs
-     - {E_INST}
+     - 36
      - 42
    * - unit tests, with the set-up check
-     - {E_TEST}
+     - 27
      - 27
    * - characterisation, 6 cells at 3 corners
-     - {E_CHAR}
+     - 282
      - 1219
    * - signoff with the three planted faults
-     - {E_SIGN}
+     - 102
      - 248
    * - total
-     - {E_TOTAL}
+     - 447
      - 1536
 
 The characterisation simulated 30,419 transients in 533 decks. On 2 cores its wall time

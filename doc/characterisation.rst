@@ -895,7 +895,8 @@ was 1215.7 s, and the chunks it ran took 2407.6 s of one core in all, so the wal
 lies 1.0% above the single-core total divided by two, within the 15% allowed. The same
 commit run with ``--jobs 1`` on a third core (``taskset -c 2``), at the same time as the
 2-core run, took 2312.9 s, so the wall time on 2 cores lies 5.1% above half of the
-single-core wall time.
+single-core wall time. On 8 cores the wall time was 279.7 s against 2198.9 s of one
+core, 1.7% above an eighth.
 In the 2-core run one transient of a22oi_1 took 88 to 97 ms, one of inv_1 34 ms and one
 of inv_8 136 to 147 ms, counting the model load of each chunk. a22oi_1 took 49% of the
 single-core total, since each of its three side states is simulated on the whole base

@@ -280,8 +280,7 @@ class Work:
                                            "values": refiner.table(name)} for name in timing.TABLES},
                          "slowest": self.slowest_counts(entry),
                          "lead": [{"when": when(state), "lead": entry.lead[number],
-                                   "moved": max(abs(entry.study[number][False][1][name]
-                                                    - entry.study[number][True][1][name]) for name in power.POWER)}
+                                   "moved": moved(entry.study[number][False][1], entry.study[number][True][1])}
                                   for number, state in enumerate(arc.states)],
                          "power": groups, "rounds": refiner.round})
         result = {
@@ -314,11 +313,15 @@ class Work:
         return counts
 
 
+def moved(plain, led):
+    """How far a leading event moves either energy of an arc, in pJ."""
+    return max(abs(plain[name] - led[name]) for name in power.POWER)
+
+
 def needs_lead(plain, led):
     """Whether a leading event moves either energy of an arc by more than the bound."""
-    moved = max(abs(plain[name] - led[name]) for name in power.POWER)
     size = max(abs(led[name]) for name in power.POWER)
-    return moved > max(LEAD_SHARE * size, LEAD_FLOOR)
+    return moved(plain, led) > max(LEAD_SHARE * size, LEAD_FLOOR)
 
 
 def bracket(index, value):

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from katrace import KatraceError, corners, liberty, netlist, ngspice
+from katrace import KatraceError, corners, liberty, netlist, ngspice, readback
 from katrace.characterise.cell import characterise
 from katrace.kit import Kit
 
@@ -22,6 +22,10 @@ def arguments(argv):
                         help="write libraries of the chosen cells only, not reassembled with the stored others")
     parser.add_argument("--assemble", action="store_true",
                         help="simulate nothing and write the libraries again from the stored tables")
+    parser.add_argument("--sample", metavar="FILE",
+                        help="characterise the cell-corners listed in FILE and read every other back from --libs")
+    parser.add_argument("--libs", metavar="FOLDER",
+                        help="committed libraries that --sample reads back from (default: libs)")
     parser.add_argument("--publish", metavar="FOLDER", help="copy the written libraries into FOLDER, such as libs")
     return parser.parse_args(argv)
 
@@ -36,15 +40,51 @@ def main(argv=None):
     return 0
 
 
+def sample(path, cells):
+    """The (cell, corner) pairs of a sample file, a line each of CELL CORNER, in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise KatraceError(f"no sample file {path}")
+    found = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        where = f"{path}:{number}"
+        if len(words) != 2:
+            raise KatraceError(f"{where}: {line.strip()!r} is not CELL CORNER")
+        name, corner_name = words
+        if name not in cells:
+            raise KatraceError(f"{where}: unknown cell {name}; the cells are {', '.join(cells)}")
+        try:
+            corners.corner(corner_name)
+        except KatraceError as error:
+            raise KatraceError(f"{where}: {error}") from None
+        if (name, corner_name) in found:
+            raise KatraceError(f"{where}: {name} at {corner_name} is listed twice")
+        found.append((name, corner_name))
+    if not found:
+        raise KatraceError(f"{path} lists no cell-corner")
+    return found
+
+
 def run(options):
     started = time.monotonic()
     build = Path(options.build)
+    if options.sample:
+        given = [flag for flag, value in (("--cells", options.cells), ("--corners", options.corners),
+                                          ("--alone", options.alone), ("--assemble", options.assemble)) if value]
+        if given:
+            raise KatraceError(f"--sample cannot be combined with {', '.join(given)}")
+    elif options.libs:
+        raise KatraceError("--libs goes with --sample only")
     cells = netlist.cell_set()
     chosen = options.cells or list(cells)
     for name in chosen:
         if name not in cells:
             raise KatraceError(f"unknown cell {name}; the cells are {', '.join(cells)}")
     chosen_corners = [corners.corner(name) for name in (options.corners or list(corners.CORNERS))]
+    listed = sample(options.sample, cells) if options.sample else None
     workers = ngspice.cores(options.jobs)
 
     # kit facts and netlists
@@ -53,25 +93,52 @@ def run(options):
     for corner in chosen_corners:
         facts[corner.name] = kit.facts(corner.header, list(cells), cache=build / "kit" / f"{corner.header}.json")
         models[corner.name] = kit.models(corner.process)
+    # A sample run writes the netlists of the read-back cells too, because the own checks
+    # simulate each cell of the written libraries.
     jobs = []
     for name in chosen:
         path = netlist.write(cells[name], kit, build / "netlists")
+        measured = [corner for corner in chosen_corners if listed is None or (name, corner.name) in listed]
+        if not measured:
+            continue
         width, height = kit.size(name)
-        for corner in chosen_corners:
+        for corner in measured:
             jobs.append({"cell": name, "corner": corner.name, "facts": facts[corner.name], "netlist": str(path),
                          "models": models[corner.name], "ports": list(kit.twin(name)["ports"]),
                          "area": round(width * height, 6), "build": str(build)})
+
+    # read-back of the cell-corners outside the sample
+    sources, read_back = [], 0
+    if listed is not None:
+        for corner in chosen_corners:
+            wanted = [name for name in cells if (name, corner.name) not in listed]
+            if not wanted:
+                continue
+            path = Path(options.libs or "libs") / f"katrace__{corner.name}.lib"
+            tables = readback.stored(path, cells)
+            for name in wanted:
+                if tables[name]["corner"] != corner.name:
+                    raise KatraceError(f"{path} holds {tables[name]['corner']}, not {corner.name}")
+                readback.store(tables[name], build)
+            sources.append(str(path))
+            read_back += len(wanted)
 
     # characterisation in chunks of every cell and corner
     if options.assemble:
         print(f"katrace: {len(chosen_corners)} libraries written again from the stored tables", flush=True)
     else:
-        print(f"katrace: {len(chosen)} cells at {len(chosen_corners)} corners on {workers} workers", flush=True)
+        if listed is not None:
+            print(f"katrace: {len(jobs)} cell-corners of {options.sample} on {workers} workers", flush=True)
+        else:
+            print(f"katrace: {len(chosen)} cells at {len(chosen_corners)} corners on {workers} workers", flush=True)
         begun = time.monotonic()
         summaries = characterise(jobs, workers, build, lambda line: print(f"katrace: {line}", flush=True))
         seconds = sum(summary["seconds"] for summary in summaries)
         print(f"katrace: characterised in {time.monotonic() - begun:.1f} s, {seconds:.1f} s of one core in "
               f"{sum(summary['transients'] for summary in summaries)} transients", flush=True)
+    if listed is not None:
+        print(f"katrace: {len(jobs)} cell-corners characterised, {read_back} read back from "
+              f"{', '.join(sources) or 'no library'}", flush=True)
 
     # libraries
     for corner in chosen_corners:

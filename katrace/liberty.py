@@ -18,6 +18,12 @@ TIME     = {"1ns": 1.0, "1ps": 1e3}
 CAP      = {"pf": 1.0, "ff": 1e3}
 LEAKAGE  = {"1nw": 1.0, "1pw": 1e3, "1uw": 1e-3}
 
+# Timing tables of each timing_type. A disable arc's output floats, so its transition is
+# written as a scalar zero, which OpenSTA asks for.
+TIMING_TABLES = {"combinational":       ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+                 "three_state_enable":  ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+                 "three_state_disable": ("cell_rise", "cell_fall")}
+
 # Energy is written in the unit of time x voltage x current, and stored in pJ.
 SECONDS = {"1ns": 1e-9, "1ps": 1e-12}
 VOLTS   = {"1v": 1.0, "1mv": 1e-3}
@@ -120,8 +126,18 @@ def cell_text(data, facts, templates):
                     lines += slew_table(kind, group["tables"][kind], time, 16, templates, energy)
                 lines.append("            }")
         else:
-            lines += [f'            function : "{pin["function"]}";',
-                      f'            max_capacitance : {number(cap * pin["max_capacitance"])};']
+            lines.append(f'            function : "{pin["function"]}";')
+            three_state = [arc for arc in data["arcs"] if arc["output"] == name and arc.get("type", "combinational") != "combinational"]
+            if three_state and not pin.get("three_state"):
+                raise KatraceError(f"{data['cell']}: {name} has three-state arcs but no three_state function")
+            if pin.get("three_state"):
+                if "capacitance" not in pin:
+                    raise KatraceError(f"{data['cell']}: three-state {name} has no capacitance with its driver off")
+                lines += [f'            three_state : "{pin["three_state"]}";',
+                          f'            capacitance : {number(cap * pin["capacitance"])};',
+                          f'            rise_capacitance : {number(cap * pin["rise_capacitance"])};',
+                          f'            fall_capacitance : {number(cap * pin["fall_capacitance"])};']
+            lines.append(f'            max_capacitance : {number(cap * pin["max_capacitance"])};')
             for arc in data["arcs"]:
                 if arc["output"] != name:
                     continue
@@ -135,12 +151,19 @@ def cell_text(data, facts, templates):
             for arc in data["arcs"]:
                 if arc["output"] != name:
                     continue
+                kind = arc.get("type", "combinational")
                 lines += ["            timing () {", f'                related_pin : "{arc["related"]}";',
-                          f'                timing_sense : {arc["sense"]};', "                timing_type : combinational;"]
+                          f'                timing_sense : {arc["sense"]};', f"                timing_type : {kind};"]
                 if arc["when"]:
                     lines += [f'                when : "{arc["when"]}";', f'                sdf_cond : "{arc["when"]}";']
-                for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                    lines += table(kind, arc["tables"][kind], time, cap, 16, templates)
+                for entry in TIMING_TABLES[kind]:
+                    if entry not in arc["tables"]:
+                        raise KatraceError(f"{data['cell']}: the {kind} arc from {arc['related']} to {name} has no {entry}")
+                    lines += table(entry, arc["tables"][entry], time, cap, 16, templates)
+                if kind == "three_state_disable":
+                    # The output floats after a disable, and the next driver sets its slew.
+                    lines += [f'                {entry} ("scalar") {{ values ("0"); }}'
+                              for entry in ("rise_transition", "fall_transition")]
                 lines.append("            }")
         lines.append("        }")
     lines.append("    }")
@@ -236,6 +259,8 @@ def read(path):
             name = unquote(pin.args[0])
             pins[name] = {"direction": unquote(pin.get("direction") or ""),
                           "function": unquote(pin.get("function") or "") or None}
+            if pin.get("three_state") is not None:
+                pins[name]["three_state"] = unquote(pin.get("three_state"))
         cells.append({"name": unquote(group.args[0]), "pins": pins, "power": power_groups(group)})
     return {"header": header, "cells": cells,
             "scale": {"time": seconds, "cap": farads, "energy": energy}}

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from katrace import KatraceError, project
@@ -22,6 +22,7 @@ class Cell:
     inputs:   tuple
     outputs:  dict
     template: Path
+    three_state: dict = field(default_factory=dict)
 
 
 def cell_set(path=None):
@@ -34,8 +35,14 @@ def cell_set(path=None):
                 raise KatraceError(f"{path}: {name} lacks {key}")
         if entry["topology"] not in ("same", "differs"):
             raise KatraceError(f"{path}: {name} has topology {entry['topology']}, not same or differs")
+        three_state = dict(entry.get("three_state", {}))
+        for pin, enable in three_state.items():
+            if pin not in entry["outputs"]:
+                raise KatraceError(f"{path}: {name} has a three_state entry for {pin}, which is no output")
+            if not str(enable).strip():
+                raise KatraceError(f"{path}: {name} marks {pin} three-state without its enable function")
         found[name] = Cell(name, entry["topology"], tuple(entry["inputs"]), dict(entry["outputs"]),
-                           Path(path).parent / f"{name}.spice")
+                           Path(path).parent / f"{name}.spice", three_state)
     return found
 
 
@@ -48,7 +55,7 @@ def build(cell, kit):
     """The netlist text of one cell, its devices sized as the twin's."""
     twin = kit.twin(cell.name)
     devices = {device.name: device for device in twin["devices"]}
-    lines, used = [], set()
+    lines, used, mapped = [], set(), []
     for number, line in enumerate(cell.template.read_text().splitlines(), 1):
         words = line.split()
         where = f"{cell.template.name}:{number}"
@@ -70,6 +77,7 @@ def build(cell, kit):
             raise KatraceError(f"{where}: twin device {name} is used twice")
         used.add(name)
         device = devices[name]
+        mapped.append((where, tuple(words[1:5]), device))
         if words[5] != device.model:
             raise KatraceError(f"{where}: model {words[5]} differs from twin device {name}'s {device.model}")
         sizes = {"w": device.w, "l": device.l, **geometry(device.w)}
@@ -78,12 +86,42 @@ def build(cell, kit):
     unused = sorted(set(devices) - used)
     if cell.topology == "same" and unused:
         raise KatraceError(f"{cell.template.name}: twin devices {', '.join(unused)} are not used")
+    if cell.topology == "same":
+        same_topology(mapped, twin["ports"], cell.template.name)
     ports = set(twin["ports"])
     for pin in (*cell.inputs, *cell.outputs, *SUPPLIES):
         if pin not in ports:
             raise KatraceError(f"{cell.name}: pin {pin} is no port of the twin")
     header = f"* katrace netlist of {cell.name}, written by katrace.netlist from {cell.template.name}"
     return "\n".join([header, *lines[1:]]) + "\n"
+
+
+def same_topology(mapped, ports, name):
+    """Refuse a template whose nets cannot be renamed onto the twin's: each device's gate and
+    body, and its drain and source as a pair, must land on the nets of the twin device it names."""
+    def extend(pairs, net_map, taken):
+        net_map, taken = dict(net_map), dict(taken)
+        for ours, theirs in pairs:
+            if net_map.get(ours, theirs) != theirs or taken.get(theirs, ours) != ours:
+                return None
+            net_map[ours], taken[theirs] = theirs, ours
+        return net_map, taken
+
+    def search(at, net_map, taken):
+        if at == len(mapped):
+            return True
+        where, (drain, gate, source, body), device = mapped[at]
+        their_drain, their_gate, their_source, their_body = device.nodes
+        for ends in ((their_drain, their_source), (their_source, their_drain)):
+            state = extend([(gate, their_gate), (body, their_body), (drain, ends[0]), (source, ends[1])],
+                           net_map, taken)
+            if state and search(at + 1, *state):
+                return True
+        return False
+
+    start = {port: port for port in ports}
+    if not search(0, start, dict(start)):
+        raise KatraceError(f"{name}: the devices do not connect as the twin's, so the cell's topology is not the same")
 
 
 def write(cell, kit, folder):

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import json
 import shutil
+import subprocess
 
 import pytest
 from liberty.parser import parse_liberty
@@ -157,3 +158,49 @@ def test_every_table_has_a_template_of_its_own_shape(facts, stored):
     assert str(hidden["when"]).strip('"') == "!B"
     assert hidden.get("related_pin") is None
     assert hidden.get_groups("fall_power")[0].get_array("values").tolist() == [[1e-3, 2e-3, 3e-3]]
+
+
+@pytest.fixture
+def einv(cases):
+    return json.loads((cases / "char" / "case_einv.json").read_text())
+
+
+def test_three_state_output_and_its_arcs(facts, einv, tmp_path):
+    text = library_text(TT, facts, [einv])
+    cell = parse_liberty(text).get_groups("cell")[0]
+    pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
+    z = pins["Z"]
+    assert str(z["three_state"]).strip('"') == "!TE"
+    assert float(z["capacitance"]) == pytest.approx(einv["pins"]["Z"]["capacitance"])
+    kinds = [str(timing["timing_type"]) for timing in z.get_groups("timing")]
+    assert kinds == ["combinational", "three_state_enable", "three_state_disable"]
+    disable = z.get_groups("timing")[2]
+    assert [str(group.args[0]).strip('"') for group in disable.get_groups("rise_transition")] == ["scalar"]
+    assert disable.get_groups("cell_fall")[0].get_array("values").tolist() == einv["arcs"][2]["tables"]["cell_fall"]["values"]
+    powers = [(str(group["related_pin"]).strip('"'), str(group["when"]).strip('"') if group["when"] else None)
+              for group in z.get_groups("internal_power")]
+    assert powers == [("A", None), ("TE", "!A"), ("TE", "A")]
+    # OpenSTA reads it with no warning.
+    path = tmp_path / "einv.lib"
+    path.write_text(text)
+    done = subprocess.run(["sta", "-no_splash", "-exit"], input=f"read_liberty {path}\n", text=True,
+                          capture_output=True, check=True)
+    assert "Warning" not in done.stdout + done.stderr
+
+
+def test_three_state_arcs_without_enable_function_fail(facts, einv):
+    del einv["pins"]["Z"]["three_state"]
+    with pytest.raises(KatraceError, match="three-state arcs but no three_state function"):
+        library_text(TT, facts, [einv])
+
+
+def test_three_state_pin_without_capacitance_fails(facts, einv):
+    del einv["pins"]["Z"]["capacitance"]
+    with pytest.raises(KatraceError, match="no capacitance with its driver off"):
+        library_text(TT, facts, [einv])
+
+
+def test_disable_arc_lacking_a_table_fails(facts, einv):
+    del einv["arcs"][2]["tables"]["cell_rise"]
+    with pytest.raises(KatraceError, match="three_state_disable arc from TE to Z has no cell_rise"):
+        library_text(TT, facts, [einv])

@@ -58,3 +58,46 @@ def test_cell_set_without_function_fails(tmp_path):
     (tmp_path / "cells.toml").write_text('[x]\ntopology = "same"\ninputs = ["A"]\n')
     with pytest.raises(KatraceError, match="lacks outputs"):
         cell_set(tmp_path / "cells.toml")
+
+
+def mux(template=None, topology=None):
+    cell = cell_set()["sky130_fd_sc_hd__mux2_1"]
+    return dataclasses.replace(cell, template=template or cell.template, topology=topology or cell.topology)
+
+
+def test_mux_takes_the_twins_widths_by_role(kit):
+    lines = {line.split()[0]: line for line in build(mux(), kit).splitlines() if line.startswith("X")}
+    assert len(lines) == 12
+    assert " w=1 l=0.15 " in lines["XPX"] and " w=0.65 l=0.15 " in lines["XNX"]
+    assert sum(" w=0.42 l=0.15 " in line for line in lines.values()) == 10
+
+
+def test_mux_mapping_two_devices_to_one_twin_device_fails(kit, cases):
+    with pytest.raises(KatraceError, match="X11 is used twice"):
+        build(mux(cases / "templates" / "mux_used_twice.spice"), kit)
+
+
+def test_differing_topology_is_refused_unless_marked(kit):
+    with pytest.raises(KatraceError, match="do not connect as the twin's"):
+        build(mux(topology="same"), kit)
+
+
+def test_same_topology_with_a_moved_device_fails(kit, cases):
+    cell = dataclasses.replace(cell_set()["sky130_fd_sc_hd__einvp_1"],
+                               template=cases / "templates" / "einvp_rewired.spice")
+    with pytest.raises(KatraceError, match="do not connect as the twin's"):
+        build(cell, kit)
+
+
+def test_three_state_pin_without_enable_function_fails(tmp_path):
+    (tmp_path / "cells.toml").write_text('[x]\ntopology = "same"\ninputs = ["A", "TE"]\n'
+                                         'outputs = { Z = "(!A)" }\nthree_state = { Z = "" }\n')
+    with pytest.raises(KatraceError, match="without its enable function"):
+        cell_set(tmp_path / "cells.toml")
+
+
+def test_three_state_entry_of_no_output_fails(tmp_path):
+    (tmp_path / "cells.toml").write_text('[x]\ntopology = "same"\ninputs = ["A", "TE"]\n'
+                                         'outputs = { Z = "(!A)" }\nthree_state = { Y = "!TE" }\n')
+    with pytest.raises(KatraceError, match="Y, which is no output"):
+        cell_set(tmp_path / "cells.toml")

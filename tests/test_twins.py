@@ -41,7 +41,7 @@ def test_median_of_unequal_errors_in_both_orders():
 
 
 def test_twin_without_a_matching_table_fails():
-    with pytest.raises(KatraceError, match="0 internal_power tables of Y from A"):
+    with pytest.raises(KatraceError, match="0 internal_power tables of Y from A, and their whens"):
         twins.pairs("case_inv", [group()], [group(related="B")])
     with pytest.raises(KatraceError, match="no output internal_power"):
         twins.pairs("case_inv", [], [group()])
@@ -92,3 +92,19 @@ def test_twin_without_internal_power_fails(tmp_path, cases):
     path.write_text(text)
     with pytest.raises(KatraceError, match="twin of linear_switch has no internal_power tables"):
         twins.compare(path, "tt_025C_1v80", Stripped())
+
+
+def test_twin_groups_with_whens_pair_by_when():
+    # The three-state inverter's enable groups, one a state, in both orders on either side.
+    mine = [group(pin="Z", related="TE", when="!A"), group(pin="Z", related="TE", when="A")]
+    theirs = [group(pin="Z", related="TE", when="A"), group(pin="Z", related="TE", when="!A")]
+    for ours in (mine, mine[::-1]):
+        found = twins.pairs("case_einv", ours, theirs)
+        assert [(pair[0][0]["when"], pair[1]["when"]) for pair in found] == [("A", "A"), ("!A", "!A")]
+
+
+def test_twin_groups_with_other_whens_fail():
+    mine = [group(pin="Z", related="TE", when="!A"), group(pin="Z", related="TE", when="A")]
+    theirs = [group(pin="Z", related="TE", when="A"), group(pin="Z", related="TE", when="!A&B")]
+    with pytest.raises(KatraceError, match="their whens do not match"):
+        twins.pairs("case_einv", mine, theirs)

@@ -95,11 +95,25 @@ class Bench:
         inputs = [f"v{self.node(pin):<5} {self.node(pin):<5} 0  pwl(0 0 1e-9 0)" for pin in self.cell.inputs]
         # Loads return to VGND behind its source, so their charge is measured.
         loads = [f"cl_{self.node(pin):<4} {self.node(pin):<5} vgnd  1e-15" for pin in self.cell.outputs]
+        loads += self.three_state_elements()
         return ngspice.deck("transient", models="\n".join(self.models), netlist=self.netlist.resolve(),
                             temp=self.corner.temp, options=self.options, vdd=self.corner.vdd,
                             inputs="\n".join(inputs), ports=" ".join(self.node(port) for port in self.ports),
                             cell=self.cell.name, loads="\n".join(loads), meters="\n".join(power.meters([self.node(pin) for pin in self.cell.inputs])),
                             points="\n".join(points))
+
+    def three_state_elements(self):
+        """The preset and pull of each three-state output. Each is a current source that acts as a
+        conductance set by a control source, so that a control at zero takes it out of the circuit
+        exactly, where a switch would leave its off resistance. Every transient sets both controls."""
+        lines = []
+        for pin in getattr(self.cell, "three_state", {}):
+            node = self.node(pin)
+            for part in ("pre", "pull"):
+                lines += [f"v{part}_{node}  {part}_{node}  0  pwl(0 0 1e-9 0)",
+                          f"vg{part}_{node} g{part}_{node} 0  pwl(0 0 1e-9 0)",
+                          f"b{part}_{node}  {node}  {part}_{node}  i = v({node}, {part}_{node}) * v(g{part}_{node})"]
+        return lines
 
     def setup(self, slew, levels, loads, count=2):
         """Control lines and edges of one transient of count edges. Each input starts at the first of
@@ -119,5 +133,12 @@ class Bench:
             pairs.append((edges[-1].end, level))
             lines.append(f"alter @v{self.node(pin)}[pwl] = [ " + " ".join(f"{t:.9g} {v:.6g}" for t, v in pairs) + " ]")
         lines += [f"alter cl_{self.node(pin)} = {loads[pin] * 1e-12:.6g}" for pin in self.cell.outputs]
+        for pin in getattr(self.cell, "three_state", {}):
+            lines += [flat(f"v{part}_{self.node(pin)}", 0.0) for part in ("pre", "gpre", "pull", "gpull")]
         lines.append(f"tran {stop / FIRST_STEP:.6g} {stop:.6g} 0 {stop / LARGEST_STEP:.6g}")
         return lines, edges
+
+
+def flat(source, value):
+    """An alter line that holds a pwl source at one value."""
+    return f"alter @{source}[pwl] = [ 0 {value:.6g} 1e-9 {value:.6g} ]"

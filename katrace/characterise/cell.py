@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from katrace import KatraceError, corners, ngspice
-from katrace.characterise import capacitance, hidden, leakage, power, timing
+from katrace.characterise import capacitance, hidden, leakage, power, timing, tristate
 from katrace.characterise.arcs import arcs as cell_arcs, held_states, hidden_when, when, worst
 from katrace.characterise.bench import Bench
 from katrace.characterise.grid import HIDDEN_BOUND, POWER_BOUND, ROUNDS, Refiner, Refiner1D, key
@@ -52,6 +52,17 @@ class Arc:
     def done(self):
         return self.timed and self.powered == set(self.power)
 
+    @property
+    def names(self):
+        """The timing tables that the arc writes."""
+        return tristate.DISABLE_TABLES if self.arc.type == "three_state_disable" else timing.TABLES
+
+    @property
+    def energy(self):
+        """Whether the arc's runs carry energies. A disable arc's runs hold the pull, so its energy
+        comes from the enable arc's runs, which have none."""
+        return self.arc.type != "three_state_disable"
+
 
 class Work:
     """The rounds of one cell at one corner. plan() gives the next round's units, take() reads
@@ -70,9 +81,9 @@ class Work:
         self.round, self.transients, self.decks, self.planned = 0, 0, 0, 0
         self.arcs = []
         for arc in cell_arcs(self.cell):
-            single = len(arc.states) == 1
-            bounds = {name: POWER_BOUND for name in power.POWER} if single else {}
-            refiners = {} if single else {
+            single, energy = len(arc.states) == 1, arc.type != "three_state_disable"
+            bounds = {name: POWER_BOUND for name in power.POWER} if single and energy else {}
+            refiners = {} if single or not energy else {
                 number: Refiner(self.index["slew"], self.index["load"], rounds=rounds,
                                 bounds={name: POWER_BOUND for name in power.POWER})
                 for number in range(len(arc.states))}
@@ -114,12 +125,32 @@ class Work:
         slew, load = key(self.index["slew"][len(self.index["slew"]) // 2]), key(self.light)
         units = []
         for number, entry in enumerate(self.arcs):
-            for state_number, state in enumerate(entry.arc.states):
+            if not entry.energy:
+                continue
+            for state_number in range(len(entry.arc.states)):
                 for lead in (False, True):
                     tag = f"s{number}_{state_number}_{int(lead)}"
-                    lines, names, run = timing.block(self.bench, tag, entry.arc, state, slew, load, self.light, lead)
+                    lines, names, run = self.block(entry, tag, state_number, slew, load, lead)
                     units.append(Unit("study", (number, state_number, lead, (slew, load)), lines, names, run))
         return units
+
+    def block(self, entry, tag, state_number, slew, load, lead=False):
+        """Control lines, result names and run of one transient of an arc in one side state."""
+        arc, state = entry.arc, entry.arc.states[state_number]
+        if arc.type == "three_state_enable":
+            return tristate.enable_block(self.bench, tag, arc, state, slew, load, self.light, lead)
+        if arc.type == "three_state_disable":
+            return tristate.disable_block(self.bench, tag, arc, state, slew, load, self.light)
+        return timing.block(self.bench, tag, arc, state, slew, load, self.light, lead)
+
+    def values(self, entry, unit, found, place):
+        """The table values of one transient of an arc."""
+        state = entry.arc.states[unit.key[1]]
+        if entry.arc.type == "three_state_enable":
+            return tristate.enable_tables(self.bench, unit.run, state, found, place)
+        if entry.arc.type == "three_state_disable":
+            return tristate.disable_tables(self.bench, unit.run, state, found, place)
+        return timing.tables(self.bench, unit.run, found, place)
 
     def capacitance_units(self):
         slew = self.index["slew"][len(self.index["slew"]) // 2]
@@ -130,6 +161,11 @@ class Work:
             for state in capacitance.states(self.cell, pin):
                 tag = f"c{len(units)}"
                 lines, names = capacitance.block(self.bench, tag, pin, state, slew, load)
+                units.append(Unit("capacitance", (pin, tag), lines, names))
+        for pin in self.cell.three_state:
+            for state in tristate.off_states(self.cell, pin):
+                tag = f"c{len(units)}"
+                lines, names = tristate.capacitance_block(self.bench, tag, pin, state, slew, self.light)
                 units.append(Unit("capacitance", (pin, tag), lines, names))
         return units
 
@@ -152,8 +188,8 @@ class Work:
             if state_number in entry.runs.get(point, {}):
                 continue
             tag = f"p{number}_{len(units)}"
-            lines, names, run = timing.block(self.bench, tag, entry.arc, entry.arc.states[state_number],
-                                             point[0], point[1], self.light, entry.lead[state_number])
+            lines, names, run = self.block(entry, tag, state_number, point[0], point[1],
+                                           entry.lead.get(state_number, False))
             units.append(Unit("arc", (number, state_number, point), lines, names, run))
         return units
 
@@ -166,7 +202,7 @@ class Work:
         base = key(point[0]) in map(key, self.index["slew"]) and key(point[1]) in map(key, self.index["load"])
         if base or any(corner not in entry.runs for corner in around):
             return list(every)
-        return sorted(set().union(*(slowest_states(entry.runs[corner]) for corner in around)))
+        return sorted(set().union(*(slowest_states(entry.runs[corner], entry.names) for corner in around)))
 
     # ------------------------------------------------------------------------------
     # results
@@ -178,7 +214,7 @@ class Work:
             place = unit.place
             if unit.kind in ("study", "arc"):
                 at = f" at slew {unit.key[-1][0]:.6g} ns, load {unit.key[-1][1]:.6g} pF{place}"
-                values = timing.tables(self.bench, unit.run, found, at)
+                values = self.values(self.arcs[unit.key[0]], unit, found, at)
                 if unit.kind == "study":
                     number, state_number, lead, point = unit.key
                     self.arcs[number].study.setdefault(state_number, {})[lead] = (point, values)
@@ -213,6 +249,7 @@ class Work:
     def decide_leads(self):
         """Measure an arc and state after a leading event wherever that moves the energy."""
         for entry in self.arcs:
+            entry.lead = {number: False for number in range(len(entry.arc.states))}
             for state_number, runs in entry.study.items():
                 (point, plain), (_, led) = runs[False], runs[True]
                 entry.lead[state_number] = needs_lead(plain, led)
@@ -238,8 +275,8 @@ class Work:
     def point_values(self, entry, point):
         """Timing of the slowest state simulated at a point, and the energy of a single-state arc."""
         per_state = entry.runs[point]
-        values = timing.slowest(per_state.values())
-        if not entry.power:
+        values = timing.slowest(per_state.values(), entry.names)
+        if not entry.power and entry.energy:
             (only,) = per_state.values()
             values.update({name: only[name] for name in power.POWER})
         return values
@@ -262,10 +299,16 @@ class Work:
                                    for entry in self.hidden if entry["pin"] == pin]}
         for pin, function in cell.outputs.items():
             pins[pin] = {"direction": "output", "function": function, "max_capacitance": max(self.index["load"])}
+            if pin in cell.three_state:
+                rise, fall = capacitance.largest(self.capacitances[pin])
+                pins[pin].update({"three_state": cell.three_state[pin], "capacitance": max(rise, fall),
+                                  "rise_capacitance": rise, "fall_capacitance": fall})
         arcs = []
         for entry in self.arcs:
             arc, refiner = entry.arc, entry.timing
-            if entry.power:
+            if not entry.energy:
+                groups = []
+            elif entry.power:
                 groups = [{"when": when(arc.states[number]), "states": [when(arc.states[number])],
                            "tables": {name: {"index_1": state_refiner.slews, "index_2": state_refiner.loads,
                                              "values": state_refiner.table(name)} for name in power.POWER}}
@@ -275,13 +318,13 @@ class Work:
                            "tables": {name: {"index_1": refiner.slews, "index_2": refiner.loads,
                                              "values": refiner.table(name)} for name in power.POWER}}]
             arcs.append({"output": arc.output, "related": arc.related, "sense": arc.sense, "when": arc.when,
-                         "states": [when(state) for state in arc.states],
+                         "type": arc.type, "states": [when(state) for state in arc.states],
                          "tables": {name: {"index_1": refiner.slews, "index_2": refiner.loads,
-                                           "values": refiner.table(name)} for name in timing.TABLES},
+                                           "values": refiner.table(name)} for name in entry.names},
                          "slowest": self.slowest_counts(entry),
                          "lead": [{"when": when(state), "lead": entry.lead[number],
                                    "moved": moved(entry.study[number][False][1], entry.study[number][True][1])}
-                                  for number, state in enumerate(arc.states)],
+                                  for number, state in enumerate(arc.states) if number in entry.study],
                          "power": groups, "rounds": refiner.round})
         result = {
             "cell": cell.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
@@ -304,8 +347,8 @@ class Work:
         """How many points of the timing index each state was slowest at, per table."""
         counts = {}
         for point in itertools.product(entry.timing.slews, entry.timing.loads):
-            for name in timing.TABLES:
-                per_state = entry.runs[point]
+            for name in entry.names:
+                per_state = {number: values for number, values in entry.runs[point].items() if name in values}
                 top = max(per_state, key=lambda number: per_state[number][name])
                 text = when(entry.arc.states[top])
                 counts.setdefault(name, {}).setdefault(text, 0)
@@ -336,12 +379,14 @@ def bracket(index, value):
     return [below[-1], above[0]]
 
 
-def slowest_states(per_state):
-    """The states that are slowest in any timing table, from {state number: values}."""
+def slowest_states(per_state, names=timing.TABLES):
+    """The states that are slowest in any timing table, from {state number: values}. A state that
+    does not give a table takes no part in it."""
     found = set()
-    for name in timing.TABLES:
-        top = worst(values[name] for values in per_state.values())
-        found |= {number for number, values in per_state.items() if values[name] == top}
+    for name in names:
+        giving = {number: values[name] for number, values in per_state.items() if name in values}
+        top = worst(giving.values())
+        found |= {number for number, value in giving.items() if value == top}
     return found
 
 

@@ -38,12 +38,15 @@ def block(bench, tag, pin, state, held, slew, light):
 
 
 def tables(bench, toggle, found, place=""):
-    """rise_power and fall_power of the pin in pJ, after checking that every output lies at its
-    held rail as each window opens and closes."""
+    """rise_power and fall_power of the pin in pJ, after checking that every driven output lies at
+    its held rail as each window opens and closes. A three-state output whose driver stays off
+    floats on its light load."""
     vdd = bench.corner.vdd
     values = {}
     for number, edge in enumerate(toggle.edges, 1):
         for output, level in toggle.held:
+            if level is None:
+                continue
             node = bench.node(output)
             for side in "ab":
                 volts = found[f"{toggle.tag}_{side}{number}{node}"]

@@ -15,11 +15,13 @@ OTHER  = {"rise": "fall", "fall": "rise"}
 @dataclass(frozen=True)
 class Run:
     """One transient of an arc: the related pin rises, then falls, in one side state, after an
-    unmeasured rise and fall where a leading event moves the energy. edges holds the measured two."""
+    unmeasured rise and fall where a leading event moves the energy. edges holds the measured two,
+    and share the count of outputs that the event switches, among which its energy is split."""
     tag:   str
     arc:   object
     loads: dict
     edges: tuple
+    share: int = 1
 
 
 def edges(arc):
@@ -34,7 +36,7 @@ def block(bench, tag, arc, state, slew, load, light, lead=False):
     levels[arc.related] = (0, 1)
     loads = {pin: (load if pin == arc.output else light) for pin in bench.cell.outputs}
     lines, found = bench.setup(slew, levels, loads, 4 if lead else 2)
-    run = Run(tag, arc, loads, tuple(found[-2:]))
+    run = Run(tag, arc, loads, tuple(found[-2:]), len(switched(bench.cell, arc.related, state)))
     related, output = bench.node(arc.related), bench.node(arc.output)
     names = []
     for number, (edge, out_edge) in enumerate(zip(run.edges, edges(arc)), 1):
@@ -71,11 +73,20 @@ def tables(bench, run, found, place=""):
         if slew <= 0:
             raise KatraceError(f"{bench.cell.name} {arc.output} has a {out_edge} transition of {slew:.4g} ns{place}")
         values[f"{out_edge}_transition"] = slew
+        # An event that switches two outputs is written half under each, so OpenSTA counts it once.
         values[f"{out_edge}_power"] = power.energy(bench, tag, number, edge, run.loads, found,
-                                                   f"{place}, input {edge.edge}")
+                                                   f"{place}, input {edge.edge}") / run.share
     return values
 
 
-def slowest(per_state):
-    """Each timing table's value at one point, from the slowest side state."""
-    return {name: arcs_module.worst(values[name] for values in per_state) for name in TABLES}
+def switched(cell, related, state):
+    """The outputs that follow the related pin in a side state."""
+    pairs = arcs_module.trees(cell)
+    return [output for output, pair in pairs.items()
+            if arcs_module.level(pair, {**state, related: 0}) != arcs_module.level(pair, {**state, related: 1})]
+
+
+def slowest(per_state, names=TABLES):
+    """Each timing table's value at one point, from the slowest side state that gives it."""
+    per_state = list(per_state)
+    return {name: arcs_module.worst(values[name] for values in per_state if name in values) for name in names}

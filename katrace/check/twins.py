@@ -23,7 +23,7 @@ def kit_scale(facts):
 
 def pairs(cell, groups, twin):
     """Each output pin and related pin of the cell, with its groups (one for each when) and the
-    twin's one group."""
+    twin's one group, or each of the twin's groups with katrace's group of the same when."""
     found = {}
     for group in groups:
         if not group["related"] or "index_2" not in group.get("rise_power", {}):
@@ -35,10 +35,17 @@ def pairs(cell, groups, twin):
     for (pin, related), mine in found.items():
         theirs = [other for other in twin if other["pin"] == pin and other["related"] == related
                   and "index_2" in other.get("rise_power", {}) and "index_2" in other.get("fall_power", {})]
-        if len(theirs) != 1:
-            raise KatraceError(f"the twin of {cell} has {len(theirs)} internal_power tables of {pin} "
-                               f"from {related}, not one")
-        result.append((mine, theirs[0]))
+        if len(theirs) == 1:
+            result.append((mine, theirs[0]))
+            continue
+        # A twin that writes a group for each when is matched group by group.
+        whens = {other.get("when") for other in theirs}
+        if not theirs or None in whens or len(whens) != len(theirs) or {group.get("when") for group in mine} != whens:
+            raise KatraceError(f"the twin of {cell} has {len(theirs)} internal_power tables of {pin} from {related}, "
+                               f"and their whens do not match katrace's "
+                               f"({', '.join(sorted(str(group.get('when')) for group in mine))})")
+        for other in theirs:
+            result.append(([group for group in mine if group.get("when") == other["when"]], other))
     return result
 
 

@@ -9,13 +9,16 @@ vvpb   vpb   0  {vdd}
 vvgnd  vgnd  0  0
 vvnb   vnb   0  0
 
-* inputs, one edge each, set by alter before each transient
+* inputs, their edges set by alter before each transient
 {inputs}
 
 xdut   {ports}  {cell}
 
 * output loads, returned to VGND behind its source
 {loads}
+
+* presets of three-state outputs, set by alter before each transient
+{presets}
 
 * charge meters
 {meters}

@@ -107,26 +107,165 @@ def test_library_without_power_or_with_a_flat_table_fails():
         power.points(library(fall_power={"index_1": SLEWS, "values": [[1.0] * 4]}))
 
 
-def found(charge=-40e-15, residual=0.0, start=0.0, end=1.8, standing=0.0):
+def found(charge=-40e-15, residual=0.0, start=0.0, end=1.8, standing=0.0, **outputs):
     """Meter readings in V, 1 V a pC, for a window from 1 ns to 2 ns after a settle from 0.9 ns."""
     before = -standing * 0.1e-9 / 1e-12
     return {"k_s": 0.0, "k_p": before, "k_q": before + charge / 1e-12, "k_t": 0.0, "k_r": residual / 1e-12,
-            "k_a_y": start, "k_b_y": end}
+            "k_a_y": start, "k_b_y": end, **outputs}
 
 
 TIMES = (0.9e-9, 1e-9, 2e-9)
 
 
+def window(loads=None, before=(("Y", 0),), after=(("Y", 1),), count=1):
+    return power.Window("k", loads or {"Y": 20e-15}, TIMES, before, after, count)
+
+
 def test_energy_by_hand_and_its_guards():
     point = power.Point("case_inv", "Y", "A", None, "rise_power", 0.05, 0.02, 0.0)
-    assert power.energy(point, "k", 20e-15, TIMES, found(), 1.8) == pytest.approx(1.8 * 4e-15 * 1e12)
+    assert power.energy(point, window(), found(), 1.8) == pytest.approx(1.8 * 4e-15 * 1e12)
     # 1 uA standing over the 1 ns window
-    assert power.energy(point, "k", 20e-15, TIMES, found(charge=-41e-15, standing=1e-6), 1.8) == \
+    assert power.energy(point, window(), found(charge=-41e-15, standing=1e-6), 1.8) == \
         pytest.approx(1.8 * 4e-15 * 1e12)
     with pytest.raises(KatraceError, match="balance"):
-        power.energy(point, "k", 20e-15, TIMES, found(residual=0.5e-15), 1.8)
+        power.energy(point, window(), found(residual=0.5e-15), 1.8)
     with pytest.raises(KatraceError, match="not settled"):
-        power.energy(point, "k", 20e-15, TIMES, found(end=1.8 - 0.0019), 1.8)
+        power.energy(point, window(), found(end=1.8 - 0.0019), 1.8)
+    with pytest.raises(KatraceError, match="as the window opens"):
+        power.energy(point, window(), found(start=0.0019), 1.8)
+
+
+def test_energy_of_two_outputs_is_shared_and_loses_every_rising_load():
+    # COUT rises into 20 fF and SUM falls from 10 fF: 40 fC drawn, 36 fC into COUT's load,
+    # and the rest split between the two groups.
+    point = power.Point("case_fa", "COUT", "A", "B&!CIN", "rise_power", 0.05, 0.02, 0.0)
+    loads = {"COUT": 20e-15, "SUM": 10e-15}
+    event = window(loads, (("COUT", 0), ("SUM", 1)), (("COUT", 1), ("SUM", 0)), 2)
+    readings = found(k_a_cout=0.0, k_b_cout=1.8, k_a_sum=1.8, k_b_sum=0.0)
+    assert power.energy(point, event, readings, 1.8) == pytest.approx(1.8 * 4e-15 * 1e12 / 2)
+    # SUM rising too takes its load's charge as well
+    event = window(loads, (("COUT", 0), ("SUM", 0)), (("COUT", 1), ("SUM", 1)), 2)
+    readings = found(charge=-60e-15, k_a_cout=0.0, k_b_cout=1.8, k_a_sum=0.0, k_b_sum=1.8)
+    assert power.energy(point, event, readings, 1.8) == pytest.approx(1.8 * 6e-15 * 1e12 / 2)
+    with pytest.raises(KatraceError, match="SUM is at 0.01 V, not settled"):
+        power.energy(point, event, {**readings, "k_b_sum": 0.01}, 1.8)
+
+
+def test_floating_output_is_not_checked_but_its_rise_is_taken():
+    # A disable leaves Z floating, so only its start is held to its rail.
+    point = power.Point("case_einv", "Z", "TE", "A", "rise_power", 0.05, 0.02, 0.0)
+    event = window({"Z": 20e-15}, (("Z", 0),), (("Z", None),))
+    readings = found(charge=-40e-15, k_a_z=0.0, k_b_z=0.9)
+    assert power.energy(point, event, readings, 1.8) == pytest.approx(1.8 * (40e-15 - 18e-15) * 1e12)
+    with pytest.raises(KatraceError, match="as the window opens"):
+        power.energy(point, event, {**readings, "k_a_z": 0.1}, 1.8)
+
+
+# ------------------------------------------------------------------------------
+# several outputs and three-state outputs
+# ------------------------------------------------------------------------------
+FA = {"name": "case_fa", "pins": {"A": {"direction": "input"}, "B": {"direction": "input"},
+                                  "CIN": {"direction": "input"},
+                                  "COUT": {"direction": "output", "function": "(A&B) | (A&CIN) | (B&CIN)"},
+                                  "SUM": {"direction": "output",
+                                          "function": "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)"}}}
+
+EINV = {"name": "case_einv", "pins": {"A": {"direction": "input"}, "TE": {"direction": "input"},
+                                      "Z": {"direction": "output", "function": "(!A)", "three_state": "!TE"}}}
+
+
+def test_split_count_of_a_full_adder():
+    assert power.switched(FA, "A", {"B": 1, "CIN": 0}) == ["COUT", "SUM"]
+    assert power.switched(FA, "A", {"B": 0, "CIN": 0}) == ["SUM"]
+    assert power.switched(FA, "CIN", {"A": 1, "B": 1}) == ["SUM"]
+    assert power.switched(FA, "CIN", {"A": 0, "B": 1}) == ["COUT", "SUM"]
+
+
+def test_full_adder_windows_share_by_the_outputs_switched():
+    # The other output carries the lightest load of its groups.
+    groups = [{"pin": pin, "related": "A", "when": when, "rise_power": table(), "fall_power": table()}
+              for pin, when in (("COUT", "B&!CIN"), ("SUM", "!B&!CIN"))]
+    library = {"header": {"slew_upper_threshold_pct_rise": 80, "slew_lower_threshold_pct_rise": 20,
+                          "slew_upper_threshold_pct_fall": 80, "slew_lower_threshold_pct_fall": 20,
+                          "slew_derate_from_library": 1.0},
+               "cells": [{**FA, "power": groups}], "scale": {"time": 1e-9, "cap": 1e-12, "energy": 1.0}}
+    chosen = power.points(library)
+    _, plan = power.runs(library, library["cells"][0], chosen, 1.8)
+    for point, event, _ in plan:
+        assert event.count == (2 if point.pin == "COUT" else 1)
+        other = "SUM" if point.pin == "COUT" else "COUT"
+        assert event.loads[other] == pytest.approx(LOADS[0] * 1e-12)
+        assert event.loads[point.pin] == pytest.approx(point.load * 1e-12)
+    cout = next(event for point, event, _ in plan if point.pin == "COUT" and point.kind == "rise_power")
+    assert (cout.before, cout.after) == ((("COUT", 0), ("SUM", 1)), (("COUT", 1), ("SUM", 0)))
+
+
+def test_three_state_side_states():
+    assert power.side_state(EINV, "Z", "A", None) == ({"TE": 1}, 1, 0)
+    assert power.side_state(EINV, "Z", "TE", "!A") == ({"A": 0}, None, 1)
+    assert power.side_state(EINV, "Z", "TE", "A") == ({"A": 1}, None, 0)
+    with pytest.raises(KatraceError, match="2 side states"):
+        power.side_state(EINV, "Z", "TE", None)
+    assert power.switched(EINV, "TE", {"A": 1}) == ["Z"]
+    assert power.switched(EINV, "A", {"TE": 0}) == []
+
+
+def test_three_state_hidden_groups():
+    # A toggling under !TE leaves Z floating, with no level to hold, and TE has no hidden group.
+    held, switching = power.held_states(EINV, {"pin": "A", "when": "!TE"})
+    assert (held, switching) == ([({"TE": 0}, {"Z": None})], [])
+    held, switching = power.held_states(EINV, {"pin": "TE", "when": "!A"})
+    assert (held, switching) == ([], [({"A": 0}, {"Z": None})])
+    library = {"cells": [{**EINV, "power": [{"pin": "TE", "related": "TE", "when": "A"},
+                                            {"pin": "A", "related": "A", "when": "!TE"}]}]}
+    assert power.wrong_whens(library) == ["case_einv TE when A admits A=1"]
+
+
+@pytest.mark.parametrize("when, kind, edge, first, rail", [("!A", "rise_power", "enable", 0, 0),
+                                                          ("!A", "fall_power", "disable", 1, 0),
+                                                          ("A", "fall_power", "enable", 0, 1),
+                                                          ("A", "rise_power", "disable", 1, 1)])
+def test_three_state_events_follow_the_driven_level(when, kind, edge, first, rail):
+    point = power.Point("case_einv", "Z", "TE", when, kind, 0.05, 0.02, 0.0)
+    state, start, preset = power.schedule(EINV, point)
+    assert (state, start, preset) == ({"A": int(when == "A")}, first, power.Preset("Z", rail, 1))
+    starts, seconds, end = [1e-9, 3e-9, 5e-9], 0.1e-9, 7e-9
+    control = power.preset_control(preset, start, starts, seconds, end)
+    assert [t for t, _ in control] == sorted(t for t, _ in control)
+
+    def conductance(at):
+        for (t0, g0), (t1, g1) in zip(control, control[1:]):
+            if t0 <= at <= t1:
+                return g0 + (g1 - g0) * (at - t0) / (t1 - t0)
+
+    # enable, disable, enable for an enable point, and disable, enable, disable for a disable point
+    enables = [0, 2] if edge == "enable" else [1]
+    for number, at in enumerate(starts):
+        held_before = conductance(at - power.PRESET_LEAD - power.PRESET_EDGE)
+        assert held_before == (power.PRESET_SIEMENS if number in enables else 0.0)
+        assert conductance(at - power.PRESET_LEAD) == 0.0
+    assert conductance(starts[-1] + seconds) == 0.0
+    assert conductance(starts[0] - 0.5e-9) == (power.PRESET_SIEMENS if edge == "enable" else 0.0)
+
+
+def test_te_group_on_a_pin_without_three_state_fails():
+    plain = {**EINV, "pins": {**EINV["pins"], "Z": {"direction": "output", "function": "(!A)"}}}
+    group = {"pin": "Z", "related": "TE", "when": "!A", "rise_power": table(), "fall_power": table()}
+    with pytest.raises(KatraceError, match="no side state lets TE switch Z"):
+        power.points({"cells": [{**plain, "power": [group]}]})
+
+
+def test_figures_pick_the_worst_output_row_in_both_orders():
+    def row(share, cell):
+        return {"cell": cell, "pin": "Z", "related": "TE", "when": "A", "kind": "fall_power", "slew": 0.1,
+                "load": 0.01, "table": 0.0043, "ngspice": 0.0042, "class": "output", "share": share,
+                "own_share": share, "difference_fj": 0.1}
+
+    low, high = row(0.018, "low"), row(0.19, "high")
+    for rows in ([low, high], [high, low]):
+        lines = power.figures(rows, [])
+        assert lines[0].startswith("# output: worst high Z from TE fall_power when A")
+        assert lines[1] == "output_share = 0.1900"
 
 
 def test_garbled_or_missing_library_fails(tmp_path):
@@ -234,3 +373,68 @@ def test_figures_pick_the_worst_hidden_rows_in_both_orders():
         assert "hidden_own_share = 0.9000" in lines
         assert "hidden_repeat_fj = 0.1200" in lines
         assert not any(line.startswith("output_share") for line in lines)
+# ------------------------------------------------------------------------------
+# switch-level three-state inverter
+# ------------------------------------------------------------------------------
+# Switches drive Z through 2 kohm, with 3 fF inside the cell on Z. Z rising draws
+# 3 fF x 1.8 V x 1.8 V = 9.72 fJ and every other event nothing.
+EINV_NETLIST = """* katrace test case: a switch three-state inverter, 3 fF inside the cell on Z
+.subckt linear_einv A TE VGND VNB VPB VPWR Z
+S1 VPWR p    TE VGND on
+S2 p    Z    VGND A  up
+S3 Z    n    A  VGND down
+S4 n    VGND TE VGND on
+C1 Z    VGND 3f
+.model up   sw vt=-0.6 vh=0.05 ron=1k roff=1e15
+.model down sw vt=1.2  vh=0.05 ron=1k roff=1e15
+.model on   sw vt=0.9  vh=0    ron=1k roff=1e15
+.ends
+"""
+
+
+def power_group(related, when, rise, fall):
+    lines = ["            internal_power () {", f'                related_pin : "{related}";']
+    lines += [f'                when : "{when}";'] if when else []
+    for kind, value in (("rise_power", rise), ("fall_power", fall)):
+        lines += [f'                {kind} ("katrace_power") {{', '                    index_1 ("0.01, 0.1");',
+                  '                    index_2 ("0.001, 0.02");',
+                  f'                    values ("{value}, {value}", "{value}, {value}");', "                }"]
+    return lines + ["            }"]
+
+
+def write_einv(cases, tmp_path, groups):
+    head = (cases / "check" / "switch.lib").read_text().split("    cell (")[0]
+    lines = ['    power_lut_template ("katrace_power_input_2") {', "        variable_1 : input_transition_time;",
+             "    }", '    cell ("linear_einv") {', '        pin ("A") {', "            direction : input;",
+             "            internal_power () {", '                when : "!TE";',
+             '                rise_power ("katrace_power_input_2") { index_1 ("0.01, 0.1"); values ("0, 0"); }',
+             '                fall_power ("katrace_power_input_2") { index_1 ("0.01, 0.1"); values ("0, 0"); }',
+             "            }", "        }", '        pin ("TE") { direction : input; }', '        pin ("Z") {',
+             "            direction : output;", '            function : "(!A)";', '            three_state : "!TE";']
+    for group in groups:
+        lines += power_group(*group)
+    lines += ["        }", "    }", "}"]
+    path = tmp_path / "einv.lib"
+    path.write_text(head.replace('"case_switch"', '"case_einv"') + "\n".join(lines) + "\n")
+    netlist = tmp_path / "einv.spice"
+    netlist.write_text(EINV_NETLIST)
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
+    return path, netlist, header
+
+
+@pytest.mark.parametrize("enable, disable, passes", [(0.00972, 0.0, True), (0.0, 0.00972, False)])
+def test_switch_three_state_inverter_against_its_hand_value(cases, tmp_path, enable, disable, passes):
+    # The enable of state !A draws Z's 9.72 fJ from its preset at VGND, and the tables with
+    # the enable and disable swapped fail.
+    groups = [("A", None, 0.00972, 0.0), ("TE", "!A", enable, disable), ("TE", "A", 0.0, 0.0)]
+    path, netlist, header = write_einv(cases, tmp_path, groups)
+    assert liberty.read(path)["cells"][0]["pins"]["Z"]["three_state"] == "!TE"
+    rows, wrong = power.check(path, header, 1.8, str(netlist), tmp_path, jobs=1)
+    assert wrong == []
+    assert len(rows) == 3 * 8 + 2 * (power.FREE + 2)
+    output = [row for row in rows if row["class"] == "output"]
+    assert (power.worst(output)["share"] <= 1) == passes
+    if passes:
+        assert power.worst(output)["share"] < 0.01
+        assert max(row["difference_fj"] for row in rows) < 0.05

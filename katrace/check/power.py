@@ -40,6 +40,14 @@ SETTLED     = 1e-3
 EDGES       = 3
 STANDING    = 0.1
 
+# Preset of a three-state output before each enable edge, a conductance to the opposite rail.
+# It comes on PRESET_ON of the way through the gap and is taken out PRESET_LEAD before the
+# enable ramp, because a released output drifts within 20 ps as a stack node leaks onto it.
+PRESET_SIEMENS = 1e-3
+PRESET_ON      = 0.2
+PRESET_EDGE    = 5e-12
+PRESET_LEAD    = 5e-12
+
 @dataclass(frozen=True)
 class Point:
     cell:    str
@@ -53,6 +61,26 @@ class Point:
     klass:   str = "output"
     state:   tuple = ()
     held:    tuple = ()
+
+
+@dataclass(frozen=True)
+class Window:
+    """The measured edge of one transient: each output's load in F, the times that bound the
+    standing current and the window, each output's level as the window opens and as it closes
+    (None for a floating output), and the count of outputs that the event switches."""
+    tag:    str
+    loads:  dict
+    times:  tuple
+    before: tuple
+    after:  tuple
+    count:  int = 1
+
+
+@dataclass(frozen=True)
+class Preset:
+    pin:  str
+    rail: int
+    on:   int
 
 
 def unseen(index_1, index_2, seed):
@@ -70,9 +98,42 @@ def unseen(index_1, index_2, seed):
     return points
 
 
+def trees(cell):
+    """Each output's function and three-state expression as trees, the latter None for an output
+    that is always driven."""
+    outputs = pins_by_direction(cell, "output")
+    missing = sorted(pin for pin in outputs if not cell["pins"][pin].get("function"))
+    if missing:
+        raise KatraceError(f"{cell['name']}: output {', '.join(missing)} has no function")
+    found = {}
+    for pin in outputs:
+        three_state = cell["pins"][pin].get("three_state")
+        found[pin] = (parse(cell["pins"][pin]["function"]), parse(three_state) if three_state else None)
+    return found
+
+
+def output_level(pair, state):
+    """An output's level in a state, or None where its driver is off."""
+    function, off = pair
+    if off is not None and evaluate(off, state):
+        return None
+    return int(evaluate(function, state))
+
+
+def levels(cell, state):
+    return {pin: output_level(pair, state) for pin, pair in trees(cell).items()}
+
+
+def switched(cell, related, state):
+    """The outputs that the related pin switches, or turns on or off, in a side state."""
+    low, high = levels(cell, {**state, related: 0}), levels(cell, {**state, related: 1})
+    return [pin for pin in low if low[pin] != high[pin]]
+
+
 def side_state(cell, pin, related, when):
-    """The other inputs' levels for the group, and the output's level with the related pin low and high."""
-    tree = parse(cell["pins"][pin]["function"])
+    """The other inputs' levels for the group, and the output's level with the related pin low and
+    high, None where its driver is off."""
+    pair = trees(cell)[pin]
     inputs = [name for name, data in cell["pins"].items() if data["direction"] == "input"]
     others = [name for name in inputs if name != related]
     guard = parse(when) if when else None
@@ -81,7 +142,7 @@ def side_state(cell, pin, related, when):
     found = []
     for number in range(2 ** len(others)):
         state = {name: (number >> bit) & 1 for bit, name in enumerate(others)}
-        low, high = evaluate(tree, {**state, related: 0}), evaluate(tree, {**state, related: 1})
+        low, high = output_level(pair, {**state, related: 0}), output_level(pair, {**state, related: 1})
         if low == high:
             continue
         if guard and not all(evaluate(guard, {**state, related: level}) for level in (0, 1)):
@@ -113,12 +174,10 @@ def pins_by_direction(cell, direction):
 
 def held_states(cell, group):
     """The other inputs' states that a hidden group's when admits, each with the outputs' held
-    levels, and the states it admits in which an output follows the pin."""
-    inputs, outputs = pins_by_direction(cell, "input"), pins_by_direction(cell, "output")
-    functions = {pin: cell["pins"][pin].get("function") for pin in outputs}
-    missing = sorted(pin for pin, function in functions.items() if not function)
-    if missing:
-        raise KatraceError(f"{cell['name']}: output {', '.join(missing)} has no function")
+    levels (None for an output whose driver stays off), and the states it admits in which an
+    output follows the pin or is turned on or off by it."""
+    inputs = pins_by_direction(cell, "input")
+    pairs = trees(cell)
     pin, text = group["pin"], group["when"]
     if not text:
         raise KatraceError(f"{cell['name']} {pin}: hidden power without a when")
@@ -127,15 +186,14 @@ def held_states(cell, group):
         raise KatraceError(f"{cell['name']} {pin}: when {text!r} names a pin that is no input")
     if pin in pins_of(guard):
         raise KatraceError(f"{cell['name']} {pin}: the when {text!r} of its hidden power names the pin itself")
-    trees = {output: parse(function) for output, function in functions.items()}
     others = [name for name in inputs if name != pin]
     held, switching = [], []
     for number in range(2 ** len(others)):
         state = {name: (number >> bit) & 1 for bit, name in enumerate(others)}
         if not evaluate(guard, state):
             continue
-        low = {output: int(evaluate(tree, {**state, pin: 0})) for output, tree in trees.items()}
-        high = {output: int(evaluate(tree, {**state, pin: 1})) for output, tree in trees.items()}
+        low = {output: output_level(pair, {**state, pin: 0}) for output, pair in pairs.items()}
+        high = {output: output_level(pair, {**state, pin: 1}) for output, pair in pairs.items()}
         (held if low == high else switching).append((state, low))
     return held, switching
 
@@ -164,6 +222,7 @@ def points(library, seed=SEED):
                 continue
             if not cell["pins"][group["pin"]].get("function"):
                 raise KatraceError(f"{cell['name']} {group['pin']}: internal power on a pin with no function")
+            side_state(cell, group["pin"], group["related"], group["when"])
             for kind in ("rise_power", "fall_power"):
                 table = group.get(kind)
                 if not table or "index_2" not in table:
@@ -205,21 +264,55 @@ def ramp(header, slew, edge):
     return slew * header["slew_derate_from_library"] / span
 
 
+def schedule(cell, point):
+    """The side state, the related pin's level before the measured edge, and for a three-state
+    group the preset that holds the output at the opposite rail before each enable edge. Where
+    the driver pulls the output high, rise_power is the enable and fall_power the disable, and
+    the other way round where it pulls it low."""
+    if point.klass != "output":
+        return dict(point.state), 0 if point.kind == "rise_power" else 1, None
+    state, low, high = side_state(cell, point.pin, point.related, point.when)
+    rising = point.kind == "rise_power"
+    if low is not None and high is not None:
+        return state, 0 if bool(high) == rising else 1, None
+    on = 1 if low is None else 0
+    driven = high if on else low
+    enable = bool(driven) == rising
+    return state, 1 - on if enable else on, Preset(point.pin, 1 - driven, on)
+
+
+def preset_control(preset, first, starts, seconds, end):
+    """Breakpoints of a preset's conductance: on before each edge that turns the driver on, and
+    off a little before its ramp."""
+    pairs = [(0.0, 0.0)]
+    for number, at in enumerate(starts):
+        before = first if number % 2 == 0 else 1 - first
+        if 1 - before != preset.on:
+            continue
+        if number == 0:
+            pairs = [(0.0, PRESET_SIEMENS)]
+        else:
+            opens = starts[number - 1] + seconds
+            on = opens + PRESET_ON * (at - opens)
+            pairs += [(on, 0.0), (on + PRESET_EDGE, PRESET_SIEMENS)]
+        pairs += [(at - PRESET_LEAD - PRESET_EDGE, PRESET_SIEMENS), (at - PRESET_LEAD, 0.0)]
+    return pairs + [(end, 0.0)]
+
+
+def pwl(source, pairs):
+    return f"alter @{source}[pwl] = [ " + " ".join(f"{t:.9g} {v:.6g}" for t, v in pairs) + " ]"
+
+
 def runs(library, cell, chosen, vdd):
     """Control lines of one transient for each point, and what each needs to be read."""
     lines, plan = [], []
     header, scale = library["header"], library["scale"]
     inputs, outputs = pins_by_direction(cell, "input"), pins_by_direction(cell, "output")
+    three_state = [pin for pin in outputs if cell["pins"][pin].get("three_state")]
     lightest = {pin: min(min(group["rise_power"]["index_2"]) for group in cell["power"] if group["pin"] == pin)
                 for pin in outputs if any(group["pin"] == pin for group in cell["power"])}
     for number, point in enumerate(chosen):
-        if point.klass == "output":
-            state, _, high = side_state(cell, point.pin, point.related, point.when)
-            rising_out = point.kind == "rise_power"
-            first = 0 if (high == rising_out) else 1
-        else:
-            state = dict(point.state)
-            first = 0 if point.kind == "rise_power" else 1
+        state, first, preset = schedule(cell, point)
         edge = "rise" if first == 0 else "fall"
         seconds = ramp(header, point.slew, edge) * scale["time"]
         load = point.load * scale["cap"]
@@ -228,17 +321,27 @@ def runs(library, cell, chosen, vdd):
         starts = [LEAD + edge_number * (seconds + settle) for edge_number in range(EDGES)]
         start, end = starts[-1], starts[-1] + seconds + settle
         tag = f"k{number}"
+
+        # input edges
         for pin in inputs:
-            level = state.get(pin, first) * vdd
-            pairs = [(0, level)]
+            volts = state.get(pin, first) * vdd
+            pairs = [(0, volts)]
             for at in starts:
-                other = (1 - first) * vdd if level == first * vdd else first * vdd
-                after = other if pin == point.related else level
-                pairs += [(at, level), (at + seconds, after)]
-                level = after
-            pairs.append((end, level))
-            lines.append(f"alter @v{pin.lower()}[pwl] = [ " + " ".join(f"{t:.9g} {v:.6g}" for t, v in pairs) + " ]")
+                other = (1 - first) * vdd if volts == first * vdd else first * vdd
+                after = other if pin == point.related else volts
+                pairs += [(at, volts), (at + seconds, after)]
+                volts = after
+            pairs.append((end, volts))
+            lines.append(pwl(f"v{pin.lower()}", pairs))
         lines += [f"alter cl_{pin.lower()} = {value:.6g}" for pin, value in loads.items()]
+
+        # presets of three-state outputs
+        for pin in three_state:
+            mine = preset is not None and preset.pin == pin
+            rail = preset.rail * vdd if mine else 0.0
+            control = preset_control(preset, first, starts, seconds, end) if mine else [(0.0, 0.0), (end, 0.0)]
+            lines += [pwl(f"vpre_{pin.lower()}", [(0.0, rail), (end, rail)]), pwl(f"vgpre_{pin.lower()}", control)]
+
         settled = start - STANDING * settle
         reads = [("s", "qs", settled), ("p", "qs", start), ("q", "qs", end), ("t", "qr", start), ("r", "qr", end)]
         reads += [(f"a_{pin.lower()}", pin.lower(), start) for pin in outputs]
@@ -246,30 +349,48 @@ def runs(library, cell, chosen, vdd):
         lines.append(f"tran {end / 2000:.6g} {end * 1.001:.6g} 0 {end / 5:.6g}")
         lines += [f"meas tran {tag}_{name} find v({node}) at={at:.9g}" for name, node, at in reads]
         lines.append("destroy all")
-        plan.append((point, tag, loads.get(point.pin, 0.0), (settled, start, end), [f"{tag}_{name}" for name, _, _ in reads]))
+
+        if point.klass == "output":
+            before = levels(cell, {**state, point.related: first})
+            after = levels(cell, {**state, point.related: 1 - first})
+            if preset is not None and before[preset.pin] is None:
+                before[preset.pin] = preset.rail
+            count = len(switched(cell, point.related, state))
+        else:
+            before = after = dict(point.held)
+            count = 1
+        window = Window(tag, loads, (settled, start, end), tuple(sorted(before.items())),
+                        tuple(sorted(after.items())), count)
+        plan.append((point, window, [f"{tag}_{name}" for name, _, _ in reads]))
     return lines, plan
 
 
-def energy(point, tag, load, times, found, vdd, place=""):
-    """Internal energy of one checked event in pJ, by the check's own window."""
-    settled, start, end = times
+def energy(point, window, found, vdd, place=""):
+    """Internal energy of one checked event in pJ, by the check's own window, less the load charge
+    of every rising output and the standing current, and shared among the outputs it switches."""
+    settled, start, end = window.times
+    tag = window.tag
     into = -(found[f"{tag}_q"] - found[f"{tag}_p"]) * METER
     balance(into, into + (found[f"{tag}_r"] - found[f"{tag}_t"]) * METER, place)
-    kept = 0.0
-    if point.klass == "output":
-        before, final = found[f"{tag}_a_{point.pin.lower()}"], found[f"{tag}_b_{point.pin.lower()}"]
-        rail = vdd if point.kind == "rise_power" else 0.0
-        if abs(final - rail) > SETTLED * vdd:
-            raise KatraceError(f"{point.cell} {point.pin} is at {final:.4g} V, not settled at its rail{place}")
-        kept = load * max(final - before, 0.0) if point.kind == "rise_power" else 0.0
-    else:
-        for output, level in point.held:
-            for side in "ab":
-                volts = found[f"{tag}_{side}_{output.lower()}"]
-                if abs(volts - level * vdd) > SETTLED * vdd:
-                    raise KatraceError(f"{point.cell} {output} is at {volts:.4g} V, not held at its rail{place}")
+
+    # outputs at their rails
+    held = point.klass != "output"
+    for side, expected in (("a", window.before), ("b", window.after)):
+        for output, level in expected:
+            if level is None:
+                continue
+            volts = found[f"{tag}_{side}_{output.lower()}"]
+            if abs(volts - level * vdd) <= SETTLED * vdd:
+                continue
+            if held:
+                raise KatraceError(f"{point.cell} {output} is at {volts:.4g} V, not held at its rail{place}")
+            moment = "at its rail as the window opens" if side == "a" else "settled at its rail"
+            raise KatraceError(f"{point.cell} {output} is at {volts:.4g} V, not {moment}{place}")
+
+    kept = sum(load * max(found[f"{tag}_b_{output.lower()}"] - found[f"{tag}_a_{output.lower()}"], 0.0)
+               for output, load in window.loads.items())
     standing = -(found[f"{tag}_p"] - found[f"{tag}_s"]) * METER / (start - settled)
-    joules = vdd * (into - kept - standing * (end - start))
+    joules = vdd * (into - kept - standing * (end - start)) / window.count
     if not math.isfinite(joules):
         raise KatraceError(f"energy is not a number{place}")
     return joules * 1e12
@@ -292,9 +413,22 @@ FIELDS = ["cell", "pin", "related", "when", "state", "kind", "class", "slew", "l
           "own_share", "difference_fj"]
 
 
+def presets(cell):
+    """Deck lines of a preset conductance on each three-state output. It is a current source set by
+    a control source, so that a control of zero takes it out of the circuit."""
+    lines = []
+    for pin in pins_by_direction(cell, "output"):
+        if cell["pins"][pin].get("three_state"):
+            node = pin.lower()
+            lines += [f"vpre_{node}  pre_{node}  0  pwl(0 0 1e-9 0)",
+                      f"vgpre_{node} gpre_{node} 0  pwl(0 0 1e-9 0)",
+                      f"bpre_{node}  {node}  pre_{node}  i = v({node}, pre_{node}) * v(gpre_{node})"]
+    return lines
+
+
 def check_cell(task):
     """Fresh runs of one cell's points; rows with the table's and ngspice's energy."""
-    library, cell, chosen, header_path, vdd, netlist, folder = task
+    library, cell, chosen, header_path, vdd, netlist, folder, part = task
     run_folder = ngspice.run_folder(folder)
     subckts = read_subckts(Path(netlist).read_text())
     if cell["name"] not in subckts:
@@ -308,15 +442,16 @@ def check_cell(task):
                         inputs="\n".join(f"v{pin.lower():<5} {pin.lower():<5} 0  pwl(0 0 1e-9 0)" for pin in inputs),
                         ports=" ".join(port.lower() for port in ports), cell=cell["name"],
                         loads="\n".join(f"cl_{pin.lower():<4} {pin.lower():<5} vgnd  1e-15" for pin in outputs),
+                        presets="\n".join(presets(cell)),
                         meters="\n".join(meters([pin.lower() for pin in inputs])), runs="\n".join(lines))
-    stem = f"{cell['name']}.power_check"
-    found = ngspice.measure(text, [name for *_, names in plan for name in names], run_folder, stem)
+    stem = f"{cell['name']}.power_check.{part}"
+    found = ngspice.measure(text, [name for _, _, names in plan for name in names], run_folder, stem)
     scale = library["scale"]["energy"]
     rows = []
-    for point, tag, load, times, _ in plan:
+    for point, window, _ in plan:
         place = (f" for {point.cell} {point.pin} from {point.related} {point.kind} at slew {point.slew:.6g}, "
                  f"load {point.load:.6g} in {run_folder}/{stem}.sp")
-        simulated = energy(point, tag, load, times, found, vdd, place) / scale
+        simulated = energy(point, window, found, vdd, place) / scale
         rows.append({"cell": point.cell, "pin": point.pin, "related": point.related, "when": point.when or "",
                      "state": "&".join(f"{name}={level}" for name, level in point.state), "kind": point.kind,
                      "class": point.klass, "slew": point.slew, "load": point.load,
@@ -338,11 +473,18 @@ def check(library_path, header_path, vdd, netlists, folder, jobs=None):
     tasks = []
     for cell in library["cells"]:
         mine = [point for point in chosen if point.cell == cell["name"]]
-        if mine:
-            netlist = Path(str(netlists).format(cell=cell["name"]))
-            if not netlist.is_file():
-                raise KatraceError(f"no netlist {netlist} of {cell['name']}")
-            tasks.append((library, cell, mine, header_path, vdd, netlist, folder))
+        if not mine:
+            continue
+        netlist = Path(str(netlists).format(cell=cell["name"]))
+        if not netlist.is_file():
+            raise KatraceError(f"no netlist {netlist} of {cell['name']}")
+
+        # one deck for each group, so that a large cell spreads over the workers
+        groups = {}
+        for point in mine:
+            groups.setdefault((point.pin, point.related, point.when), []).append(point)
+        tasks += [(library, cell, part, header_path, vdd, netlist, folder, number)
+                  for number, part in enumerate(groups.values())]
     rows = []
     for part in ngspice.pool(tasks, check_cell, jobs, folder):
         rows += part

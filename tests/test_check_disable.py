@@ -51,14 +51,15 @@ def test_worst_share_in_both_orders():
 
 
 def test_figures_name_the_worst_point():
-    def row(share, state):
+    def row(share, state, sag):
         return {"cell": "case_einv", "pin": "Z", "related": "TE", "kind": "cell_rise", "state": state,
-                "slew": 0.1, "load": 0.01, "table": 1.0, "ngspice": 1.01, "share": share}
+                "slew": 0.1, "load": 0.01, "table": 1.0, "ngspice": 1.01, "share": share, "sag_pct": sag}
 
-    for rows in ([row(0.1, "A"), row(0.4, "!A")], [row(0.4, "!A"), row(0.1, "A")]):
+    for rows in ([row(0.1, "A", 0.9), row(0.4, "!A", 0.3)], [row(0.4, "!A", 0.3), row(0.1, "A", 0.9)]):
         lines = disable.figures(rows)
         assert lines[0].startswith("# worst case_einv Z from TE cell_rise (!A)")
-        assert lines[1:] == ["delay_share = 0.4000", "points = 2"]
+        assert lines[1] == "# largest sag of the driven level against the pull: 0.900% of the swing, within 2%"
+        assert lines[2:] == ["delay_share = 0.4000", "points = 2"]
 
 
 def test_states_follow_the_driven_level():

@@ -189,7 +189,7 @@ def delay(point, state, driven, tag, found, vdd, place=""):
     seconds = found[f"{tag}_d"]
     if not math.isfinite(seconds) or seconds <= 0:
         raise KatraceError(f"{point.cell} {point.pin} leaves its rail {seconds:.4g} s after the disable{place}")
-    return seconds * 1e9
+    return seconds * 1e9, abs(volts - driven * vdd) / vdd * 100
 
 
 def pulls(cell):
@@ -202,7 +202,7 @@ def pulls(cell):
     return lines
 
 
-FIELDS = ["cell", "pin", "related", "kind", "state", "slew", "load", "table", "ngspice", "share"]
+FIELDS = ["cell", "pin", "related", "kind", "state", "slew", "load", "table", "ngspice", "share", "sag_pct"]
 
 
 def check_cell(task):
@@ -233,13 +233,14 @@ def check_cell(task):
         place = (f" for {point.cell} {point.pin} from {point.related} {point.kind} "
                  f"({when(state)}) at slew {point.slew:.6g}, load {point.load:.6g} "
                  f"in {run_folder}/{stem}.sp")
-        delays.setdefault(number, []).append((delay(point, state, driven, tag, found, vdd, place), state))
+        delays.setdefault(number, []).append((*delay(point, state, driven, tag, found, vdd, place), state))
     rows = []
     for number, point in enumerate(chosen):
-        simulated, state = max(delays[number], key=lambda entry: entry[0])
+        simulated, _, state = max(delays[number], key=lambda entry: entry[0])
         rows.append({"cell": point.cell, "pin": point.pin, "related": point.related, "kind": point.kind,
                      "state": when(state), "slew": point.slew, "load": point.load,
-                     "table": point.table, "ngspice": simulated, "share": share(point.table, simulated)})
+                     "table": point.table, "ngspice": simulated, "share": share(point.table, simulated),
+                     "sag_pct": max(entry[1] for entry in delays[number])})
     return rows
 
 
@@ -281,6 +282,8 @@ def figures(rows):
     top = worst(rows)
     return [f"# worst {top['cell']} {top['pin']} from {top['related']} {top['kind']} ({top['state']}) at slew "
             f"{top['slew']:.4g}, load {top['load']:.4g}: table {top['table']:.5g} ns, ngspice {top['ngspice']:.5g} ns",
+            f"# largest sag of the driven level against the pull: {max(row['sag_pct'] for row in rows):.3f}% "
+            f"of the swing, within {SAG_SHARE:.0%}",
             f"delay_share = {top['share']:.4f}", f"points = {len(rows)}"]
 
 

@@ -68,18 +68,18 @@ class Bench:
         rise, fall = self.ramp(slew, "rise"), self.ramp(slew, "fall")
         return [rise if number % 2 == 0 else fall for number in range(count)]
 
-    def window(self, slew, load, count=2):
+    def window(self, slew, load, count=2, ohms=SETTLE_OHMS):
         """Start of each of count alternating edges and the stop of the transient, in s."""
         ramps = self.ramps(slew, count)
-        settle = 2 * max(ramps[:2]) + SETTLE_OHMS * (load * 1e-12 + SETTLE_PAD) + SETTLE_BASE
+        settle = 2 * max(ramps[:2]) + ohms * (load * 1e-12 + SETTLE_PAD) + SETTLE_BASE
         starts = [LEAD]
         for ramp in ramps:
             starts.append(float(f"{starts[-1] + ramp + settle:.9g}"))
         return starts
 
-    def edges(self, slew, load, count=2):
+    def edges(self, slew, load, count=2, ohms=SETTLE_OHMS):
         """The related pin's alternating edges of one transient, the first rising."""
-        starts = self.window(slew, load, count)
+        starts = self.window(slew, load, count, ohms)
         ramps = self.ramps(slew, count)
         found = []
         for number, ramp in enumerate(ramps):
@@ -115,11 +115,12 @@ class Bench:
                           f"b{part}_{node}  {node}  {part}_{node}  i = v({node}, {part}_{node}) * v(g{part}_{node})"]
         return lines
 
-    def setup(self, slew, levels, loads, count=2):
+    def setup(self, slew, levels, loads, count=2, ohms=SETTLE_OHMS):
         """Control lines and edges of one transient of count edges. Each input starts at the first of
-        its levels {pin: (first, second)} and toggles at every edge where the two differ. Loads in pF."""
-        edges = self.edges(slew, max(loads.values()), count)
-        stop = self.window(slew, max(loads.values()), count)[-1]
+        its levels {pin: (first, second)} and toggles at every edge where the two differ. Loads in pF,
+        and ohms sets the settle before each edge."""
+        edges = self.edges(slew, max(loads.values()), count, ohms)
+        stop = self.window(slew, max(loads.values()), count, ohms)[-1]
         vdd = self.corner.vdd
         lines = []
         for pin in self.cell.inputs:

@@ -182,6 +182,27 @@ and the hidden-power runs of each cell and corner.
      - 0.0888
      - 2
      - 3,690
+   * - tt_025C_1v80
+     - mux2_1
+     - 9 to 10
+     - 7
+     - 0.1730
+     - 1
+     - 1,448
+   * - tt_025C_1v80
+     - fa_1
+     - 7 to 9
+     - 7 to 8
+     - 0.1566
+     - 1
+     - 3,747
+   * - tt_025C_1v80
+     - einvp_1
+     - 7 to 12
+     - 7 to 11
+     - 0.0788
+     - 2
+     - 1,725
    * - ss_125C_1v62
      - inv_1
      - 15
@@ -224,6 +245,27 @@ and the hidden-power runs of each cell and corner.
      - 0.1961
      - 2
      - 4,384
+   * - ss_125C_1v62
+     - mux2_1
+     - 10 to 11
+     - 7 to 9
+     - 0.3685
+     - 2
+     - 1,790
+   * - ss_125C_1v62
+     - fa_1
+     - 8 to 13
+     - 7 to 9
+     - 0.3410
+     - 3
+     - 5,015
+   * - ss_125C_1v62
+     - einvp_1
+     - 7 to 14
+     - 7 to 12
+     - 0.1599
+     - 2
+     - 2,169
    * - ff_n40C_1v95
      - inv_1
      - 14
@@ -266,9 +308,32 @@ and the hidden-power runs of each cell and corner.
      - 0.1199
      - 3
      - 4,676
+   * - ff_n40C_1v95
+     - mux2_1
+     - 10 to 12
+     - 7 to 9
+     - 0.2307
+     - 2
+     - 1,933
+   * - ff_n40C_1v95
+     - fa_1
+     - 8 to 11
+     - 7 to 9
+     - 0.2051
+     - 2
+     - 4,236
+   * - ff_n40C_1v95
+     - einvp_1
+     - 7 to 14
+     - 7 to 14
+     - 0.1099
+     - 3
+     - 2,493
 
-The power tables of each a22oi_1 state (section 5.1) and every hidden-power table
-(section 5.3) held on their 7-point base index at every corner, so none was refined.
+The power tables of each side state of a22oi_1, mux2_1, fa_1 and the einvp_1 enable arc
+(sections 5.1 and 9) and every hidden-power table (section 5.3) held on their 7-point
+base index at every corner, so none was refined. The disable tables of einvp_1 held on
+the base grid too.
 
 4. Capacitance and leakage
 --------------------------
@@ -284,7 +349,7 @@ within 0.5% and 0.1%.
 
 The tables below give the values written by the same runs. The first holds the rise
 and fall capacitance of each input in fF, the larger over the states of the other
-inputs.
+inputs, and that of einvp_1's Z with the driver off (section 9.3).
 
 .. list-table::
    :header-rows: 1
@@ -349,6 +414,51 @@ inputs.
      - 2.022 / 2
      - 2.002 / 1.979
      - 2.058 / 2.041
+   * - mux2_1
+     - A0
+     - 1.09 / 1.09
+     - 1.056 / 1.056
+     - 1.128 / 1.128
+   * - mux2_1
+     - A1
+     - 1.09 / 1.09
+     - 1.056 / 1.056
+     - 1.128 / 1.128
+   * - mux2_1
+     - S
+     - 2.181 / 2.18
+     - 2.113 / 2.113
+     - 2.257 / 2.257
+   * - fa_1
+     - A
+     - 3.917 / 3.893
+     - 3.793 / 3.77
+     - 4.054 / 4.034
+   * - fa_1
+     - B
+     - 3.718 / 3.732
+     - 3.611 / 3.629
+     - 3.843 / 3.853
+   * - fa_1
+     - CIN
+     - 2.818 / 2.845
+     - 2.742 / 2.768
+     - 2.908 / 2.943
+   * - einvp_1
+     - A
+     - 2.056 / 2.056
+     - 2.035 / 2.035
+     - 2.096 / 2.096
+   * - einvp_1
+     - TE
+     - 1.949 / 1.906
+     - 1.853 / 1.847
+     - 2.016 / 1.97
+   * - einvp_1
+     - Z
+     - 2.553 / 2.378
+     - 2.791 / 2.598
+     - 2.363 / 2.235
 
 The second holds the leakage in pW of the least and the most leaky input state, and
 ``cell_leakage_power``, the mean over every state.
@@ -384,6 +494,18 @@ The second holds the leakage in pW of the least and the most leaky input state, 
      - 0.0449 to 5.422, mean 1.897
      - 50.11 to 132.4, mean 79.5
      - 0.008442 to 18.9, mean 6.018
+   * - mux2_1
+     - 2.903 to 20.49, mean 11.72
+     - 107.8 to 129.2, mean 119.1
+     - 9.482 to 46.45, mean 27.97
+   * - fa_1
+     - 5.59 to 12.94, mean 8.735
+     - 144.1 to 171.4, mean 155
+     - 18.93 to 28.57, mean 22.49
+   * - einvp_1
+     - 0.07519 to 6.767, mean 2.803
+     - 36.99 to 44.7, mean 39.9
+     - 0.0096 to 18.73, mean 7.014
 
 5. Internal power
 -----------------
@@ -628,8 +750,10 @@ every toggle of the pin, weighted by the duty of its ``when``, and would count t
 event twice.
 
 nand2_1 and nor2_1 have one hidden group on each input (A when !B, B when !A for
-nand2_1, A when B, B when A for nor2_1), and a22oi_1 five on each input. The table
-gives the range of each cell's hidden energies over its groups and slews, in fJ.
+nand2_1, A when B, B when A for nor2_1), a22oi_1 five on each input, mux2_1 two on each
+input (section 9.1) and einvp_1 one, on A while TE is low (section 9.3). fa_1 has none.
+The table gives the range of each cell's hidden energies over its groups and slews, in
+fJ.
 
 .. list-table::
    :header-rows: 1
@@ -650,9 +774,21 @@ gives the range of each cell's hidden energies over its groups and slews, in fJ.
      - -3.74 to -1.28 / 1.28 to 3.75
      - -3.03 to -1.05 / 1.05 to 3.04
      - -4.44 to -1.47 / 1.47 to 4.45
+   * - mux2_1
+     - -0.472 to 1.43 / 3.78 to 6.09
+     - -0.317 to 2.03 / 3.25 to 5.59
+     - -0.598 to 4.56 / 4.21 to 9.74
+   * - einvp_1
+     - -2.42 to -2.40 / 1.55 to 1.65
+     - -2.47 to -2.45 / 1.42 to 1.58
+     - -2.93 to -2.91 / 1.79 to 1.92
 
-Rise and fall of each group nearly cancel, because the coupled charge that the rising
-input pushes into VPWR and VPB comes back as it falls. A switch-level NAND whose input
+Rise and fall of each group of the gates nearly cancel, because the coupled charge that
+the rising input pushes into VPWR and VPB comes back as it falls. mux2_1's inputs drive
+inverters of their own, which switch on every toggle, so their groups add up to 4 to
+9 fJ a rise and fall. On einvp_1 the floating Z follows A through the input devices'
+coupling, and the pair adds up to -0.8 fJ at tt_025C_1v80, so over a rise and fall the
+supplies take back more than they give, and the input's driver makes up the difference. A switch-level NAND whose input
 sees 10 fF to VPWR gives -32.4 fJ and +32.4 fJ, C VDD^2 with the sign of the edge, within
 0.2% at slews of 0.05 and 0.6 ns (``tests/test_linear.py``).
 
@@ -788,6 +924,15 @@ was not measured, the first fall of B1 in that state costs about 3.6 fJ more at
 ff_n40C_1v95 (signoff's deck of that fall gives 5.126 fJ against the table's 1.478 fJ),
 drawn through VPB.
 
+einvp_1's hidden group of A while TE is low fails signoff's item at every corner for the
+same reason. signoff toggles A once from the operating point, where the floating Z sits
+at the level that leakage gives, and finds 1.386, 1.21 and 1.439 fJ for rise plus fall at
+tt_025C_1v80, ss_125C_1v62 and ff_n40C_1v95, where the tables give -0.775, -0.887 and
+-1.003 fJ. katrace's own bench at tt_025C_1v80 gives +0.481 fJ when started from the
+operating point, and -0.775 fJ and -0.796 fJ after one and three leading pairs, so the
+table holds the repeated event. These items stand in ``signoff/pending`` as a fault of
+the tool too, and the own hidden check stands in.
+
 6. Accuracy against signoff's runs
 ----------------------------------
 
@@ -917,3 +1062,155 @@ The speed target of the three inverters at three corners in under 2 minutes on
 2 cores was not met on 2026-12-19, when that run took 321 s, 2.7 times the target. The
 refined grids need about four times as many transients as they have points, since
 every axis midpoint and cell centre of the final grid is simulated.
+
+9. MUX2, full adder and three-state inverter
+--------------------------------------------
+
+9.1 MUX2 core
+~~~~~~~~~~~~~
+
+mux2_1 is built on the project's own transmission-gate core, X = S ? A1 : A0. A0 and A1
+each drive an input inverter, two transmission gates pass the inverted inputs under S
+and its complement, and an output inverter restores the level, so no input drives a
+pass gate. The core differs from the twin's, so ``cells.toml`` marks it
+``topology = "differs"``, and each of its twelve devices takes the width of the twin's
+device of the same role, as the table below gives. The builder refuses a template that
+maps two devices onto one twin device, and it refuses a template marked ``same`` whose
+nets cannot be renamed onto the twin's, gate, body and the drain and source pair of every
+device alike (``tests/test_netlist.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Role
+     - Twin device
+     - W (um)
+   * - XPS, XNS
+     - select inverter
+     - X3, X10
+     - 0.42, 0.42
+   * - XPA0, XNA0
+     - A0 input inverter
+     - X6, X1
+     - 0.42, 0.42
+   * - XPA1, XNA1
+     - A1 input inverter
+     - X4, X5
+     - 0.42, 0.42
+   * - XPT0, XNT0
+     - A0 transmission gate, on while S is low
+     - X0, X11
+     - 0.42, 0.42
+   * - XPT1, XNT1
+     - A1 transmission gate, on while S is high
+     - X2, X9
+     - 0.42, 0.42
+   * - XPX, XNX
+     - output inverter
+     - X8, X7
+     - 1.0, 0.65
+
+A0 and A1 to X are positive unate, each with two side states. S to X is written as two
+timing groups, positive with ``when`` !A0&A1 and negative with ``when`` A0&!A1, each with
+one state. Hidden power is written for A0 while S is high, A1 while S is low and S while
+A0 and A1 are equal, a group for each state.
+
+9.2 Full adder
+~~~~~~~~~~~~~~
+
+fa_1 is the twin's mirror adder, device for device. COUT's arcs are positive unate.
+SUM's arcs from A, B and CIN are positive in the states where the other two inputs are
+equal and negative where they differ, so each is written as two timing groups, each with
+its ``when`` and its own sense, nine timing groups in all. While one output is timed, the
+other carries the lightest load of the index. No input toggle leaves both outputs still,
+so fa_1 has no hidden power.
+
+An input event that switches both outputs (A, B or CIN to COUT, and to SUM where the
+other two inputs differ) draws its supply charge once. Its internal energy is split
+equally between the two outputs' groups of that state, so OpenSTA, which adds the
+internal power of every output that switches, counts it once. A second simulation of
+one such event at tt_025C_1v80 (A rising with B high and CIN low, slew 0.1225 ns, both
+outputs at 0.5 fF), integrating the supply currents with ngspice's own ``integ`` at
+reltol 1e-5, gives the sum of COUT's rise_power and SUM's fall_power within 3%
+(``tests/test_split.py``, 13.45 fJ against the tables' 13.58 fJ in the run of section 8).
+Without the split the two tables would add up to twice the event.
+
+9.3 Three-state inverter
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+einvp_1 drives Z = !A while TE is high, and Z has ``three_state : "!TE"``. Its arcs are
+A to Z (negative unate, with TE high as its only side state), TE to Z
+three_state_enable (positive unate) and TE to Z three_state_disable (negative unate).
+Each TE arc has two side states, A low, in which the driver drives Z high, and A high,
+in which it drives Z low.
+
+The enable arc is timed like any other, with Z starting at the rail opposite to the
+level it is driven to. Before each enable edge Z is held there by a preset, a 1 mS
+conductance to that rail, which comes on in the gap before the edge and goes off between
+97% and 99% of it, just before the ramp. In a first trial at tt_025C_1v80 the preset
+went off at 60% of the gap, and Z had drifted 13 mV from its rail by the edge, because the
+stack node between the enable device and the input device leaks onto it, so the preset
+now holds Z until the last moment. The preset and the pull are
+current sources set to act as conductances by control sources, so that a control at
+zero takes them out of the circuit exactly. The enable edge gives cell_rise and
+rise_transition in state A low and cell_fall and fall_transition in state A high. The
+enable transients settle twice as long as other arcs, 200 kohm x (C_load + 20 fF) in the
+settle of section 2, because the stacked pull-up is weak at ss_125C_1v62. With the usual
+settle the tail of the enable's charge into 141 fF was still flowing as the disable
+window opened, the standing current took it for leakage, and the disable energy came out
+1.25 fJ against 2.37 fJ with twice the settle (2.38 and 2.40 fJ with four and eight
+times). The own check found it, at 1.17 fJ against 2.37 fJ.
+
+The disable arcs are measured against a pull resistor. Z is pulled towards the rail
+opposite its driven level through 1 Mohm, TE turns the driver on against the pull and,
+one settle later, off. The delay runs from TE's 50% crossing to where Z has left its
+driven rail by 10% of the swing. Before the disable edge the driven level must lie within
+2% of the swing from its rail, or the run is an error. cell_fall holds the delay of
+state A low (1 to Z) and cell_rise that of state A high (0 to Z). Z floats after a
+disable, and the next driver sets its slew, so rise_transition and fall_transition of
+the disable arc are written as scalar zeros, which OpenSTA asks for. Most of the delay is
+the pull's own time, 0.105 R (C_load + C_Z), so the tables grow with the load from
+about 0.8 ns to 8.7 ns at tt_025C_1v80. The resistor is a compromise between the sag it
+causes in the driven level and the delay it adds. Operating points of einvp_1 driving
+against the pull, run once at each corner, gave the sags below as shares of the swing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull
+     - Z driven high, tt / ss / ff
+     - Z driven low, tt / ss / ff
+   * - 100 kohm
+     - 8.27% / 11.05% / 7.04%
+     - 2.80% / 4.78% / 1.84%
+   * - 1 Mohm
+     - 0.83% / 1.11% / 0.71%
+     - 0.28% / 0.48% / 0.18%
+   * - 10 Mohm
+     - 0.08% / 0.11% / 0.07%
+     - 0.03% / 0.05% / 0.02%
+
+100 kohm would eat most of the 10% swing that the delay is read at, and 10 Mohm would
+make the delay ten times longer again, so 1 Mohm is used. The disable check prints the
+largest sag of its own runs (section 9.4).
+
+The pull serves the disable delay only. A 10 Mohm pull inside the enable window would
+add 4.8 fJ to an 11.1 fJ enable event, so the enable and disable energies come from the
+enable transients, which have no pull. In state A low the enable energy is rise_power
+and the disable energy fall_power of the group with ``when`` !A, and in state A high the
+enable energy is fall_power and the disable energy rise_power of the group with
+``when`` A, since the disable leaves Z floating at the level it had. The energies are
+unchanged to the last digit when the pull is made ten times larger, while the disable
+delay grows more than fivefold (``tests/test_tristate.py``).
+
+Z's capacitance is measured with TE low, the driver off, as the charge that an outside
+source delivers to Z over each edge divided by the swing, with the load taken out, in
+both states of A. The larger is written. Hidden power of A is written for TE low, with Z
+floating on the lightest load, since no driver holds it. A linear three-state inverter
+of switches (``tests/cases/linear/einv.spice``) checks the method by hand: its disable
+delay against the pull into 50 fF and the cell's 3 fF matches
+R C ln((V0 - V_pull) / (V_end - V_pull)) within 1% for both states, a pull that stops
+Z at 9.5% of the swing gives no crossing and an error while one at 10.5% gives a delay,
+its enable delay matches 2 kohm x 13 fF x ln 2 within 5%, and its Z capacitance
+with the driver off is the 3 fF within 1%.

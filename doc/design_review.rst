@@ -60,8 +60,10 @@ the reviewers' own, from the runs that showed each case.
        ``test_ngspice.py::test_failed_measure_names_deck_and_log``,
        ``test_values_parse_and_fail`` and, for a delay arc whose output never crosses,
        ``test_linear.py::test_missing_output_crossing_names_deck_and_log``. The
-       bisection and the disable arcs come with dfxtp_1 and einvp_1 and are not
-       built yet.
+       disable arcs of einvp_1 are measured against a 1 Mohm pull, to where Z leaves its
+       rail by 10% of the swing, and a pull that stops Z short of that is an error
+       (``test_tristate.py::test_disable_swing_just_short_and_just_past``). The
+       bisection comes with dfxtp_1 and is not built yet.
    * - R4
      - ABC cannot map onto INV, AOI22, MUX2, FA, EINV and DFF and stops with "ABC
        failed with status B".
@@ -215,8 +217,13 @@ at tt.
      - The sample is chosen by measured cost, with inv_1 at every corner and one cell of
        each method at tt as its least form. Cells outside it are read back from
        ``libs/`` and judged like the rest.
-     - Not built yet. It comes with fa_1, mux2_1 and einvp_1, which stand in
-       ``signoff/pending``.
+     - One cell-corner of fa_1 (tt_025C_1v80) took 1171 s on 2 cores, 2271 s of one
+       core in 3,747 transients, 0.61 s a transient with the model load of each chunk
+       (section 8 of the datasheet). CI characterises the sample in ``.ci/sample`` and
+       reads every other cell-corner back from ``libs/`` (``katrace --sample``). A
+       committed library read back and written again equals its source byte for byte,
+       and a library lacking a table or a ``when`` fails (``test_readback.py``). The CI
+       totals on 2 and 8 cores are in section 8 of the datasheet.
    * - R15
      - The charge balance cannot close while load capacitors return to node 0. For
        a22oi_1 at tt, A1 rising, slew 1.478 ns, 80.2 fF, the supplies and inputs give
@@ -247,4 +254,9 @@ at tt.
      - medium
      - Enable and disable energies are measured without the pull resistor, Z preset by a
        source that a switch takes out before the edge.
-     - Not built yet. It comes with einvp_1.
+     - The enable transients hold no pull, and Z is preset by a 1 mS conductance that
+       goes off just before the edge.
+       ``test_tristate.py::test_einvp_energies_do_not_follow_the_pull_resistor`` makes
+       the pull ten times larger and finds the enable and disable energies of einvp_1
+       unchanged, while the disable delay grows more than fivefold. The own power check
+       runs the same events with its own preset.

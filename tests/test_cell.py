@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from katrace import KatraceError, ngspice
+from katrace.characterise import timing
 from katrace.characterise.arcs import hidden_when
 from katrace.characterise.cell import (CHUNK, Unit, Work, characterise, chunks, following, needs_lead,
                                        slowest_states)
@@ -168,3 +169,19 @@ def test_next_chunk_spreads_over_cells_then_takes_the_largest():
     assert following([narrow, wide], []) == 1
     with pytest.raises(KatraceError, match="no chunk"):
         following([], [])
+
+
+def test_states_that_give_different_tables_in_both_orders():
+    # An enable arc: state A low gives the rising tables, state A high the falling ones, and the
+    # slowest of each table is taken only among the states that give it.
+    low = {"cell_rise": 0.20, "rise_transition": 0.30}
+    high = {"cell_fall": 0.10, "fall_transition": 0.05}
+    other = {"cell_rise": 0.25, "rise_transition": 0.28}
+    for order in ([low, high, other], [other, high, low]):
+        values = timing.slowest(order)
+        assert values == {"cell_rise": 0.25, "cell_fall": 0.10, "rise_transition": 0.30, "fall_transition": 0.05}
+        found = slowest_states(dict(enumerate(order)))
+        assert {tuple(sorted(order[number])) for number in found} == {tuple(sorted(high)), tuple(sorted(other)),
+                                                                      tuple(sorted(low))}
+    with pytest.raises(KatraceError, match="no side state"):
+        timing.slowest([high], names=("cell_rise",))

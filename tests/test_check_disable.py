@@ -105,7 +105,13 @@ def test_disable_group_on_a_plain_output_fails():
 def test_library_without_a_disable_group_fails(tmp_path, capsys):
     header = tmp_path / "header.spice"
     header.write_text(".temp 25\n")
-    library = LIBS / "katrace__tt_025C_1v80.lib"
+    # The committed library with its one three-state cell cut out
+    lines = (LIBS / "katrace__tt_025C_1v80.lib").read_text().splitlines()
+    start = lines.index('    cell ("sky130_fd_sc_hd__einvp_1") {')
+    end = next(number for number in range(start + 1, len(lines))
+               if lines[number].startswith('    cell ("') or lines[number] == "}")
+    library = tmp_path / "katrace__tt_025C_1v80.lib"
+    library.write_text("\n".join(lines[:start] + lines[end:]) + "\n")
     with pytest.raises(KatraceError, match="no three_state_disable group"):
         disable.check(library, header, 1.8, str(tmp_path / "{cell}.spice"), tmp_path)
     assert disable.main(["--corner", "tt_025C_1v80", "--header", str(header), "--vdd", "1.8",

@@ -113,7 +113,9 @@ def test_libs_without_sample_fails(capsys, tmp_path):
 def test_committed_sample_names_known_cells_and_corners():
     assert sample(ROOT / ".ci" / "sample", cell_set()) == [
         (INV, "tt_025C_1v80"), (INV, "ss_125C_1v62"), (INV, "ff_n40C_1v95"),
-        (AOI, "tt_025C_1v80"), ("sky130_fd_sc_hd__einvp_1", "tt_025C_1v80")]
+        (AOI, "tt_025C_1v80"), ("sky130_fd_sc_hd__einvp_1", "tt_025C_1v80"),
+        ("sky130_fd_sc_hd__mux2_1", "tt_025C_1v80"), ("sky130_fd_sc_hd__nand2_1", "tt_025C_1v80"),
+        ("sky130_fd_sc_hd__nor2_1", "tt_025C_1v80")]
 
 
 @pytest.fixture

@@ -817,8 +817,19 @@ to 0.25 fJ, half the floor. The check also evaluates the function in every state
 each hidden ``when`` admits and counts the groups in which an output would switch, which
 must be none. A switch-level inverter whose rising output draws 9.72 fJ passes with a
 share below 0.01 and the switch-level NAND above within 0.01 fJ, and tables of twice or
-half the energy or with the edges swapped fail (``tests/test_check_power.py``). The table gives
-the figures of the signoff step of the runs named in section 8.
+half the energy or with the edges swapped fail (``tests/test_check_power.py``).
+
+The check follows the new cells' groups in the same way. Where the checked event switches
+two outputs of fa_1, its fresh energy is divided between them as the characteriser
+divides it, and the load charge of every rising output is taken out. A three-state
+output is not driven in the states where its ``three_state`` function holds, so A's
+hidden group of einvp_1 has no held level to check on Z, and TE has no hidden group. An
+enable or disable point of einvp_1 runs in its own deck with its own preset of Z, a
+conductance to the opposite rail that goes off 5 ps before each enable ramp, and its three
+edges are enable, disable, enable for an enable point and disable, enable, disable for a
+disable point. Each power group runs as a deck of its own, so a large cell spreads over
+the workers. The table gives the figures of the signoff step of the runs named in
+section 8.
 
 .. list-table::
    :header-rows: 1

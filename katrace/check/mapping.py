@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from katrace import KatraceError, corners, liberty, project
@@ -127,22 +128,21 @@ def run(library_path, out):
     # run folder
     # The merged SCL cache of Yosys is keyed by the library path and trusted when it is no
     # older in whole seconds. Each run gets an empty TMPDIR of its own to avoid a stale
-    # entry, and it also holds the folders that a failed ABC run leaves behind.
+    # entry, and it also holds the folders that a failed ABC run leaves behind. The folder
+    # lies directly under /tmp, because ABC hangs with a long TMPDIR where TERM is unset.
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     for name in (LIBRARY, f"{DESIGN}.v", NETLIST, LOG, "stat.txt"):
         (out / name).unlink(missing_ok=True)
-    temporary = out / "tmp"
-    shutil.rmtree(temporary, ignore_errors=True)
-    temporary.mkdir()
     shutil.copyfile(library_path, out / LIBRARY)
     shutil.copyfile(design, out / f"{DESIGN}.v")
 
     # mapping
-    environment = {**os.environ, "TMPDIR": str(temporary.resolve())}
-    done = subprocess.run([program, "-q", "-l", LOG, "-s", str(script.resolve())], cwd=out, env=environment,
-                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True, errors="replace")
+    with tempfile.TemporaryDirectory(prefix="katrace-map-", dir="/tmp") as temporary:
+        environment = {**os.environ, "TMPDIR": temporary}
+        done = subprocess.run([program, "-q", "-l", LOG, "-s", str(script.resolve())], cwd=out, env=environment,
+                              stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True, errors="replace")
     log = out / LOG
     text = log.read_text(errors="replace") if log.is_file() else ""
     if done.returncode != 0:

@@ -126,3 +126,12 @@ def test_command_with_a_corner_not_written_fails(capsys, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert mapping.main(["--corners", "tt_025C_1v80", "--out", str(tmp_path / "out")]) == 1
     assert "no library build/lib/tt_025C_1v80/katrace__tt_025C_1v80.lib" in capsys.readouterr().err
+
+
+def test_long_run_folder_without_term(tmp_path, monkeypatch):
+    # ABC hangs where TERM is unset and TMPDIR is long, so the check must not put its
+    # TMPDIR inside a long run folder.
+    monkeypatch.delenv("TERM", raising=False)
+    folder = tmp_path / ("run_folder_of_a_long_name_" * 3)
+    figures, _, _ = mapping.run(GATES, folder)
+    assert figures["foreign_cells"] == 0

@@ -1005,12 +1005,15 @@ line of the Yosys log, on a mapped cell that the library lacks or that Yosys lef
 unmapped, and on any line of the netlist that it cannot read. ABC's default mapper
 (``&nf``) crashes on a library without a buffer cell, so the script maps with ABC's
 older ``map``, and it then proves the mapped netlist equivalent to the design through
-the cells' Liberty functions. One ABC note is accepted, the genlib reader's warning
-that it cannot detect a buffer gate, which every read of a library of this set prints,
-since the set has no buffer. In the runs named in section 8 every corner mapped the
-design onto 10 cells (6 nand2_1, 3 inv_1, 1 a22oi_1), with no other warning and the
-equivalence proven. A library of the inverters alone fails, because ABC cannot cover
-an AND with them (``tests/test_mapping.py``).
+the cells' Liberty functions. Two ABC notes are accepted. The genlib reader warns that it
+cannot detect a buffer gate, which every read of a library of this set prints, since the
+set has no buffer, and it notes that fa_1 is a multi-output cell, which its mapper
+leaves out. In the runs named in section 8 every corner mapped the design onto 10 cells
+(6 nand2_1, 3 inv_1, 1 a22oi_1), with no other warning and the equivalence proven.
+mux2_1 and einvp_1 are not chosen for this design. A library of the inverters alone
+fails, because ABC cannot cover an AND with them (``tests/test_mapping.py``). ABC hangs
+where TERM is unset and TMPDIR is long, which a first CI run of this part with an empty
+environment met, so the check gives each run a TMPDIR directly under ``/tmp``.
 
 8. Run time
 -----------

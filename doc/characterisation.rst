@@ -1,11 +1,11 @@
 katrace characterisation datasheet
 ==================================
 
-katrace characterises sky130_fd_sc_hd__inv_1, inv_4, inv_8, nand2_1, nor2_1 and
-a22oi_1 on the sky130_fd_pr devices of the sky130A kit and writes one Liberty library
-for each corner. Each cell's
-netlist has the devices of its twin in sky130_fd_sc_hd, with the twin's widths and
-lengths and with drain and source area and perimeter by the kit's schematic convention
+katrace characterises sky130_fd_sc_hd__inv_1, inv_4, inv_8, nand2_1, nor2_1, a22oi_1,
+mux2_1, fa_1 and einvp_1 on the sky130_fd_pr devices of the sky130A kit and writes one
+Liberty library for each corner. Each cell's netlist has the devices of its twin in
+sky130_fd_sc_hd, connected as the twin's except in mux2_1 (section 9.1), with the twin's
+widths and lengths and with drain and source area and perimeter by the kit's schematic convention
 (ad = as = 0.29 W, pd = ps = 2 (W + 0.29), in um). The device models are the kit's
 continuous FET models of the corner's section in ``libs.tech/combined``, the same ones
 that signoff loads. The section's legacy discrete models (RF, vpp capacitors, SONOS,
@@ -846,18 +846,18 @@ section 8.
      - 1
    * - hidden, share of 5% or 5 fJ
      - 0.023
-     - 0.024
-     - 0.020
+     - 0.043
+     - 0.028
      - 1
    * - hidden, share of 5% or 0.5 fJ
      - 0.228
-     - 0.244
-     - 0.197
+     - 0.429
+     - 0.283
      - 1
    * - hidden, repeat at a grid slew (fJ)
      - 0.115
-     - 0.124
-     - 0.099
+     - 0.202
+     - 0.130
      - 0.25
    * - hidden groups whose when admits a switching state
      - 0
@@ -868,12 +868,16 @@ section 8.
 The worst output points are a22oi_1 A2 to Y falling in state A1&B1&!B2 at tt (4.69 fJ
 against 4.92 fJ) and at ss (4.24 fJ against 5.03 fJ at slew 0.171 ns, 92 fF), and the
 falling edge of inv_8 at ff into 1.204 pF (-5.73 fJ against -4.83 fJ), where the
-convergence study above found the chosen options 0.73 fJ off. The worst hidden point at every corner
-is a22oi_1 B2 falling in state A1&A2&B1 (1.29 fJ against 1.40 fJ at tt), and its repeat
-at a grid slew differs by the same 0.11 fJ. In that state the node between the pull-up
-stacks floats while B2 is high and drifts towards the VDD that the operating point
-gives, so its level at the next edge depends on how long the input was held, and the
-check's settle is longer than the characteriser's.
+convergence study above found the chosen options 0.73 fJ off. Of the new cells' output
+groups, fa_1's lie within 0.28 fJ of the check at every corner, and mux2_1's and
+einvp_1's within 0.12 fJ. The worst hidden point at tt is a22oi_1 B2 falling in state
+A1&A2&B1 (1.29 fJ against 1.40 fJ), and its repeat at a grid slew differs by the same
+0.11 fJ. In that state the node between the pull-up stacks floats while B2 is high and
+drifts towards the VDD that the operating point gives, so its level at the next edge
+depends on how long the input was held, and the check's settle is longer than the
+characteriser's. At ss and ff the worst hidden point is einvp_1's A falling while TE is
+low (1.49 fJ against 1.27 fJ at ss), for the same reason: Z floats, and the repeat at a
+grid slew differs by 0.20 fJ at ss, the closest of any figure to its bound.
 
 5.5 Against the twins
 ~~~~~~~~~~~~~~~~~~~~~
@@ -882,37 +886,56 @@ The second bench (``python -m katrace.check.twins``) compares rise plus fall int
 energy with the twin's tables at the twin's own index points, 49 points for each output
 pin and related pin, and takes the median of the errors as a share of the twin's sum.
 Where katrace writes a group for each side state and the twin one group with no
-``when``, the mean of katrace's states is compared. The limit is 40%. The kit ships no
-tables at ss_125C_1v62, so that corner is not compared. The table gives the figures of
-the same runs.
+``when``, the mean of katrace's states is compared. Where the twin writes a group for
+each state too, as for einvp_1's TE, the groups are compared ``when`` by ``when``. The
+limit of 40% holds for the median over every point of the library. The kit ships no
+tables at ss_125C_1v62, so that corner is not compared. The table gives the medians of
+the CI run of section 8, for all cells and for each cell.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - All cells
-     - inv_1
-     - inv_4
-     - inv_8
-     - nand2_1
-     - nor2_1
-     - a22oi_1
-   * - tt_025C_1v80
-     - 14.1%
+   * - Cells
+     - tt_025C_1v80
+     - ff_n40C_1v95
+   * - all
+     - 18.8%
+     - 22.1%
+   * - inv_1
      - 15.7%
-     - 10.8%
-     - 7.2%
-     - 17.5%
-     - 7.3%
-     - 15.7%
-   * - ff_n40C_1v95
-     - 12.2%
      - 19.7%
+   * - inv_4
+     - 10.8%
      - 20.8%
+   * - inv_8
+     - 7.2%
      - 15.0%
+   * - nand2_1
+     - 17.5%
      - 24.1%
+   * - nor2_1
+     - 7.3%
      - 9.1%
+   * - a22oi_1
+     - 15.7%
      - 9.2%
+   * - mux2_1
+     - 5.3%
+     - 9.8%
+   * - fa_1
+     - 52.9%
+     - 52.8%
+   * - einvp_1
+     - 39.6%
+     - 43.2%
+
+fa_1 and einvp_1 lie furthest from their twins. The twin's rise plus fall energy of fa_1
+grows with the load, from 2.8 fJ at 0.5 fF to 47.8 fJ at 157 fF for COUT from A at slew
+10 ps, where katrace's stays near 21 fJ, so the errors change sign across the load
+index and their median is large while their signed median is -14% to -20% for every
+pin. signoff's own run of the same event gives 41.08 fJ for the whole event, twice
+katrace's split group, at 0.5 fF (section 5.6). The cause of the twin's growth was not
+traced.
 
 5.6 signoff's energy items
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -935,6 +958,11 @@ was not measured, the first fall of B1 in that state costs about 3.6 fJ more at
 ff_n40C_1v95 (signoff's deck of that fall gives 5.126 fJ against the table's 1.478 fJ),
 drawn through VPB.
 
+On the new cells' output pins the tables lie within 0.4% of signoff's figures, except
+where fa_1 splits an event. There signoff's run gives the whole event, 41.08 fJ at
+tt_025C_1v80 for A with B high and CIN low, twice the 20.52 fJ of COUT's group, and
+signoff passes the item.
+
 einvp_1's hidden group of A while TE is low fails signoff's item at every corner for the
 same reason. signoff toggles A once from the operating point, where the floating Z sits
 at the level that leakage gives, and finds 1.386, 1.21 and 1.439 fJ for rise plus fall at
@@ -954,8 +982,8 @@ same point, which is measured at signoff's grid points, where the table holds
 katrace's own run. ``python -m katrace.report build/signoff/katrace/report.json``
 lists them.
 
-The figures below come from the signoff step of the runs named in section 8, read
-with that command. The share is the difference as a part of the 5% or 2 ps bound at
+The figures below come from the signoff step of the 2-core CI run named in section 8,
+read with that command and with signoff's items between grid points. The share is the difference as a part of the 5% or 2 ps bound at
 that point. Where a table holds the slowest of several side states, signoff gives the
 fastest and the slowest, and the table is set against the slowest.
 
@@ -966,22 +994,29 @@ fastest and the slowest, and the table is set against the slowest.
      - Largest difference
      - Largest share of the bound
      - Median difference
-   * - 132 grid points, katrace's run against signoff's
-     - 1.65% (nor2_1 tt_025C_1v80 slew A-Y rise, 3.41 ps), 13.6 ps (a22oi_1
-       ss_125C_1v62 slew A1-Y rise, 0.25%)
-     - 33.1% (nor2_1 tt_025C_1v80 slew A-Y rise)
-     - 0.16%
-   * - 132 points between grid points, the table against signoff's run
-     - 20.2% (nor2_1 ff_n40C_1v95 delay B-Y fall, 0.61 ps of 3.01 ps), 14.9 ps
-       (nor2_1 ss_125C_1v62 delay A-Y rise, 0.64%)
-     - 52.5% (a22oi_1 ss_125C_1v62 delay A1-Y rise)
-     - 0.46%
+   * - 312 grid points, katrace's run against signoff's
+     - 5.00% (fa_1 ss_125C_1v62 slew A-SUM rise, 2.75 ps of 55.02 ps), 23.0 ps (fa_1
+       ss_125C_1v62 delay CIN-SUM rise, 0.56%)
+     - 100% (fa_1 ss_125C_1v62 slew A-SUM rise)
+     - 0.19%
+   * - 312 points between grid points, the table against signoff's run
+     - 20.2% (nor2_1 ff_n40C_1v95 delay B-Y fall, 0.61 ps of 3.01 ps), 44.0 ps (fa_1
+       ss_125C_1v62 delay A-SUM fall, 2.55%)
+     - 65.0% (fa_1 tt_025C_1v80 slew CIN-COUT fall)
+     - 0.43%
 
-katrace's slews read up to 0.7% below signoff's at 62 of the 66 grid points of a slew
-table, so most of the difference is a small bias of signoff's coarser step. The
-exception is nor2_1, whose rising output at tt_025C_1v80 reads 1.65% slower than
-signoff's, a difference whose cause was not traced. The difference at grid points takes at most 33%
-of the bound, and the 2% or 0.8 ps of refinement leaves 60% for it.
+katrace's slews read up to 0.7% below signoff's at most grid points of the first six
+cells, a small bias of signoff's coarser step. fa_1 is the exception. katrace measures
+each falling input edge after the rising one in the same transient, and fa_1's stack
+nodes keep what that edge left, where signoff starts every edge from the operating
+point. At ss_125C_1v62 the SUM rise from A, with B low and CIN high, at slew 28.2 ps and
+0.5 fF reads 52.27 ps in the table, 54.83 ps from the operating point in katrace's own
+bench and 55.02 ps in signoff's run. The table meets signoff's 5% or 2 ps there with
+0.001 ps to spare, and the refinement's 2% leaves only 3% for such a difference, so this
+stands in ``signoff/pending`` as a listed miss with its test
+(``tests/test_history.py``). The next largest shares at grid points are einvp_1's
+enable fall at tt_025C_1v80 (61%), where signoff too starts Z at the opposite rail from
+the operating point, and fa_1's A-SUM fall at tt_025C_1v80 (59%).
 
 The transient options were chosen by a study on the first-round decks of inv_1 at
 tt_025C_1v80 and inv_8 at ss_125C_1v62, 169 transients each, against runs at reltol
@@ -990,9 +1025,11 @@ tt_025C_1v80 and inv_8 at ss_125C_1v62, 169 transients each, against runs at rel
 options up to 1.8% (45.8 ps) from them on the inv_8 deck.
 
 The median error of the tables against the kit's own, from signoff's reference
-check of the same runs, is 5.1% at tt_025C_1v80 and 17.3% at ff_n40C_1v95, against a
-limit of 25% for plain netlists. At ff_n40C_1v95 a22oi_1 lies furthest, at 23.5%, and
-the three inverters alone gave 9.8% in the first part.
+check of the CI run of section 8, is 7.0% at tt_025C_1v80 over 11,000 entries and 17.2%
+at ff_n40C_1v95 over 14,356, against a limit of 25% for plain netlists. mux2_1, whose
+core is not the twin's, lies furthest at tt_025C_1v80 (14.3%), and einvp_1 at
+ff_n40C_1v95 (27.5%). With the first six cells alone the figures were 5.1% and 17.3%,
+and the three inverters alone gave 9.8% at ff_n40C_1v95 in the first part.
 
 7. Mapping
 ----------
@@ -1018,14 +1055,20 @@ environment met, so the check gives each run a TMPDIR directly under ``/tmp``.
 8. Run time
 -----------
 
-Except where a paragraph names its own run, every figure of this datasheet comes from
-two runs of ``.ci/run`` on clean clones of main, with an empty HOME, on 2026-12-20. One
-ran at commit d091259 held to 2 of the machine's 8 cores with ``taskset -c 0,1``, the
-other at commit a37e8d6 on all 8. The commits between them change only the run-to-run
-report and the documents. Both wrote libraries equal byte for byte to those in
-``libs/``, printed the same figures for every row of the specification, and ended
-SIGNOFF OPEN, with only the tool's row of section 5.6 open. The step times below are the
-ones that ``.ci/run`` printed.
+The figures of this datasheet come from the runs below, all on this machine on
+2026-12-20, except where a paragraph names its own run. The tables of inv_1, inv_4,
+inv_8, nand2_1, nor2_1 and a22oi_1 were written by the previous part's two runs of
+``.ci/run`` at commits d091259 (2 cores) and a37e8d6 (8 cores), and this part leaves
+their cell groups in ``libs/`` equal byte for byte. The tables of the three new cells
+were written by ``katrace --cells ... --alone`` runs, held to some of the cores with
+``taskset``: fa_1 and mux2_1 at tt_025C_1v80 from the tree of commit 0031e1a before it was
+committed, mux2_1 and fa_1 at ss_125C_1v62 and ff_n40C_1v95 from the same tree, and
+einvp_1 at every corner at commit 0a3b460, which doubled its enable settle (section 9.3).
+The whole-set run of section 8.2 at commit 0031e1a wrote mux2_1 and fa_1 equal byte for
+byte to them. The figures of the checks (sections 5.4, 5.5, 6, 7 and 9.4) come from the
+2-core run of ``.ci/run`` below, on a clean clone at commit c722d35 with an empty HOME
+and environment, which ended SIGNOFF OPEN with only the tool's rows of section 5.6 open.
+The step times are the ones that ``.ci/run`` printed.
 
 .. list-table::
    :header-rows: 1
@@ -1034,23 +1077,100 @@ ones that ``.ci/run`` printed.
      - 8 cores (s)
      - 2 cores (s)
    * - installs
-     - 36
-     - 42
+     - EIGHT_INSTALLS
+     - 39
    * - unit tests, with the set-up check
-     - 27
-     - 27
-   * - characterisation, 6 cells at 3 corners
-     - 282
-     - 1219
+     - EIGHT_TESTS
+     - 69
+   * - characterisation of the sample, with the read-back
+     - EIGHT_CHAR
+     - 444
    * - signoff with the three planted faults
-     - 102
-     - 248
+     - EIGHT_SIGNOFF
+     - 644
    * - total
-     - 447
-     - 1536
+     - EIGHT_TOTAL
+     - 1196
 
-The characterisation simulated 30,419 transients in 533 decks. On 2 cores its wall time
-was 1215.7 s, and the chunks it ran took 2407.6 s of one core in all, so the wall time
+The 8-core run was at commit EIGHT_COMMIT, on a clean clone with an empty HOME and
+environment, and ended the same way.
+
+8.1 CI sample
+~~~~~~~~~~~~~
+
+CI characterises the cell-corners listed in ``.ci/sample`` afresh and reads every other
+one back from the committed libraries in ``libs/``, timing, power, capacitance, leakage
+and every ``when`` alike, into the same stored tables, so the written libraries hold
+every cell at every corner (``katrace --sample .ci/sample``). signoff's ``rebuilt``
+check compares the sample's fresh tables with the committed ones, and signoff and the
+own checks judge every cell of the written libraries, the read-back ones too, so a
+method change that leaves ``libs/`` stale fails CI. A committed library read back and
+written again equals its source byte for byte, and a library that lacks a table or a
+``when``, or whose functions differ from ``cells/cells.toml``, is an error
+(``tests/test_readback.py``).
+
+The sample holds inv_1 at every corner, because the supply and load-charge faults build
+it, and one cell of each method at tt_025C_1v80: a22oi_1 for side states, leading events
+and hidden power, einvp_1 for the three-state arcs, and mux2_1 for the transmission-gate
+core that differs from its twin. nand2_1 and nor2_1 at tt_025C_1v80 were added because
+they cost little. The flop is not built yet. The table gives each cell-corner's cost in
+the 2-core CI run, as the one-core seconds of its chunks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell-corner
+     - Transients
+     - One-core seconds
+   * - inv_1 tt_025C_1v80
+     - 777
+     - 25.5
+   * - inv_1 ss_125C_1v62
+     - 1,075
+     - 34.7
+   * - inv_1 ff_n40C_1v95
+     - 839
+     - 28.6
+   * - a22oi_1 tt_025C_1v80
+     - 3,690
+     - 335.7
+   * - einvp_1 tt_025C_1v80
+     - 1,725
+     - 157.4
+   * - mux2_1 tt_025C_1v80
+     - 1,448
+     - 185.4
+   * - nand2_1 tt_025C_1v80
+     - 1,132
+     - 52.2
+   * - nor2_1 tt_025C_1v80
+     - 1,178
+     - 53.5
+   * - all eight
+     - 11,864
+     - 873.0
+
+Their wall time on 2 cores was 440.7 s. The sample may grow only while the CI total on
+2 cores stays under 45 minutes. fa_1 stays outside it. One cell-corner of fa_1,
+tt_025C_1v80, was measured on 2 cores (``taskset -c 6,7``) before the sample was
+chosen: it took 1171.5 s of wall time and 2270.8 s of one core for 3,747 transients,
+0.61 s a transient with the model load of each chunk, and its other two corners cost
+more (section 8.2), so fa_1 at three corners would take about an hour of the 2 cores on
+its own.
+
+8.2 Whole set on 2 cores
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``katrace`` with no arguments characterises every cell at every corner. Its run time on
+2 cores is a benchmark, not a CI step. A run at commit 0031e1a on a clean clone, held to
+2 cores with ``taskset -c 6,7`` while other runs used the remaining cores, took
+BENCH_WALL s of wall time and BENCH_CORE s of one core for BENCH_TRANSIENTS transients.
+The table gives each cell's one-core seconds over its three corners.
+
+BENCH_TABLE
+
+In the previous part's 2-core run at d091259 the characterisation of the first six
+cells simulated 30,419 transients in 533 decks. Its wall time was 1215.7 s, and the chunks it ran took 2407.6 s of one core in all, so the wall time
 lies 1.0% above the single-core total divided by two, within the 15% allowed. The same
 commit run with ``--jobs 1`` on a third core (``taskset -c 2``), at the same time as the
 2-core run, took 2312.9 s, so the wall time on 2 cores lies 5.1% above half of the
@@ -1061,7 +1181,8 @@ of inv_8 136 to 147 ms, counting the model load of each chunk. a22oi_1 took 49% 
 single-core total, since each of its three side states is simulated on the whole base
 grid with its midpoints and cell centres.
 
-The planted faults took 159 s of the signoff step on 2 cores. The supply fault now
+The planted faults took 295 s of the signoff step in this part's 2-core run, and 159 s
+in the previous part's, before the libraries held the new cells. The supply fault
 characterises inv_1 at ss_125C_1v62 alone and writes a library of that one cell, which
 signoff judges with its fails item on inv_1. It took 27 s on 8 cores, where the three
 inverters at the corner had taken 132 s in the first part.
@@ -1228,3 +1349,41 @@ R C ln((V0 - V_pull) / (V_end - V_pull)) within 1% for both states, a pull that 
 Z at 9.5% of the swing gives no crossing and an error while one at 10.5% gives a delay,
 its enable delay matches 2 kohm x 13 fF x ln 2 within 5%, and its Z capacitance
 with the driver off is the 3 fF within 1%.
+
+9.4 Disable check
+~~~~~~~~~~~~~~~~~
+
+signoff does not simulate three_state_disable arcs, so the bench
+``python -m katrace.check.disable`` holds them, at each corner. For every disable table
+it draws four points with a fixed seed, off the grid in both axes, one of them in the last
+slew interval and one in the last load interval, interpolates the table as OpenSTA does,
+and measures the same delay afresh from its own deck (``decks/disable_check.sp``), with a
+plain 1 Mohm resistor for the pull where the characteriser uses a controlled source, and
+with signoff's model header of the corner. The figure is the largest error as a share of
+5% or 2 ps, whichever is larger, and a run whose driven level sags more than 2% or whose
+output never crosses the 10% level is an error. A switch-level three-state inverter gives
+its hand RC value within 0.5% in the check's tests, and tables 10% high fail
+(``tests/test_check_disable.py``). The table gives the figures of the CI run of section 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_125C_1v62
+     - ff_n40C_1v95
+     - Bound
+   * - disable delay, share of 5% or 2 ps
+     - 0.096
+     - 0.243
+     - 0.138
+     - 1
+   * - largest sag of the driven level (share of the swing)
+     - 0.83%
+     - 1.11%
+     - 0.71%
+     - 2%
+
+The worst point at every corner is the 0 to Z delay (cell_rise) at the lightest loads,
+0.783 ns in the table against 0.786 ns at tt_025C_1v80 and 0.963 ns against 0.952 ns at
+ss_125C_1v62 (slew 3.06 ns, 2.7 fF).

@@ -42,7 +42,7 @@ STANDING    = 0.1
 
 # Preset of a three-state output before each enable edge, a conductance to the opposite rail.
 # It comes on PRESET_ON of the way through the gap and is taken out PRESET_LEAD before the
-# enable ramp, because a released output drifts within 20 ps as a stack node leaks onto it.
+# enable ramp, because a released output drifts as a stack node leaks onto it.
 PRESET_SIEMENS = 1e-3
 PRESET_ON      = 0.2
 PRESET_EDGE    = 5e-12

@@ -1077,23 +1077,26 @@ The step times are the ones that ``.ci/run`` printed.
      - 8 cores (s)
      - 2 cores (s)
    * - installs
-     - EIGHT_INSTALLS
+     - 38
      - 39
    * - unit tests, with the set-up check
-     - EIGHT_TESTS
+     - 55
      - 69
    * - characterisation of the sample, with the read-back
-     - EIGHT_CHAR
+     - 98
      - 444
    * - signoff with the three planted faults
-     - EIGHT_SIGNOFF
+     - 165
      - 644
    * - total
-     - EIGHT_TOTAL
+     - 356
      - 1196
 
-The 8-core run was at commit EIGHT_COMMIT, on a clean clone with an empty HOME and
-environment, and ended the same way.
+The 8-core run was at commit b48464f, on a clean clone with an empty HOME and
+environment, and ended the same way. Both runs wrote libraries equal byte for byte to
+those in ``libs/`` and printed the same figure for every row of the specification. The
+CI total stays under the 60 minutes allowed on 2 cores, and under the 45 minutes to
+which the sample may grow.
 
 8.1 CI sample
 ~~~~~~~~~~~~~
@@ -1164,10 +1167,58 @@ its own.
 ``katrace`` with no arguments characterises every cell at every corner. Its run time on
 2 cores is a benchmark, not a CI step. A run at commit 0031e1a on a clean clone, held to
 2 cores with ``taskset -c 6,7`` while other runs used the remaining cores, took
-BENCH_WALL s of wall time and BENCH_CORE s of one core for BENCH_TRANSIENTS transients.
-The table gives each cell's one-core seconds over its three corners.
+5353.9 s of wall time, 89 minutes, and 10,669.8 s of one core for 54,975 transients, so
+the wall time lies 0.4% above half of the single-core total. It wrote every cell but
+einvp_1 equal byte for byte to ``libs/``, and einvp_1 differs by the longer enable
+settle of commit 0a3b460. The table gives each cell's transients and one-core seconds
+over its three corners.
 
-BENCH_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Transients
+     - One-core seconds
+     - Share
+   * - inv_1
+     - 2,691
+     - 65.8
+     - 0.6%
+   * - inv_4
+     - 3,149
+     - 180.6
+     - 1.7%
+   * - inv_8
+     - 3,083
+     - 337.3
+     - 3.2%
+   * - nand2_1
+     - 4,304
+     - 191.1
+     - 1.8%
+   * - nor2_1
+     - 4,442
+     - 188.5
+     - 1.8%
+   * - a22oi_1
+     - 12,750
+     - 1,103.9
+     - 10.3%
+   * - mux2_1
+     - 5,171
+     - 729.0
+     - 6.8%
+   * - fa_1
+     - 12,998
+     - 7,419.3
+     - 69.5%
+   * - einvp_1
+     - 6,387
+     - 454.5
+     - 4.3%
+
+fa_1's transients cost 0.57 s each on average, 6.6 times a22oi_1's, and it takes 70% of
+the whole. Its three corners alone took 2,368 s, 3,088 s and 1,963 s of one core.
 
 In the previous part's 2-core run at d091259 the characterisation of the first six
 cells simulated 30,419 transients in 533 decks. Its wall time was 1215.7 s, and the chunks it ran took 2407.6 s of one core in all, so the wall time

@@ -5,13 +5,13 @@ katrace characterises sky130_fd_sc_hd__inv_1, inv_4, inv_8, nand2_1, nor2_1, a22
 mux2_1, fa_1 and einvp_1 on the sky130_fd_pr devices of the sky130A kit and writes one
 Liberty library for each corner. Each cell's netlist has the devices of its twin in
 sky130_fd_sc_hd, connected as the twin's except in mux2_1 (section 9.1), with the twin's
-widths and lengths and with drain and source area and perimeter by the kit's schematic convention
-(ad = as = 0.29 W, pd = ps = 2 (W + 0.29), in um). The device models are the kit's
-continuous FET models of the corner's section in ``libs.tech/combined``, the same ones
-that signoff loads. The section's legacy discrete models (RF, vpp capacitors, SONOS,
-SRAM) are left out, since no cell uses them. A deck that only loads the tt models took
-7.5 s with the whole section and 0.3 s without them, timed once on this machine, and
-``tests/test_cell.py`` finds the same inv_1 delay to the last digit with both.
+widths and lengths and with drain and source area and perimeter by the kit's schematic
+convention (ad = as = 0.29 W, pd = ps = 2 (W + 0.29), in um). The device models are the
+kit's continuous FET models of the corner's section in ``libs.tech/combined``, the same
+ones that signoff loads. The section's legacy discrete models (RF, vpp capacitors,
+SONOS, SRAM) are left out, since no cell uses them. A deck that only loads the tt models
+took 7.5 s with the whole section and 0.3 s without them, timed once on this machine,
+and ``tests/test_cell.py`` finds the same inv_1 delay to the last digit with both.
 
 1. Corners
 ----------
@@ -543,8 +543,8 @@ run instead, the rising edge of inv_8 at ss_125C_1v62 (slew 0.01 ns, 2.23 pF) ca
 far below chgtol, so they do not shorten a time step. The meters, the energy measures
 and the extra breakpoints add 4.3% to the instructions of a transient, counted with
 callgrind on every eighth transient (34) of the second-round deck of inv_4 at
-ff_n40C_1v95 from the 2-core characterisation at commit d6eb84f, against the same deck with
-them taken out.
+ff_n40C_1v95 from the 2-core characterisation at commit d6eb84f, against the same deck
+with them taken out.
 
 Every load capacitor returns to VGND behind its zero-volt source. The charge into VPWR and
 VPB must equal the charge out of VGND, VNB and every input source within 1% or 0.01 fC,
@@ -785,12 +785,13 @@ fJ.
 
 Rise and fall of each group of the gates nearly cancel, because the coupled charge that
 the rising input pushes into VPWR and VPB comes back as it falls. mux2_1's inputs drive
-inverters of their own, which switch on every toggle, so their groups add up to 4 to
-9 fJ a rise and fall. On einvp_1 the floating Z follows A through the input devices'
+inverters of their own, which switch on every toggle, so their groups add up to 4 to 9
+fJ a rise and fall. On einvp_1 the floating Z follows A through the input devices'
 coupling, and the pair adds up to -0.8 fJ at tt_025C_1v80, so over a rise and fall the
-supplies take back more than they give, and the input's driver makes up the difference. A switch-level NAND whose input
-sees 10 fF to VPWR gives -32.4 fJ and +32.4 fJ, C VDD^2 with the sign of the edge, within
-0.2% at slews of 0.05 and 0.6 ns (``tests/test_linear.py``).
+supplies take back more than they give, and the input's driver makes up the difference.
+A switch-level NAND whose input sees 10 fF to VPWR gives -32.4 fJ and +32.4 fJ, C VDD^2
+with the sign of the edge, within 0.2% at slews of 0.05 and 0.6 ns
+(``tests/test_linear.py``).
 
 5.4 Own check
 ~~~~~~~~~~~~~
@@ -983,9 +984,10 @@ katrace's own run. ``python -m katrace.report build/signoff/katrace/report.json`
 lists them.
 
 The figures below come from the signoff step of the 2-core CI run named in section 8,
-read with that command and with signoff's items between grid points. The share is the difference as a part of the 5% or 2 ps bound at
-that point. Where a table holds the slowest of several side states, signoff gives the
-fastest and the slowest, and the table is set against the slowest.
+read with that command and with signoff's items between grid points. The share is the
+difference as a part of the 5% or 2 ps bound at that point. Where a table holds the
+slowest of several side states, signoff gives the fastest and the slowest, and the table
+is set against the slowest.
 
 .. list-table::
    :header-rows: 1
@@ -1220,17 +1222,17 @@ over its three corners.
 fa_1's transients cost 0.57 s each on average, 6.6 times a22oi_1's, and it takes 70% of
 the whole. Its three corners alone took 2,368 s, 3,088 s and 1,963 s of one core.
 
-In the previous part's 2-core run at d091259 the characterisation of the first six
-cells simulated 30,419 transients in 533 decks. Its wall time was 1215.7 s, and the chunks it ran took 2407.6 s of one core in all, so the wall time
-lies 1.0% above the single-core total divided by two, within the 15% allowed. The same
-commit run with ``--jobs 1`` on a third core (``taskset -c 2``), at the same time as the
-2-core run, took 2312.9 s, so the wall time on 2 cores lies 5.1% above half of the
-single-core wall time. On 8 cores the wall time was 279.7 s against 2198.9 s of one
-core, 1.7% above an eighth.
-In the 2-core run one transient of a22oi_1 took 88 to 97 ms, one of inv_1 34 ms and one
-of inv_8 136 to 147 ms, counting the model load of each chunk. a22oi_1 took 49% of the
-single-core total, since each of its three side states is simulated on the whole base
-grid with its midpoints and cell centres.
+In the previous part's 2-core run at d091259 the characterisation of the first six cells
+simulated 30,419 transients in 533 decks. Its wall time was 1215.7 s, and the chunks it
+ran took 2407.6 s of one core in all, so the wall time lies 1.0% above the single-core
+total divided by two, within the 15% allowed. The same commit run with ``--jobs 1`` on a
+third core (``taskset -c 2``), at the same time as the 2-core run, took 2312.9 s, so the
+wall time on 2 cores lies 5.1% above half of the single-core wall time. On 8 cores the
+wall time was 279.7 s against 2198.9 s of one core, 1.7% above an eighth. In the 2-core
+run one transient of a22oi_1 took 88 to 97 ms, one of inv_1 34 ms and one of inv_8 136
+to 147 ms, counting the model load of each chunk. a22oi_1 took 49% of the single-core
+total, since each of its three side states is simulated on the whole base grid with its
+midpoints and cell centres.
 
 The planted faults took 295 s of the signoff step in this part's 2-core run, and 159 s
 in the previous part's, before the libraries held the new cells. The supply fault

@@ -127,7 +127,8 @@ def cell_text(data, facts, templates):
                 lines.append("            }")
         else:
             lines.append(f'            function : "{pin["function"]}";')
-            three_state = [arc for arc in data["arcs"] if arc["output"] == name and arc.get("type", "combinational") != "combinational"]
+            three_state = [arc for arc in data["arcs"]
+                           if arc["output"] == name and arc.get("type", "combinational") != "combinational"]
             if three_state and not pin.get("three_state"):
                 raise KatraceError(f"{data['cell']}: {name} has three-state arcs but no three_state function")
             if pin.get("three_state"):
@@ -225,15 +226,22 @@ def write(corner, facts, cell_names, build):
 # ------------------------------------------------------------------------------
 # reading a written library back
 # ------------------------------------------------------------------------------
-def read(path):
-    """A library that katrace wrote: header facts, unit scales and each cell's pins and power groups."""
+def parse(path):
+    """The parsed groups of a Liberty file, or an error that names it."""
     path = Path(path)
     if not path.is_file():
         raise KatraceError(f"no library {path}")
     try:
-        library = parse_liberty(path.read_text())
+        return parse_liberty(path.read_text())
     except Exception as error:
         raise KatraceError(f"{path} is not readable Liberty ({str(error).splitlines()[0][:120]})") from None
+
+
+def read(path, library=None):
+    """A library that katrace wrote: header facts, unit scales and each cell's pins and power groups.
+    library is the file already parsed, where the caller has it."""
+    path = Path(path)
+    library = library if library is not None else parse(path)
     header = {}
     for key in THRESHOLDS + ("slew_derate_from_library",):
         if library.get(key) is None:

@@ -77,16 +77,16 @@ def build(cell, kit):
             raise KatraceError(f"{where}: twin device {name} is used twice")
         used.add(name)
         device = devices[name]
-        mapped.append((where, tuple(words[1:5]), device))
+        mapped.append((tuple(words[1:5]), device))
         if words[5] != device.model:
             raise KatraceError(f"{where}: model {words[5]} differs from twin device {name}'s {device.model}")
         sizes = {"w": device.w, "l": device.l, **geometry(device.w)}
         text = " ".join(f"{key}={value:.6g}" for key, value in sizes.items())
         lines.append(line[:match.start()] + text + line[match.end():])
     unused = sorted(set(devices) - used)
-    if cell.topology == "same" and unused:
-        raise KatraceError(f"{cell.template.name}: twin devices {', '.join(unused)} are not used")
     if cell.topology == "same":
+        if unused:
+            raise KatraceError(f"{cell.template.name}: twin devices {', '.join(unused)} are not used")
         same_topology(mapped, twin["ports"], cell.template.name)
     ports = set(twin["ports"])
     for pin in (*cell.inputs, *cell.outputs, *SUPPLIES):
@@ -110,7 +110,7 @@ def same_topology(mapped, ports, name):
     def search(at, net_map, taken):
         if at == len(mapped):
             return True
-        where, (drain, gate, source, body), device = mapped[at]
+        (drain, gate, source, body), device = mapped[at]
         their_drain, their_gate, their_source, their_body = device.nodes
         for ends in ((their_drain, their_source), (their_source, their_drain)):
             state = extend([(gate, their_gate), (body, their_body), (drain, ends[0]), (source, ends[1])],

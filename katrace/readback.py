@@ -6,8 +6,6 @@ import json
 import os
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from katrace import KatraceError, corners, liberty
 from katrace.characterise.arcs import evaluate, parse
 from katrace.kit import unquote
@@ -19,15 +17,11 @@ LOADS    = ("capacitance", "rise_capacitance", "fall_capacitance")
 FLOATING = ("rise_transition", "fall_transition")
 
 
-def stored(path, cells):
-    """{cell: stored tables} of a library that katrace.liberty wrote, in ns, pF, nW and pJ."""
+def stored(path, cells, library=None):
+    """{cell: stored tables} of a library that katrace.liberty wrote, in ns, pF, nW and pJ.
+    library is the file already parsed, where the caller has it."""
     path = Path(path)
-    if not path.is_file():
-        raise KatraceError(f"no library {path}")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise KatraceError(f"{path} is not readable Liberty ({str(error).splitlines()[0][:120]})") from None
+    library = library if library is not None else liberty.parse(path)
     scale = scales(library, path)
     corner, vdd, temp = operating_point(library, path)
 
@@ -162,7 +156,7 @@ def output_pin(group, cell, scale, where):
     same_logic(found["function"], cell.outputs[name], cell.inputs, f"{where}: function")
     found["max_capacitance"] = figure(group, "max_capacitance", where, scale["cap"])
     three_state = text(group, "three_state", where, needed=False)
-    expected = getattr(cell, "three_state", {}).get(name)
+    expected = cell.three_state.get(name)
     if (three_state is None) != (expected is None):
         raise KatraceError(f"{where}: three_state {three_state} differs from cells.toml's {expected}")
     if three_state is not None:

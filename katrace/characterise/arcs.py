@@ -117,7 +117,7 @@ def trees(cell):
     found = {}
     for output, function in cell.outputs.items():
         tree = parse(function)
-        three_state = getattr(cell, "three_state", {}).get(output)
+        three_state = cell.three_state.get(output)
         disabled = parse(three_state) if three_state is not None else None
         for kind, part in (("function", tree), ("three_state", disabled)):
             unknown = pins_of(part) - set(cell.inputs) if part else set()
@@ -186,6 +186,13 @@ def three_state_arcs(cell, output, pair):
     return found
 
 
+def switched(cell, related, state):
+    """The outputs that follow the related pin in a side state."""
+    pairs = trees(cell)
+    return [output for output, pair in pairs.items()
+            if level(pair, {**state, related: 0}) != level(pair, {**state, related: 1})]
+
+
 def driven(cell, arc, state):
     """The level that a three-state arc's output is driven to in a state (1 or 0)."""
     pair = trees(cell)[arc.output]
@@ -234,7 +241,7 @@ def hidden_when(cell, pin, state):
     """The when of a hidden group, refused if it admits a state in which an output follows the pin,
     because OpenSTA would add the group's energy to that pin's output events too."""
     text = when(state)
-    wrong = switching_states(cell.inputs, cell.outputs, pin, text, getattr(cell, "three_state", {}))
+    wrong = switching_states(cell.inputs, cell.outputs, pin, text, cell.three_state)
     if wrong:
         raise KatraceError(f"{cell.name}: hidden power of {pin} when {text!r} admits {when(wrong[0])}, "
                            f"in which an output switches")

@@ -107,7 +107,7 @@ class Bench:
         conductance set by a control source, so that a control at zero takes it out of the circuit
         exactly, where a switch would leave its off resistance. Every transient sets both controls."""
         lines = []
-        for pin in getattr(self.cell, "three_state", {}):
+        for pin in self.cell.three_state:
             node = self.node(pin)
             for part in ("pre", "pull"):
                 lines += [f"v{part}_{node}  {part}_{node}  0  pwl(0 0 1e-9 0)",
@@ -134,7 +134,7 @@ class Bench:
             pairs.append((edges[-1].end, level))
             lines.append(f"alter @v{self.node(pin)}[pwl] = [ " + " ".join(f"{t:.9g} {v:.6g}" for t, v in pairs) + " ]")
         lines += [f"alter cl_{self.node(pin)} = {loads[pin] * 1e-12:.6g}" for pin in self.cell.outputs]
-        for pin in getattr(self.cell, "three_state", {}):
+        for pin in self.cell.three_state:
             lines += [flat(f"v{part}_{self.node(pin)}", 0.0) for part in ("pre", "gpre", "pull", "gpull")]
         lines.append(f"tran {stop / FIRST_STEP:.6g} {stop:.6g} 0 {stop / LARGEST_STEP:.6g}")
         return lines, edges

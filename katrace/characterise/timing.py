@@ -36,24 +36,32 @@ def block(bench, tag, arc, state, slew, load, light, lead=False):
     levels[arc.related] = (0, 1)
     loads = {pin: (load if pin == arc.output else light) for pin in bench.cell.outputs}
     lines, found = bench.setup(slew, levels, loads, 4 if lead else 2)
-    run = Run(tag, arc, loads, tuple(found[-2:]), len(switched(bench.cell, arc.related, state)))
-    related, output = bench.node(arc.related), bench.node(arc.output)
+    run = Run(tag, arc, loads, tuple(found[-2:]), len(arcs_module.switched(bench.cell, arc.related, state)))
     names = []
     for number, (edge, out_edge) in enumerate(zip(run.edges, edges(arc)), 1):
-        in_edge = edge.edge
-        start = bench.level("input_threshold", in_edge)
-        end = bench.level("output_threshold", out_edge)
-        lower, upper = bench.level("slew_lower_threshold", out_edge), bench.level("slew_upper_threshold", out_edge)
-        first, last = (lower, upper) if out_edge == "rise" else (upper, lower)
-        lines += [f"meas tran {tag}_d{number} trig v({related}) val={start:.6g} {in_edge}=1 "
-                  f"targ v({output}) val={end:.6g} {out_edge}=1",
-                  f"meas tran {tag}_t{number} trig v({output}) val={first:.6g} {out_edge}=1 "
-                  f"targ v({output}) val={last:.6g} {out_edge}=1"]
-        names += [f"{tag}_d{number}", f"{tag}_t{number}"]
+        crossings, wanted = measures(bench, tag, number, arc, edge.edge, out_edge)
+        lines += crossings
+        names += wanted
         charges, wanted = power.measures(bench, tag, number, edge)
         lines += charges
         names += wanted
     return lines + ["destroy all"], names, run
+
+
+def measures(bench, tag, number, arc, in_edge, out_edge, after=None):
+    """Control lines and result names of the delay and slew of one output edge, from the first
+    crossings of the related pin and the output, or the first after a given time."""
+    related, output = bench.node(arc.related), bench.node(arc.output)
+    delay = "" if after is None else f" td={after:.9g}"
+    start = bench.level("input_threshold", in_edge)
+    end = bench.level("output_threshold", out_edge)
+    lower, upper = bench.level("slew_lower_threshold", out_edge), bench.level("slew_upper_threshold", out_edge)
+    first, last = (lower, upper) if out_edge == "rise" else (upper, lower)
+    return ([f"meas tran {tag}_d{number} trig v({related}) val={start:.6g}{delay} {in_edge}=1 "
+             f"targ v({output}) val={end:.6g}{delay} {out_edge}=1",
+             f"meas tran {tag}_t{number} trig v({output}) val={first:.6g}{delay} {out_edge}=1 "
+             f"targ v({output}) val={last:.6g}{delay} {out_edge}=1"],
+            [f"{tag}_d{number}", f"{tag}_t{number}"])
 
 
 def tables(bench, run, found, place=""):
@@ -77,13 +85,6 @@ def tables(bench, run, found, place=""):
         values[f"{out_edge}_power"] = power.energy(bench, tag, number, edge, run.loads, found,
                                                    f"{place}, input {edge.edge}") / run.share
     return values
-
-
-def switched(cell, related, state):
-    """The outputs that follow the related pin in a side state."""
-    pairs = arcs_module.trees(cell)
-    return [output for output, pair in pairs.items()
-            if arcs_module.level(pair, {**state, related: 0}) != arcs_module.level(pair, {**state, related: 1})]
 
 
 def slowest(per_state, names=TABLES):

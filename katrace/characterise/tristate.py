@@ -5,11 +5,10 @@ import itertools
 import math
 
 from katrace import KatraceError
-from katrace.characterise import power
 from katrace.characterise import arcs as arcs_module
+from katrace.characterise import power, timing
 from katrace.characterise.arcs import driven
 from katrace.characterise.bench import flat, FIRST_STEP, LARGEST_STEP, SETTLED, SETTLE_BASE, SETTLE_OHMS, SETTLE_PAD
-from katrace.characterise.timing import Run
 
 # Disable delay: Z is pulled towards the opposite rail through PULL_OHMS, and the delay ends
 # where Z has left its driven rail by DISABLE_SHARE of the swing. Before the edge the driven
@@ -60,8 +59,7 @@ def preset(bench, arc, edges, level, lead):
         else:
             pairs += [(start, 0.0), (on, PRESET_SIEMENS), (off[0], PRESET_SIEMENS), (off[1], 0.0)]
     control = " ".join(f"{t:.9g} {g:.6g}" for t, g in pairs)
-    return [flat(f"vpre_{node}", level * bench.corner.vdd), f"alter @vgpre_{node}[pwl] = [ {control} ]",
-            flat(f"vgpull_{node}", 0.0)]
+    return [flat(f"vpre_{node}", level * bench.corner.vdd), f"alter @vgpre_{node}[pwl] = [ {control} ]"]
 
 
 def enable_block(bench, tag, arc, state, slew, load, light, lead=False):
@@ -74,18 +72,10 @@ def enable_block(bench, tag, arc, state, slew, load, light, lead=False):
     loads = {pin: (load if pin == arc.output else light) for pin in bench.cell.outputs}
     lines, found = bench.setup(slew, levels, loads, 4 if lead else 2, ENABLE_SETTLE_OHMS)
     lines = lines[:-1] + preset(bench, arc, found, 1 - level, lead) + lines[-1:]
-    run = Run(tag, arc, loads, tuple(found[-2:]))
-    related, output = bench.node(arc.related), bench.node(arc.output)
-    enable, out_edge = run.edges[0], EDGE[level]
-    start = bench.level("input_threshold", enable.edge)
-    end = bench.level("output_threshold", out_edge)
-    lower, upper = bench.level("slew_lower_threshold", out_edge), bench.level("slew_upper_threshold", out_edge)
-    first, last = (lower, upper) if out_edge == "rise" else (upper, lower)
-    lines += [f"meas tran {tag}_d1 trig v({related}) val={start:.6g} td={enable.settled:.9g} {enable.edge}=1 "
-              f"targ v({output}) val={end:.6g} td={enable.settled:.9g} {out_edge}=1",
-              f"meas tran {tag}_t1 trig v({output}) val={first:.6g} td={enable.settled:.9g} {out_edge}=1 "
-              f"targ v({output}) val={last:.6g} td={enable.settled:.9g} {out_edge}=1"]
-    names = [f"{tag}_d1", f"{tag}_t1"]
+    run = timing.Run(tag, arc, loads, tuple(found[-2:]))
+    enable = run.edges[0]
+    crossings, names = timing.measures(bench, tag, 1, arc, enable.edge, EDGE[level], enable.settled)
+    lines += crossings
     for number, edge in enumerate(run.edges, 1):
         charges, wanted = power.measures(bench, tag, number, edge)
         lines += charges
@@ -132,8 +122,7 @@ def disable_block(bench, tag, arc, state, slew, load, light):
     node = bench.node(arc.output)
     off = edges[1]
     stop = max(off.end, off.ramp + DISABLE_SPAN * decay(load) + SETTLE_BASE)
-    lines = lines[:-1] + [flat(f"vgpre_{node}", 0.0), flat(f"vpull_{node}", (1 - level) * vdd),
-                          flat(f"vgpull_{node}", 1 / PULL_OHMS),
+    lines = lines[:-1] + [flat(f"vpull_{node}", (1 - level) * vdd), flat(f"vgpull_{node}", 1 / PULL_OHMS),
                           f"tran {stop / FIRST_STEP:.6g} {stop:.6g} 0 {stop / LARGEST_STEP:.6g}"]
     out_edge = EDGE[1 - level]
     target = (level - DISABLE_SHARE) * vdd if level else DISABLE_SHARE * vdd
@@ -142,7 +131,7 @@ def disable_block(bench, tag, arc, state, slew, load, light):
               f"meas tran {tag}_d trig v({bench.node(arc.related)}) val={start:.6g} td={off.settled:.9g} {off.edge}=1 "
               f"targ v({node}) val={target:.6g} td={off.settled:.9g} {out_edge}=1",
               "destroy all"]
-    return lines, [f"{tag}_v", f"{tag}_d"], Run(tag, arc, loads, (off,))
+    return lines, [f"{tag}_v", f"{tag}_d"], timing.Run(tag, arc, loads, (off,))
 
 
 def disable_tables(bench, run, state, found, place=""):

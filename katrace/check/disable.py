@@ -1,20 +1,19 @@
 # ------------------------------------------------------------------------------
 # disable.py  own check of three-state disable delay
 # ------------------------------------------------------------------------------
-import argparse
 import csv
 import itertools
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from katrace import KatraceError, liberty, ngspice, project, readback
+from katrace import KatraceError, liberty, ngspice, readback
 from katrace.characterise.arcs import evaluate, parse, pins_of, when
 from katrace.characterise.grid import bilinear
 from katrace.characterise.tristate import DISABLE_SHARE, PULL_OHMS, SAG_SHARE
-from katrace.check.power import SEED, ramp, unseen
+from katrace.check.power import (LEAD, SEED, SETTLE_BASE, SETTLE_OHMS, SETTLE_PAD, arguments, prepare, pwl,
+                                 ramp, unseen)
 from katrace.kit import read_subckts
 from katrace.netlist import cell_set
 
@@ -25,15 +24,11 @@ BOUND_NS  = 0.002
 DISABLE = "three_state_disable"
 TABLES  = ("cell_rise", "cell_fall")
 
-# The related pin turns the driver on against the pull and, one settle later, off. The
-# transient then runs SPAN times the pull's time to move the output by DISABLE_SHARE, with
-# PULL_PAD of room for the output's own capacitance.
-LEAD        = 0.1e-9
-SETTLE_OHMS = 200e3
-SETTLE_PAD  = 50e-15
-SETTLE_BASE = 1e-9
-PULL_PAD    = 50e-15
-SPAN        = 3.0
+# The related pin turns the driver on against the pull and, one settle of the power check
+# later, off. The transient then runs SPAN times the pull's time to move the output by
+# DISABLE_SHARE, with PULL_PAD of room for the output's own capacitance.
+PULL_PAD = 50e-15
+SPAN     = 3.0
 
 # First and largest step of a transient, as shares of its length. The output leaves its rail
 # slowly through the pull, so the largest step is held well under the characteriser's.
@@ -128,10 +123,6 @@ def points(cells, seed=SEED):
 # ------------------------------------------------------------------------------
 # transients
 # ------------------------------------------------------------------------------
-def pwl(source, pairs):
-    return f"alter @{source}[pwl] = [ " + " ".join(f"{t:.9g} {v:.6g}" for t, v in pairs) + " ]"
-
-
 def runs(header, cell, chosen, vdd, light):
     """Control lines of one transient for each point and state, and the names each needs."""
     lines, plan = [], []
@@ -246,10 +237,11 @@ def check_cell(task):
 
 def check(library_path, header_path, vdd, netlists, folder, jobs=None, cells_path=None, corner=None):
     """Rows of every checked point of a library's disable tables, one fresh ngspice run each."""
-    library = liberty.read(library_path)
+    parsed = liberty.parse(library_path)
+    library = liberty.read(library_path, parsed)
     every = cell_set(cells_path)
     names = [cell["name"] for cell in library["cells"]]
-    cells = readback.stored(library_path, {name: every[name] for name in names if name in every})
+    cells = readback.stored(library_path, {name: every[name] for name in names if name in every}, parsed)
     for name, cell in cells.items():
         if abs(cell["vdd"] - vdd) > 1e-6:
             raise KatraceError(f"{library_path} is written for {cell['vdd']} V, not the {vdd} V given")
@@ -288,25 +280,10 @@ def figures(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m katrace.check.disable",
-                                     description="Three-state disable delay of a written library against fresh "
-                                                 "ngspice runs.")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD") or "nan"))
-    parser.add_argument("--lib", help="default: build/lib/CORNER/katrace__CORNER.lib")
-    parser.add_argument("--netlists", default="build/netlists/{cell}.spice")
-    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or "build/check/disable")
-    parser.add_argument("--jobs", type=int)
-    options = parser.parse_args(argv)
+    options = arguments("disable", "Three-state disable delay of a written library against fresh ngspice runs.",
+                        argv)
     try:
-        if not options.corner or not options.header or not math.isfinite(options.vdd):
-            raise KatraceError("the corner, its model header and its supply are needed "
-                               "(SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_VDD or --corner, --header, --vdd)")
-        project("decks")
-        library = Path(options.lib or f"build/lib/{options.corner}/katrace__{options.corner}.lib")
-        out = Path(options.out)
-        out.mkdir(parents=True, exist_ok=True)
+        library, out = prepare(options)
         rows = check(library, options.header, options.vdd, options.netlists, out, options.jobs,
                      corner=options.corner)
         lines = figures(rows)

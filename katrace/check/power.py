@@ -523,25 +523,37 @@ def figures(rows, wrong):
     return lines
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m katrace.check.power",
-                                     description="Internal power of a written library against fresh ngspice runs.")
+def arguments(name, description, argv=None):
+    """Options of a check bench that simulates a written library at one corner, from signoff's
+    environment or the command line."""
+    parser = argparse.ArgumentParser(prog=f"python -m katrace.check.{name}", description=description)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD") or "nan"))
     parser.add_argument("--lib", help="default: build/lib/CORNER/katrace__CORNER.lib")
     parser.add_argument("--netlists", default="build/netlists/{cell}.spice")
-    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or "build/check/power")
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or f"build/check/{name}")
     parser.add_argument("--jobs", type=int)
-    options = parser.parse_args(argv)
+    return parser.parse_args(argv)
+
+
+def prepare(options):
+    """The library path and the output folder of a bench's options, which must name the corner,
+    its model header and its supply."""
+    if not options.corner or not options.header or not math.isfinite(options.vdd):
+        raise KatraceError("the corner, its model header and its supply are needed "
+                           "(SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_VDD or --corner, --header, --vdd)")
+    project("decks")
+    library = Path(options.lib or f"build/lib/{options.corner}/katrace__{options.corner}.lib")
+    out = Path(options.out)
+    out.mkdir(parents=True, exist_ok=True)
+    return library, out
+
+
+def main(argv=None):
+    options = arguments("power", "Internal power of a written library against fresh ngspice runs.", argv)
     try:
-        if not options.corner or not options.header or not math.isfinite(options.vdd):
-            raise KatraceError("the corner, its model header and its supply are needed "
-                               "(SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_VDD or --corner, --header, --vdd)")
-        project("decks")
-        library = Path(options.lib or f"build/lib/{options.corner}/katrace__{options.corner}.lib")
-        out = Path(options.out)
-        out.mkdir(parents=True, exist_ok=True)
+        library, out = prepare(options)
         rows, wrong = check(library, options.header, options.vdd, options.netlists, out, options.jobs)
     except KatraceError as error:
         print(f"katrace.check.power: error: {error}", file=sys.stderr)

@@ -1321,7 +1321,8 @@ internal power of every output that switches, counts it once. A second simulatio
 one such event at tt_025C_1v80 (A rising with B high and CIN low, slew 0.1225 ns, both
 outputs at 0.5 fF), integrating the supply currents with ngspice's own ``integ`` at
 reltol 1e-5, gives the sum of COUT's rise_power and SUM's fall_power within 3%
-(``tests/test_split.py``, 13.45 fJ against the tables' 13.58 fJ in the run of section 8).
+(``tests/test_split.py``, which gives 13.45 fJ against the tables' 13.58 fJ on the
+committed library).
 Without the split the two tables would add up to twice the event.
 
 9.3 Three-state inverter
@@ -1348,7 +1349,8 @@ settle of section 2, because the stacked pull-up is weak at ss_125C_1v62. With t
 settle the tail of the enable's charge into 141 fF was still flowing as the disable
 window opened, the standing current took it for leakage, and the disable energy came out
 1.25 fJ against 2.37 fJ with twice the settle (2.38 and 2.40 fJ with four and eight
-times). The own check found it, at 1.17 fJ against 2.37 fJ.
+times, in the same run of one enable transient at 0.12 ns). The own check found it in a
+signoff run on the first libraries of this part, at 1.17 fJ against 2.37 fJ.
 
 The disable arcs are measured against a pull resistor. Z is pulled towards the rail
 opposite its driven level through 1 Mohm, TE turns the driver on against the pull and,
@@ -1383,14 +1385,15 @@ against the pull, run once at each corner, gave the sags below as shares of the 
 make the delay ten times longer again, so 1 Mohm is used. The disable check prints the
 largest sag of its own runs (section 9.4).
 
-The pull serves the disable delay only. A 10 Mohm pull inside the enable window would
-add 4.8 fJ to an 11.1 fJ enable event, so the enable and disable energies come from the
-enable transients, which have no pull. In state A low the enable energy is rise_power
-and the disable energy fall_power of the group with ``when`` !A, and in state A high the
-enable energy is fall_power and the disable energy rise_power of the group with
-``when`` A, since the disable leaves Z floating at the level it had. The energies are
-unchanged to the last digit when the pull is made ten times larger, while the disable
-delay grows more than fivefold (``tests/test_tristate.py``).
+The pull serves the disable delay only. The design review's case R17 found that a 10
+Mohm pull inside the enable window adds 4.8 fJ to an 11.1 fJ enable event, so the enable
+and disable energies come from the enable transients, which have no pull. In state A low
+the enable energy is rise_power and the disable energy fall_power of the group with
+``when`` !A, and in state A high the enable energy is fall_power and the disable energy
+rise_power of the group with ``when`` A, since the disable leaves Z floating at the
+level it had. The energies are unchanged to the last digit when the pull is made ten
+times larger, while the disable delay grows more than fivefold
+(``tests/test_tristate.py``).
 
 Z's capacitance is measured with TE low, the driver off, as the charge that an outside
 source delivers to Z over each edge divided by the swing, with the load taken out, in

@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # test_check_power.py  own check of internal power at unseen points
 # ------------------------------------------------------------------------------
+from pathlib import Path
+
 import pytest
 
 from katrace import KatraceError, liberty
@@ -378,18 +380,7 @@ def test_figures_pick_the_worst_hidden_rows_in_both_orders():
 # ------------------------------------------------------------------------------
 # Switches drive Z through 2 kohm, with 3 fF inside the cell on Z. Z rising draws
 # 3 fF x 1.8 V x 1.8 V = 9.72 fJ and every other event nothing.
-EINV_NETLIST = """* katrace test case: a switch three-state inverter, 3 fF inside the cell on Z
-.subckt linear_einv A TE VGND VNB VPB VPWR Z
-S1 VPWR p    TE VGND on
-S2 p    Z    VGND A  up
-S3 Z    n    A  VGND down
-S4 n    VGND TE VGND on
-C1 Z    VGND 3f
-.model up   sw vt=-0.6 vh=0.05 ron=1k roff=1e15
-.model down sw vt=1.2  vh=0.05 ron=1k roff=1e15
-.model on   sw vt=0.9  vh=0    ron=1k roff=1e15
-.ends
-"""
+EINV_NETLIST = (Path(__file__).resolve().parent / "cases" / "linear" / "einv_sharp.spice").read_text()
 
 
 def power_group(related, when, rise, fall):

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_liberty.py  Liberty writer
 # ------------------------------------------------------------------------------
+import copy
 import json
 import shutil
 import subprocess
@@ -8,10 +9,11 @@ import subprocess
 import pytest
 from liberty.parser import parse_liberty
 
-from katrace import KatraceError
+from katrace import KatraceError, project, readback
 from katrace.corners import corner
 from katrace.kit import read_header
 from katrace.liberty import library_text, read, write
+from katrace.netlist import cell_set
 
 TT = corner("tt_025C_1v80")
 
@@ -160,9 +162,35 @@ def test_every_table_has_a_template_of_its_own_shape(facts, stored):
     assert hidden.get_groups("fall_power")[0].get_array("values").tolist() == [[1e-3, 2e-3, 3e-3]]
 
 
+def cut(table):
+    """A table cut to the first two points of each index."""
+    found = {"index_1": table["index_1"][:2]}
+    if "index_2" in table:
+        found["index_2"] = table["index_2"][:2]
+        found["values"] = [line[:2] for line in table["values"][:2]]
+    else:
+        found["values"] = table["values"][:2]
+    return found
+
+
+@pytest.fixture(scope="module")
+def committed_einv():
+    return readback.stored(project("libs") / f"katrace__{TT.name}.lib", cell_set())["sky130_fd_sc_hd__einvp_1"]
+
+
 @pytest.fixture
-def einv(cases):
-    return json.loads((cases / "char" / "case_einv.json").read_text())
+def einv(committed_einv):
+    """einvp_1's tables of the committed tt library, cut small and renamed."""
+    data = copy.deepcopy(committed_einv)
+    data["cell"] = "case_einv"
+    for pin in data["pins"].values():
+        for group in pin.get("power", []):
+            group["tables"] = {name: cut(table) for name, table in group["tables"].items()}
+    for arc in data["arcs"]:
+        arc["tables"] = {name: cut(table) for name, table in arc["tables"].items()}
+        for group in arc["power"]:
+            group["tables"] = {name: cut(table) for name, table in group["tables"].items()}
+    return data
 
 
 def test_three_state_output_and_its_arcs(facts, einv, tmp_path):

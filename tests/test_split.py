@@ -25,10 +25,10 @@ def test_split_halves_add_up_to_the_whole_event(kit, tmp_path):
     # after a leading rise and fall, and takes the load charge of COUT and the standing current out.
     library = liberty.read(project("libs") / f"katrace__{TT.name}.lib")
     (cell,) = [entry for entry in library["cells"] if entry["name"] == CELL]
-    cout, total = group(cell, "COUT", "A", "B&!CIN"), group(cell, "SUM", "A", "B&!CIN")
+    cout, summed = group(cell, "COUT", "A", "B&!CIN"), group(cell, "SUM", "A", "B&!CIN")
     slew, load = cout["rise_power"]["index_1"][3], cout["rise_power"]["index_2"][0]
-    assert total["fall_power"]["index_2"][0] == load
-    written = (cout["rise_power"]["values"][3][0] + total["fall_power"]["values"][3][0]) * library["scale"]["energy"]
+    assert summed["fall_power"]["index_2"][0] == load
+    written = (cout["rise_power"]["values"][3][0] + summed["fall_power"]["values"][3][0]) * library["scale"]["energy"]
 
     netlist = write(cell_set()[CELL], kit, tmp_path)
     vdd, ramp, settle = TT.vdd, slew / 0.6 * 1e-9, 4e-9

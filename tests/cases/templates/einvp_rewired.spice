@@ -1,4 +1,4 @@
-* katrace template of sky130_fd_sc_hd__einvp_1
+* katrace test case: the einvp_1 template with XP1 moved from VPWR to Z
 .subckt sky130_fd_sc_hd__einvp_1 A TE VGND VNB VPB VPWR Z
 * enable inverter
 XP0  teb  TE   VPWR VPB sky130_fd_pr__pfet_01v8_hvt  w={twin:X2}

@@ -1,6 +1,4 @@
-* katrace template of sky130_fd_sc_hd__mux2_1
-* Transmission-gate core, so the twin's devices are taken by role: the device of the twin
-* gated by the same signal where one exists, and the twin's output pair for the output inverter.
+* katrace test case: the mux2_1 template with XNT1 on twin device X11, which XNT0 already takes
 .subckt sky130_fd_sc_hd__mux2_1 A0 A1 S VGND VNB VPB VPWR X
 * select inverter
 XPS   sb  S   VPWR VPB sky130_fd_pr__pfet_01v8_hvt  w={twin:X3}

@@ -24,9 +24,9 @@ def linear(cases, name):
 
 def test_capacitor_charge_over_swing(cases, tmp_path):
     bench = linear(cases, "capacitor")
-    lines, names = capacitance.block(bench, "c0", "A", {}, 0.05, 0.01)
+    lines, names, edges = capacitance.block(bench, "c0", "A", {}, 0.05, 0.01)
     found = run_blocks(bench, lines, names, tmp_path, "capacitor")
-    rise, fall = capacitance.capacitance(bench, "c0", found)
+    rise, fall, _ = capacitance.capacitance(bench, "c0", edges, found)
     assert rise == pytest.approx(0.002, rel=0.005)
     assert fall == pytest.approx(0.002, rel=0.005)
 

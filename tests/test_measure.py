@@ -48,7 +48,13 @@ def found(level_after_first=0.0, level_at_end=1.8):
     for number in (1, 2):
         values.update({f"p_qs{number}s": 0.0, f"p_qs{number}a": 0.0, f"p_qs{number}b": -0.005,
                        f"p_qr{number}a": 0.0, f"p_qr{number}b": 0.0})
+        values.update(still(f"p_k{number}", -0.005))
     return values
+
+
+def still(name, reading=0.0):
+    """Settle reads of a window whose supplies draw nothing over its last two tenths."""
+    return {f"{name}{label}": reading for label in "uvw"}
 
 
 def run(arc=INVERTER, slew=0.05, load=0.01):
@@ -99,10 +105,11 @@ def test_window_holds_the_settling_time():
 
 
 def test_capacitance_sign_and_larger_state():
-    charge = {"c_qr": -3.6e-15, "c_qf": 3.4e-15}
-    assert capacitance.capacitance(bench(), "c", charge) == pytest.approx((0.002, 3.4e-15 / 1.8 * 1e12))
+    _, _, edges = capacitance.block(bench(), "c", "A", {}, 0.05, 0.01)
+    charge = {"c_qr": -3.6e-15, "c_qf": 3.4e-15, **still("c_k1"), **still("c_k2")}
+    assert capacitance.capacitance(bench(), "c", edges, charge) == pytest.approx((0.002, 3.4e-15 / 1.8 * 1e12, 0.0))
     with pytest.raises(KatraceError, match="wrong sign"):
-        capacitance.capacitance(bench(), "c", {"c_qr": 3.6e-15, "c_qf": 3.4e-15})
+        capacitance.capacitance(bench(), "c", edges, {**charge, "c_qr": 3.6e-15})
     assert capacitance.largest([(0.002, 0.003), (0.004, 0.001)]) == (0.004, 0.003)
     assert capacitance.largest([(0.004, 0.001), (0.002, 0.003)]) == (0.004, 0.003)
     with pytest.raises(KatraceError):

@@ -14,7 +14,7 @@ from katrace.characterise.cell import run_blocks
 from katrace.corners import corner
 from katrace.netlist import cell_set, write
 from test_linear import linear
-from test_measure import bench
+from test_measure import bench, still
 
 INVERTER = Arc("Y", "A", "negative_unate", ({},), None)
 EDGE = Edge("fall", 1e-9, 2e-9, 2.1e-9, 4e-9)
@@ -165,10 +165,12 @@ def test_hidden_toggle_needs_its_output_held():
         values = {}
         for number in (1, 2):
             values.update({f"h_qs{number}s": 0.0, f"h_qs{number}a": 0.0, f"h_qs{number}b": -3e-15 / 1e-12,
-                           f"h_qr{number}a": 0.0, f"h_qr{number}b": 0.0, f"h_a{number}y": 1.8, f"h_b{number}y": level})
+                           f"h_qr{number}a": 0.0, f"h_qr{number}b": 0.0, f"h_a{number}y": 1.8, f"h_b{number}y": level,
+                           **still(f"h_k{number}", -3e-15 / 1e-12)})
         return values
 
     values = hidden.tables(bench(), toggle, readings(1.8 - 0.00179))
-    assert values == {"rise_power": pytest.approx(1.8 * 3e-15 * 1e12), "fall_power": pytest.approx(1.8 * 3e-15 * 1e12)}
+    assert values == {"rise_power": pytest.approx(1.8 * 3e-15 * 1e12), "fall_power": pytest.approx(1.8 * 3e-15 * 1e12),
+                      "settle": 0.0}
     with pytest.raises(KatraceError, match="not held at 1.8 V while A toggles"):
         hidden.tables(bench(), toggle, readings(1.8 - 0.00181))

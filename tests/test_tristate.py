@@ -81,7 +81,7 @@ def test_enable_times_the_driven_edge_and_measures_both_energies(cases, tmp_path
     for state, edge, other in (({"A": 0}, "rise", "fall"), ({"A": 1}, "fall", "rise")):
         lines, names, run = tristate.enable_block(bench, "e0", ENABLE, state, 0.01, 0.01, 0.001)
         values = tristate.enable_tables(bench, run, state, run_blocks(bench, lines, names, tmp_path, "enable"))
-        assert set(values) == {f"cell_{edge}", f"{edge}_transition", "rise_power", "fall_power"}
+        assert set(values) == {f"cell_{edge}", f"{edge}_transition", "rise_power", "fall_power", "settle"}
         assert values[f"cell_{edge}"] == pytest.approx(2e3 * 13e-15 * math.log(2) * 1e9, rel=0.05, abs=0.001)
         # The cell's own 3 fF moves C VDD^2 on a rising Z, and nothing else is dissipated inside it.
         if edge == "rise":
@@ -100,10 +100,10 @@ def test_enable_that_starts_off_its_opposite_rail_fails(cases):
 def test_z_capacitance_with_the_driver_off(cases, tmp_path):
     bench = linear(cases)
     (state, _), = [(state, None) for state in tristate.off_states(CELL, "Z") if state["A"] == 0]
-    lines, names = tristate.capacitance_block(bench, "c0", "Z", state, 0.05, 0.001)
+    lines, names, edges = tristate.capacitance_block(bench, "c0", "Z", state, 0.05, 0.001)
     found = run_blocks(bench, lines, names, tmp_path, "zcap")
     from katrace.characterise import capacitance
-    rise, fall = capacitance.capacitance(bench, "c0", found)
+    rise, fall, _ = capacitance.capacitance(bench, "c0", edges, found)
     assert rise == pytest.approx(0.003, rel=0.01)
     assert fall == pytest.approx(0.003, rel=0.01)
 

@@ -63,32 +63,31 @@ class Bench:
             raise KatraceError(f"slew thresholds of {edge} give a span of {span}")
         return slew * 1e-9 * self.facts["slew_derate_from_library"] / span
 
-    def ramps(self, slew, count):
-        """Rail-to-rail times of count alternating edges, the first rising."""
-        rise, fall = self.ramp(slew, "rise"), self.ramp(slew, "fall")
-        return [rise if number % 2 == 0 else fall for number in range(count)]
+    def ramps(self, slew, count, first="rise"):
+        """Rail-to-rail times of count alternating edges, the first one given."""
+        return [self.ramp(slew, edge) for edge in alternate(first, count)]
 
-    def window(self, slew, load, count=2, ohms=SETTLE_OHMS):
+    def window(self, slew, load, count=2, ohms=SETTLE_OHMS, first="rise"):
         """Start of each of count alternating edges and the stop of the transient, in s."""
-        ramps = self.ramps(slew, count)
+        ramps = self.ramps(slew, count, first)
         settle = 2 * max(ramps[:2]) + ohms * (load * 1e-12 + SETTLE_PAD) + SETTLE_BASE
         starts = [LEAD]
         for ramp in ramps:
             starts.append(float(f"{starts[-1] + ramp + settle:.9g}"))
         return starts
 
-    def edges(self, slew, load, count=2, ohms=SETTLE_OHMS):
-        """The related pin's alternating edges of one transient, the first rising."""
-        starts = self.window(slew, load, count, ohms)
-        ramps = self.ramps(slew, count)
+    def edges(self, slew, load, count=2, ohms=SETTLE_OHMS, first="rise"):
+        """The related pin's alternating edges of one transient, the first one given."""
+        starts = self.window(slew, load, count, ohms, first)
+        ramps = self.ramps(slew, count, first)
         found = []
-        for number, ramp in enumerate(ramps):
+        for number, (edge, ramp) in enumerate(zip(alternate(first, count), ramps)):
             start = starts[number]
             settled = 0.0 if number == 0 else float(f"{start - STANDING * (start - found[-1].ramp):.9g}")
             end = starts[number + 1]
             if number == count - 1:
                 end = float(f"{end - BEFORE_STOP * (end - start):.9g}")
-            found.append(Edge("rise" if number % 2 == 0 else "fall", settled, start, start + ramp, end))
+            found.append(Edge(edge, settled, start, start + ramp, end))
         return found
 
     def transient(self, points):
@@ -115,12 +114,12 @@ class Bench:
                           f"b{part}_{node}  {node}  {part}_{node}  i = v({node}, {part}_{node}) * v(g{part}_{node})"]
         return lines
 
-    def setup(self, slew, levels, loads, count=2, ohms=SETTLE_OHMS):
-        """Control lines and edges of one transient of count edges. Each input starts at the first of
-        its levels {pin: (first, second)} and toggles at every edge where the two differ. Loads in pF,
-        and ohms sets the settle before each edge."""
-        edges = self.edges(slew, max(loads.values()), count, ohms)
-        stop = self.window(slew, max(loads.values()), count, ohms)[-1]
+    def setup(self, slew, levels, loads, count=2, ohms=SETTLE_OHMS, first="rise"):
+        """Control lines and edges of one transient of count edges, the first one given. Each input
+        starts at the first of its levels {pin: (first, second)} and toggles at every edge where the
+        two differ. Loads in pF, and ohms sets the settle before each edge."""
+        edges = self.edges(slew, max(loads.values()), count, ohms, first)
+        stop = self.window(slew, max(loads.values()), count, ohms, first)[-1]
         vdd = self.corner.vdd
         lines = []
         for pin in self.cell.inputs:
@@ -138,6 +137,14 @@ class Bench:
             lines += [flat(f"v{part}_{self.node(pin)}", 0.0) for part in ("pre", "gpre", "pull", "gpull")]
         lines.append(f"tran {stop / FIRST_STEP:.6g} {stop:.6g} 0 {stop / LARGEST_STEP:.6g}")
         return lines, edges
+
+
+def alternate(first, count):
+    """Names of count alternating edges, the first one given."""
+    if first not in ("rise", "fall"):
+        raise KatraceError(f"an edge is rise or fall, not {first!r}")
+    other = "fall" if first == "rise" else "rise"
+    return [first if number % 2 == 0 else other for number in range(count)]
 
 
 def flat(source, value):

@@ -22,6 +22,11 @@ from katrace.netlist import cell_set
 LEAD_FLOOR = 0.0001
 LEAD_SHARE = 0.005
 
+# The related pin's fall is timed in a transient of its own, from the operating point, where the
+# rise before it moves its delay or slew by more than this, found at the same point (ns, share).
+HISTORY_FLOOR = 0.0001
+HISTORY_SHARE = 0.005
+
 
 @dataclass
 class Unit:
@@ -43,7 +48,9 @@ class Arc:
     timing:  Refiner
     power:   dict
     lead:    dict = field(default_factory=dict)
+    apart:   dict = field(default_factory=dict)
     study:   dict = field(default_factory=dict)
+    history: dict = field(default_factory=dict)
     runs:    dict = field(default_factory=dict)
     timed:   bool = False
     powered: set = field(default_factory=set)
@@ -62,6 +69,12 @@ class Arc:
         """Whether the arc's runs carry energies. A disable arc's runs hold the pull, so its energy
         comes from the enable arc's runs, which have none."""
         return self.arc.type != "three_state_disable"
+
+    @property
+    def later(self):
+        """Whether the arc times an edge that follows another in its transient. An enable arc
+        times its first edge and a disable arc the one edge of its own transient."""
+        return self.arc.type == "combinational"
 
 
 class Work:
@@ -97,6 +110,7 @@ class Work:
                                     "refiner": Refiner1D(self.index["slew"], rounds=rounds, bound=HIDDEN_BOUND),
                                     "done": False})
         self.capacitances, self.states, self.leakage = {}, None, None
+        self.settle = {}
 
     # ------------------------------------------------------------------------------
     # planning
@@ -121,27 +135,32 @@ class Work:
         return units
 
     def study_units(self):
-        """Each arc and state with and without a leading event, at the middle slew and lightest load."""
+        """Each arc and state with and without a leading event, and its later edge in a transient
+        of its own, at the middle slew and lightest load."""
         slew, load = key(self.index["slew"][len(self.index["slew"]) // 2]), key(self.light)
         units = []
         for number, entry in enumerate(self.arcs):
             if not entry.energy:
                 continue
-            for state_number in range(len(entry.arc.states)):
+            for state_number, state in enumerate(entry.arc.states):
                 for lead in (False, True):
                     tag = f"s{number}_{state_number}_{int(lead)}"
                     lines, names, run = self.block(entry, tag, state_number, slew, load, lead)
                     units.append(Unit("study", (number, state_number, lead, (slew, load)), lines, names, run))
+                if entry.later:
+                    tag = f"s{number}_{state_number}_h"
+                    lines, names, edge = timing.later(self.bench, tag, entry.arc, state, slew, load, self.light)
+                    units.append(Unit("history", (number, state_number, (slew, load)), lines, names, (tag, edge)))
         return units
 
-    def block(self, entry, tag, state_number, slew, load, lead=False):
+    def block(self, entry, tag, state_number, slew, load, lead=False, apart=None):
         """Control lines, result names and run of one transient of an arc in one side state."""
         arc, state = entry.arc, entry.arc.states[state_number]
         if arc.type == "three_state_enable":
             return tristate.enable_block(self.bench, tag, arc, state, slew, load, self.light, lead)
         if arc.type == "three_state_disable":
             return tristate.disable_block(self.bench, tag, arc, state, slew, load, self.light)
-        return timing.block(self.bench, tag, arc, state, slew, load, self.light, lead)
+        return timing.block(self.bench, tag, arc, state, slew, load, self.light, lead, apart)
 
     def values(self, entry, unit, found, place):
         """The table values of one transient of an arc."""
@@ -160,13 +179,13 @@ class Work:
         for pin in self.cell.inputs:
             for state in capacitance.states(self.cell, pin):
                 tag = f"c{len(units)}"
-                lines, names = capacitance.block(self.bench, tag, pin, state, slew, load)
-                units.append(Unit("capacitance", (pin, tag), lines, names))
+                lines, names, edges = capacitance.block(self.bench, tag, pin, state, slew, load)
+                units.append(Unit("capacitance", (pin, tag), lines, names, edges))
         for pin in self.cell.three_state:
             for state in tristate.off_states(self.cell, pin):
                 tag = f"c{len(units)}"
-                lines, names = tristate.capacitance_block(self.bench, tag, pin, state, slew, self.light)
-                units.append(Unit("capacitance", (pin, tag), lines, names))
+                lines, names, edges = tristate.capacitance_block(self.bench, tag, pin, state, slew, self.light)
+                units.append(Unit("capacitance", (pin, tag), lines, names, edges))
         return units
 
     def leakage_unit(self):
@@ -188,8 +207,13 @@ class Work:
             if state_number in entry.runs.get(point, {}):
                 continue
             tag = f"p{number}_{len(units)}"
+            later = None
+            if entry.apart.get(state_number, False):
+                lines, names, later = timing.later(self.bench, tag, entry.arc, entry.arc.states[state_number],
+                                                   point[0], point[1], self.light)
+                units.append(Unit("apart", (number, state_number, point), lines, names))
             lines, names, run = self.block(entry, tag, state_number, point[0], point[1],
-                                           entry.lead.get(state_number, False))
+                                           entry.lead.get(state_number, False), later)
             units.append(Unit("arc", (number, state_number, point), lines, names, run))
         return units
 
@@ -215,24 +239,36 @@ class Work:
             if unit.kind in ("study", "arc"):
                 at = f" at slew {unit.key[-1][0]:.6g} ns, load {unit.key[-1][1]:.6g} pF{place}"
                 values = self.values(self.arcs[unit.key[0]], unit, found, at)
+                if "settle" in values:
+                    self.note(self.arcs[unit.key[0]].arc.type, values.pop("settle"))
                 if unit.kind == "study":
                     number, state_number, lead, point = unit.key
                     self.arcs[number].study.setdefault(state_number, {})[lead] = (point, values)
                 else:
                     number, state_number, point = unit.key
                     self.arcs[number].runs.setdefault(point, {})[state_number] = values
+            elif unit.kind == "history":
+                number, state_number, point = unit.key
+                tag, edge = unit.run
+                at = f" at slew {point[0]:.6g} ns, load {point[1]:.6g} pF{place}"
+                values = timing.later_values(self.bench, tag, self.arcs[number].arc, edge, found, at)
+                self.note("combinational", values.pop("settle"))
+                self.arcs[number].history[state_number] = values
             elif unit.kind == "hidden":
                 number, slew = unit.key
                 values = hidden.tables(self.bench, unit.run, found, f" at slew {slew:.6g} ns{place}")
+                self.note("hidden", values.pop("settle"))
                 self.hidden[number]["refiner"].take({slew: values})
             elif unit.kind == "capacitance":
                 pin, tag = unit.key
-                self.capacitances.setdefault(pin, []).append(
-                    capacitance.capacitance(self.bench, tag, found, f" on {pin}{place}"))
+                rise, fall, figure = capacitance.capacitance(self.bench, tag, unit.run, found, f" on {pin}{place}")
+                self.note("capacitance", figure)
+                self.capacitances.setdefault(pin, []).append((rise, fall))
             elif unit.kind == "leakage":
                 self.leakage = leakage.values(self.bench, self.states, found)
         if self.round == 0:
             self.decide_leads()
+            self.decide_history()
         else:
             for entry in self.arcs:
                 if not entry.done:
@@ -246,6 +282,12 @@ class Work:
                                        f"when {entry['when']}: {error}") from None
         self.round += 1
 
+    def note(self, kind, figure):
+        """Count the runs of each kind and keep the largest settle figure among their windows."""
+        seen = self.settle.setdefault(kind, {"runs": 0, "largest": 0.0})
+        seen["runs"] += 1
+        seen["largest"] = max(seen["largest"], figure)
+
     def decide_leads(self):
         """Measure an arc and state after a leading event wherever that moves the energy."""
         for entry in self.arcs:
@@ -254,6 +296,17 @@ class Work:
                 (point, plain), (_, led) = runs[False], runs[True]
                 entry.lead[state_number] = needs_lead(plain, led)
                 entry.runs.setdefault(point, {})[state_number] = led if entry.lead[state_number] else plain
+
+    def decide_history(self):
+        """Time an arc and state's fall in a transient of its own wherever the rise before it moves
+        the fall's delay or slew. The study point's run then takes its timing from there."""
+        for entry in self.arcs:
+            entry.apart = {number: False for number in range(len(entry.arc.states))}
+            for state_number, alone in entry.history.items():
+                point, where = entry.study[state_number][entry.lead[state_number]]
+                entry.apart[state_number] = needs_apart(where, alone)
+                if entry.apart[state_number]:
+                    entry.runs[point][state_number] = {**where, **alone}
 
     def judge(self, entry):
         arc = entry.arc
@@ -325,6 +378,11 @@ class Work:
                          "lead": [{"when": when(state), "lead": entry.lead[number],
                                    "moved": moved(entry.study[number][False][1], entry.study[number][True][1])}
                                   for number, state in enumerate(arc.states) if number in entry.study],
+                         "history": [{"when": when(state), "apart": entry.apart[number],
+                                      "after": {name: entry.study[number][entry.lead[number]][1][name]
+                                                for name in entry.history[number]},
+                                      "alone": entry.history[number]}
+                                     for number, state in enumerate(arc.states) if number in entry.history],
                          "power": groups, "rounds": refiner.round})
         result = {
             "cell": cell.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
@@ -334,6 +392,7 @@ class Work:
             "arcs": arcs,
             "capacitance_point": self.capacitance_point,
             "runs": {"transients": self.transients, "decks": self.decks},
+            "settle": self.settle,
         }
         path = Path(self.job["build"]) / "char" / corner.name / f"{cell.name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -365,6 +424,15 @@ def needs_lead(plain, led):
     """Whether a leading event moves either energy of an arc by more than the bound."""
     size = max(abs(led[name]) for name in power.POWER)
     return moved(plain, led) > max(LEAD_SHARE * size, LEAD_FLOOR)
+
+
+def needs_apart(after, alone):
+    """Whether the rise before it moves the fall's delay or slew by more than the bound. after
+    holds the fall's tables as timed after the rise, alone as timed from the operating point."""
+    if not alone:
+        raise KatraceError("the fall was not timed from the operating point")
+    return any(abs(after[name] - value) > max(HISTORY_SHARE * abs(value), HISTORY_FLOOR)
+               for name, value in alone.items())
 
 
 def bracket(index, value):

@@ -39,10 +39,11 @@ def block(bench, tag, pin, state, held, slew, light):
 
 def tables(bench, toggle, found, place=""):
     """rise_power and fall_power of the pin in pJ, after checking that every driven output lies at
-    its held rail as each window opens and closes. A three-state output whose driver stays off
+    its held rail as each window opens and closes and that the supplies settled, and under settle
+    the larger settle figure of the two windows in pJ. A three-state output whose driver stays off
     floats on its light load."""
     vdd = bench.corner.vdd
-    values = {}
+    values, figures = {}, []
     for number, edge in enumerate(toggle.edges, 1):
         for output, level in toggle.held:
             if level is None:
@@ -55,4 +56,6 @@ def tables(bench, toggle, found, place=""):
                                        f"{level * vdd:.4g} V while {toggle.pin} toggles{place}, input {edge.edge}")
         values[f"{edge.edge}_power"] = power.energy(bench, toggle.tag, number, edge, toggle.loads, found,
                                                     f"{place}, input {edge.edge}")
+        figures.append(power.settled(bench, f"{toggle.tag}_k{number}", edge, found, f"{place}, input {edge.edge}"))
+    values["settle"] = max(figures)
     return values

@@ -20,6 +20,12 @@ LEAK  = 1e21
 BALANCE_SHARE = 0.01
 BALANCE_FLOOR = 0.01e-15
 
+# Settle check of a window. The supply current over the last tenth of the settle, from the end of
+# the ramp to the end of the window, is set against the tenth before it, and the energy that their
+# difference carries over the whole settle must stay under SETTLE_BOUND (pJ).
+SETTLE_SHARE = 0.1
+SETTLE_BOUND = 0.001
+
 
 def meters(inputs):
     """Deck lines of two charge meters for the given input nodes: qs holds the charge of VPWR and VPB, qr the sum over every
@@ -44,7 +50,46 @@ def measures(bench, tag, number, edge):
     for pin in bench.cell.outputs:
         node = bench.node(pin)
         reads += [(f"{tag}_a{number}{node}", node, edge.start), (f"{tag}_b{number}{node}", node, edge.end)]
-    return [f"meas tran {name} find v({node}) at={at:.9g}" for name, node, at in reads], [name for name, _, _ in reads]
+    lines, names = settle_measures(f"{tag}_k{number}", edge)
+    return [f"meas tran {name} find v({node}) at={at:.9g}" for name, node, at in reads] + lines, \
+        [name for name, _, _ in reads] + names
+
+
+def settle_marks(edge):
+    """Starts of the tenth before the last and of the last tenth of a window's settle, and the
+    window's end, in s."""
+    if not edge.end > edge.ramp:
+        raise KatraceError(f"the window closes at {edge.end:.4g} s, before the input ramp ends at {edge.ramp:.4g} s")
+    span = edge.end - edge.ramp
+    return edge.end - 2 * SETTLE_SHARE * span, edge.end - SETTLE_SHARE * span, edge.end
+
+
+def settle_measures(name, edge):
+    """Control lines and result names that read the supply meter at the marks of a window."""
+    reads = [(f"{name}{label}", at) for label, at in zip("uvw", settle_marks(edge))]
+    return [f"meas tran {read} find v(qs) at={at:.9g}" for read, at in reads], [read for read, _ in reads]
+
+
+def settle(vdd, name, edge, found):
+    """Supply currents of the tenth before the last and of the last tenth in A, and the energy in
+    pJ that their difference carries over the whole settle."""
+    before, last, end = settle_marks(edge)
+    early = -(found[f"{name}v"] - found[f"{name}u"]) * METER / (last - before)
+    late = -(found[f"{name}w"] - found[f"{name}v"]) * METER / (end - last)
+    return early, late, vdd * abs(early - late) * (end - edge.ramp) * 1e12
+
+
+def settled(bench, name, edge, found, place=""):
+    """The settle figure of a window in pJ, after checking it against the bound."""
+    early, late, joules = settle(bench.corner.vdd, name, edge, found)
+    if not math.isfinite(joules):
+        raise KatraceError(f"settle figure is not a number{place}")
+    if joules > SETTLE_BOUND:
+        raise KatraceError(f"{bench.cell.name} has not settled by the end of the window{place}: the supplies drew "
+                           f"{late * 1e9:.4g} nA over the last tenth of the settle and {early * 1e9:.4g} nA over the "
+                           f"tenth before, a change that carries {joules * 1e3:.3g} fJ over the settle, above "
+                           f"{SETTLE_BOUND * 1e3:g} fJ")
+    return joules
 
 
 def balance(into, out, place=""):

@@ -6,7 +6,7 @@ import math
 
 from katrace import KatraceError
 from katrace.characterise import arcs as arcs_module
-from katrace.characterise import power, timing
+from katrace.characterise import capacitance, power, timing
 from katrace.characterise.arcs import driven
 from katrace.characterise.bench import flat, FIRST_STEP, LARGEST_STEP, SETTLED, SETTLE_BASE, SETTLE_OHMS, SETTLE_PAD
 
@@ -64,8 +64,8 @@ def preset(bench, arc, edges, level, lead):
 
 def enable_block(bench, tag, arc, state, slew, load, light, lead=False):
     """One transient of a three-state arc in one side state: the related pin turns the driver
-    on, with the output preset at the opposite rail, and off again, with no pull. The enable
-    edge is timed, and the energies of both edges are measured."""
+    on, with the output preset at the opposite rail, and off again, with no pull. The first enable
+    edge is timed, from the operating point, and the energies of the measured two edges."""
     level = driven(bench.cell, arc, state)
     levels = {pin: (state[pin], state[pin]) for pin in state}
     levels[arc.related] = rising_enable(bench, arc)
@@ -73,8 +73,7 @@ def enable_block(bench, tag, arc, state, slew, load, light, lead=False):
     lines, found = bench.setup(slew, levels, loads, 4 if lead else 2, ENABLE_SETTLE_OHMS)
     lines = lines[:-1] + preset(bench, arc, found, 1 - level, lead) + lines[-1:]
     run = timing.Run(tag, arc, loads, tuple(found[-2:]))
-    enable = run.edges[0]
-    crossings, names = timing.measures(bench, tag, 1, arc, enable.edge, EDGE[level], enable.settled)
+    crossings, names = timing.measures(bench, tag, 1, arc, found[0].edge, EDGE[level])
     lines += crossings
     for number, edge in enumerate(run.edges, 1):
         charges, wanted = power.measures(bench, tag, number, edge)
@@ -103,34 +102,37 @@ def enable_tables(bench, run, state, found, place=""):
         raise KatraceError(f"{bench.cell.name} {arc.output} has a {out_edge} transition of {slew:.4g} ns{place}")
     other = EDGE[1 - level]
     values = {f"cell_{out_edge}": found[f"{tag}_d1"] * 1e9, f"{out_edge}_transition": slew}
+    figures = []
     for number, (edge, name) in enumerate(zip(run.edges, (out_edge, other)), 1):
         values[f"{name}_power"] = power.energy(bench, tag, number, edge, run.loads, found,
                                                f"{place}, input {edge.edge}")
+        figures.append(power.settled(bench, f"{tag}_k{number}", edge, found, f"{place}, input {edge.edge}"))
+    values["settle"] = max(figures)
     return values
 
 
 def disable_block(bench, tag, arc, state, slew, load, light):
-    """One transient of a disable arc: the related pin turns the driver on against the pull and
-    then off, and the delay runs from its edge to where the output has left the driven rail by
-    DISABLE_SHARE of the swing."""
+    """One transient of a disable arc, which starts from the operating point with the driver on
+    against the pull. The related pin turns it off, and the delay runs from its edge to where the
+    output has left the driven rail by DISABLE_SHARE of the swing."""
     level = driven(bench.cell, arc, state)
     vdd = bench.corner.vdd
     levels = {pin: (state[pin], state[pin]) for pin in state}
-    levels[arc.related] = rising_enable(bench, arc)
+    levels[arc.related] = tuple(reversed(rising_enable(bench, arc)))
     loads = {pin: (load if pin == arc.output else light) for pin in bench.cell.outputs}
-    lines, edges = bench.setup(slew, levels, loads)
+    lines, (off,) = bench.setup(slew, levels, loads, 1, first="fall")
     node = bench.node(arc.output)
-    off = edges[1]
     stop = max(off.end, off.ramp + DISABLE_SPAN * decay(load) + SETTLE_BASE)
     lines = lines[:-1] + [flat(f"vpull_{node}", (1 - level) * vdd), flat(f"vgpull_{node}", 1 / PULL_OHMS),
                           f"tran {stop / FIRST_STEP:.6g} {stop:.6g} 0 {stop / LARGEST_STEP:.6g}"]
     out_edge = EDGE[1 - level]
     target = (level - DISABLE_SHARE) * vdd if level else DISABLE_SHARE * vdd
     start = bench.level("input_threshold", off.edge)
+    # No settle check closes this window. Z is still moving under the pull when the transient
+    # stops, by design, and the delay ends at the crossing before that.
     lines += [f"meas tran {tag}_v find v({node}) at={off.start:.9g}",
-              f"meas tran {tag}_d trig v({bench.node(arc.related)}) val={start:.6g} td={off.settled:.9g} {off.edge}=1 "
-              f"targ v({node}) val={target:.6g} td={off.settled:.9g} {out_edge}=1",
-              "destroy all"]
+              f"meas tran {tag}_d trig v({bench.node(arc.related)}) val={start:.6g} {off.edge}=1 "
+              f"targ v({node}) val={target:.6g} {out_edge}=1", "destroy all"]
     return lines, [f"{tag}_v", f"{tag}_d"], timing.Run(tag, arc, loads, (off,))
 
 
@@ -166,15 +168,17 @@ def capacitance_block(bench, tag, output, state, slew, light):
     and then falling; the source's charge over each edge. The load is taken out."""
     levels = {pin: (state[pin], state[pin]) for pin in state}
     loads = {pin: (TINY if pin == output else light) for pin in bench.cell.outputs}
-    lines, (rise, fall) = bench.setup(slew, levels, loads)
+    lines, edges = bench.setup(slew, levels, loads)
+    rise, fall = edges
     node, vdd = bench.node(output), bench.corner.vdd
     stop = bench.window(slew, max(loads.values()))[-1]
     ramp = " ".join(f"{t:.9g} {v:.6g}" for t, v in ((0, 0), (rise.start, 0), (rise.ramp, vdd), (fall.start, vdd),
                                                      (fall.ramp, 0)))
     lines = lines[:-1] + [f"alter @vpre_{node}[pwl] = [ {ramp} ]", flat(f"vgpre_{node}", DRIVE_SIEMENS)] + lines[-1:]
     lines += [f"meas tran {tag}_qr integ i(vpre_{node}) from={rise.start:.9g} to={fall.start:.9g}",
-              f"meas tran {tag}_qf integ i(vpre_{node}) from={fall.start:.9g} to={stop:.9g}", "destroy all"]
-    return lines, [f"{tag}_qr", f"{tag}_qf"]
+              f"meas tran {tag}_qf integ i(vpre_{node}) from={fall.start:.9g} to={stop:.9g}"]
+    reads, names = capacitance.settle_measures(tag, edges)
+    return lines + reads + ["destroy all"], [f"{tag}_qr", f"{tag}_qf"] + names, edges
 
 
 def rising_enable(bench, arc):

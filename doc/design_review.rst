@@ -5,7 +5,8 @@ The plan of katrace was reviewed before any design work by reviewers who had no 
 in it and had only the requirements and the plan. Each fault below was shown with a
 failing case and the plan was fixed as stated. A second round of cases, found by
 reading the plan and the specification, was taken with the first part, and the plan
-as revised after the first part had one more round. The tables give each fault with
+as revised after the first part had one more round, as had its extension for the flop,
+the wire solver and the path. The tables give each fault with
 the test or run that covers it, or say which part it waits for. Test names are those
 of ``tests/``.
 
@@ -262,3 +263,77 @@ at tt.
        the pull ten times larger and finds the enable and disable energies of einvp_1
        unchanged, while the disable delay grows more than fivefold. The own power check
        runs the same events with its own preset.
+
+4. Faults of the review of the plan for the flop, the wire solver and the path
+-------------------------------------------------------------------------------
+
+The plan for the last cell, the RC tree solver and the adder's path delay was read by one
+reviewer with no part in it, who ran short ngspice decks of the twin dfxtp_1 and computed
+the cases below. The figures are the reviewer's own. Four of the faults belong to parts
+that are not built yet, and the table says which part each waits for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R18
+     - The flop cannot be simulated with the models katrace loads. dfxtp_1 has four
+       sky130_fd_pr__special_nfet_01v8 devices (W = 0.36 um), whose models live only in
+       the corner files that the continuous subset leaves out. An operating point of the
+       twin stops with "unknown subckt", and renamed to nfet_01v8 the device finds no bin
+       for W = 0.36 um. With the corner's special FET models added it runs in 0.33 s.
+     - high
+     - The model loader also includes the corner's special FET models, and the builder
+       keeps the twin's model name.
+     - Waits for the flop (dfxtp_1), with an operating point of every template at every
+       corner.
+   * - R19
+     - The planted gamma fault lands in the fit's invalid branch. For a single RC of
+       10 ps, m1 and m2 exchanged give a mean of -100 ps, a variance of -10,020 ps^2 and
+       n = -1.0, so the fit is reported invalid and no figure catches the fault.
+     - high
+     - A negative mean or variance is an error naming the node, and the fault's item is
+       a figure taken before any validity screen (the single RC's n against 1 and its
+       mean against RC), with a slow-ramp case besides.
+     - Waits for the wire solver and the planted gamma fault.
+   * - R20
+     - The solver's delay is measured from the source in front of the driver resistor,
+       while OpenSTA and ngspice measure wire delay from the driver pin. fa_1 COUT at tt
+       (9.7 kohm, 913 ps slew) into 500 um of met1 and CIN's 4.5 fF reads 730 ps at the
+       sink, of which 709 ps is the driver; pin to pin it is 21.2 ps.
+     - high
+     - The solver reports delay from the root and from the source, and the path takes
+       all three wire delays from the driver pin, the solver's root driven by a ramp
+       fitted to ngspice's driver-pin waveform.
+     - Waits for the wire solver and the path correlation.
+   * - R21
+     - Setup and hold on the twin's 3 by 3 index fail the own 5% or 2 ps check, and a
+       refined point costs a whole bisection. A curve through the twin's values misses
+       bilinear interpolation by 22.1 ps at 1.0 ns and by 6 ps near a zero crossing at
+       0.25 ns, and two rounds of refinement at tt come to about 26 minutes of two cores.
+     - high
+     - Constraint tables refined on their own bisected values, their cost counted as
+       points times probes, and the flop's constraints read back in CI where they would
+       take it past 45 minutes.
+     - Waits for the flop (dfxtp_1).
+   * - R22
+     - A settle check that sets the current at a window's end against the standing
+       current before the event compares two states. a22oi_1 at ss, A1 rising with A2
+       high and B1, B2 low, leaks 0.055 nW before and 0.132 nW after, so a bound from
+       same-state scatter refuses every switching event at ss, and one wider than 2.4
+       times passes a tail of about 0.1 fJ.
+     - medium
+     - Every window is judged within its new state, the supply current of the last
+       tenth of its settle against the tenth before, and the energy that their
+       difference carries over the settle is bounded.
+     - ``test_settle.py::test_event_whose_new_state_leaks_more_passes`` runs the case
+       and finds the cell leaking more after the event than before and the window
+       settled. ``test_enable_with_the_earlier_short_settle_is_refused`` refuses the
+       einvp_1 enable with the settle it had before the enable transients were
+       lengthened, and passes it with the present one. Timing, power, hidden, enable and
+       capacitance windows all carry the check (section 2 of the datasheet).

@@ -104,6 +104,19 @@ def test_window_holds_the_settling_time():
     assert stop - second > 100e3 * 0.2e-12 + bench().ramp(1.5, "fall")
 
 
+def test_edges_that_start_falling():
+    (edge,) = bench().edges(0.06, 0.01, 1, first="fall")
+    assert edge.edge == "fall" and edge.ramp - edge.start == pytest.approx(0.1e-9)
+    assert [edge.edge for edge in bench().edges(0.06, 0.01, 3, first="fall")] == ["fall", "rise", "fall"]
+    lines, _ = bench().setup(0.06, {"A": (1, 0)}, {"Y": 0.01}, 1, first="fall")
+    assert lines[0].startswith("alter @va[pwl] = [ 0 1.8 5e-11 1.8 1.5e-10 0 ")
+
+
+def test_edge_that_is_neither_rise_nor_fall_fails():
+    with pytest.raises(KatraceError, match="not 'up'"):
+        bench().edges(0.06, 0.01, 1, first="up")
+
+
 def test_capacitance_sign_and_larger_state():
     _, _, edges = capacitance.block(bench(), "c", "A", {}, 0.05, 0.01)
     charge = {"c_qr": -3.6e-15, "c_qf": 3.4e-15, **still("c_k1"), **still("c_k2")}

@@ -89,6 +89,26 @@ def test_enable_times_the_driven_edge_and_measures_both_energies(cases, tmp_path
         assert abs(values[f"{other}_power"]) < 1e-4
 
 
+def test_enable_timed_from_the_operating_point_after_a_leading_pair(cases, tmp_path):
+    # The leading pair moves only the energies: the enable is timed at its first edge.
+    bench = linear(cases)
+    delays = []
+    for lead in (False, True):
+        lines, names, run = tristate.enable_block(bench, "e0", ENABLE, {"A": 0}, 0.01, 0.01, 0.001, lead)
+        assert [line for line in lines if line.startswith("meas tran e0_d1")] == [
+            "meas tran e0_d1 trig v(te) val=0.9 rise=1 targ v(z) val=0.9 rise=1"]
+        found = run_blocks(bench, lines, names, tmp_path, f"lead{int(lead)}")
+        delays.append(tristate.enable_tables(bench, run, {"A": 0}, found)["cell_rise"])
+    assert delays[1] == pytest.approx(delays[0], rel=1e-3)
+
+
+def test_disable_starts_from_the_operating_point(cases):
+    lines, _, run = tristate.disable_block(linear(cases), "d0", DISABLE, {"A": 0}, 0.01, 0.002, 0.001)
+    (edge,) = run.edges
+    assert edge.edge == "fall" and edge.settled == 0.0
+    assert lines[0].startswith("alter @va[pwl] = [ 0 0 ") and lines[1].startswith("alter @vte[pwl] = [ 0 1.8 ")
+
+
 def test_enable_that_starts_off_its_opposite_rail_fails(cases):
     bench = linear(cases)
     _, _, run = tristate.enable_block(bench, "e0", ENABLE, {"A": 0}, 0.01, 0.01, 0.001)

@@ -7,8 +7,10 @@ from pathlib import Path
 from katrace import KatraceError, ngspice
 from katrace.characterise import power
 
-# Settling before each edge, long enough for any cell of the set at its largest load
-SETTLE_OHMS = 100e3
+# Settling before each edge. At 100 kohm a rising output through stacked pull-up devices at
+# ss_125C_1v62 (a22oi_1, nor2_1, einvp_1) still drew 60 to 90 nA as its window closed at the
+# largest load, which the settle check refuses, and 200 kohm settles every cell of the set.
+SETTLE_OHMS = 200e3
 SETTLE_PAD  = 20e-15
 SETTLE_BASE = 0.3e-9
 LEAD        = 0.05e-9
@@ -48,6 +50,7 @@ class Bench:
     models:  list
     ports:   tuple
     options: str = ngspice.OPTIONS
+    ohms:    float = SETTLE_OHMS
 
     def node(self, pin):
         return pin.lower()
@@ -67,18 +70,18 @@ class Bench:
         """Rail-to-rail times of count alternating edges, the first one given."""
         return [self.ramp(slew, edge) for edge in alternate(first, count)]
 
-    def window(self, slew, load, count=2, ohms=SETTLE_OHMS, first="rise"):
+    def window(self, slew, load, count=2, first="rise"):
         """Start of each of count alternating edges and the stop of the transient, in s."""
         ramps = self.ramps(slew, count, first)
-        settle = 2 * max(ramps[:2]) + ohms * (load * 1e-12 + SETTLE_PAD) + SETTLE_BASE
+        settle = 2 * max(ramps[:2]) + self.ohms * (load * 1e-12 + SETTLE_PAD) + SETTLE_BASE
         starts = [LEAD]
         for ramp in ramps:
             starts.append(float(f"{starts[-1] + ramp + settle:.9g}"))
         return starts
 
-    def edges(self, slew, load, count=2, ohms=SETTLE_OHMS, first="rise"):
+    def edges(self, slew, load, count=2, first="rise"):
         """The related pin's alternating edges of one transient, the first one given."""
-        starts = self.window(slew, load, count, ohms, first)
+        starts = self.window(slew, load, count, first)
         ramps = self.ramps(slew, count, first)
         found = []
         for number, (edge, ramp) in enumerate(zip(alternate(first, count), ramps)):
@@ -114,12 +117,12 @@ class Bench:
                           f"b{part}_{node}  {node}  {part}_{node}  i = v({node}, {part}_{node}) * v(g{part}_{node})"]
         return lines
 
-    def setup(self, slew, levels, loads, count=2, ohms=SETTLE_OHMS, first="rise"):
+    def setup(self, slew, levels, loads, count=2, first="rise"):
         """Control lines and edges of one transient of count edges, the first one given. Each input
         starts at the first of its levels {pin: (first, second)} and toggles at every edge where the
-        two differ. Loads in pF, and ohms sets the settle before each edge."""
-        edges = self.edges(slew, max(loads.values()), count, ohms, first)
-        stop = self.window(slew, max(loads.values()), count, ohms, first)[-1]
+        two differ. Loads in pF."""
+        edges = self.edges(slew, max(loads.values()), count, first)
+        stop = self.window(slew, max(loads.values()), count, first)[-1]
         vdd = self.corner.vdd
         lines = []
         for pin in self.cell.inputs:

@@ -153,7 +153,7 @@ class Work:
                     units.append(Unit("history", (number, state_number, (slew, load)), lines, names, (tag, edge)))
         return units
 
-    def block(self, entry, tag, state_number, slew, load, lead=False, apart=None):
+    def block(self, entry, tag, state_number, slew, load, lead=False, apart=False):
         """Control lines, result names and run of one transient of an arc in one side state."""
         arc, state = entry.arc, entry.arc.states[state_number]
         if arc.type == "three_state_enable":
@@ -207,13 +207,13 @@ class Work:
             if state_number in entry.runs.get(point, {}):
                 continue
             tag = f"p{number}_{len(units)}"
-            later = None
-            if entry.apart.get(state_number, False):
-                lines, names, later = timing.later(self.bench, tag, entry.arc, entry.arc.states[state_number],
-                                                   point[0], point[1], self.light)
-                units.append(Unit("apart", (number, state_number, point), lines, names))
+            apart = entry.apart.get(state_number, False)
+            if apart:
+                lines, names, edge = timing.later(self.bench, tag, entry.arc, entry.arc.states[state_number],
+                                                  point[0], point[1], self.light)
+                units.append(Unit("apart", (number, state_number, point), lines, names, (tag, edge)))
             lines, names, run = self.block(entry, tag, state_number, point[0], point[1],
-                                           entry.lead.get(state_number, False), later)
+                                           entry.lead.get(state_number, False), apart)
             units.append(Unit("arc", (number, state_number, point), lines, names, run))
         return units
 
@@ -233,36 +233,44 @@ class Work:
     # ------------------------------------------------------------------------------
     def take(self, units, found):
         """Read one round's results and judge every refiner."""
+        later = {}
         for unit in units:
             self.transients += unit.count
             place = unit.place
-            if unit.kind in ("study", "arc"):
-                at = f" at slew {unit.key[-1][0]:.6g} ns, load {unit.key[-1][1]:.6g} pF{place}"
-                values = self.values(self.arcs[unit.key[0]], unit, found, at)
-                if "settle" in values:
-                    self.note(self.arcs[unit.key[0]].arc.type, values.pop("settle"))
-                if unit.kind == "study":
-                    number, state_number, lead, point = unit.key
-                    self.arcs[number].study.setdefault(state_number, {})[lead] = (point, values)
-                else:
-                    number, state_number, point = unit.key
-                    self.arcs[number].runs.setdefault(point, {})[state_number] = values
-            elif unit.kind == "history":
-                number, state_number, point = unit.key
+            if unit.kind in ("study", "arc", "apart", "history"):
+                entry, state_number, point = self.arcs[unit.key[0]], unit.key[1], unit.key[-1]
+                where = (f" for {entry.arc.related} to {entry.arc.output} when {when(entry.arc.states[state_number])} "
+                         f"at slew {point[0]:.6g} ns, load {point[1]:.6g} pF")
+                at = where + place
+            if unit.kind in ("apart", "history"):
                 tag, edge = unit.run
-                at = f" at slew {point[0]:.6g} ns, load {point[1]:.6g} pF{place}"
-                values = timing.later_values(self.bench, tag, self.arcs[number].arc, edge, found, at)
-                self.note("combinational", values.pop("settle"))
-                self.arcs[number].history[state_number] = values
+                values = timing.later_values(self.bench, tag, entry.arc, edge, found, at)
+                self.note(entry.arc.type, values.pop("settle"), where + ", input fall from the operating point")
+                if unit.kind == "history":
+                    entry.history[state_number] = values
+                else:
+                    later[unit.key] = values
+            elif unit.kind in ("study", "arc"):
+                values = self.values(entry, unit, found, at)
+                if "settle" in values:
+                    self.note(entry.arc.type, values.pop("settle"), where)
+                if unit.kind == "study":
+                    entry.study.setdefault(state_number, {})[unit.key[2]] = (point, values)
+                else:
+                    # The fall timed apart comes first among a round's units.
+                    if unit.run.apart:
+                        values.update(later.pop(unit.key))
+                    entry.runs.setdefault(point, {})[state_number] = values
             elif unit.kind == "hidden":
                 number, slew = unit.key
-                values = hidden.tables(self.bench, unit.run, found, f" at slew {slew:.6g} ns{place}")
-                self.note("hidden", values.pop("settle"))
+                where = f" for {self.hidden[number]['pin']} when {self.hidden[number]['when']} at slew {slew:.6g} ns"
+                values = hidden.tables(self.bench, unit.run, found, where + place)
+                self.note("hidden", values.pop("settle"), where)
                 self.hidden[number]["refiner"].take({slew: values})
             elif unit.kind == "capacitance":
                 pin, tag = unit.key
                 rise, fall, figure = capacitance.capacitance(self.bench, tag, unit.run, found, f" on {pin}{place}")
-                self.note("capacitance", figure)
+                self.note("capacitance", figure, f" on {pin}")
                 self.capacitances.setdefault(pin, []).append((rise, fall))
             elif unit.kind == "leakage":
                 self.leakage = leakage.values(self.bench, self.states, found)
@@ -282,11 +290,13 @@ class Work:
                                        f"when {entry['when']}: {error}") from None
         self.round += 1
 
-    def note(self, kind, figure):
-        """Count the runs of each kind and keep the largest settle figure among their windows."""
-        seen = self.settle.setdefault(kind, {"runs": 0, "largest": 0.0})
+    def note(self, kind, figure, where):
+        """Count the runs of each kind and keep the largest settle figure among their windows, with
+        where it was found."""
+        seen = self.settle.setdefault(kind, {"runs": 0, "largest": 0.0, "where": ""})
         seen["runs"] += 1
-        seen["largest"] = max(seen["largest"], figure)
+        if figure > seen["largest"]:
+            seen["largest"], seen["where"] = figure, where.strip()
 
     def decide_leads(self):
         """Measure an arc and state after a leading event wherever that moves the energy."""

@@ -24,7 +24,7 @@ BALANCE_FLOOR = 0.01e-15
 # the ramp to the end of the window, is set against the tenth before it, and the energy that their
 # difference carries over the whole settle must stay under SETTLE_BOUND (pJ).
 SETTLE_SHARE = 0.1
-SETTLE_BOUND = 0.001
+SETTLE_BOUND = 0.0001
 
 
 def meters(inputs):

@@ -16,14 +16,14 @@ OTHER  = {"rise": "fall", "fall": "rise"}
 class Run:
     """One transient of an arc: the related pin rises, then falls, in one side state, after an
     unmeasured rise and fall where a leading event moves the energy. edges holds the measured two,
-    and share the count of outputs that the event switches, among which its energy is split. apart
-    is the edge of the fall's own transient, where the fall is timed from the operating point."""
+    and share the count of outputs that the event switches, among which its energy is split. With
+    apart, the fall is timed in a transient of its own (see later), and this one times the rise."""
     tag:   str
     arc:   object
     loads: dict
     edges: tuple
     share: int = 1
-    apart: object = None
+    apart: bool = False
 
 
 def edges(arc):
@@ -32,10 +32,10 @@ def edges(arc):
     return first, OTHER[first]
 
 
-def block(bench, tag, arc, state, slew, load, light, lead=False, apart=None):
+def block(bench, tag, arc, state, slew, load, light, lead=False, apart=False):
     """Control lines, result names and the run of one transient. Delay and slew are read at the
-    first crossings, so a leading pair moves only the energies. apart is the edge of the fall's own
-    transient from later, where the fall is timed there, and this transient times the rise alone."""
+    first crossings, so a leading pair moves only the energies. With apart, only the rise is timed
+    here, and the fall in the transient of later."""
     levels = {pin: (state[pin], state[pin]) for pin in state}
     levels[arc.related] = (0, 1)
     loads = {pin: (load if pin == arc.output else light) for pin in bench.cell.outputs}
@@ -43,7 +43,7 @@ def block(bench, tag, arc, state, slew, load, light, lead=False, apart=None):
     run = Run(tag, arc, loads, tuple(found[-2:]), len(arcs_module.switched(bench.cell, arc.related, state)), apart)
     names = []
     for number, (edge, out_edge) in enumerate(zip(run.edges, edges(arc)), 1):
-        if number == 1 or apart is None:
+        if number == 1 or not apart:
             crossings, wanted = measures(bench, tag, number, arc, edge.edge, out_edge)
             lines += crossings
             names += wanted
@@ -56,7 +56,7 @@ def block(bench, tag, arc, state, slew, load, light, lead=False, apart=None):
 def later(bench, tag, arc, state, slew, load, light):
     """Control lines, result names and edge of the related pin's fall in a transient of its own,
     which starts from the operating point, for an arc whose fall the rise before it moves. Its
-    results complete the run of block with this edge as apart."""
+    delay and slew (later_values) complete the run of block with apart."""
     levels = {pin: (state[pin], state[pin]) for pin in state}
     levels[arc.related] = (1, 0)
     loads = {pin: (load if pin == arc.output else light) for pin in bench.cell.outputs}
@@ -85,8 +85,8 @@ def measures(bench, tag, number, arc, in_edge, out_edge):
 
 def tables(bench, run, found, place=""):
     """The table values of one transient, delay and slew in ns and energy in pJ, after checking
-    that the output and the supplies settled in every window, and under settle the largest
-    settle figure of its windows in pJ."""
+    that the output and the supplies settled in every window, and under settle the larger
+    settle figure of its windows in pJ. With apart, the fall's delay and slew are not here."""
     vdd = bench.corner.vdd
     arc, tag, output = run.arc, run.tag, bench.node(run.arc.output)
     values, figures = {}, []
@@ -96,12 +96,8 @@ def tables(bench, run, found, place=""):
         if abs(level - rail) > SETTLED * vdd:
             raise KatraceError(f"{bench.cell.name} {arc.output} is at {level:.4g} V, not within "
                                f"{SETTLED:.1%} of its {out_edge} rail before the next edge{place}")
-        if number == 2 and run.apart:
-            timed = later_values(bench, tag, arc, run.apart, found, place)
-            figures.append(timed.pop("settle"))
-        else:
-            timed = crossing_values(bench, tag, number, arc, out_edge, found, place)
-        values.update(timed)
+        if number == 1 or not run.apart:
+            values.update(crossing_values(bench, tag, number, arc, out_edge, found, place))
         # An event that switches two outputs is written half under each, so OpenSTA counts it once.
         values[f"{out_edge}_power"] = power.energy(bench, tag, number, edge, run.loads, found,
                                                    f"{place}, input {edge.edge}") / run.share

@@ -8,7 +8,7 @@ from katrace import KatraceError
 from katrace.characterise import arcs as arcs_module
 from katrace.characterise import capacitance, power, timing
 from katrace.characterise.arcs import driven
-from katrace.characterise.bench import flat, FIRST_STEP, LARGEST_STEP, SETTLED, SETTLE_BASE, SETTLE_OHMS, SETTLE_PAD
+from katrace.characterise.bench import flat, FIRST_STEP, LARGEST_STEP, SETTLED, SETTLE_BASE, SETTLE_PAD
 
 # Disable delay: Z is pulled towards the opposite rail through PULL_OHMS, and the delay ends
 # where Z has left its driven rail by DISABLE_SHARE of the swing. Before the edge the driven
@@ -29,12 +29,6 @@ DRIVE_SIEMENS = 1e-2
 PRESET_SIEMENS = 1e-3
 PRESET_ON      = 0.2
 PRESET_OFF     = (0.97, 0.99)
-
-# The enable transients settle twice as long as other arcs. The stacked pull-up of einvp_1
-# is weak at ss_125C_1v62, and with the usual settle the tail of the enable's charge at
-# 141 fF was still flowing as the disable window opened. The standing current took it for
-# leakage, and the disable energy came out 1.25 fJ against 2.37 fJ with twice the settle.
-ENABLE_SETTLE_OHMS = 2 * SETTLE_OHMS
 
 # A load taken out, in pF, since a capacitor of zero is no element
 TINY = 1e-9
@@ -70,7 +64,7 @@ def enable_block(bench, tag, arc, state, slew, load, light, lead=False):
     levels = {pin: (state[pin], state[pin]) for pin in state}
     levels[arc.related] = rising_enable(bench, arc)
     loads = {pin: (load if pin == arc.output else light) for pin in bench.cell.outputs}
-    lines, found = bench.setup(slew, levels, loads, 4 if lead else 2, ENABLE_SETTLE_OHMS)
+    lines, found = bench.setup(slew, levels, loads, 4 if lead else 2)
     lines = lines[:-1] + preset(bench, arc, found, 1 - level, lead) + lines[-1:]
     run = timing.Run(tag, arc, loads, tuple(found[-2:]))
     crossings, names = timing.measures(bench, tag, 1, arc, found[0].edge, EDGE[level])

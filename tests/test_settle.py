@@ -1,0 +1,143 @@
+# ------------------------------------------------------------------------------
+# test_settle.py  settle check at the end of each measurement window
+# ------------------------------------------------------------------------------
+import math
+from dataclasses import replace
+from types import SimpleNamespace
+
+import pytest
+
+from katrace import KatraceError
+from katrace.characterise import power, timing, tristate
+from katrace.characterise.arcs import arcs
+from katrace.characterise.bench import SETTLE_OHMS, Bench, Edge
+from katrace.characterise.cell import Work, run_blocks
+from katrace.corners import corner
+from katrace.netlist import cell_set, write
+from test_linear import linear
+from test_measure import INVERTER, bench
+
+SS = corner("ss_125C_1v62")
+
+# A window whose settle runs 10 ns from the end of its ramp, so each tenth lasts 1 ns
+WINDOW = Edge("rise", 0.0, 1e-9, 2e-9, 12e-9)
+
+
+def reads(early, late, name="p_k1"):
+    """Meter readings, 1 V a pC, for supply currents in A over the tenth before the last and the last tenth."""
+    return {f"{name}u": 0.0, f"{name}v": -early * 1e-9 / 1e-12, f"{name}w": -(early + late) * 1e-9 / 1e-12}
+
+
+def change(share):
+    """A current step between the two tenths that carries share of the bound over the 10 ns settle."""
+    return share * power.SETTLE_BOUND * 1e-12 / (1.8 * 10e-9)
+
+
+def test_settle_figure_by_hand():
+    early, late, joules = power.settle(1.8, "p_k1", WINDOW, reads(3e-9, 1e-9))
+    assert (early, late) == pytest.approx((3e-9, 1e-9))
+    assert joules == pytest.approx(1.8 * 2e-9 * 10e-9 * 1e12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_bound_just_past_in_both_orders(sign):
+    # A current still falling and one that grows again are both unsettled.
+    standing = 5e-9
+    assert power.settled(bench(), "p_k1", WINDOW, reads(standing + sign * change(0.99), standing)) == \
+        pytest.approx(0.99 * power.SETTLE_BOUND)
+    assert power.settled(bench(), "p_k1", WINDOW, reads(standing, standing + sign * change(0.99))) == \
+        pytest.approx(0.99 * power.SETTLE_BOUND)
+    with pytest.raises(KatraceError, match="has not settled"):
+        power.settled(bench(), "p_k1", WINDOW, reads(standing + sign * change(1.01), standing))
+    with pytest.raises(KatraceError, match="has not settled"):
+        power.settled(bench(), "p_k1", WINDOW, reads(standing, standing + sign * change(1.01)))
+
+
+def test_unsettled_window_names_the_deck_the_point_and_both_figures():
+    early = 1e-9 + change(3)
+    with pytest.raises(KatraceError, match=rf"case has not settled by the end of the window at slew 0.1 ns in "
+                                           rf"deck\.sp: the supplies drew 1 nA over the last tenth of the settle "
+                                           rf"and {early * 1e9:.4g} nA over the tenth before"):
+        power.settled(bench(), "p_k1", WINDOW, reads(early, 1e-9), " at slew 0.1 ns in deck.sp")
+
+
+def test_settle_figure_that_is_not_a_number_fails():
+    with pytest.raises(KatraceError, match="not a number"):
+        power.settled(bench(), "p_k1", WINDOW, {**reads(1e-9, 1e-9), "p_k1w": math.nan})
+
+
+def test_window_shorter_than_the_ramp_fails():
+    with pytest.raises(KatraceError, match="before the input ramp ends"):
+        power.settle_measures("p_k1", Edge("rise", 0.0, 1e-9, 2e-9, 2e-9))
+    with pytest.raises(KatraceError, match="before the input ramp ends"):
+        power.settled(bench(), "p_k1", Edge("rise", 0.0, 1e-9, 2e-9, 1.5e-9), reads(1e-9, 1e-9))
+
+
+def test_settle_read_past_the_stop_fails(cases, tmp_path):
+    case = linear(cases, "switch")
+    lines, names, _ = timing.block(case, "p0", INVERTER, {}, 0.05, 0.01, 0.001)
+    lines = ["meas tran p0_k2w find v(qs) at=1" if line.startswith("meas tran p0_k2w") else line for line in lines]
+    with pytest.raises(KatraceError, match=r"measure p0_k2w failed in .*late\.sp"):
+        run_blocks(case, lines, names, tmp_path, "late")
+
+
+def test_largest_figure_kept_in_both_orders():
+    for first, second in (((0.2, "at one"), (0.1, "at two")), ((0.1, "at two"), (0.2, "at one"))):
+        work = SimpleNamespace(settle={})
+        Work.note(work, "hidden", *first)
+        Work.note(work, "hidden", *second)
+        assert work.settle == {"hidden": {"runs": 2, "largest": 0.2, "where": "at one"}}
+
+
+def cell_bench(kit, tmp_path, name, chosen):
+    cell = cell_set()[name]
+    facts = kit.facts(chosen.header, [name], cache=tmp_path / "facts.json")
+    return Bench(cell, chosen, facts, write(cell, kit, tmp_path), kit.models(chosen.process), kit.twin(name)["ports"])
+
+
+def test_event_whose_new_state_leaks_more_passes(kit, tmp_path):
+    # a22oi_1 at ss, A1 rising with A2 high and B1, B2 low: the cell leaks more after the event
+    # than before it, which a settle judged against the standing current before the event would
+    # take for a tail. Judged within the new state it passes.
+    bench = cell_bench(kit, tmp_path, "sky130_fd_sc_hd__a22oi_1", SS)
+    (arc,) = [arc for arc in arcs(bench.cell) if arc.related == "A1"]
+    state = {"A2": 1, "B1": 0, "B2": 0}
+    lines, names, run = timing.block(bench, "p0", arc, state, 0.2236, 0.0108, 0.0005)
+    found = run_blocks(bench, lines, names, tmp_path, "leak")
+    values = timing.tables(bench, run, found)
+    assert values["settle"] < power.SETTLE_BOUND
+    first = run.edges[0]
+    before = -(found["p0_qs1a"] - found["p0_qs1s"]) * power.METER / (first.start - first.settled)
+    _, after, _ = power.settle(SS.vdd, "p0_k1", first, found)
+    assert after > 1.5 * before > 0
+
+
+@pytest.mark.parametrize("ohms, settles", [(SETTLE_OHMS / 2, False), (SETTLE_OHMS, True)])
+def test_rise_through_stacked_pull_up_devices_with_the_earlier_settle_is_refused(kit, tmp_path, ohms, settles):
+    # nor2_1 at ss, A falling with B low into the largest load of the index: Y's rise through the
+    # two pull-up devices still drew about 70 nA at the end of a settle of 100 kohm x (C + 20 fF).
+    bench = replace(cell_bench(kit, tmp_path, "sky130_fd_sc_hd__nor2_1", SS), ohms=ohms)
+    (arc,) = [arc for arc in arcs(bench.cell) if arc.related == "A"]
+    lines, names, run = timing.block(bench, "p0", arc, {"B": 0}, 0.01, 0.1755, 0.0005)
+    found = run_blocks(bench, lines, names, tmp_path, "stack")
+    if settles:
+        assert timing.tables(bench, run, found)["settle"] < power.SETTLE_BOUND
+    else:
+        with pytest.raises(KatraceError, match="has not settled by the end of the window, input fall"):
+            timing.tables(bench, run, found)
+
+
+@pytest.mark.parametrize("ohms, settles", [(SETTLE_OHMS / 2, False), (SETTLE_OHMS, True)])
+def test_enable_with_the_earlier_short_settle_is_refused(kit, tmp_path, ohms, settles):
+    # einvp_1 at ss, A low, slew 0.12 ns, 141 fF: with the settle of 100 kohm x (C + 20 fF) that
+    # the transients had before, the enable's charge still flows as the window ends, and the
+    # disable energy came out 1.25 fJ against 2.37 fJ.
+    bench = replace(cell_bench(kit, tmp_path, "sky130_fd_sc_hd__einvp_1", SS), ohms=ohms)
+    (enable,) = [arc for arc in arcs(bench.cell) if arc.type == "three_state_enable"]
+    lines, names, run = tristate.enable_block(bench, "e0", enable, {"A": 0}, 0.12, 0.141, 0.0024537)
+    found = run_blocks(bench, lines, names, tmp_path, "enable")
+    if settles:
+        assert tristate.enable_tables(bench, run, {"A": 0}, found)["settle"] < power.SETTLE_BOUND
+    else:
+        with pytest.raises(KatraceError, match="has not settled by the end of the window, input rise"):
+            tristate.enable_tables(bench, run, {"A": 0}, found)

@@ -77,8 +77,9 @@ slew, so a slew s lasts s / 0.6 from rail to rail. One transient carries both ou
 edges. The related pin rises, the output settles, and the pin falls. Delay is taken
 between the 50% crossings of input and output, and slew between the 20% and 80%
 crossings of the output divided by slew_derate_from_library. Each edge waits
-2 ramps + 100 kohm x (C_load + 20 fF) + 0.3 ns before the next, and the output must
-then lie within 0.1% of the swing from its rail, or the run is an error. A failed
+2 ramps + 200 kohm x (C_load + 20 fF) + 0.3 ns before the next, and the output must
+then lie within 0.1% of the swing from its rail and the supplies must have settled
+(section 2.2), or the run is an error. A failed
 measure, a non-zero exit of ngspice or a missing value is an error that names the
 deck and its log, and no library is written. An integral whose window misses the run,
 which ngspice prints as zero with a bound of nan, counts as a failed measure.
@@ -101,7 +102,8 @@ that starts from the operating point does not have. Each arc and state is theref
 simulated once more at the middle slew and the lightest load with a rise and fall
 before the measured pair. Where that moves either energy by more than 0.5% or 0.1 fJ,
 whichever is larger, every run of that arc and state carries the leading pair, which
-costs twice the transient. Section 5.2 gives the states that needed it.
+costs twice the transient. Section 5.2 gives the states that needed it. The same node
+moves the timing of the second edge of a transient, which section 2.1 deals with.
 
 The work is cut into chunks of at most 64 transients of one cell at one corner. Each
 cell and corner advances round by round (the leading-event study with the capacitance,
@@ -111,6 +113,77 @@ a worker is free it takes a chunk of the cell and corner with the fewest chunks 
 the largest chunk first among equals, so a large cell spreads over every core while the
 small ones keep advancing. katrace prints each round of each cell and corner with its
 transients done of those planned.
+
+2.1 Edge history
+~~~~~~~~~~~~~~~~
+
+Each edge is timed from the state that the operating point gives, as signoff and
+OpenSTA's tables assume. In a transient that carries both edges, the falling edge of
+the related pin follows the rising one, and a stack node that floats after the rise
+keeps the charge that the rise left, so the fall can start from another state. In
+nor2_1 with B low, for instance, the node between the two pull-up devices is left
+partly charged by A's rise, while the operating point with A high gives 0 V, so Y's
+later rise comes out about 3% fast.
+
+Each arc and state is therefore simulated once more at the point of the leading-event
+study, the middle slew and the lightest load, with the related pin falling once in a
+transient of its own that starts from the operating point. Where that fall's delay or
+slew differs from the one timed after the rise by more than 0.5% or 0.1 ps, whichever is
+larger, every point of that arc and state times the fall in such a transient, which
+costs about half a transient more. The energies of both edges still come from the
+transient that carries them, with its leading pair where section 5.2 asks for one. The
+enable edge of a three-state arc is the first edge of its transient, also where a
+leading pair follows it for the energies, and the disable edge is the one edge of a
+transient that starts from the operating point with the driver on against the pull, so
+neither follows another edge.
+
+The table gives, for each corner, the arcs and states whose fall is timed apart, with
+the delay and slew of the fall after the rise against the fall from the operating point,
+as differences in percent, from the run named in section 8.
+
+HISTORY_TABLE
+
+Every other arc and state moved by no more than HISTORY_REST. The
+decision is close to its bound for HISTORY_CLOSE.
+
+2.2 Settle check
+~~~~~~~~~~~~~~~~
+
+Every measurement window must end settled in its new state. The window's settle runs
+from the end of the input ramp to the end of the window, and the supply current of VPWR
+and VPB over its last tenth, read from the charge meter of section 5, is set against the
+current over the tenth before it. Both tenths lie in the new state, so a cell that leaks
+more after an event than before it passes, as a22oi_1 at ss_125C_1v62 does when A1 rises
+with A2 high and B1, B2 low (0.055 nW before and 0.132 nW after in the design review's
+case R22). The energy that the difference of the two currents carries over the whole
+settle must stay under 0.1 fJ. That figure is the error that the last tenth's current
+would make as the standing current of the next window, the way einvp_1's enable once
+cost its disable energy 1.1 fJ (section 9.3), and it bounds the tail that the window
+leaves for a decay whose time constant is up to a third of the settle. A window that
+does not settle is an error that names the arc and state, the point, the deck and both
+currents, and no value is written. The timing and output energy windows, the fall
+timed from the operating point, the hidden, enable and disable energy windows and the
+capacitance windows all carry the check. The transient of a disable delay carries none,
+because Z is meant to be still moving under the pull when it stops, and the delay ends
+at the crossing before that.
+
+The settle of 100 kohm x (C_load + 20 fF) of the earlier parts failed this check. A
+rising output through stacked pull-up devices at ss_125C_1v62 into the largest load of
+the index still drew 60 to 90 nA at the end of its window, a figure of 3.1 to 4.9 fJ for
+a22oi_1, nor2_1 and einvp_1's A, where 200 kohm brought every cell of the set under
+0.033 fJ and 300 or 400 kohm brought no further change beyond 0.01 fJ. These figures
+come from one transient of every arc and state of each cell at the slowest and the
+fastest slew and the largest load, at tt_025C_1v80 and ss_125C_1v62, run from the tree of
+commit d761acc. Every transient therefore settles 200 kohm x (C_load + 20 fF), which is
+the settle that einvp_1's enable transients alone had before.
+
+The table gives the largest settle figure among the windows of each kind, over every
+cell and point of the run named in section 8, with the number of runs checked.
+
+SETTLE_TABLE
+
+The bound of 0.1 fJ lies SETTLE_MARGIN the largest of these, and under a tenth of the
+figures of the unsettled windows above.
 
 3. Grids
 --------
@@ -1344,18 +1417,22 @@ now holds Z until the last moment. The preset and the pull are
 current sources set to act as conductances by control sources, so that a control at
 zero takes them out of the circuit exactly. The enable edge gives cell_rise and
 rise_transition in state A low and cell_fall and fall_transition in state A high. The
-enable transients settle twice as long as other arcs, 200 kohm x (C_load + 20 fF) in the
-settle of section 2, because the stacked pull-up is weak at ss_125C_1v62. With the usual
-settle the tail of the enable's charge into 141 fF was still flowing as the disable
-window opened, the standing current took it for leakage, and the disable energy came out
-1.25 fJ against 2.37 fJ with twice the settle (2.38 and 2.40 fJ with four and eight
-times, in the same run of one enable transient at 0.12 ns). The own check found it in a
-signoff run on the first libraries of this part, at 1.17 fJ against 2.37 fJ.
+stacked pull-up is weak at ss_125C_1v62. With the settle of 100 kohm x (C_load + 20 fF)
+that the transients had in the earlier parts, the tail of the enable's charge into
+141 fF was still flowing as the disable window opened, the standing current took it for
+leakage, and the disable energy came out 1.25 fJ against 2.37 fJ with twice the settle
+(2.38 and 2.40 fJ with four and eight times, in the same run of one enable transient at
+0.12 ns). The own check found it in a signoff run on the first libraries of the previous
+part, at 1.17 fJ against 2.37 fJ, and the enable transients were given twice the settle.
+The settle check of section 2.2 now refuses that window
+(``test_settle.py::test_enable_with_the_earlier_short_settle_is_refused``), and every
+transient settles 200 kohm x (C_load + 20 fF).
 
 The disable arcs are measured against a pull resistor. Z is pulled towards the rail
-opposite its driven level through 1 Mohm, TE turns the driver on against the pull and,
-one settle later, off. The delay runs from TE's 50% crossing to where Z has left its
-driven rail by 10% of the swing. Before the disable edge the driven level must lie within
+opposite its driven level through 1 Mohm, and the transient starts from the operating
+point with TE high and the driver on against the pull, which TE then turns off. The
+delay runs from TE's 50% crossing to where Z has left its driven rail by 10% of the
+swing. Before the disable edge the driven level must lie within
 2% of the swing from its rail, or the run is an error. cell_fall holds the delay of
 state A low (1 to Z) and cell_rise that of state A high (0 to Z). Z floats after a
 disable, and the next driver sets its slew, so rise_transition and fall_transition of

@@ -20,6 +20,11 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 OPTIONS = "method=trap reltol=3e-3 chgtol=1e-16 trtol=1e-3"
 DC_OPTIONS = "reltol=1e-4"
 
+# A measure that finds a value at a breakpoint where a source starts to ramp returns the value of
+# a moment after the ramp has begun: a charge meter read at the start of inv_4's input edge at
+# ff_n40C_1v95 took 0.011 fC of that edge. Measures are read this long before such a time.
+EARLY = 1e-15
+
 NAN = re.compile(r"\b(?:from|to|targ|trig|at)=\s*nan\b", re.I)
 PLACEHOLDER = re.compile(r"\{([A-Za-z_]\w*)\}")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
@@ -34,6 +39,11 @@ def fill(template, values, name="deck"):
     if missing:
         raise KatraceError(f"{name}: no value for {', '.join(missing)}")
     return PLACEHOLDER.sub(lambda match: str(values[match[1]]), template)
+
+
+def before(time):
+    """A time at which a measure reads what a breakpoint at time holds, in s."""
+    return time - EARLY
 
 
 def deck(name, **values):

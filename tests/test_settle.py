@@ -141,3 +141,22 @@ def test_enable_with_the_earlier_short_settle_is_refused(kit, tmp_path, ohms, se
     else:
         with pytest.raises(KatraceError, match="has not settled by the end of the window, input rise"):
             tristate.enable_tables(bench, run, {"A": 0}, found)
+
+
+def test_window_end_read_before_the_next_ramp(kit, tmp_path):
+    # inv_4 at ff, slew 0.01 ns into 605 fF, the control lines of the refinement deck in which a
+    # meter read at the breakpoint of the next ramp took 0.011 fC of that ramp, so the last tenth
+    # of the settle seemed to draw 0.87 nA against 0.027 nA before it.
+    chosen = corner("ff_n40C_1v95")
+    bench = cell_bench(kit, tmp_path, "sky130_fd_sc_hd__inv_4", chosen)
+    lines = ["alter @va[pwl] = [ 0 0 5e-11 0 6.66666667e-11 1.95 1.12892722e-07 1.95 1.2542895e-07 1.95 "
+             "1.25445617e-07 0 2.50682521e-07 0 ]",
+             "alter cl_y = 6.05145e-13",
+             "tran 1.25404e-10 2.50808e-07 0 5.01616e-08"]
+    window = Edge("rise", 0.0, 5e-11, 6.66666667e-11, 1.2542895e-07)
+    reads, names = power.settle_measures("p0_k1", window)
+    reads.append(f"meas tran p0_at find v(qs) at={window.end:.9g}")
+    found = run_blocks(bench, lines + reads + ["destroy all"], names + ["p0_at"], tmp_path, "breakpoint")
+    assert power.settled(bench, "p0_k1", window, found) < 0.01 * power.SETTLE_BOUND
+    # Read at the breakpoint itself, the meter has already moved.
+    assert abs(found["p0_at"] - found["p0_k1w"]) * power.METER > 0.005e-15

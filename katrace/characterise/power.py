@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import math
 
-from katrace import KatraceError
+from katrace import KatraceError, ngspice
 
 POWER   = ("rise_power", "fall_power")
 SUPPLY  = ("vpwr", "vpb")
@@ -44,12 +44,13 @@ def meters(inputs):
 
 def measures(bench, tag, number, edge):
     """Control lines and result names for the charges and levels of one edge's window."""
-    reads = [(f"{tag}_qs{number}s", "qs", edge.settled), (f"{tag}_qs{number}a", "qs", edge.start),
-             (f"{tag}_qs{number}b", "qs", edge.end), (f"{tag}_qr{number}a", "qr", edge.start),
-             (f"{tag}_qr{number}b", "qr", edge.end)]
+    start, end = ngspice.before(edge.start), ngspice.before(edge.end)
+    reads = [(f"{tag}_qs{number}s", "qs", edge.settled), (f"{tag}_qs{number}a", "qs", start),
+             (f"{tag}_qs{number}b", "qs", end), (f"{tag}_qr{number}a", "qr", start),
+             (f"{tag}_qr{number}b", "qr", end)]
     for pin in bench.cell.outputs:
         node = bench.node(pin)
-        reads += [(f"{tag}_a{number}{node}", node, edge.start), (f"{tag}_b{number}{node}", node, edge.end)]
+        reads += [(f"{tag}_a{number}{node}", node, start), (f"{tag}_b{number}{node}", node, end)]
     lines, names = settle_measures(f"{tag}_k{number}", edge)
     return [f"meas tran {name} find v({node}) at={at:.9g}" for name, node, at in reads] + lines, \
         [name for name, _, _ in reads] + names
@@ -60,8 +61,9 @@ def settle_marks(edge):
     window's end, in s."""
     if not edge.end > edge.ramp:
         raise KatraceError(f"the window closes at {edge.end:.4g} s, before the input ramp ends at {edge.ramp:.4g} s")
-    span = edge.end - edge.ramp
-    return edge.end - 2 * SETTLE_SHARE * span, edge.end - SETTLE_SHARE * span, edge.end
+    end = ngspice.before(edge.end)
+    span = end - edge.ramp
+    return end - 2 * SETTLE_SHARE * span, end - SETTLE_SHARE * span, end
 
 
 def settle_measures(name, edge):

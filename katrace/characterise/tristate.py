@@ -4,7 +4,7 @@
 import itertools
 import math
 
-from katrace import KatraceError
+from katrace import KatraceError, ngspice
 from katrace.characterise import arcs as arcs_module
 from katrace.characterise import capacitance, power, timing
 from katrace.characterise.arcs import driven
@@ -124,7 +124,7 @@ def disable_block(bench, tag, arc, state, slew, load, light):
     start = bench.level("input_threshold", off.edge)
     # No settle check closes this window. Z is still moving under the pull when the transient
     # stops, by design, and the delay ends at the crossing before that.
-    lines += [f"meas tran {tag}_v find v({node}) at={off.start:.9g}",
+    lines += [f"meas tran {tag}_v find v({node}) at={ngspice.before(off.start):.9g}",
               f"meas tran {tag}_d trig v({bench.node(arc.related)}) val={start:.6g} {off.edge}=1 "
               f"targ v({node}) val={target:.6g} {out_edge}=1", "destroy all"]
     return lines, [f"{tag}_v", f"{tag}_d"], timing.Run(tag, arc, loads, (off,))
@@ -169,8 +169,9 @@ def capacitance_block(bench, tag, output, state, slew, light):
     ramp = " ".join(f"{t:.9g} {v:.6g}" for t, v in ((0, 0), (rise.start, 0), (rise.ramp, vdd), (fall.start, vdd),
                                                      (fall.ramp, 0)))
     lines = lines[:-1] + [f"alter @vpre_{node}[pwl] = [ {ramp} ]", flat(f"vgpre_{node}", DRIVE_SIEMENS)] + lines[-1:]
-    lines += [f"meas tran {tag}_qr integ i(vpre_{node}) from={rise.start:.9g} to={fall.start:.9g}",
-              f"meas tran {tag}_qf integ i(vpre_{node}) from={fall.start:.9g} to={stop:.9g}"]
+    start, middle = ngspice.before(rise.start), ngspice.before(fall.start)
+    lines += [f"meas tran {tag}_qr integ i(vpre_{node}) from={start:.9g} to={middle:.9g}",
+              f"meas tran {tag}_qf integ i(vpre_{node}) from={middle:.9g} to={stop:.9g}"]
     reads, names = capacitance.settle_measures(tag, edges)
     return lines + reads + ["destroy all"], [f"{tag}_qr", f"{tag}_qf"] + names, edges
 

@@ -162,7 +162,7 @@ def runs(header, cell, chosen, vdd, light):
             start = header[f"input_threshold_pct_{off_edge}"] / 100 * vdd
             target = (driven - DISABLE_SHARE if driven else DISABLE_SHARE) * vdd
             lines += [f"tran {stop / FIRST_STEP:.6g} {stop:.6g} 0 {stop / LARGEST_STEP:.6g}",
-                      f"meas tran {tag}_v find v({node}) at={disable:.9g}",
+                      f"meas tran {tag}_v find v({node}) at={ngspice.before(disable):.9g}",
                       f"meas tran {tag}_d trig v({point.related.lower()}) val={start:.6g} td={disable:.9g} "
                       f"{off_edge}=1 targ v({node}) val={target:.6g} td={disable:.9g} "
                       f"{'fall' if driven else 'rise'}=1",

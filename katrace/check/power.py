@@ -343,9 +343,11 @@ def runs(library, cell, chosen, vdd):
             lines += [pwl(f"vpre_{pin.lower()}", [(0.0, rail), (end, rail)]), pwl(f"vgpre_{pin.lower()}", control)]
 
         settled = start - STANDING * settle
-        reads = [("s", "qs", settled), ("p", "qs", start), ("q", "qs", end), ("t", "qr", start), ("r", "qr", end)]
-        reads += [(f"a_{pin.lower()}", pin.lower(), start) for pin in outputs]
-        reads += [(f"b_{pin.lower()}", pin.lower(), end) for pin in outputs]
+        opened, closed = ngspice.before(start), ngspice.before(end)
+        reads = [("s", "qs", settled), ("p", "qs", opened), ("q", "qs", closed), ("t", "qr", opened),
+                 ("r", "qr", closed)]
+        reads += [(f"a_{pin.lower()}", pin.lower(), opened) for pin in outputs]
+        reads += [(f"b_{pin.lower()}", pin.lower(), closed) for pin in outputs]
         lines.append(f"tran {end / 2000:.6g} {end * 1.001:.6g} 0 {end / 5:.6g}")
         lines += [f"meas tran {tag}_{name} find v({node}) at={at:.9g}" for name, node, at in reads]
         lines.append("destroy all")

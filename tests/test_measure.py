@@ -48,13 +48,13 @@ def found(level_after_first=0.0, level_at_end=1.8):
     for number in (1, 2):
         values.update({f"p_qs{number}s": 0.0, f"p_qs{number}a": 0.0, f"p_qs{number}b": -0.005,
                        f"p_qr{number}a": 0.0, f"p_qr{number}b": 0.0})
-        values.update(still(f"p_k{number}", -0.005))
+        values.update(still(f"p_k{number}"))
     return values
 
 
-def still(name, reading=0.0):
+def still(name):
     """Settle reads of a window whose supplies draw nothing over its last two tenths."""
-    return {f"{name}{label}": reading for label in "uvw"}
+    return {f"{name}{label}": 0.0 for label in "uvw"}
 
 
 def run(arc=INVERTER, slew=0.05, load=0.01):

@@ -166,7 +166,7 @@ def test_hidden_toggle_needs_its_output_held():
         for number in (1, 2):
             values.update({f"h_qs{number}s": 0.0, f"h_qs{number}a": 0.0, f"h_qs{number}b": -3e-15 / 1e-12,
                            f"h_qr{number}a": 0.0, f"h_qr{number}b": 0.0, f"h_a{number}y": 1.8, f"h_b{number}y": level,
-                           **still(f"h_k{number}", -3e-15 / 1e-12)})
+                           **still(f"h_k{number}")})
         return values
 
     values = hidden.tables(bench(), toggle, readings(1.8 - 0.00179))

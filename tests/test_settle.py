@@ -7,7 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from katrace import KatraceError
+from katrace import KatraceError, ngspice
 from katrace.characterise import power, timing, tristate
 from katrace.characterise.arcs import arcs
 from katrace.characterise.bench import SETTLE_OHMS, Bench, Edge
@@ -23,9 +23,12 @@ SS = corner("ss_125C_1v62")
 WINDOW = Edge("rise", 0.0, 1e-9, 2e-9, 12e-9)
 
 
-def reads(early, late, name="p_k1"):
-    """Meter readings, 1 V a pC, for supply currents in A over the tenth before the last and the last tenth."""
-    return {f"{name}u": 0.0, f"{name}v": -early * 1e-9 / 1e-12, f"{name}w": -(early + late) * 1e-9 / 1e-12}
+def reads(early, late, name="p_k1", window=WINDOW, start=0.0):
+    """Meter readings, 1 V a pC, for supply currents in A over the tenth before the last and the
+    last tenth, from a meter at start."""
+    before, last, end = power.settle_marks(window)
+    middle = start - early * (last - before) / power.METER
+    return {f"{name}u": start, f"{name}v": middle, f"{name}w": middle - late * (end - last) / power.METER}
 
 
 def change(share):
@@ -36,7 +39,7 @@ def change(share):
 def test_settle_figure_by_hand():
     early, late, joules = power.settle(1.8, "p_k1", WINDOW, reads(3e-9, 1e-9))
     assert (early, late) == pytest.approx((3e-9, 1e-9))
-    assert joules == pytest.approx(1.8 * 2e-9 * 10e-9 * 1e12)
+    assert joules == pytest.approx(1.8 * 2e-9 * 10e-9 * 1e12, rel=1e-5)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -61,6 +64,17 @@ def test_unsettled_window_names_the_deck_the_point_and_both_figures():
         power.settled(bench(), "p_k1", WINDOW, reads(early, 1e-9), " at slew 0.1 ns in deck.sp")
 
 
+@pytest.mark.parametrize("start, resolves", [(-9.9, True), (-10.1, False)])
+def test_meter_too_coarse_to_resolve_the_figure_fails(start, resolves):
+    # Past 10 pC the meter's seventh digit is 1e-17 C, which over the 10 ns settle is 0.36 fJ.
+    found = reads(5e-9, 5e-9, start=start)
+    if resolves:
+        assert power.settled(bench(), "p_k1", WINDOW, found) < power.SETTLE_BOUND
+    else:
+        with pytest.raises(KatraceError, match="digits resolve the settle figure only to"):
+            power.settled(bench(), "p_k1", WINDOW, found)
+
+
 def test_settle_figure_that_is_not_a_number_fails():
     with pytest.raises(KatraceError, match="not a number"):
         power.settled(bench(), "p_k1", WINDOW, {**reads(1e-9, 1e-9), "p_k1w": math.nan})
@@ -70,7 +84,7 @@ def test_window_shorter_than_the_ramp_fails():
     with pytest.raises(KatraceError, match="before the input ramp ends"):
         power.settle_measures("p_k1", Edge("rise", 0.0, 1e-9, 2e-9, 2e-9))
     with pytest.raises(KatraceError, match="before the input ramp ends"):
-        power.settled(bench(), "p_k1", Edge("rise", 0.0, 1e-9, 2e-9, 1.5e-9), reads(1e-9, 1e-9))
+        power.settled(bench(), "p_k1", Edge("rise", 0.0, 1e-9, 2e-9, 1.5e-9), {})
 
 
 def test_settle_read_past_the_stop_fails(cases, tmp_path):
@@ -155,8 +169,9 @@ def test_window_end_read_before_the_next_ramp(kit, tmp_path):
              "tran 1.25404e-10 2.50808e-07 0 5.01616e-08"]
     window = Edge("rise", 0.0, 5e-11, 6.66666667e-11, 1.2542895e-07)
     reads, names = power.settle_measures("p0_k1", window)
-    reads.append(f"meas tran p0_at find v(qs) at={window.end:.9g}")
-    found = run_blocks(bench, lines + reads + ["destroy all"], names + ["p0_at"], tmp_path, "breakpoint")
+    reads += [f"meas tran p0_at find v(qs) at={window.end:.9g}",
+              f"meas tran p0_before find v(qs) at={ngspice.before(window.end):.9g}"]
+    found = run_blocks(bench, lines + reads + ["destroy all"], names + ["p0_at", "p0_before"], tmp_path, "breakpoint")
     assert power.settled(bench, "p0_k1", window, found) < 0.01 * power.SETTLE_BOUND
     # Read at the breakpoint itself, the meter has already moved.
-    assert abs(found["p0_at"] - found["p0_k1w"]) * power.METER > 0.005e-15
+    assert abs(found["p0_at"] - found["p0_before"]) * power.METER > 0.005e-15

@@ -25,15 +25,13 @@ SETTLED = 1e-3
 # Levels are read this share of the last settle before the stop, since ngspice finds nothing at the stop itself.
 BEFORE_STOP = 1e-3
 
-# The standing current before the second edge is the mean over this last share of the settle.
-STANDING = 0.1
-
 
 @dataclass(frozen=True)
 class Edge:
-    """One input edge of a transient. The standing current is taken from settled to start, and
-    the energy window opens as the ramp starts and closes at the end of the settle, where the
-    output levels are read. Each of these times is a breakpoint of the input sources."""
+    """One input edge of a transient. The standing current is taken from settled to start, the
+    last tenth of the settle before the edge, and the energy window opens as the ramp starts and
+    closes at the end of the settle, where the output levels are read. Each of these times is a
+    breakpoint of the input sources, and so are the settle check's marks (power.settle_marks)."""
     edge:    str
     settled: float
     start:   float
@@ -86,7 +84,7 @@ class Bench:
         found = []
         for number, (edge, ramp) in enumerate(zip(alternate(first, count), ramps)):
             start = starts[number]
-            settled = 0.0 if number == 0 else float(f"{start - STANDING * (start - found[-1].ramp):.9g}")
+            settled = 0.0 if number == 0 else power.settle_marks(found[-1])[1]
             end = starts[number + 1]
             if number == count - 1:
                 end = float(f"{end - BEFORE_STOP * (end - start):.9g}")
@@ -126,13 +124,17 @@ class Bench:
         vdd = self.corner.vdd
         lines = []
         for pin in self.cell.inputs:
-            first, other = levels[pin][0] * vdd, levels[pin][1] * vdd
-            pairs, level = [(0, first)], first
-            for edge in edges:
+            initial, other = levels[pin][0] * vdd, levels[pin][1] * vdd
+            pairs, level = [(0, initial)], initial
+            for number, edge in enumerate(edges):
                 if edge.settled:
                     pairs.append((edge.settled, level))
-                level = other if level == first else first
+                level = other if level == initial else initial
                 pairs += [(edge.start, pairs[-1][1]), (edge.ramp, level)]
+                # Breakpoints at the settle check's marks put time points there. The last tenth of
+                # an edge that another follows ends at that one's settled.
+                marks = power.settle_marks(edge)
+                pairs += [(at, level) for at in marks[:1 if number < count - 1 else 2]]
             pairs.append((edges[-1].end, level))
             lines.append(f"alter @v{self.node(pin)}[pwl] = [ " + " ".join(f"{t:.9g} {v:.6g}" for t, v in pairs) + " ]")
         lines += [f"alter cl_{self.node(pin)} = {loads[pin] * 1e-12:.6g}" for pin in self.cell.outputs]

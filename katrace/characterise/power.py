@@ -22,7 +22,8 @@ BALANCE_FLOOR = 0.01e-15
 
 # Settle check of a window. The supply current over the last tenth of the settle, from the end of
 # the ramp to the end of the window, is set against the tenth before it, and the energy that their
-# difference carries over the whole settle must stay under SETTLE_BOUND (pJ).
+# difference carries over the whole settle must stay under SETTLE_BOUND (pJ). The standing current
+# before the next edge is the mean over the same last tenth.
 SETTLE_SHARE = 0.1
 SETTLE_BOUND = 0.0001
 
@@ -57,17 +58,19 @@ def measures(bench, tag, number, edge):
 
 
 def settle_marks(edge):
-    """Starts of the tenth before the last and of the last tenth of a window's settle, and the
-    window's end, in s."""
+    """Starts of the tenth before the last and of the last tenth of a window's settle, rounded as
+    breakpoints are, and the time at which the window's end is read, in s."""
     if not edge.end > edge.ramp:
         raise KatraceError(f"the window closes at {edge.end:.4g} s, before the input ramp ends at {edge.ramp:.4g} s")
-    end = ngspice.before(edge.end)
-    span = end - edge.ramp
-    return end - 2 * SETTLE_SHARE * span, end - SETTLE_SHARE * span, end
+    span = edge.end - edge.ramp
+    return (float(f"{edge.end - 2 * SETTLE_SHARE * span:.9g}"), float(f"{edge.end - SETTLE_SHARE * span:.9g}"),
+            ngspice.before(edge.end))
 
 
 def settle_measures(name, edge):
-    """Control lines and result names that read the supply meter at the marks of a window."""
+    """Control lines and result names that read the supply meter at the marks of a window. The
+    meter is read rather than the supplies' currents integrated, because the trapezoidal method's
+    currents ring from step to step on a settled stretch, where the meter's charge does not."""
     reads = [(f"{name}{label}", at) for label, at in zip("uvw", settle_marks(edge))]
     return [f"meas tran {read} find v(qs) at={at:.9g}" for read, at in reads], [read for read, _ in reads]
 
@@ -81,11 +84,24 @@ def settle(vdd, name, edge, found):
     return early, late, vdd * abs(early - late) * (end - edge.ramp) * 1e12
 
 
+def resolution(vdd, name, edge, found):
+    """The largest error in pJ that the meter's printed digits can give the settle figure. ngspice
+    prints a measure to seven digits, so each read is off by up to half its last digit."""
+    before, last, end = settle_marks(edge)
+    step = max(10 ** (math.floor(math.log10(abs(found[f"{name}{label}"]))) - 6) if found[f"{name}{label}"] else 0.0
+               for label in "uvw")
+    return vdd * 2 * step * METER / min(last - before, end - last) * (end - edge.ramp) * 1e12
+
+
 def settled(bench, name, edge, found, place=""):
     """The settle figure of a window in pJ, after checking it against the bound."""
     early, late, joules = settle(bench.corner.vdd, name, edge, found)
     if not math.isfinite(joules):
         raise KatraceError(f"settle figure is not a number{place}")
+    coarse = resolution(bench.corner.vdd, name, edge, found)
+    if coarse > SETTLE_BOUND / 2:
+        raise KatraceError(f"the supply meter's digits resolve the settle figure only to {coarse * 1e3:.3g} fJ{place}, "
+                           f"more than half of {SETTLE_BOUND * 1e3:g} fJ")
     if joules > SETTLE_BOUND:
         raise KatraceError(f"{bench.cell.name} has not settled by the end of the window{place}: the supplies drew "
                            f"{late * 1e9:.4g} nA over the last tenth of the settle and {early * 1e9:.4g} nA over the "

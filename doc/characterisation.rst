@@ -604,7 +604,16 @@ I_standing is the mean supply current over the last tenth of the settle before t
 edge, or from the operating point to the first edge, so the transient's gmin floor
 cancels (1.92 pA for inv_1 at tt, against 0.125 pA of leakage at gmin 1e-15, in fault R1
 of the design review). These times are
-breakpoints of the input sources.
+breakpoints of the input sources. The meters are read a picosecond before each of them,
+because ngspice's ``meas ... find ... at`` at a breakpoint where a ramp starts, or 1 fs
+before it, returns a value from after the ramp has begun. In refinement decks of inv_4 at
+ff_n40C_1v95 (slew 10 ps, 605 fF) and inv_8 at tt_025C_1v80 (slew 23 ps, 663 fF) the read at
+the next edge's start held 0.011 fC and 0.008 fC of that edge, which moves charge from one
+window to the other and, through the standing current, ten times as much into the next
+edge's energy (``test_settle.py::test_window_end_read_before_the_next_ramp``). The
+standing current is taken over the time from settled to that read. The capacitance
+integrals of section 4 are not reads of the meter and keep the edges' own times, where
+the 2 fF capacitor of ``tests/test_linear.py`` gives its hand value within 0.5%.
 
 The charges are read from two meters in the deck. Current-controlled sources copy the
 currents of VPWR and VPB into one small capacitor, and the currents of every source into

@@ -21,9 +21,11 @@ OPTIONS = "method=trap reltol=3e-3 chgtol=1e-16 trtol=1e-3"
 DC_OPTIONS = "reltol=1e-4"
 
 # A measure that finds a value at a breakpoint where a source starts to ramp returns the value of
-# a moment after the ramp has begun: a charge meter read at the start of inv_4's input edge at
-# ff_n40C_1v95 took 0.011 fC of that edge. Measures are read this long before such a time.
-EARLY = 1e-15
+# a moment after the ramp has begun, and so does one read 1 fs before it: a charge meter read there
+# at the start of an input edge of inv_8 at tt_025C_1v80 took 0.008 fC of that edge. Read 10 fs
+# before it, the meter held its settled value. Measures are read a picosecond before such a time,
+# in which nothing ramps and a settled cell moves some 1e-21 C.
+EARLY = 1e-12
 
 NAN = re.compile(r"\b(?:from|to|targ|trig|at)=\s*nan\b", re.I)
 PLACEHOLDER = re.compile(r"\{([A-Za-z_]\w*)\}")

@@ -19,8 +19,10 @@ from test_measure import INVERTER, bench
 
 SS = corner("ss_125C_1v62")
 
-# A window whose settle runs 10 ns from the end of its ramp, so each tenth lasts 1 ns
+# A window whose settle runs 10 ns from the end of its ramp, so each tenth lasts 1 ns, and the
+# settle as the check reads it, a picosecond short
 WINDOW = Edge("rise", 0.0, 1e-9, 2e-9, 12e-9)
+SETTLE = power.settle_marks(WINDOW)[2] - WINDOW.ramp
 
 
 def reads(early, late, name="p_k1", window=WINDOW, start=0.0):
@@ -33,13 +35,14 @@ def reads(early, late, name="p_k1", window=WINDOW, start=0.0):
 
 def change(share):
     """A current step between the two tenths that carries share of the bound over the 10 ns settle."""
-    return share * power.SETTLE_BOUND * 1e-12 / (1.8 * 10e-9)
+    return share * power.SETTLE_BOUND * 1e-12 / (1.8 * SETTLE)
 
 
 def test_settle_figure_by_hand():
     early, late, joules = power.settle(1.8, "p_k1", WINDOW, reads(3e-9, 1e-9))
     assert (early, late) == pytest.approx((3e-9, 1e-9))
-    assert joules == pytest.approx(1.8 * 2e-9 * 10e-9 * 1e12, rel=1e-5)
+    assert joules == pytest.approx(1.8 * 2e-9 * SETTLE * 1e12)
+    assert SETTLE == pytest.approx(10e-9, rel=1e-3)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -157,17 +160,29 @@ def test_enable_with_the_earlier_short_settle_is_refused(kit, tmp_path, ohms, se
             tristate.enable_tables(bench, run, {"A": 0}, found)
 
 
-def test_window_end_read_before_the_next_ramp(kit, tmp_path):
-    # inv_4 at ff, slew 0.01 ns into 605 fF, the control lines of the refinement deck in which a
-    # meter read at the breakpoint of the next ramp took 0.011 fC of that ramp, so the last tenth
-    # of the settle seemed to draw 0.87 nA against 0.027 nA before it.
-    chosen = corner("ff_n40C_1v95")
-    bench = cell_bench(kit, tmp_path, "sky130_fd_sc_hd__inv_4", chosen)
-    lines = ["alter @va[pwl] = [ 0 0 5e-11 0 6.66666667e-11 1.95 1.12892722e-07 1.95 1.2542895e-07 1.95 "
-             "1.25445617e-07 0 2.50682521e-07 0 ]",
-             "alter cl_y = 6.05145e-13",
-             "tran 1.25404e-10 2.50808e-07 0 5.01616e-08"]
-    window = Edge("rise", 0.0, 5e-11, 6.66666667e-11, 1.2542895e-07)
+# Control lines of two refinement decks in which a meter read at the breakpoint of the next ramp
+# took part of that ramp, so the last tenth of the settle seemed to draw 0.87 nA against 0.027 nA
+# before it (inv_4 at ff, slew 0.01 ns, 605 fF) and 0.61 nA against 0.026 nA (inv_8 at tt, slew
+# 0.023 ns, 663 fF), and the window that each closes
+BREAKPOINTS = [
+    ("sky130_fd_sc_hd__inv_4", "ff_n40C_1v95",
+     ["alter @va[pwl] = [ 0 0 5e-11 0 6.66666667e-11 1.95 1.12892722e-07 1.95 1.2542895e-07 1.95 "
+      "1.25445617e-07 0 2.50682521e-07 0 ]",
+      "alter cl_y = 6.05145e-13",
+      "tran 1.25404e-10 2.50808e-07 0 5.01616e-08"],
+     Edge("rise", 0.0, 5e-11, 6.66666667e-11, 1.2542895e-07)),
+    ("sky130_fd_sc_hd__inv_8", "tt_025C_1v80",
+     ["alter @va[pwl] = [ 0 0 5e-11 0 8.84176667e-11 1.8 1.09629886e-07 1.8 1.23322569e-07 1.8 1.37015253e-07 "
+      "1.8 1.37053671e-07 0 2.46485567e-07 0 2.60164554e-07 0 2.73843541e-07 0 ]",
+      "alter cl_y = 6.6275e-13",
+      "tran 1.3699e-10 2.73981e-07 0 5.47961e-08"],
+     Edge("rise", 0.0, 5e-11, 8.84176667e-11, 1.37015253e-07)),
+]
+
+
+@pytest.mark.parametrize("name, corner_name, lines, window", BREAKPOINTS)
+def test_window_end_read_before_the_next_ramp(kit, tmp_path, name, corner_name, lines, window):
+    bench = cell_bench(kit, tmp_path, name, corner(corner_name))
     reads, names = power.settle_measures("p0_k1", window)
     reads += [f"meas tran p0_at find v(qs) at={window.end:.9g}",
               f"meas tran p0_before find v(qs) at={ngspice.before(window.end):.9g}"]

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import itertools
 
-from katrace import KatraceError, ngspice
+from katrace import KatraceError
 from katrace.characterise import power
 
 
@@ -16,9 +16,8 @@ def block(bench, tag, pin, state, slew, load):
     rise, fall = edges
     node = bench.node(pin)
     stop = bench.window(slew, load)[-1]
-    start, middle = ngspice.before(rise.start), ngspice.before(fall.start)
-    lines += [f"meas tran {tag}_qr integ i(v{node}) from={start:.9g} to={middle:.9g}",
-              f"meas tran {tag}_qf integ i(v{node}) from={middle:.9g} to={stop:.9g}"]
+    lines += [f"meas tran {tag}_qr integ i(v{node}) from={rise.start:.9g} to={fall.start:.9g}",
+              f"meas tran {tag}_qf integ i(v{node}) from={fall.start:.9g} to={stop:.9g}"]
     reads, names = settle_measures(tag, edges)
     return lines + reads + ["destroy all"], [f"{tag}_qr", f"{tag}_qf"] + names, edges
 

@@ -133,7 +133,8 @@ def energy(bench, tag, number, edge, loads, found, place=""):
     for pin, capacitance in loads.items():
         node = bench.node(pin)
         load += capacitance * 1e-12 * max(found[f"{tag}_b{number}{node}"] - found[f"{tag}_a{number}{node}"], 0.0)
-    standing = -(found[f"{tag}_qs{number}a"] - found[f"{tag}_qs{number}s"]) * METER / (edge.start - edge.settled)
+    opened = ngspice.before(edge.start)
+    standing = -(found[f"{tag}_qs{number}a"] - found[f"{tag}_qs{number}s"]) * METER / (opened - edge.settled)
     joules = bench.corner.vdd * (into - load - standing * (edge.end - edge.start))
     if not math.isfinite(joules):
         raise KatraceError(f"internal energy is not a number{place}")

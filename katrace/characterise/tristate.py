@@ -169,9 +169,8 @@ def capacitance_block(bench, tag, output, state, slew, light):
     ramp = " ".join(f"{t:.9g} {v:.6g}" for t, v in ((0, 0), (rise.start, 0), (rise.ramp, vdd), (fall.start, vdd),
                                                      (fall.ramp, 0)))
     lines = lines[:-1] + [f"alter @vpre_{node}[pwl] = [ {ramp} ]", flat(f"vgpre_{node}", DRIVE_SIEMENS)] + lines[-1:]
-    start, middle = ngspice.before(rise.start), ngspice.before(fall.start)
-    lines += [f"meas tran {tag}_qr integ i(vpre_{node}) from={start:.9g} to={middle:.9g}",
-              f"meas tran {tag}_qf integ i(vpre_{node}) from={middle:.9g} to={stop:.9g}"]
+    lines += [f"meas tran {tag}_qr integ i(vpre_{node}) from={rise.start:.9g} to={fall.start:.9g}",
+              f"meas tran {tag}_qf integ i(vpre_{node}) from={fall.start:.9g} to={stop:.9g}"]
     reads, names = capacitance.settle_measures(tag, edges)
     return lines + reads + ["destroy all"], [f"{tag}_qr", f"{tag}_qf"] + names, edges
 

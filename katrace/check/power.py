@@ -361,7 +361,7 @@ def runs(library, cell, chosen, vdd):
         else:
             before = after = dict(point.held)
             count = 1
-        window = Window(tag, loads, (settled, start, end), tuple(sorted(before.items())),
+        window = Window(tag, loads, (settled, opened, closed), tuple(sorted(before.items())),
                         tuple(sorted(after.items())), count)
         plan.append((point, window, [f"{tag}_{name}" for name, _, _ in reads]))
     return lines, plan

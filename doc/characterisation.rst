@@ -121,9 +121,11 @@ Each edge is timed from the state that the operating point gives, as signoff and
 OpenSTA's tables assume. In a transient that carries both edges, the falling edge of
 the related pin follows the rising one, and a stack node that floats after the rise
 keeps the charge that the rise left, so the fall can start from another state. In
-nor2_1 with B low, for instance, the node between the two pull-up devices is left
-partly charged by A's rise, while the operating point with A high gives 0 V, so Y's
-later rise comes out about 3% fast.
+nor2_1 with B low, for instance, the node between the two pull-up devices discharges
+through B's device towards the low Y once A has risen, and ever more slowly as it nears
+a threshold voltage. When A falls one settle later the node still holds 0.74 V, where the
+operating point with A high gives 0.48 V, so Y's rise comes out about 3% fast (tt_025C_1v80
+at the study point below, read in one run of both transients at commit b2ebb39).
 
 Each arc and state is therefore simulated once more at the point of the leading-event
 study, the middle slew and the lightest load, with the related pin falling once in a
@@ -137,14 +139,153 @@ leading pair follows it for the energies, and the disable edge is the one edge o
 transient that starts from the operating point with the driver on against the pull, so
 neither follows another edge.
 
-The table gives, for each corner, the arcs and states whose fall is timed apart, with
-the delay and slew of the fall after the rise against the fall from the operating point,
-as differences in percent, from the run named in section 8.
+The table gives the arcs and states whose fall is timed apart, with the delay and the
+slew of the fall after the rise against the fall from the operating point, as
+differences in percent, at each corner, from the whole-set run of section 8. A pair in
+parentheses is a corner at which that state stayed within the bound and is timed after
+the rise. The negative figures are the node's charge at work: the fall after the rise
+comes out early, by up to 31 ps (fa_1's CIN to SUM at ss_125C_1v62).
 
-HISTORY_TABLE
+.. list-table::
+   :header-rows: 1
 
-Every other arc and state moved by no more than HISTORY_REST. The
-decision is close to its bound for HISTORY_CLOSE.
+   * - Cell
+     - Arc
+     - State
+     - tt_025C_1v80
+     - ss_125C_1v62
+     - ff_n40C_1v95
+   * - nor2_1
+     - A to Y
+     - !B
+     - -2.69% / +1.70%
+     - -3.10% / +2.54%
+     - -2.19% / +2.10%
+   * - a22oi_1
+     - A1 to Y
+     - A2&!B1&!B2
+     - -4.21% / +1.97%
+     - -4.29% / +3.23%
+     - -3.52% / +3.01%
+   * - a22oi_1
+     - A1 to Y
+     - A2&!B1&B2
+     - -4.40% / +1.53%
+     - -4.43% / +2.48%
+     - -3.58% / +2.53%
+   * - a22oi_1
+     - A1 to Y
+     - A2&B1&!B2
+     - -3.65% / +0.27%
+     - -3.68% / +1.02%
+     - -2.75% / +1.11%
+   * - a22oi_1
+     - A2 to Y
+     - A1&!B1&!B2
+     - -3.58% / +0.51%
+     - -3.54% / +1.51%
+     - -2.59% / +1.54%
+   * - a22oi_1
+     - A2 to Y
+     - A1&!B1&B2
+     - -3.66% / +0.30%
+     - -3.70% / +1.08%
+     - -2.75% / +1.13%
+   * - a22oi_1
+     - A2 to Y
+     - A1&B1&!B2
+     - -3.14% / +0.07%
+     - -3.23% / +0.20%
+     - -2.35% / +0.56%
+   * - fa_1
+     - A to COUT
+     - !B&CIN
+     - -1.11% / +0.00%
+     - -1.17% / +0.00%
+     - -0.96% / -0.02%
+   * - fa_1
+     - A to COUT
+     - B&!CIN
+     - -1.65% / -0.01%
+     - -1.71% / -0.00%
+     - -1.45% / -0.01%
+   * - fa_1
+     - B to COUT
+     - A&!CIN
+     - -4.02% / -0.65%
+     - -3.87% / -0.60%
+     - -2.91% / -0.74%
+   * - fa_1
+     - CIN to COUT
+     - A&!B
+     - +0.38% / -1.13%
+     - +0.30% / -1.05%
+     - +0.41% / -1.60%
+   * - fa_1
+     - A to SUM (positive)
+     - !B&!CIN
+     - -2.58% / +0.01%
+     - -2.67% / -0.01%
+     - -2.35% / -0.00%
+   * - fa_1
+     - A to SUM (positive)
+     - B&CIN
+     - -2.16% / +0.00%
+     - -2.20% / -0.01%
+     - -1.91% / +0.01%
+   * - fa_1
+     - A to SUM (negative)
+     - !B&CIN
+     - -1.20% / -1.91%
+     - -1.18% / -4.01%
+     - -0.99% / -0.53%
+   * - fa_1
+     - A to SUM (negative)
+     - B&!CIN
+     - -1.20% / +0.00%
+     - -1.24% / +0.03%
+     - -1.05% / -0.00%
+   * - fa_1
+     - B to SUM (positive)
+     - !A&!CIN
+     - -1.78% / -0.46%
+     - -1.57% / -0.07%
+     - -2.63% / -0.93%
+   * - fa_1
+     - B to SUM (positive)
+     - A&CIN
+     - -2.98% / -0.13%
+     - -3.11% / -0.15%
+     - -2.58% / -0.12%
+   * - fa_1
+     - B to SUM (negative)
+     - A&!CIN
+     - -3.87% / +0.68%
+     - -3.83% / +0.83%
+     - -2.92% / +0.63%
+   * - fa_1
+     - CIN to SUM (positive)
+     - A&B
+     - -6.26% / -0.44%
+     - -6.16% / -0.54%
+     - -4.70% / -0.56%
+   * - fa_1
+     - CIN to SUM (negative)
+     - A&!B
+     - -4.34% / +1.94%
+     - -4.73% / +2.63%
+     - -3.60% / +1.91%
+   * - fa_1
+     - B to SUM (negative)
+     - !A&CIN
+     - (-0.14% / -0.14%)
+     - -0.22% / -1.06%
+     - (-0.04% / +0.04%)
+
+Every other arc and state moved by 0.03% or less: the inverters, nand2_1, mux2_1, einvp_1's
+A and the other states of nor2_1 and a22oi_1. fa_1's remaining states moved by 0.14% or
+less, except CIN to COUT and CIN to SUM (negative) with A low and B high, whose delay or
+slew moved by 0.35% to 0.47% at every corner, close to the bound and timed after the rise.
 
 2.2 Settle check
 ~~~~~~~~~~~~~~~~
@@ -167,23 +308,113 @@ capacitance windows all carry the check. The transient of a disable delay carrie
 because Z is meant to be still moving under the pull when it stops, and the delay ends
 at the crossing before that.
 
-The settle of 100 kohm x (C_load + 20 fF) of the earlier parts failed this check. A
-rising output through stacked pull-up devices at ss_125C_1v62 into the largest load of
-the index still drew 60 to 90 nA at the end of its window, a figure of 3.1 to 4.9 fJ for
-a22oi_1, nor2_1 and einvp_1's A, where 200 kohm brought every cell of the set under
-0.033 fJ and 300 or 400 kohm brought no further change beyond 0.01 fJ. These figures
-come from one transient of every arc and state of each cell at the slowest and the
-fastest slew and the largest load, at tt_025C_1v80 and ss_125C_1v62, run from the tree of
-commit d761acc. Every transient therefore settles 200 kohm x (C_load + 20 fF), which is
-the settle that einvp_1's enable transients alone had before.
+The settle of 100 kohm x (C_load + 20 fF) of the earlier parts failed this check. The
+study below (``.venv/bin/python tools/settle_study.py``, run at commit 9214966) simulates
+one transient of every timing and enable arc in every side state, at the fastest and the
+slowest slew of the index and its largest load, at each corner and under settles of 100,
+200, 300 and 400 kohm x (C_load + 20 fF), and prints the largest settle figure of each.
+At 100 kohm a rising output through stacked pull-up devices at ss_125C_1v62 had not
+settled. a22oi_1 still drew 83 to 90 nA as its window closed, against 215 to 228 nA over
+the tenth before, for figures of 4.7 to 4.9 fJ, and nor2_1 and einvp_1's A came to 3.7 and
+3.1 fJ. At 200 kohm every cell lies under
+0.036 fJ, and 300 and 400 kohm lower no figure by more than 0.012 fJ. Every transient
+therefore settles 200 kohm x (C_load + 20 fF), the settle that einvp_1's enable transients
+alone had before. The table gives the largest figure of each cell in fJ, over the three
+corners at 100 kohm and at each corner at 200 kohm.
 
-The table gives the largest settle figure among the windows of each kind, over every
-cell and point of the run named in section 8, with the number of runs checked.
+.. list-table::
+   :header-rows: 1
 
-SETTLE_TABLE
+   * - Cell
+     - 100 kohm, largest
+     - 200 kohm, tt_025C_1v80
+     - 200 kohm, ss_125C_1v62
+     - 200 kohm, ff_n40C_1v95
+   * - inv_1
+     - 0.0097
+     - 0.0000
+     - 0.0016
+     - 0.0000
+   * - inv_4
+     - 0.0195
+     - 0.0000
+     - 0.0000
+     - 0.0000
+   * - inv_8
+     - 0.0180
+     - 0.0180
+     - 0.0162
+     - 0.0195
+   * - nand2_1
+     - 0.0194
+     - 0.0090
+     - 0.0097
+     - 0.0058
+   * - nor2_1
+     - 3.7490
+     - 0.0097
+     - 0.0097
+     - 0.0082
+   * - a22oi_1
+     - 4.9247
+     - 0.0233
+     - 0.0356
+     - 0.0170
+   * - mux2_1
+     - 0.0081
+     - 0.0018
+     - 0.0016
+     - 0.0020
+   * - fa_1
+     - 0.0210
+     - 0.0144
+     - 0.0129
+     - 0.0156
+   * - einvp_1
+     - 3.1303
+     - 0.0018
+     - 0.0016
+     - 0.0019
 
-The bound of 0.1 fJ lies SETTLE_MARGIN the largest of these, and under a tenth of the
-figures of the unsettled windows above.
+The meter's printed digits resolve 1e-18 C below 10 pC, so the figure moves in steps of
+VDD x 10 x 1e-18 C, 0.016 to 0.0195 fJ, which is what the inverters show at 200 kohm. A
+window whose reads could err by more than half the bound for their digits is an error in
+its own right (``test_settle.py::test_meter_too_coarse_to_resolve_the_figure_fails``). The
+largest settled figures, a22oi_1's, are the tail of a stack node that floats after the
+edge, 2.7 to 3.3 nA falling by about a seventh every tenth. The bound of 0.1 fJ lies near
+three times the largest figure at 200 kohm, in the study and in the whole set below, and two
+steps of the digits above it, and 31 times below the smallest figure of the windows that
+100 kohm left unsettled.
+
+The table gives the largest settle figure among the windows of each kind in fJ, over every
+cell and point of the whole-set run of section 8, with the count of transients checked, each
+with two windows but for a fall timed apart. The largest, 0.0372 fJ, is a22oi_1's A2 to Y in
+state A1&B1&!B2, its fall timed from the operating point at ss_125C_1v62, slew 10 ps and the
+largest load, 196 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Windows
+     - tt_025C_1v80
+     - ss_125C_1v62
+     - ff_n40C_1v95
+   * - timing and output energy windows, and falls timed apart
+     - 0.0234 (18,596 runs)
+     - 0.0372 (24,882 runs)
+     - 0.0195 (23,213 runs)
+   * - enable and disable energy windows of einvp_1
+     - 0.0018 (884 runs)
+     - 0.0032 (1,244 runs)
+     - 0.0020 (1,460 runs)
+   * - hidden energy windows
+     - 0.0017 (403 runs)
+     - 0.0023 (403 runs)
+     - 0.0017 (403 runs)
+   * - capacitance windows
+     - 0.0223 (73 runs)
+     - 0.0256 (73 runs)
+     - 0.0174 (73 runs)
 
 3. Grids
 --------
@@ -196,12 +427,13 @@ midpoints hold splits the axis along which the centre bends most. Refinement end
 after at most four rounds, and a table that still misses is an error. The four tables
 of an arc share one index.
 
-The grids below were written by the runs named in section 8. The slew ranges are the
+The grids below were written by the whole-set run of section 8. The slew ranges are the
 twins' own (0.01 to 1.5 ns at tt and ff, 0.01 to 5.0 ns at ss), and every load range
 starts at 0.5 fF and ends at the twin's largest load. Only points inside them were
 added. Where a cell has several arcs, the sizes give the smallest and largest of its
-timing tables. The transients include the leading-event study, the capacitance runs
-and the hidden-power runs of each cell and corner.
+timing tables, and the rounds the most that any of them took. The transients include the
+leading-event and edge-history studies, the falls timed apart, the capacitance runs and
+the hidden-power runs of each cell and corner.
 
 .. list-table::
    :header-rows: 1
@@ -219,189 +451,189 @@ and the hidden-power runs of each cell and corner.
      - 16
      - 0.1813
      - 2
-     - 777
+     - 778
    * - tt_025C_1v80
      - inv_4
      - 13
      - 16
      - 0.5631
      - 2
-     - 777
+     - 778
    * - tt_025C_1v80
      - inv_8
      - 14
      - 16
      - 1.0355
      - 2
-     - 839
+     - 840
    * - tt_025C_1v80
      - nand2_1
      - 13
      - 11 to 12
      - 0.1666
      - 2
-     - 1,132
+     - 1,134
    * - tt_025C_1v80
      - nor2_1
      - 13 to 14
      - 11 to 12
      - 0.0861
      - 2
-     - 1,178
+     - 1,704
    * - tt_025C_1v80
      - a22oi_1
      - 10 to 12
      - 9 to 12
      - 0.0888
      - 2
-     - 3,690
+     - 5,478
    * - tt_025C_1v80
      - mux2_1
      - 9 to 10
      - 7
      - 0.1730
      - 1
-     - 1,448
+     - 1,454
    * - tt_025C_1v80
      - fa_1
      - 7 to 9
      - 7 to 8
      - 0.1566
      - 1
-     - 3,747
+     - 6,402
    * - tt_025C_1v80
      - einvp_1
      - 7 to 12
      - 7 to 11
      - 0.0788
      - 2
-     - 1,725
+     - 1,726
    * - ss_125C_1v62
      - inv_1
-     - 15
+     - 16
      - 19
      - 0.4097
      - 3
-     - 1,075
+     - 1,150
    * - ss_125C_1v62
      - inv_4
      - 19
      - 19
      - 1.2169
      - 3
-     - 1,371
+     - 1,372
    * - ss_125C_1v62
      - inv_8
      - 19
      - 18
      - 2.2293
      - 3
-     - 1,297
+     - 1,298
    * - ss_125C_1v62
      - nand2_1
      - 14 to 17
      - 12 to 14
      - 0.3197
      - 2
-     - 1,520
+     - 1,522
    * - ss_125C_1v62
      - nor2_1
      - 17
-     - 11 to 13
+     - 11 to 14
      - 0.1755
      - 3
-     - 1,550
+     - 2,310
    * - ss_125C_1v62
      - a22oi_1
      - 12 to 15
      - 10 to 12
      - 0.1961
      - 2
-     - 4,384
+     - 6,552
    * - ss_125C_1v62
      - mux2_1
      - 10 to 11
      - 7 to 9
      - 0.3685
      - 2
-     - 1,790
+     - 1,798
    * - ss_125C_1v62
      - fa_1
      - 8 to 13
      - 7 to 9
      - 0.3410
      - 3
-     - 5,015
+     - 8,714
    * - ss_125C_1v62
      - einvp_1
      - 7 to 14
      - 7 to 12
      - 0.1599
      - 2
-     - 2,169
+     - 2,224
    * - ff_n40C_1v95
      - inv_1
      - 14
      - 16
      - 0.2371
      - 2
-     - 839
+     - 840
    * - ff_n40C_1v95
      - inv_4
      - 14
      - 19
      - 0.7343
      - 3
-     - 1,001
+     - 1,002
    * - ff_n40C_1v95
      - inv_8
      - 14
      - 18
      - 1.3513
      - 3
-     - 947
+     - 948
    * - ff_n40C_1v95
      - nand2_1
      - 14
      - 15 to 16
      - 0.2216
      - 2
-     - 1,652
+     - 1,654
    * - ff_n40C_1v95
      - nor2_1
      - 15
      - 14 to 16
      - 0.1209
      - 3
-     - 1,714
+     - 2,498
    * - ff_n40C_1v95
      - a22oi_1
      - 12 to 14
      - 10 to 13
      - 0.1199
-     - 3
-     - 4,676
+     - 2
+     - 6,812
    * - ff_n40C_1v95
      - mux2_1
      - 10 to 12
      - 7 to 9
      - 0.2307
      - 2
-     - 1,933
+     - 1,937
    * - ff_n40C_1v95
      - fa_1
      - 8 to 11
      - 7 to 9
      - 0.2051
      - 2
-     - 4,236
+     - 7,302
    * - ff_n40C_1v95
      - einvp_1
      - 7 to 14
      - 7 to 14
      - 0.1099
      - 3
-     - 2,493
+     - 2,494
 
 The power tables of each side state of a22oi_1, mux2_1, fa_1 and the einvp_1 enable arc
 (sections 5.1 and 9) and every hidden-power table (section 5.3) held on their 7-point
@@ -454,14 +686,14 @@ inputs, and that of einvp_1's Z with the driver off (section 9.3).
      - 2.096 / 2.096
    * - nand2_1
      - B
-     - 2.022 / 2
-     - 2.002 / 1.98
-     - 2.058 / 2.042
+     - 2.022 / 2.002
+     - 2.002 / 1.982
+     - 2.058 / 2.043
    * - nor2_1
      - A
-     - 2.025 / 2.025
-     - 2.007 / 2.007
-     - 2.065 / 2.065
+     - 2.027 / 2.027
+     - 2.008 / 2.008
+     - 2.066 / 2.066
    * - nor2_1
      - B
      - 2.056 / 2.056
@@ -469,24 +701,24 @@ inputs, and that of einvp_1's Z with the driver off (section 9.3).
      - 2.096 / 2.096
    * - a22oi_1
      - A1
-     - 2.025 / 2.025
-     - 2.007 / 2.007
-     - 2.065 / 2.065
+     - 2.027 / 2.027
+     - 2.008 / 2.008
+     - 2.066 / 2.066
    * - a22oi_1
      - A2
-     - 1.991 / 1.969
-     - 1.974 / 1.952
-     - 2.027 / 2.01
+     - 1.992 / 1.972
+     - 1.975 / 1.955
+     - 2.027 / 2.013
    * - a22oi_1
      - B1
      - 2.056 / 2.056
-     - 2.035 / 2.035
+     - 2.034 / 2.034
      - 2.096 / 2.096
    * - a22oi_1
      - B2
-     - 2.022 / 2
-     - 2.002 / 1.979
-     - 2.058 / 2.041
+     - 2.022 / 2.002
+     - 2.002 / 1.982
+     - 2.058 / 2.043
    * - mux2_1
      - A0
      - 1.09 / 1.09
@@ -499,24 +731,24 @@ inputs, and that of einvp_1's Z with the driver off (section 9.3).
      - 1.128 / 1.128
    * - mux2_1
      - S
-     - 2.181 / 2.18
-     - 2.113 / 2.113
+     - 2.18 / 2.18
+     - 2.112 / 2.112
      - 2.257 / 2.257
    * - fa_1
      - A
-     - 3.917 / 3.893
-     - 3.793 / 3.77
-     - 4.054 / 4.034
+     - 3.917 / 3.894
+     - 3.794 / 3.772
+     - 4.054 / 4.035
    * - fa_1
      - B
-     - 3.718 / 3.732
-     - 3.611 / 3.629
-     - 3.843 / 3.853
+     - 3.719 / 3.728
+     - 3.606 / 3.628
+     - 3.843 / 3.852
    * - fa_1
      - CIN
-     - 2.818 / 2.845
-     - 2.742 / 2.768
-     - 2.908 / 2.943
+     - 2.816 / 2.846
+     - 2.74 / 2.769
+     - 2.907 / 2.943
    * - einvp_1
      - A
      - 2.056 / 2.056
@@ -529,9 +761,9 @@ inputs, and that of einvp_1's Z with the driver off (section 9.3).
      - 2.016 / 1.97
    * - einvp_1
      - Z
-     - 2.553 / 2.378
-     - 2.791 / 2.598
-     - 2.363 / 2.235
+     - 2.553 / 2.397
+     - 2.791 / 2.621
+     - 2.363 / 2.249
 
 The second holds the leakage in pW of the least and the most leaky input state, and
 ``cell_leakage_power``, the mean over every state.
@@ -741,9 +973,9 @@ index and is refined on that state's own energies wherever bilinear interpolatio
 2.5% or 2.5 fJ, so a table never takes a value from another state's run
 (``tests/test_cell.py::test_each_when_takes_only_its_own_states_energy``). The timing
 table holds the slowest state. The table below gives, for each arc at tt_025C_1v80, the
-state that was slowest at the points of the written timing table. The same states were
-slowest at ss_125C_1v62 and ff_n40C_1v95, except that a few rise_transition points (up to
-12 of 130) went to the state of cell_fall.
+state that was slowest at the points of the written timing table, in the whole-set run of
+section 8. The same states were slowest at ss_125C_1v62 and ff_n40C_1v95, except that a
+few rise_transition points (up to 10 of 130) went to the state of cell_fall.
 
 .. list-table::
    :header-rows: 1
@@ -756,13 +988,13 @@ slowest at ss_125C_1v62 and ff_n40C_1v95, except that a few rise_transition poin
      - Slowest nowhere
    * - A1 to Y
      - 110
-     - A2&B1&!B2 (rise_transition 106, A2&!B1&!B2 4)
+     - A2&B1&!B2 (rise_transition 107, A2&!B1&!B2 3)
      - A2&!B1&!B2
      - A2&B1&!B2
      - A2&!B1&B2
    * - A2 to Y
      - 90
-     - A1&B1&!B2 (rise_transition 89, A1&!B1&!B2 1)
+     - A1&B1&!B2
      - A1&!B1&!B2
      - A1&B1&!B2
      - A1&!B1&B2
@@ -783,36 +1015,121 @@ slowest at ss_125C_1v62 and ff_n40C_1v95, except that a few rise_transition poin
 ~~~~~~~~~~~~~~~~~
 
 The study of section 2 ran every arc and state with and without a leading rise and
-fall. The states below moved by more than 0.5% or 0.1 fJ and are measured with the
-leading pair. Every other state moved by less than 0.1 fJ, nor2_1 by nothing, and the
-inverters by at most 0.002 fJ.
+fall. The states below moved by more than 0.5% or 0.1 fJ at one corner or more and are
+measured with the leading pair there. The table gives the energy moved in fJ at each
+corner from the whole-set run of section 8, in parentheses where it stayed under the bound
+and the state is measured without the pair.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Arc and state
-     - Energy moved (fJ)
-   * - tt_025C_1v80
-     - a22oi_1 A2 to Y, A1&B1&!B2
-     - 0.147
-   * - tt_025C_1v80
-     - a22oi_1 B2 to Y, A1&!A2&B1
-     - 0.138
-   * - ss_125C_1v62
-     - a22oi_1 A2 to Y, A1&B1&!B2
+   * - Cell
+     - Arc
+     - State
+     - tt_025C_1v80
+     - ss_125C_1v62
+     - ff_n40C_1v95
+   * - a22oi_1
+     - A2 to Y
+     - A1&B1&!B2
+     - 0.134
+     - 0.177
+     - 0.102
+   * - a22oi_1
+     - B2 to Y
+     - A1&!A2&B1
+     - 0.127
+     - 0.167
+     - (0.089)
+   * - fa_1
+     - B to COUT
+     - !A&CIN
+     - 0.149
+     - 0.172
+     - (0.069)
+   * - fa_1
+     - B to COUT
+     - A&!CIN
+     - (0.097)
+     - 0.100
+     - (0.090)
+   * - fa_1
+     - CIN to COUT
+     - !A&B
+     - 0.611
+     - 0.638
+     - 0.458
+   * - fa_1
+     - CIN to COUT
+     - A&!B
+     - 0.149
+     - 0.140
+     - 0.116
+   * - fa_1
+     - A to SUM (positive)
+     - !B&!CIN
+     - 0.135
+     - 0.156
+     - 0.105
+   * - fa_1
+     - A to SUM (positive)
+     - B&CIN
+     - 0.106
+     - 0.133
+     - (0.081)
+   * - fa_1
+     - B to SUM (positive)
+     - !A&!CIN
+     - 1.167
+     - 1.102
+     - 1.183
+   * - fa_1
+     - B to SUM (negative)
+     - !A&CIN
+     - 0.149
+     - 0.172
+     - (0.069)
+   * - fa_1
+     - B to SUM (negative)
+     - A&!CIN
+     - (0.097)
+     - 0.100
+     - (0.090)
+   * - fa_1
+     - CIN to SUM (positive)
+     - !A&!B
+     - 1.799
+     - 1.656
+     - 1.842
+   * - fa_1
+     - CIN to SUM (negative)
+     - !A&B
+     - 0.611
+     - 0.638
+     - 0.458
+   * - fa_1
+     - CIN to SUM (negative)
+     - A&!B
+     - 0.149
+     - 0.140
+     - 0.116
+   * - einvp_1
+     - TE to Z (enable)
+     - !A
+     - 0.198
      - 0.195
-   * - ss_125C_1v62
-     - a22oi_1 B2 to Y, A1&!A2&B1
-     - 0.183
-   * - ff_n40C_1v95
-     - a22oi_1 A2 to Y, A1&B1&!B2
-     - 0.112
+     - 0.173
 
-B2 to Y in state A1&!A2&B1 moved 0.096 fJ at ff_n40C_1v95, just under the floor, and is
-measured there without the leading pair. In both arcs the lower pull-down device is the
-related one, so the node between the stacked nFETs is left by the previous event at a
-level that the operating point does not give.
+Every other state moved by less than 0.1 fJ, at most 0.095 fJ for einvp_1's enable with A
+high at ff_n40C_1v95, nand2_1 by at most 0.078 fJ, and the inverters, nor2_1 and mux2_1 by
+at most 0.002 fJ. In a22oi_1's two arcs the lower pull-down device is the related one, so
+the node between the stacked nFETs is left by the previous event at a level that the
+operating point does not give. fa_1's mirror adder has such nodes in both of its carry
+and sum stacks, and with A and B low the rise of CIN draws up to 1.84 fJ less after a
+leading pair. The earlier parts' datasheet listed only the a22oi_1 states. A run of the
+code of commit 09ea318 on fa_1's CIN to SUM states at tt_025C_1v80, at the study point,
+moves their energies by the same 1.79, 0.60 and 0.16 fJ, so fa_1 carried the leading pair
+in those states before as well.
 
 5.3 Hidden power
 ~~~~~~~~~~~~~~~~
@@ -846,7 +1163,7 @@ fJ.
      - ff_n40C_1v95 rise / fall
    * - nand2_1
      - -3.74 to -3.25 / 3.25 to 3.75
-     - -3.03 to -2.66 / 2.66 to 3.04
+     - -3.02 to -2.66 / 2.66 to 3.04
      - -4.44 to -3.84 / 3.84 to 4.45
    * - nor2_1
      - -3.22 to -1.29 / 1.29 to 3.22
@@ -855,15 +1172,15 @@ fJ.
    * - a22oi_1
      - -3.74 to -1.28 / 1.28 to 3.75
      - -3.03 to -1.05 / 1.05 to 3.04
-     - -4.44 to -1.47 / 1.47 to 4.45
+     - -4.45 to -1.47 / 1.47 to 4.45
    * - mux2_1
      - -0.472 to 1.43 / 3.78 to 6.09
      - -0.317 to 2.03 / 3.25 to 5.59
      - -0.598 to 4.56 / 4.21 to 9.74
    * - einvp_1
      - -2.42 to -2.40 / 1.55 to 1.65
-     - -2.47 to -2.45 / 1.42 to 1.58
-     - -2.93 to -2.91 / 1.79 to 1.92
+     - -2.46 to -2.45 / 1.42 to 1.57
+     - -2.92 to -2.91 / 1.79 to 1.92
 
 Rise and fall of each group of the gates nearly cancel, because the coupled charge that
 the rising input pushes into VPWR and VPB comes back as it falls. mux2_1's inputs drive
@@ -923,24 +1240,24 @@ section 8.
      - ff_n40C_1v95
      - Bound
    * - output, share of 5% or 5 fJ
-     - 0.046
-     - 0.156
-     - 0.180
+     - 0.027
+     - 0.051
+     - 0.259
      - 1
    * - hidden, share of 5% or 5 fJ
      - 0.023
-     - 0.043
+     - 0.042
      - 0.028
      - 1
    * - hidden, share of 5% or 0.5 fJ
      - 0.228
-     - 0.429
-     - 0.283
+     - 0.420
+     - 0.281
      - 1
    * - hidden, repeat at a grid slew (fJ)
      - 0.115
-     - 0.202
-     - 0.130
+     - 0.199
+     - 0.128
      - 0.25
    * - hidden groups whose when admits a switching state
      - 0
@@ -948,18 +1265,19 @@ section 8.
      - 0
      - 0
 
-The worst output points are a22oi_1 A2 to Y falling in state A1&B1&!B2 at tt (4.69 fJ
-against 4.92 fJ) and at ss (4.24 fJ against 5.03 fJ at slew 0.171 ns, 92 fF), and the
-falling edge of inv_8 at ff into 1.204 pF (-5.73 fJ against -4.83 fJ), where the
-convergence study above found the chosen options 0.73 fJ off. Of the new cells' output
-groups, fa_1's lie within 0.28 fJ of the check at every corner, and mux2_1's and
-einvp_1's within 0.12 fJ. The worst hidden point at tt is a22oi_1 B2 falling in state
-A1&A2&B1 (1.29 fJ against 1.40 fJ), and its repeat at a grid slew differs by the same
-0.11 fJ. In that state the node between the pull-up stacks floats while B2 is high and
+The worst output points are inv_8's rising output at tt (48.49 fJ against 48.35 fJ at
+slew 1.43 ns, 404 fF), a22oi_1 A1 to Y falling in state A2&B1&!B2 at ss (6.38 fJ against
+6.13 fJ at slew 3.95 ns, 41 fF), and the falling edge of inv_8 at ff into 1.204 pF (-6.38 fJ
+against -5.09 fJ), where the convergence study above found the chosen options 0.73 fJ off
+at 1.351 pF. The same point read -5.73 fJ against -4.83 fJ in the previous part, whose
+settle was half as long. The cause of the larger difference was not traced. Every
+other output group lies within 0.32 fJ of the check at every corner, fa_1's within 0.26 fJ.
+The worst hidden point at tt is a22oi_1 B2 falling in state A1&A2&B1 (1.29 fJ against
+1.40 fJ), and its repeat at a grid slew differs by the same 0.11 fJ. In that state the node between the pull-up stacks floats while B2 is high and
 drifts towards the VDD that the operating point gives, so its level at the next edge
 depends on how long the input was held, and the check's settle is longer than the
 characteriser's. At ss and ff the worst hidden point is einvp_1's A falling while TE is
-low (1.49 fJ against 1.27 fJ at ss), for the same reason: Z floats, and the repeat at a
+low (1.48 fJ against 1.27 fJ at ss), for the same reason: Z floats, and the repeat at a
 grid slew differs by 0.20 fJ at ss, the closest of any figure to its bound.
 
 5.5 Against the twins
@@ -982,32 +1300,32 @@ the CI run of section 8, for all cells and for each cell.
      - tt_025C_1v80
      - ff_n40C_1v95
    * - all
-     - 18.8%
+     - 18.6%
      - 22.1%
    * - inv_1
      - 15.7%
      - 19.7%
    * - inv_4
      - 10.8%
-     - 20.8%
+     - 20.5%
    * - inv_8
      - 7.2%
-     - 15.0%
+     - 14.5%
    * - nand2_1
-     - 17.5%
-     - 24.1%
+     - 17.7%
+     - 24.0%
    * - nor2_1
      - 7.3%
      - 9.1%
    * - a22oi_1
-     - 15.7%
-     - 9.2%
+     - 15.2%
+     - 9.1%
    * - mux2_1
      - 5.3%
      - 9.8%
    * - fa_1
-     - 52.9%
      - 52.8%
+     - 52.9%
    * - einvp_1
      - 39.6%
      - 43.2%
@@ -1032,9 +1350,9 @@ sits at the level the operating point gives, and the first event differs from th
 repeated one that katrace writes. On most hidden groups the difference lies under
 1.7 fJ and within signoff's floor. On a22oi_1 B1 at ff_n40C_1v95 in state A1&A2&B2 the
 node between the pull-up stacks starts at VDD, and as B1 falls it drops to 0.86 V and
-draws 2.6 fC through VPB, so signoff finds 3.508 fJ where the table gives 0.0004 fJ. Its
-own rising edge, which starts with the node low, gives -1.476 fJ against the table's
--1.477 fJ. That item stands in ``signoff/pending`` as a fault of the tool, with the own
+draws 2.6 fC through VPB, so signoff finds 3.508 fJ where the table gives 0.0003 fJ. In
+the previous part's run, its own rising edge, which starts with the node low, gave
+-1.476 fJ against the table's -1.477 fJ. That item stands in ``signoff/pending`` as a fault of the tool, with the own
 hidden check of section 5.4 in its place. The table's value holds for an input that
 toggles often. After an idle time long enough for leakage to recharge the node, which
 was not measured, the first fall of B1 in that state costs about 3.6 fJ more at
@@ -1049,10 +1367,10 @@ signoff passes the item.
 einvp_1's hidden group of A while TE is low fails signoff's item at every corner for the
 same reason. signoff toggles A once from the operating point, where the floating Z sits
 at the level that leakage gives, and finds 1.386, 1.21 and 1.439 fJ for rise plus fall at
-tt_025C_1v80, ss_125C_1v62 and ff_n40C_1v95, where the tables give -0.775, -0.887 and
--1.003 fJ. katrace's own bench at tt_025C_1v80 gives +0.481 fJ when started from the
-operating point, and -0.775 fJ and -0.796 fJ after one and three leading pairs, so the
-table holds the repeated event. These items stand in ``signoff/pending`` as a fault of
+tt_025C_1v80, ss_125C_1v62 and ff_n40C_1v95, where the tables give -0.773, -0.881 and
+-1.002 fJ. In the previous part, katrace's own bench at tt_025C_1v80 gave +0.481 fJ when
+started from the operating point, and -0.775 fJ and -0.796 fJ after one and three leading
+pairs, so the table holds the repeated event. These items stand in ``signoff/pending`` as a fault of
 the tool too, and the own hidden check stands in.
 
 6. Accuracy against signoff's runs
@@ -1079,28 +1397,26 @@ is set against the slowest.
      - Largest share of the bound
      - Median difference
    * - 312 grid points, katrace's run against signoff's
-     - 5.00% (fa_1 ss_125C_1v62 slew A-SUM rise, 2.75 ps of 55.02 ps), 23.0 ps (fa_1
-       ss_125C_1v62 delay CIN-SUM rise, 0.56%)
-     - 100% (fa_1 ss_125C_1v62 slew A-SUM rise)
-     - 0.19%
+     - 3.02% (einvp_1 tt_025C_1v80 delay TE-Z fall, 3.98 ps of 131.54 ps), 23.8 ps (fa_1
+       ss_125C_1v62 delay CIN-SUM rise, 0.58%)
+     - 60.5% (einvp_1 tt_025C_1v80 delay TE-Z fall)
+     - 0.17%
    * - 312 points between grid points, the table against signoff's run
-     - 20.2% (nor2_1 ff_n40C_1v95 delay B-Y fall, 0.61 ps of 3.01 ps), 44.0 ps (fa_1
-       ss_125C_1v62 delay A-SUM fall, 2.55%)
-     - 65.0% (fa_1 tt_025C_1v80 slew CIN-COUT fall)
-     - 0.43%
+     - 20.1% (nor2_1 ff_n40C_1v95 delay B-Y fall, 0.61 ps of 3.01 ps), 23.6 ps (fa_1
+       ss_125C_1v62 delay CIN-SUM rise, 0.63%)
+     - 45.8% (fa_1 tt_025C_1v80 slew B-SUM fall)
+     - 0.40%
 
-katrace's slews read up to 0.7% below signoff's at most grid points of the first six
-cells, a small bias of signoff's coarser step. fa_1 is the exception. katrace measures
-each falling input edge after the rising one in the same transient, and fa_1's stack
-nodes keep what that edge left, where signoff starts every edge from the operating
-point. At ss_125C_1v62 the SUM rise from A, with B low and CIN high, at slew 28.2 ps and
-0.5 fF reads 52.27 ps in the table, 54.83 ps from the operating point in katrace's own
-bench and 55.02 ps in signoff's run. The table meets signoff's 5% or 2 ps there with
-0.001 ps to spare, and the refinement's 2% leaves only 3% for such a difference, so this
-stands in ``signoff/pending`` as a listed miss with its test
-(``tests/test_history.py``). The next largest shares at grid points are einvp_1's
-enable fall at tt_025C_1v80 (61%), where signoff too starts Z at the opposite rail from
-the operating point, and fa_1's A-SUM fall at tt_025C_1v80 (59%).
+In the previous part's run the largest share at a grid point was 100%, fa_1's SUM rise
+from A at ss_125C_1v62 with B low and CIN high (slew 28.2 ps, 0.5 fF), which katrace timed
+after A's rise in the same transient: 52.27 ps in the table against 55.02 ps in signoff's
+run, 0.001 ps inside the bound. That fall is now timed from the operating point
+(section 2.1), and the table reads 54.82 ps. A deck of the test's own, which starts from
+the operating point with A high and lets it fall once, gives 54.82 ps too
+(``tests/test_history.py::test_sum_rise_from_the_operating_point_against_a_second_deck``,
+within 1%). The largest share at a grid point is now einvp_1's enable fall at
+tt_025C_1v80 (61%), where signoff too starts Z at the opposite rail from the operating
+point, and between grid points fa_1's B-SUM fall at tt_025C_1v80 (46%).
 
 The transient options were chosen by a study on the first-round decks of inv_1 at
 tt_025C_1v80 and inv_8 at ss_125C_1v62, 169 transients each, against runs at reltol
@@ -1109,10 +1425,10 @@ tt_025C_1v80 and inv_8 at ss_125C_1v62, 169 transients each, against runs at rel
 options up to 1.8% (45.8 ps) from them on the inv_8 deck.
 
 The median error of the tables against the kit's own, from signoff's reference
-check of the CI run of section 8, is 7.0% at tt_025C_1v80 over 11,000 entries and 17.2%
-at ff_n40C_1v95 over 14,356, against a limit of 25% for plain netlists. mux2_1, whose
+check of the CI run of section 8, is 7.0% at tt_025C_1v80 over 11,000 entries and 17.3%
+at ff_n40C_1v95 over 14,328, against a limit of 25% for plain netlists. mux2_1, whose
 core is not the twin's, lies furthest at tt_025C_1v80 (14.3%), and einvp_1 at
-ff_n40C_1v95 (27.5%). With the first six cells alone the figures were 5.1% and 17.3%,
+ff_n40C_1v95 (27.9%). With the first six cells alone the figures were 5.1% and 17.3%,
 and the three inverters alone gave 9.8% at ff_n40C_1v95 in the first part.
 
 7. Mapping
@@ -1140,47 +1456,40 @@ environment met, so the check gives each run a TMPDIR directly under ``/tmp``.
 -----------
 
 The figures of this datasheet come from the runs below, all on this machine on
-2026-12-20, except where a paragraph names its own run. The tables of inv_1, inv_4,
-inv_8, nand2_1, nor2_1 and a22oi_1 were written by the previous part's two runs of
-``.ci/run`` at commits d091259 (2 cores) and a37e8d6 (8 cores), and this part leaves
-their cell groups in ``libs/`` equal byte for byte. The tables of the three new cells
-were written by ``katrace --cells ... --alone`` runs, held to some of the cores with
-``taskset``: fa_1 and mux2_1 at tt_025C_1v80 from the tree of commit 0031e1a before it was
-committed, mux2_1 and fa_1 at ss_125C_1v62 and ff_n40C_1v95 from the same tree, and
-einvp_1 at every corner at commit 0a3b460, which doubled its enable settle (section 9.3).
-The whole-set run of section 8.2 at commit 0031e1a wrote mux2_1 and fa_1 equal byte for
-byte to them. The figures of the checks (sections 5.4, 5.5, 6, 7 and 9.4) come from the
-2-core run of ``.ci/run`` below, on a clean clone at commit c722d35 with an empty HOME
-and environment, which ended SIGNOFF OPEN with only the tool's rows of section 5.6 open.
-The step times are the ones that ``.ci/run`` printed.
+2026-12-20, except where a paragraph names its own run. Every table in ``libs/`` was
+written by one run of ``katrace`` with no arguments on a clean clone at commit 9214966, on
+8 cores, the whole-set run: it characterised the nine cells at three corners in 72,721
+transients, 1141.6 s of wall time and 8834.1 s of one core, and the cells' grids, the
+edge-history and leading-event decisions and the settle figures of sections 2 to 5 are
+its own. The whole set had taken 54,975 transients in the run of section 8.2 at commit
+0031e1a, so this run took 32% more, the falls timed apart and the edge-history study
+among them.
+The figures of the checks (sections 5.4, 5.5, 5.6, 6, 7 and 9.4) come from the 2-core run
+of ``.ci/run`` below, on a clean clone at commit b2ebb39 with an empty HOME and
+environment, held to 2 cores with ``taskset -c 4,5``, which ended SIGNOFF OPEN with only
+the tool's rows of section 5.6 open. Its ``rebuilt`` check found the sample's fresh tables
+equal to ``libs/``. The step times are the ones that ``.ci/run`` printed.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - 8 cores (s)
      - 2 cores (s)
    * - installs
-     - 38
-     - 39
+     - 27
    * - unit tests, with the set-up check
-     - 55
-     - 69
+     - 54
    * - characterisation of the sample, with the read-back
-     - 98
-     - 444
+     - 337
    * - signoff with the three planted faults
-     - 165
-     - 644
+     - 392
    * - total
-     - 356
-     - 1196
+     - 810
 
-The 8-core run was at commit b48464f, on a clean clone with an empty HOME and
-environment, and ended the same way. Both runs wrote libraries equal byte for byte to
-those in ``libs/`` and printed the same figure for every row of the specification. The
-CI total stays under the 60 minutes allowed on 2 cores, and under the 45 minutes to
-which the sample may grow.
+The CI total stays under the 60 minutes allowed on 2 cores, and under the 45 minutes to which the sample may grow. The previous part's
+2-core run at commit c722d35 took 1196 s, with 444 s for the sample's characterisation;
+this machine's speed drifts by up to 40% within a day, so the two totals say little of
+the cost of this part's method, which the transient counts of section 8.1 give.
 
 8.1 CI sample
 ~~~~~~~~~~~~~
@@ -1210,99 +1519,125 @@ the 2-core CI run, as the one-core seconds of its chunks.
      - Transients
      - One-core seconds
    * - inv_1 tt_025C_1v80
-     - 777
-     - 25.5
+     - 778
+     - 18.1
    * - inv_1 ss_125C_1v62
-     - 1,075
-     - 34.7
-   * - inv_1 ff_n40C_1v95
-     - 839
+     - 1,150
      - 28.6
+   * - inv_1 ff_n40C_1v95
+     - 840
+     - 20.1
    * - a22oi_1 tt_025C_1v80
-     - 3,690
-     - 335.7
+     - 5,478
+     - 284.0
    * - einvp_1 tt_025C_1v80
-     - 1,725
-     - 157.4
+     - 1,726
+     - 109.2
    * - mux2_1 tt_025C_1v80
-     - 1,448
-     - 185.4
+     - 1,454
+     - 122.2
    * - nand2_1 tt_025C_1v80
-     - 1,132
-     - 52.2
+     - 1,134
+     - 35.9
    * - nor2_1 tt_025C_1v80
-     - 1,178
-     - 53.5
+     - 1,704
+     - 43.4
    * - all eight
-     - 11,864
-     - 873.0
+     - 14,264
+     - 661.5
 
-Their wall time on 2 cores was 440.7 s. The sample may grow only while the CI total on
-2 cores stays under 45 minutes. fa_1 stays outside it. One cell-corner of fa_1,
-tt_025C_1v80, was measured on 2 cores (``taskset -c 6,7``) before the sample was
-chosen: it took 1171.5 s of wall time and 2270.8 s of one core for 3,747 transients,
-0.61 s a transient with the model load of each chunk, and its other two corners cost
-more (section 8.2), so fa_1 at three corners would take about an hour of the 2 cores on
-its own.
+Their wall time on 2 cores was 334.0 s. In the previous part's 2-core CI run the same
+eight took 11,864 transients, so the falls timed apart (a22oi_1's A1 and A2 and nor2_1's A)
+and the edge-history study add 20% to the sample.
+
+The sample may grow only while the CI total on 2 cores stays under 45 minutes, and fa_1
+stays outside it. In the whole-set run its three corners took 1810.5 s, 2504.0 s and
+1880.3 s of one core in 6,402, 8,714 and 7,302 transients, 6195 s in all, so fa_1 alone
+would add about 52 minutes of the 2 cores.
 
 8.2 Whole set on 2 cores
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``katrace`` with no arguments characterises every cell at every corner. Its run time on
-2 cores is a benchmark, not a CI step. A run at commit 0031e1a on a clean clone, held to
-2 cores with ``taskset -c 6,7`` while other runs used the remaining cores, took
-5353.9 s of wall time, 89 minutes, and 10,669.8 s of one core for 54,975 transients, so
-the wall time lies 0.4% above half of the single-core total. It wrote every cell but
-einvp_1 equal byte for byte to ``libs/``, and einvp_1 differs by the longer enable
-settle of commit 0a3b460. The table gives each cell's transients and one-core seconds
-over its three corners.
+2 cores is a benchmark, not a CI step. A run at commit 62251c8 on a clean clone, held to
+2 cores with ``taskset -c 6,7`` while other runs used the remaining cores, took 4538.6 s
+of wall time, 76 minutes, and 9043.9 s of one core for 72,721 transients, so the wall
+time lies 0.4% above half of the single-core total. It wrote the three libraries equal
+byte for byte to ``libs/``. The same benchmark at commit 0031e1a, before the falls timed
+apart and the longer settle, took 5353.9 s of wall time and 10,669.8 s of one core for
+54,975 transients. This machine's speed drifts by up to 40% within a day, so the two
+times compare the methods only roughly, while the counts of transients are exact. The
+table gives each cell's transients and one-core seconds over its three corners in both
+runs, and its share of the later run's single-core total.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Transients
-     - One-core seconds
-     - Share
+     - Transients at 0031e1a
+     - One-core seconds at 0031e1a
+     - Transients at 62251c8
+     - One-core seconds at 62251c8
+     - Share at 62251c8
    * - inv_1
      - 2,691
      - 65.8
+     - 2,768
+     - 57.3
      - 0.6%
    * - inv_4
      - 3,149
      - 180.6
-     - 1.7%
+     - 3,152
+     - 158.9
+     - 1.8%
    * - inv_8
      - 3,083
      - 337.3
-     - 3.2%
+     - 3,086
+     - 278.4
+     - 3.1%
    * - nand2_1
      - 4,304
      - 191.1
-     - 1.8%
+     - 4,310
+     - 156.7
+     - 1.7%
    * - nor2_1
      - 4,442
      - 188.5
-     - 1.8%
+     - 6,512
+     - 168.5
+     - 1.9%
    * - a22oi_1
      - 12,750
      - 1,103.9
-     - 10.3%
+     - 18,842
+     - 939.3
+     - 10.4%
    * - mux2_1
      - 5,171
      - 729.0
-     - 6.8%
+     - 5,189
+     - 394.6
+     - 4.4%
    * - fa_1
      - 12,998
      - 7,419.3
-     - 69.5%
+     - 22,418
+     - 6,535.3
+     - 72.3%
    * - einvp_1
      - 6,387
      - 454.5
-     - 4.3%
+     - 6,444
+     - 354.7
+     - 3.9%
 
-fa_1's transients cost 0.57 s each on average, 6.6 times a22oi_1's, and it takes 70% of
-the whole. Its three corners alone took 2,368 s, 3,088 s and 1,963 s of one core.
+fa_1 takes 72% of the whole, and its transients grew by 72%, since thirteen of its
+eighteen arcs and states (fourteen at ss_125C_1v62) time their fall apart. a22oi_1's grew
+by 48% and nor2_1's by 47% for the same reason, and the other cells' by 3% or less, from
+the edge-history study and a few points that refinement placed differently.
 
 In the previous part's 2-core run at d091259 the characterisation of the first six cells
 simulated 30,419 transients in 533 decks. Its wall time was 1215.7 s, and the chunks it
@@ -1316,8 +1651,9 @@ to 147 ms, counting the model load of each chunk. a22oi_1 took 49% of the single
 total, since each of its three side states is simulated on the whole base grid with its
 midpoints and cell centres.
 
-The planted faults took 295 s of the signoff step in this part's 2-core run, and 159 s
-in the previous part's, before the libraries held the new cells. The supply fault
+The planted faults took 184 s of the signoff step in the 2-core CI run of section 8,
+295 s in the run at commit c722d35 and 159 s before the libraries held mux2_1, fa_1 and
+einvp_1. The supply fault
 characterises inv_1 at ss_125C_1v62 alone and writes a library of that one cell, which
 signoff judges with its fails item on inv_1. It took 27 s on 8 cores, where the three
 inverters at the corner had taken 132 s in the first part.
@@ -1501,7 +1837,10 @@ it draws four points with a fixed seed, off the grid in both axes, one of them i
 slew interval and one in the last load interval, interpolates the table as OpenSTA does,
 and measures the same delay afresh from its own deck (``decks/disable_check.sp``), with a
 plain 1 Mohm resistor for the pull where the characteriser uses a controlled source, and
-with signoff's model header of the corner. The figure is the largest error as a share of
+with signoff's model header of the corner. Its transient turns the driver on against the
+pull and, one settle later, off, where the characteriser starts from the operating point
+(section 9.3), so its figure also holds any difference between the two starts. The figure
+is the largest error as a share of
 5% or 2 ps, whichever is larger, and a run whose driven level sags more than 2% or whose
 output never crosses the 10% level is an error. A switch-level three-state inverter gives
 its hand RC value within 0.5% in the check's tests, and tables 10% high fail
@@ -1516,8 +1855,8 @@ its hand RC value within 0.5% in the check's tests, and tables 10% high fail
      - ff_n40C_1v95
      - Bound
    * - disable delay, share of 5% or 2 ps
-     - 0.096
-     - 0.243
+     - 0.095
+     - 0.242
      - 0.138
      - 1
    * - largest sag of the driven level (share of the swing)

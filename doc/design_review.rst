@@ -95,8 +95,9 @@ the reviewers' own, from the runs that showed each case.
        into chunks of at most 64 transients that spread one cell over every core
        (``test_cell.py::test_chunks_just_past_the_size``), and the wall time on 2 cores
        against the single-core total is in section 8 of the datasheet. The whole set of
-       nine cells took 89 minutes on 2 cores, 70% of it for fa_1, so CI characterises
-       the sample of R14 and takes 20 minutes in all on 2 cores.
+       nine cells took 76 minutes on 2 cores at commit 62251c8, 72% of it for fa_1, so CI
+       characterises the sample of R14 and took 13.5 minutes in all on 2 cores at commit
+       b2ebb39.
    * - R7
      - Fault builds characterise whole corners again and signoff runs the benches a
        second time, 28 minutes or more.

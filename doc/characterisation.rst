@@ -301,8 +301,9 @@ settle must stay under 0.1 fJ. That figure is the error that the last tenth's cu
 would make as the standing current of the next window, the way einvp_1's enable once
 cost its disable energy 1.1 fJ (section 9.3), and it bounds the tail that the window
 leaves for a decay whose time constant is up to a third of the settle. A window that
-does not settle is an error that names the arc and state, the point, the deck and both
-currents, and no value is written. The timing and output energy windows, the fall
+does not settle is an error that names the arc and state (or the input of a hidden or
+capacitance run), the point where it has one, the input edge, the deck and both currents,
+and no value is written. The timing and output energy windows, the fall
 timed from the operating point, the hidden, enable and disable energy windows and the
 capacitance windows all carry the check. The transient of a disable delay carries none,
 because Z is meant to be still moving under the pull when it stops, and the delay ends

@@ -25,7 +25,7 @@ def test_every_patch_is_planted_and_every_planted_patch_exists():
 
 
 @pytest.mark.parametrize("path", PATCHES, ids=[path.stem for path in PATCHES])
-def test_patch_applies_to_the_checkout(path, tmp_path):
+def test_patch_applies_to_the_checkout(path):
     # signoff plants each patch in a copy with patch -p1, and one that no longer applies is an
     # error of its faults check, so the patch must follow every change of the code it touches.
     assert path.read_text().splitlines()[0].startswith("This is a deliberate test bug")

@@ -124,7 +124,7 @@ def test_event_whose_new_state_leaks_more_passes(kit, tmp_path):
     values = timing.tables(bench, run, found)
     assert values["settle"] < power.SETTLE_BOUND
     first = run.edges[0]
-    before = -(found["p0_qs1a"] - found["p0_qs1s"]) * power.METER / (first.start - first.settled)
+    before = -(found["p0_qs1a"] - found["p0_qs1s"]) * power.METER / (ngspice.before(first.start) - first.settled)
     _, after, _ = power.settle(SS.vdd, "p0_k1", first, found)
     assert after > 1.5 * before > 0
 

@@ -31,7 +31,8 @@ class Edge:
     """One input edge of a transient. The standing current is taken from settled to start, the
     last tenth of the settle before the edge, and the energy window opens as the ramp starts and
     closes at the end of the settle, where the output levels are read. Each of these times is a
-    breakpoint of the input sources, and so are the settle check's marks (power.settle_marks)."""
+    breakpoint of the input sources, and so are the starts of the settle check's two tenths
+    (power.settle_marks). Meters are read just before a breakpoint (ngspice.before)."""
     edge:    str
     settled: float
     start:   float
@@ -131,8 +132,8 @@ class Bench:
                     pairs.append((edge.settled, level))
                 level = other if level == initial else initial
                 pairs += [(edge.start, pairs[-1][1]), (edge.ramp, level)]
-                # Breakpoints at the settle check's marks put time points there. The last tenth of
-                # an edge that another follows ends at that one's settled.
+                # Breakpoints at the starts of the settle check's two tenths put time points there.
+                # Where another edge follows, the last tenth starts at its settled, already one.
                 marks = power.settle_marks(edge)
                 pairs += [(at, level) for at in marks[:1 if number < count - 1 else 2]]
             pairs.append((edges[-1].end, level))

@@ -377,12 +377,13 @@ corners at 100 kohm and at each corner at 200 kohm.
      - 0.0016
      - 0.0019
 
-The meter's printed digits resolve 1e-18 C below 10 pC, so the figure moves in steps of
-VDD x 10 x 1e-18 C, 0.016 to 0.0195 fJ, which is what the inverters show at 200 kohm. A
+The meter's printed digits resolve 1e-18 C or better while it holds less than 10 pC, so the
+figure moves in steps of up to VDD x 10 x 1e-18 C, 0.016 to 0.0195 fJ, which is what the
+inverters show at 200 kohm. A
 window whose reads could err by more than half the bound for their digits is an error in
 its own right (``test_settle.py::test_meter_too_coarse_to_resolve_the_figure_fails``). The
-largest settled figures, a22oi_1's, are the tail of a stack node that floats after the
-edge, 2.7 to 3.3 nA falling by about a seventh every tenth. The bound of 0.1 fJ lies near
+largest settled figures, a22oi_1's, are a slow tail of 2.7 to 3.3 nA falling by about a
+seventh every tenth, whose source was not traced. The bound of 0.1 fJ lies near
 three times the largest figure at 200 kohm, in the study and in the whole set below, and two
 steps of the digits above it, and 31 times below the smallest figure of the windows that
 100 kohm left unsettled.

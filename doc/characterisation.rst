@@ -2,14 +2,17 @@ katrace characterisation datasheet
 ==================================
 
 katrace characterises sky130_fd_sc_hd__inv_1, inv_4, inv_8, nand2_1, nor2_1, a22oi_1,
-mux2_1, fa_1 and einvp_1 on the sky130_fd_pr devices of the sky130A kit and writes one
+mux2_1, fa_1, einvp_1 and dfxtp_1 on the sky130_fd_pr devices of the sky130A kit and writes one
 Liberty library for each corner. Each cell's netlist has the devices of its twin in
 sky130_fd_sc_hd, connected as the twin's except in mux2_1 (section 9.1), with the twin's
 widths and lengths and with drain and source area and perimeter by the kit's schematic
 convention (ad = as = 0.29 W, pd = ps = 2 (W + 0.29), in um). The device models are the
 kit's continuous FET models of the corner's section in ``libs.tech/combined``, the same
 ones that signoff loads. The section's legacy discrete models (RF, vpp capacitors,
-SONOS, SRAM) are left out, since no cell uses them. A deck that only loads the tt models
+SONOS, SRAM) are left out, since no cell uses them, except the corner's special FET
+models (``sky130_fd_pr__special_nfet_01v8`` and ``special_pfet_01v8_hvt``), which the
+section reaches only through its corner file and which the four 0.36 um pass devices of
+dfxtp_1 need. A deck that only loads the tt models
 took 7.5 s with the whole section and 0.3 s without them, timed once on this machine,
 and ``tests/test_cell.py`` finds the same inv_1 delay to the last digit with both.
 
@@ -1636,6 +1639,15 @@ runs, and its share of the later run's single-core total.
      - 354.7
      - 3.9%
 
+The table and the paragraphs of this section before the flop's below hold the nine
+cells of the previous part. dfxtp_1 was characterised on 8 cores in the runs of section
+10.6, whose one-core totals give the flop's share. The whole set of ten cells has not been
+run as a 2-core benchmark, because from the one-core totals it would hold the 2 cores for
+about @@BENCH@@. The estimate takes half of the one-core total, as the runs above found
+within 1%, and it is an estimate, not a run. The flop's cost lies almost wholly in its
+constraint bisections, which the pool spreads over every core as it does the other cells'
+chunks.
+
 fa_1 takes 72% of the whole, and its transients grew by 72%, since thirteen of its
 eighteen arcs and states (fourteen at ss_125C_1v62) time their fall apart. a22oi_1's grew
 by 48% and nor2_1's by 47% for the same reason, and the other cells' by 3% or less, from
@@ -1870,3 +1882,194 @@ its hand RC value within 0.5% in the check's tests, and tables 10% high fail
 The worst point at every corner is the 0 to Z delay (cell_rise) at the lightest loads,
 0.783 ns in the table against 0.786 ns at tt_025C_1v80 and 0.963 ns against 0.952 ns at
 ss_125C_1v62 (slew 3.06 ns, 2.7 fF).
+
+10. Flop
+--------
+
+dfxtp_1 is a positive-edge D flop of 24 devices, connected as the twin's: a clock
+inverter and buffer, a data inverter, a master latch (a pass gate open while CLK is low,
+an inverter and a clocked feedback), a slave latch of the same form open while CLK is
+high, and the output inverter. Four of its pass devices are special_nfet_01v8 of
+0.36 um, which keep the twin's model name. In Liberty the cell has
+``ff ("IQ", "IQ_N") { next_state : "D"; clocked_on : "CLK"; }``, Q has
+``function : "IQ"`` and CLK has ``clock : true``. Its pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Tables
+   * - CLK
+     - input, clock
+     - capacitance, hidden power of the clock's events that leave Q still
+   * - D
+     - input
+     - capacitance, setup_rising and hold_rising related to CLK, hidden power in each
+       clock phase
+   * - Q
+     - output
+     - rising_edge arc from CLK (non_unate), output power related to CLK
+
+10.1 Stored value and CLK to Q
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With CLK low the master follows D and the slave holds the stored value. The design
+review had found that the operating point gives Q equal to the inverse of D, which holds
+at tt_025C_1v80 only: at ss_125C_1v62 the operating point gave Q low for either D, and
+at ff_n40C_1v95 it gave Q high for either D, because the idle slave latch settles in
+whichever state Newton's method reaches first. Every flop transient therefore starts from
+an operating point with the stored value preset. A 1 mS conductance, set by a control
+source, holds the slave node s1 at the wanted rail for the operating point and is taken
+out between 20 and 25 ps, 75 ps before the first edge. Since the latch holds the same
+level, the release moves nothing, and the charge balance and settle check of every
+window confirm it. The standing current of a first edge is read from 40 ps on.
+
+CLK to Q is timed on the clock's rise storing D, with Q starting at the other level:
+D = 1 gives cell_rise and rise_transition, and D = 0 gives cell_fall and
+fall_transition, both measured at every point of the timing index, which is refined as
+the other cells' are. The same transients give Q's rise_power and fall_power related to
+CLK. The leading-event study of section 5.2 found that a capture following an unmeasured
+capture of the same kind moves the energy by 0.29 fJ (rise) and 0.23 fJ (fall) at
+tt_025C_1v80, more than 0.5%, so every capture is measured after one, and its delay and
+slew are read at its first clock edge, which starts from the preset operating point.
+Neither edge follows another, so no edge-history study is needed.
+
+10.2 Setup and hold
+~~~~~~~~~~~~~~~~~~~
+
+Setup and hold are found by bisection on the offset between the data's and the clock's
+50% crossings, positive for data before the clock in setup and for data after the clock
+in hold. A setup probe starts with D at its old level and Q preset to it, moves D to the
+new level at the offset, and raises the clock. A hold probe starts with D at the level
+to be stored and Q preset to the other, raises the clock and moves D away at the offset.
+Each probe is one short transient, which ends a fixed window after the clock's 50%
+crossing, and is judged as follows.
+
+* Q stored if it lies within 10% of the swing of its new rail as the window closes. A
+  probe whose Q never crosses is not stored, never an error.
+* A stored probe passes if its CLK to Q delay, to Q's last crossing of 50%, is at most
+  10% longer than the reference.
+* The reference is the first probe of the search, with the data edge at the bracket's
+  far end, which must store (its window is 5 ns). The second probe, at the near end,
+  must fail. A bracket whose ends do not differ is an error.
+* Later probes close at three times the reference delay after the clock's crossing.
+
+The limit is the offset at which either criterion first fails, since a probe passes only
+where both hold. The bracket reaches half of each ramp and 1.5 ns beyond, on either side
+of the clock's crossing, and is halved 16 times, so each point costs 18 probes and its
+resolution is 0.05 ps at the fastest slews and 0.15 ps at the slowest of tt. The value
+written is the passing end of the last bracket. The probes carry the lightest load of the
+timing index (0.5 fF).
+
+Each table starts on the twin's constraint index (three points an axis, 0.01, 0.5 and
+1.5 ns at tt and ff, 0.01, 2.5 and 5 ns at ss, from the ss_100C_1v60 header) and is
+refined on its own bisected values to 2% or 0.8 ps, at axis midpoints and cell centres,
+with up to six rounds. index_1 is the clock's slew and index_2 the data's, as the kit's
+template has them. The tables below come from the run of section 10.6.
+
+@@CONSTRAINTS@@
+
+The setup of a rising D at ff_n40C_1v95 missed its bound by 0.86 ps against the 0.8 ps
+floor after four rounds, in the interval of clock slews next to 0.01 ns, where each round
+only halves the interval, so constraint tables are allowed six rounds.
+
+A second simulation holds the method at one point
+(``test_flop.py::test_plain_deck_stores_at_the_written_setup_and_is_disturbed_30_percent_short``).
+A hand-written deck, which loads the kit's whole model section and sets its start state
+by a first clock pulse instead of the preset, stores a rising D at the written setup of
+the tt table at clock and data slews of 0.5 ns, and with the data edge 30% later Q is
+disturbed. signoff's runs agree at one point of each table (section 10.5).
+
+10.3 Power of the flop's events
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every event of the flop is written under one group, as the table gives. Each hidden group
+holds one state of D and Q, or of CLK and Q, so that a table never takes values from
+another state's runs, and each is measured after one unmeasured event of the same kind in
+the same state, from a stored value preset as in section 10.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Written under
+     - Sequence of the transient (measured edges last)
+   * - CLK rises with D different from Q
+     - Q, related_pin CLK, rise_power or fall_power
+     - CLK rise (timed), fall, D toggles, CLK rise, fall, D toggles back, CLK rise
+   * - CLK rises with D equal to Q
+     - CLK, ``when`` D&Q or !D&!Q, rise_power
+     - CLK rise, fall, rise, fall
+   * - CLK falls with D equal to Q
+     - CLK, ``when`` D&Q or !D&!Q, fall_power
+     - as above
+   * - CLK falls with D different from Q (the master flips)
+     - CLK, ``when`` D&!Q or !D&Q, fall_power, its rise_power zero
+     - CLK rise, D toggles, CLK fall, D back, CLK rise, D toggles, CLK fall
+   * - D toggles while CLK is low
+     - D, ``when`` !CLK&Q or !CLK&!Q
+     - D rise, fall, rise, fall
+   * - D toggles while CLK is high
+     - D, ``when`` CLK&Q or CLK&!Q
+     - CLK rise, then D toggles four times
+
+The clock's rise with D different from Q switches Q, so its energy is Q's, and the
+rise_power of the groups ``when`` D different from Q is written as zeros. Edges that are
+not measured ramp at the measured edge's slew. The table gives each event's energy at a
+slew of 0.1225 ns (the middle of the index) and Q's at the lightest load.
+
+@@EVENTS@@
+
+At tt_025C_1v80 the master's flip on a falling clock costs 21.2 fJ (D high, Q low) and
+22.6 fJ (D low, Q high), against 21.7 fJ in the design review's run, so about a third of
+the flop's energy in a cycle in which D changes while the clock is high would be lost
+without its group. One clock cycle in a pipeline in which D changes while CLK is low and
+Q follows at the next rise costs, at tt_025C_1v80 and 0.1225 ns, the D toggle with CLK
+low, Q's event and the clock's fall with D equal to Q:
+
+@@CYCLE@@
+
+10.4 Capacitance and leakage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CLK's capacitance is measured on both edges of a transient in which the first rise
+switches Q and the second does not, for either D, and D's with the clock low and high,
+Q at either level. The larger of the measured states and edges is written. Leakage is
+written for each of the eight states of CLK, D and Q. An operating point steered by a
+nodeset does not hold the latch where ngspice falls back on gmin stepping, which it did
+in every state at ff_n40C_1v95, and a preset left on adds its own current, about 1% of
+the leakage at tt. Each state is therefore a copy of the flop on its own supplies,
+preset for the operating point and released, and its supply power is read after a quiet
+transient at gmin 1e-15, at 150 ns and 199 ns, which must agree within 0.1%. At
+tt_025C_1v80 the read matched an operating point steered by a nodeset, which holds there,
+within 0.03% in every state, and the copy's Q must lie at its stored level.
+
+@@CAPLEAK@@
+
+10.5 Own checks of the flop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The power check (section 5.4) covers the flop's groups with its own runs: Q's tables at
+four unseen points each, with a leading capture, and each hidden group at three unseen
+slews and one grid slew, with the check's longer settle. It also counts, for the clock
+and for D, the groups that the flop's events need and that the pin lacks, and the groups
+that match no event, and it adds to the count of hidden ``when`` strings that admit a
+switching state every clock group with a non-zero rise_power whose ``when`` admits D
+different from Q. The constraint check (``python -m katrace.check.constraint``) draws four
+pairs of clock and data slews for each of the four constraint tables with a fixed seed,
+off the grid in both axes, one in the last clock interval and one in the last data
+interval, and bisects each afresh with signoff's model header. The sequence check is
+described in section 10.7. The table gives the figures of the CI run of section 8.
+
+@@CHECKS@@
+
+signoff's own runs at one point of each constraint table store the value at the written
+setup and hold and are disturbed 30% short of it.
+
+@@SIGNOFF@@
+
+10.6 Runs and cost
+~~~~~~~~~~~~~~~~~~
+
+@@COST@@

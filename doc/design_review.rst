@@ -64,7 +64,13 @@ the reviewers' own, from the runs that showed each case.
        disable arcs of einvp_1 are measured against a 1 Mohm pull, to where Z leaves its
        rail by 10% of the swing, and a pull that stops Z short of that is an error
        (``test_tristate.py::test_disable_swing_just_short_and_just_past``). The
-       bisection comes with dfxtp_1 and is not built yet.
+       flop's setup and hold probes are judged by Q's level as a fixed window closes,
+       and a probe whose Q never crosses is not stored
+       (``test_flop.py::test_probe_where_q_never_crosses_is_not_stored``,
+       ``test_probe_just_short_of_the_storing_level_is_not_stored``), while a bracket
+       whose ends do not differ is an error
+       (``test_bracket_without_a_change_of_outcome_fails``). The runs of datasheet
+       section 10.6 bisected every constraint point of dfxtp_1 at three corners.
    * - R4
      - ABC cannot map onto INV, AOI22, MUX2, FA, EINV and DFF and stops with "ABC
        failed with status B".
@@ -81,7 +87,12 @@ the reviewers' own, from the runs that showed each case.
        dfxtp_1 at tt) and lands in no internal_power group.
      - high
      - Four clock and data groups of the flop.
-     - Not built yet (dfxtp_1).
+     - dfxtp_1 writes the clock's fall with D different from Q under CLK with ``when``
+       D&!Q and !D&Q (21.2 and 22.6 fJ at tt, datasheet section 10.3). The sequence
+       check drives one flop through clock cycles in which D changes while CLK is low,
+       high and not at all and sets its supply energy against the replay of the Liberty
+       events, per event kind (datasheet section 10.7), and the power check counts the
+       clock's and D's missing groups (``test_flop.py::test_clock_groups_under_the_data_pin_are_counted_on_the_clock``).
    * - R6
      - Characterisation costs more than the budget, 33,500 transients before
        refinement at 0.25 s for a full adder.
@@ -291,8 +302,11 @@ that are not built yet, and the table says which part each waits for.
      - high
      - The model loader also includes the corner's special FET models, and the builder
        keeps the twin's model name.
-     - Waits for the flop (dfxtp_1), with an operating point of every template at every
-       corner.
+     - ``test_netlist.py::test_operating_point_of_every_template_at_every_corner`` runs
+       an operating point of all ten templates at each corner with the loader's models,
+       and ``test_special_models_come_from_the_corner_file`` finds the special models
+       in the corner file. The template keeps sky130_fd_pr__special_nfet_01v8, which the
+       builder checks against the twin's model name.
    * - R19
      - The planted gamma fault lands in the fit's invalid branch. For a single RC of
        10 ps, m1 and m2 exchanged give a mean of -100 ps, a variance of -10,020 ps^2 and
@@ -321,7 +335,13 @@ that are not built yet, and the table says which part each waits for.
      - Constraint tables refined on their own bisected values, their cost counted as
        points times probes, and the flop's constraints read back in CI where they would
        take it past 45 minutes.
-     - Waits for the flop (dfxtp_1).
+     - The runs of datasheet section 10.6 refined the four constraint tables at each
+       corner to 2% or 0.8 ps, with up to six rounds, and wrote their cost as points
+       times probes (1,080 points and 19,440 probes at tt, 3,362 s of one core for the
+       whole cell-corner). CI characterises the flop's CLK to Q and power at tt and
+       reads its constraints back (``.ci/sample``), and the constraint check bisects
+       afresh at unseen slews at every corner. The 2-core benchmark of the whole set
+       was not run (datasheet section 8.2).
    * - R22
      - A settle check that sets the current at a window's end against the standing
        current before the event compares two states. a22oi_1 at ss, A1 rising with A2

@@ -40,8 +40,18 @@ def main(argv=None):
     return 0
 
 
+# Parts of a sampled cell-corner that may be read back from the committed library instead
+READ_BACK = {"constraints": "read-back-constraints"}
+
+
 def sample(path, cells):
-    """The (cell, corner) pairs of a sample file, a line each of CELL CORNER, in file order."""
+    """The (cell, corner) pairs of a sample file, a line each of CELL CORNER, in file order. A
+    flop's line may end in read-back-constraints, which sample_parts gives."""
+    return [pair for pair, _ in sample_parts(path, cells)]
+
+
+def sample_parts(path, cells):
+    """((cell, corner), parts read back) of each line of a sample file."""
     path = Path(path)
     if not path.is_file():
         raise KatraceError(f"no sample file {path}")
@@ -51,6 +61,10 @@ def sample(path, cells):
         if not words:
             continue
         where = f"{path}:{number}"
+        parts = set()
+        if len(words) == 3 and words[2] == READ_BACK["constraints"]:
+            parts.add("constraints")
+            words = words[:2]
         if len(words) != 2:
             raise KatraceError(f"{where}: {line.strip()!r} is not CELL CORNER")
         name, corner_name = words
@@ -60,9 +74,11 @@ def sample(path, cells):
             corners.corner(corner_name)
         except KatraceError as error:
             raise KatraceError(f"{where}: {error}") from None
-        if (name, corner_name) in found:
+        if (name, corner_name) in [pair for pair, _ in found]:
             raise KatraceError(f"{where}: {name} at {corner_name} is listed twice")
-        found.append((name, corner_name))
+        if parts and not cells[name].ff:
+            raise KatraceError(f"{where}: {name} is no flop, so it has no constraints to read back")
+        found.append(((name, corner_name), parts))
     if not found:
         raise KatraceError(f"{path} lists no cell-corner")
     return found
@@ -84,7 +100,8 @@ def run(options):
         if name not in cells:
             raise KatraceError(f"unknown cell {name}; the cells are {', '.join(cells)}")
     chosen_corners = [corners.corner(name) for name in (options.corners or list(corners.CORNERS))]
-    listed = sample(options.sample, cells) if options.sample else None
+    parts = dict(sample_parts(options.sample, cells)) if options.sample else None
+    listed = list(parts) if parts is not None else None
     workers = ngspice.cores(options.jobs)
 
     # kit facts and netlists
@@ -103,9 +120,15 @@ def run(options):
             continue
         width, height = kit.size(name)
         for corner in measured:
-            jobs.append({"cell": name, "corner": corner.name, "facts": facts[corner.name], "netlist": str(path),
-                         "models": models[corner.name], "ports": list(kit.twin(name)["ports"]),
-                         "area": round(width * height, 6), "build": str(build)})
+            job = {"cell": name, "corner": corner.name, "facts": facts[corner.name], "netlist": str(path),
+                   "models": models[corner.name], "ports": list(kit.twin(name)["ports"]),
+                   "area": round(width * height, 6), "build": str(build)}
+            if parts and "constraints" in parts.get((name, corner.name), set()):
+                library = Path(options.libs or "libs") / f"katrace__{corner.name}.lib"
+                data = readback.stored(library, cells)[name]
+                job["constraints"] = data["pins"][cells[name].ff["next_state"]]["constraints"]
+                print(f"katrace: {name} at {corner.name} takes its constraints from {library}", flush=True)
+            jobs.append(job)
 
     # read-back of the cell-corners outside the sample
     sources, read_back = [], 0

@@ -20,7 +20,7 @@ THRESHOLDS = tuple(f"{kind}_pct_{edge}" for kind in ("input_threshold", "output_
 NEEDED = UNITS + THRESHOLDS + ("slew_derate_from_library",)
 
 # Raised whenever read_header stores more, so that older caches are read again
-FACTS_VERSION = 2
+FACTS_VERSION = 3
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -89,6 +89,25 @@ class Kit:
                 lines.append(f'.include "{folder / words[1].strip(chr(34) + chr(39))}"')
         if not any("models_fet" in line for line in lines):
             raise KatraceError(f"section {process} of the kit's combined models loads no FET models")
+        return lines + self.special_models(process)
+
+    def special_models(self, process):
+        """The lines that load the corner's special FET models (special_nfet_01v8 of the flop's
+        pass gates), which the section reaches only through its legacy corner file."""
+        corner = self.path / "libs.tech" / "combined" / "corners" / f"{process}.spice"
+        if not corner.is_file():
+            raise KatraceError(f"the kit's combined models have no corner file {corner.name}")
+        lines = []
+        for line in corner.read_text().splitlines():
+            words = line.split()
+            if len(words) == 2 and words[0].lower() == ".include":
+                path = (corner.parent / words[1].strip("\"'")).resolve()
+                if path.name.startswith("sky130_fd_pr__special_"):
+                    if not path.is_file():
+                        raise KatraceError(f"{corner.name} includes {path}, which is missing")
+                    lines.append(f'.include "{path}"')
+        if not any("special_nfet_01v8__" in line for line in lines):
+            raise KatraceError(f"corner file {corner.name} of the kit loads no special_nfet_01v8 models")
         return lines
 
     # Liberty header and twin indexes
@@ -171,7 +190,7 @@ def read_header(text, cells):
         if value is None:
             raise KatraceError(f"the kit's Liberty header lacks {key}")
         facts[key] = unquote(value) if key.endswith("_unit") else float(value)
-    facts["index"], facts["power"] = {}, {}
+    facts["index"], facts["power"], facts["constraint"] = {}, {}, {}
     for group in library.get_groups("cell"):
         name = unquote(group.args[0])
         for pin in group.get_groups("pin"):
@@ -180,6 +199,12 @@ def read_header(text, cells):
                     facts["index"].setdefault(name, {
                         "slew": [float(v) for v in table.get_array("index_1")[0]],
                         "load": [float(v) for v in table.get_array("index_2")[0]]})
+                # The kit's constraint template reads related_pin_transition, then constrained_pin_transition.
+                if unquote(timing.get("timing_type") or "") in ("setup_rising", "hold_rising"):
+                    for table in timing.get_groups("rise_constraint") + timing.get_groups("fall_constraint"):
+                        facts["constraint"].setdefault(name, {
+                            "related": [float(v) for v in table.get_array("index_1")[0]],
+                            "constrained": [float(v) for v in table.get_array("index_2")[0]]})
         if name not in facts["index"]:
             raise KatraceError(f"twin {name} has no delay table to take its index from")
         facts["power"][name] = power_groups(group)

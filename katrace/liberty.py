@@ -11,9 +11,10 @@ from katrace import KatraceError
 from katrace.kit import THRESHOLDS, power_groups, unquote
 from katrace.netlist import PG_TYPES
 
-TEMPLATE = "katrace_delay"
-POWER    = "katrace_power"
-INPUT    = "katrace_power_input"
+TEMPLATE   = "katrace_delay"
+POWER      = "katrace_power"
+INPUT      = "katrace_power_input"
+CONSTRAINT = "katrace_constraint"
 TIME     = {"1ns": 1.0, "1ps": 1e3}
 CAP      = {"pf": 1.0, "ff": 1e3}
 LEAKAGE  = {"1nw": 1.0, "1pw": 1e3, "1uw": 1e-3}
@@ -22,7 +23,12 @@ LEAKAGE  = {"1nw": 1.0, "1pw": 1e3, "1uw": 1e-3}
 # written as a scalar zero, which OpenSTA asks for.
 TIMING_TABLES = {"combinational":       ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
                  "three_state_enable":  ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
-                 "three_state_disable": ("cell_rise", "cell_fall")}
+                 "three_state_disable": ("cell_rise", "cell_fall"),
+                 "rising_edge":         ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+
+# Constraint groups of a flop's data pin, each over the related clock's and the data's slews
+CONSTRAINT_TYPES  = ("setup_rising", "hold_rising")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 # Energy is written in the unit of time x voltage x current, and stored in pJ.
 SECONDS = {"1ns": 1e-9, "1ps": 1e-12}
@@ -77,6 +83,19 @@ def table(kind, data, time, cap, indent, templates, scale=None, prefix=TEMPLATE)
     return lines
 
 
+def constraint_table(kind, data, time, indent, templates):
+    """A 2-D table over the related clock's slew and the constrained pin's slew."""
+    pad = " " * indent
+    clocks = row(time * value for value in data["index_1"])
+    slews = row(time * value for value in data["index_2"])
+    values = [row(time * value for value in line) for line in data["values"]]
+    return [f'{pad}{kind} ("{shaped(templates, CONSTRAINT, clocks.split(", "), slews.split(", "))}") {{',
+            f'{pad}    index_1 ("{clocks}");',
+            f'{pad}    index_2 ("{slews}");',
+            f'{pad}    values ("{values[0]}"' + "".join(f', \\\n{pad}            "{line}"' for line in values[1:]) + ");",
+            f"{pad}}}"]
+
+
 def slew_table(kind, data, time, indent, templates, scale):
     """A 1-D table over the input's slew."""
     pad = " " * indent
@@ -91,7 +110,8 @@ def template_text(templates):
     """lu_table_template and power_lut_template groups, each with the index of its first table."""
     variables = {TEMPLATE: ("lu_table_template", ("input_net_transition", "total_output_net_capacitance")),
                  POWER: ("power_lut_template", ("input_transition_time", "total_output_net_capacitance")),
-                 INPUT: ("power_lut_template", ("input_transition_time",))}
+                 INPUT: ("power_lut_template", ("input_transition_time",)),
+                 CONSTRAINT: ("lu_table_template", ("related_pin_transition", "constrained_pin_transition"))}
     lines = []
     for name, (prefix, indexes) in sorted(templates.items()):
         group, names = variables[prefix]
@@ -112,10 +132,17 @@ def cell_text(data, facts, templates):
                   f'            value : {number(leak * state["value"])};', "        }"]
     for name, kind in sorted(PG_TYPES.items()):
         lines += [f'        pg_pin ("{name}") {{', f"            pg_type : {kind};", f"            voltage_name : {name};", "        }"]
+    if data.get("ff"):
+        ff = data["ff"]
+        lines += [f'        ff ("{ff["state"][0]}", "{ff["state"][1]}") {{',
+                  f'            next_state : "{ff["next_state"]}";',
+                  f'            clocked_on : "{ff["clocked_on"]}";', "        }"]
     for name, pin in data["pins"].items():
         lines += [f'        pin ("{name}") {{', f'            direction : {pin["direction"]};',
                   '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
         if pin["direction"] == "input":
+            if pin.get("clock"):
+                lines.append("            clock : true;")
             lines += [f'            capacitance : {number(cap * pin["capacitance"])};',
                       f'            rise_capacitance : {number(cap * pin["rise_capacitance"])};',
                       f'            fall_capacitance : {number(cap * pin["fall_capacitance"])};',
@@ -125,10 +152,20 @@ def cell_text(data, facts, templates):
                 for kind in ("rise_power", "fall_power"):
                     lines += slew_table(kind, group["tables"][kind], time, 16, templates, energy)
                 lines.append("            }")
+            for group in pin.get("constraints", []):
+                if group["type"] not in CONSTRAINT_TYPES:
+                    raise KatraceError(f"{data['cell']}: {name} has a {group['type']} group, not one katrace writes")
+                lines += ["            timing () {", f'                related_pin : "{group["related"]}";',
+                          f"                timing_type : {group['type']};"]
+                for kind in CONSTRAINT_TABLES:
+                    if kind not in group["tables"]:
+                        raise KatraceError(f"{data['cell']}: the {group['type']} group of {name} has no {kind}")
+                    lines += constraint_table(kind, group["tables"][kind], time, 16, templates)
+                lines.append("            }")
         else:
             lines.append(f'            function : "{pin["function"]}";')
             three_state = [arc for arc in data["arcs"]
-                           if arc["output"] == name and arc.get("type", "combinational") != "combinational"]
+                           if arc["output"] == name and arc.get("type", "combinational").startswith("three_state")]
             if three_state and not pin.get("three_state"):
                 raise KatraceError(f"{data['cell']}: {name} has three-state arcs but no three_state function")
             if pin.get("three_state"):

@@ -23,6 +23,13 @@ class Cell:
     outputs:  dict
     template: Path
     three_state: dict = field(default_factory=dict)
+    ff:          dict = field(default_factory=dict)
+    stored:      dict = field(default_factory=dict)
+
+    @property
+    def clock(self):
+        """The clock pin of a flop, None for a combinational cell."""
+        return self.ff.get("clocked_on")
 
 
 def cell_set(path=None):
@@ -41,9 +48,37 @@ def cell_set(path=None):
                 raise KatraceError(f"{path}: {name} has a three_state entry for {pin}, which is no output")
             if not str(enable).strip():
                 raise KatraceError(f"{path}: {name} marks {pin} three-state without its enable function")
+        ff = flop(path, name, entry)
+        stored = dict(entry.get("stored", {}))
+        if ff and sorted(stored) != ["high", "low"]:
+            raise KatraceError(f"{path}: flop {name} needs stored = {{ low = NODE, high = NODE }}, the nodes "
+                               f"that hold its state")
         found[name] = Cell(name, entry["topology"], tuple(entry["inputs"]), dict(entry["outputs"]),
-                           Path(path).parent / f"{name}.spice", three_state)
+                           Path(path).parent / f"{name}.spice", three_state, ff, stored)
     return found
+
+
+def flop(path, name, entry):
+    """The ff group of a flop entry, checked against the cell's pins: the state pair, the input that
+    next_state reads and the clock input. Each output's function must be one of the state pair."""
+    ff = dict(entry.get("ff", {}))
+    if not ff:
+        return ff
+    for key in ("state", "next_state", "clocked_on"):
+        if key not in ff:
+            raise KatraceError(f"{path}: the ff group of {name} lacks {key}")
+    state = ff["state"]
+    if not isinstance(state, list) or len(state) != 2 or not all(isinstance(part, str) and part for part in state):
+        raise KatraceError(f"{path}: the ff group of {name} names {state!r}, not a pair of state variables")
+    for key in ("next_state", "clocked_on"):
+        if ff[key] not in entry["inputs"]:
+            raise KatraceError(f"{path}: the ff group of {name} has {key} {ff[key]}, which is no input of the cell")
+    if ff["next_state"] == ff["clocked_on"]:
+        raise KatraceError(f"{path}: the ff group of {name} clocks on its own data pin {ff['clocked_on']}")
+    for pin, function in entry["outputs"].items():
+        if function.strip() not in state:
+            raise KatraceError(f"{path}: {name} output {pin} has function {function}, not one of {', '.join(state)}")
+    return ff
 
 
 def geometry(width):

@@ -75,14 +75,15 @@ def run(text, folder, stem):
     return done.stdout
 
 
-def measure(text, names, folder, stem):
+def measure(text, names, folder, stem, optional=()):
     """Run a deck and return its named results."""
     log = run(text, folder, stem)
-    return values(log, names, Path(folder) / f"{stem}.sp", Path(folder) / f"{stem}.log")
+    return values(log, names, Path(folder) / f"{stem}.sp", Path(folder) / f"{stem}.log", optional)
 
 
-def values(text, names, deck_path="deck", log="log"):
-    """The named results of a log. A failed or missing one is an error."""
+def values(text, names, deck_path="deck", log="log", optional=()):
+    """The named results of a log. A failed or missing one is an error, except a failed one among
+    optional, which is left out: a measure that the method expects may find no crossing."""
     failed = {a or b for a, b in FAILED.findall(text)}
     found = {}
     for line in text.splitlines():
@@ -93,7 +94,9 @@ def values(text, names, deck_path="deck", log="log"):
                 failed.add(match[1])
             found[match[1]] = float(match[2])
     for name in names:
-        if name in failed or name not in found:
+        if name in optional and name in failed:
+            found.pop(name, None)
+        elif name in failed or name not in found:
             raise KatraceError(f"measure {name} failed in {deck_path}, see {log}")
     return found
 

@@ -96,8 +96,31 @@ def operating_point(library, path):
 # ------------------------------------------------------------------------------
 # cells
 # ------------------------------------------------------------------------------
+def variables(cell):
+    """The names that a when of the cell may read: its inputs, and a flop's outputs too."""
+    return (*cell.inputs, *cell.outputs) if cell.ff else tuple(cell.inputs)
+
+
+def flop_group(group, cell, where):
+    """The ff group of a flop, which must agree with cells.toml's."""
+    found = group.get_groups("ff")
+    if not cell.ff:
+        if found:
+            raise KatraceError(f"{where}: an ff group, where cells.toml gives a combinational cell")
+        return None
+    if len(found) != 1:
+        raise KatraceError(f"{where}: {'no' if not found else len(found)} ff groups, where cells.toml gives one")
+    at = f"{where}, ff"
+    state = [unquote(arg) for arg in found[0].args]
+    ff = {"state": state, "next_state": text(found[0], "next_state", at), "clocked_on": text(found[0], "clocked_on", at)}
+    if ff != {key: cell.ff[key] for key in ("state", "next_state", "clocked_on")}:
+        raise KatraceError(f"{at}: {ff} differs from cells.toml's {cell.ff}")
+    return ff
+
+
 def cell_tables(group, cell, scale, where):
     pins, arcs, groups = {}, [], []
+    ff = flop_group(group, cell, where)
     for pin in group.get_groups("pin"):
         name = unquote(pin.args[0]) if pin.args else ""
         at = f"{where}, pin {name}"
@@ -121,24 +144,48 @@ def cell_tables(group, cell, scale, where):
     # output power onto its arcs
     for key in sorted({(power["output"], power["related"]) for power in groups}):
         same = [power for power in groups if (power["output"], power["related"]) == key]
-        apart([power["when"] for power in same], cell.inputs,
+        apart([power["when"] for power in same], variables(cell),
               f"{where}, pin {key[0]}: power groups related to {key[1]}")
     for power in groups:
-        owner(power, arcs, cell.inputs, where)["power"].append({"when": power["when"], "tables": power["tables"]})
+        owner(power, arcs, variables(cell), where)["power"].append({"when": power["when"], "tables": power["tables"]})
+    if ff:
+        clock = pins[ff["clocked_on"]]
+        if not clock.get("clock"):
+            raise KatraceError(f"{where}, pin {ff['clocked_on']}: the flop's clock lacks clock : true")
 
     leakage = []
     for state in group.get_groups("leakage_power"):
         at = f"{where}, leakage_power"
         leakage.append({"when": text(state, "when", at), "value": figure(state, "value", at, scale["leak"])})
-    return {"area": figure(group, "area", where), "pins": pins, "leakage": leakage,
-            "cell_leakage_power": figure(group, "cell_leakage_power", where, scale["leak"]), "arcs": arcs}
+    found = {"area": figure(group, "area", where), "pins": pins, "leakage": leakage,
+             "cell_leakage_power": figure(group, "cell_leakage_power", where, scale["leak"]), "arcs": arcs}
+    if ff:
+        found["ff"] = ff
+    return found
 
 
 def input_pin(group, cell, scale, where):
     found = {"direction": "input"}
+    name = unquote(group.args[0])
+    clock = text(group, "clock", where, needed=False)
+    if clock not in (None, "true", "false"):
+        raise KatraceError(f"{where}: clock {clock} is neither true nor false")
+    if clock == "true":
+        if name != cell.clock:
+            raise KatraceError(f"{where}: clock : true on a pin that cells.toml does not clock the cell on")
+        found["clock"] = True
     for key in LOADS:
         found[key] = figure(group, key, where, scale["cap"])
     found["max_transition"] = figure(group, "max_transition", where, scale["time"])
+    constraints = [constraint_group(timing, cell, scale, where) for timing in group.get_groups("timing")]
+    if cell.ff and name == cell.ff["next_state"]:
+        kinds = sorted(entry["type"] for entry in constraints)
+        if kinds != sorted(liberty.CONSTRAINT_TYPES):
+            raise KatraceError(f"{where}: constraint groups {', '.join(kinds) or 'none'}, where the flop's data pin "
+                               f"needs {', '.join(liberty.CONSTRAINT_TYPES)}")
+        found["constraints"] = constraints
+    elif constraints:
+        raise KatraceError(f"{where}: timing groups on an input that is no flop's data pin")
     found["power"] = []
     for power in group.get_groups("internal_power"):
         when = text(power, "when", where, needed=False)
@@ -146,14 +193,38 @@ def input_pin(group, cell, scale, where):
             raise KatraceError(f"{where}: a hidden internal_power group has no when, which katrace always writes")
         at = f"{where}, power when {when}"
         found["power"].append({"when": when, "tables": {kind: slew_table(power, kind, scale, at) for kind in POWER}})
-    apart([power["when"] for power in found["power"]], cell.inputs, f"{where}: hidden power groups")
+    apart([power["when"] for power in found["power"]], variables(cell), f"{where}: hidden power groups")
     return found
+
+
+def constraint_group(group, cell, scale, where):
+    related = related_pin(group, cell, where)
+    at = f"{where}, timing of {related}"
+    kind = text(group, "timing_type", at)
+    if kind not in liberty.CONSTRAINT_TYPES:
+        raise KatraceError(f"{at}: timing_type {kind} on an input is not one katrace writes")
+    if related != cell.clock:
+        raise KatraceError(f"{at}: a {kind} group related to {related}, not to the clock {cell.clock}")
+    for table in group.groups:
+        if table.group_name not in liberty.CONSTRAINT_TABLES:
+            raise KatraceError(f"{at}: a {kind} group holds {table.group_name}")
+    tables = {}
+    for name in liberty.CONSTRAINT_TABLES:
+        table = delay_table(group, name, scale, scale["time"], f"{at} {kind}")
+        tables[name] = {"index_1": table["index_1"], "index_2": [value * scale["cap"] / scale["time"]
+                                                                  for value in table["index_2"]],
+                        "values": table["values"]}
+    return {"type": kind, "related": related, "tables": tables}
 
 
 def output_pin(group, cell, scale, where):
     name = unquote(group.args[0])
     found = {"direction": "output", "function": text(group, "function", where)}
-    same_logic(found["function"], cell.outputs[name], cell.inputs, f"{where}: function")
+    if cell.ff:
+        if found["function"] != cell.outputs[name]:
+            raise KatraceError(f"{where}: function {found['function']} differs from cells.toml's {cell.outputs[name]}")
+    else:
+        same_logic(found["function"], cell.outputs[name], cell.inputs, f"{where}: function")
     found["max_capacitance"] = figure(group, "max_capacitance", where, scale["cap"])
     three_state = text(group, "three_state", where, needed=False)
     expected = cell.three_state.get(name)

@@ -293,7 +293,7 @@ def write_case(cases, tmp_path, rise, fall):
 def test_switch_cell_against_its_hand_value(cases, tmp_path, rise, fall, passes):
     # A right table, twice the energy, the edges swapped, and the load's charge kept at 20 fF.
     path, header = write_case(cases, tmp_path, rise, fall)
-    rows, wrong = power.check(path, header, 1.8, str(cases / "linear" / "switch.spice"), tmp_path, jobs=1)
+    rows, wrong, _ = power.check(path, header, 1.8, str(cases / "linear" / "switch.spice"), tmp_path, jobs=1)
     assert (len(rows), wrong) == (8, [])
     top = power.worst(rows)
     assert (top["share"] <= 1) == passes
@@ -327,7 +327,7 @@ def write_nand(cases, tmp_path, rise, fall, when="!B"):
 def test_hidden_toggle_against_its_hand_value(cases, tmp_path, rise, fall, passes):
     # A right table, twice and half the energy, and rise and fall swapped.
     path, header = write_nand(cases, tmp_path, rise, fall)
-    rows, wrong = power.check(path, header, 1.8, str(cases / "linear" / "nand.spice"), tmp_path, jobs=1)
+    rows, wrong, _ = power.check(path, header, 1.8, str(cases / "linear" / "nand.spice"), tmp_path, jobs=1)
     assert wrong == []
     assert sorted({row["class"] for row in rows}) == ["hidden", "repeat"]
     assert len(rows) == 2 * (power.FREE + 2)
@@ -340,7 +340,7 @@ def test_hidden_toggle_against_its_hand_value(cases, tmp_path, rise, fall, passe
 
 def test_hidden_when_that_admits_a_switching_state_is_counted(cases, tmp_path):
     path, header = write_nand(cases, tmp_path, -0.0324, 0.0324, when="B|!B")
-    rows, wrong = power.check(path, header, 1.8, str(cases / "linear" / "nand.spice"), tmp_path, jobs=1)
+    rows, wrong, _ = power.check(path, header, 1.8, str(cases / "linear" / "nand.spice"), tmp_path, jobs=1)
     assert wrong == ["linear_nand A when B|!B admits B=1"]
     lines = power.figures(rows, wrong)
     assert lines[-1] == "hidden_when_switching = 1"
@@ -421,7 +421,7 @@ def test_switch_three_state_inverter_against_its_hand_value(cases, tmp_path, ena
     groups = [("A", None, 0.00972, 0.0), ("TE", "!A", enable, disable), ("TE", "A", 0.0, 0.0)]
     path, netlist, header = write_einv(cases, tmp_path, groups)
     assert liberty.read(path)["cells"][0]["pins"]["Z"]["three_state"] == "!TE"
-    rows, wrong = power.check(path, header, 1.8, str(netlist), tmp_path, jobs=1)
+    rows, wrong, _ = power.check(path, header, 1.8, str(netlist), tmp_path, jobs=1)
     assert wrong == []
     assert len(rows) == 3 * 8 + 2 * (power.FREE + 2)
     output = [row for row in rows if row["class"] == "output"]

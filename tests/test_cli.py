@@ -87,6 +87,8 @@ def sample_file(tmp_path, text):
     (f"{INV},tt_025C_1v80\n", f"sample:1: '{INV},tt_025C_1v80' is not CELL CORNER"),
     (f"{INV} tt_025C_1v80 ss_125C_1v62\n", "sample:1: .* is not CELL CORNER"),
     ("# nothing yet\n\n", "sample lists no cell-corner"),
+    (f"{INV} tt_025C_1v80 read-back-constraints\n", f"sample:1: {INV} is no flop"),
+    ("sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80 read-back-power\n", "sample:1: .* is not CELL CORNER"),
 ])
 def test_bad_sample_fails(capsys, tmp_path, text, message):
     assert main(["--sample", sample_file(tmp_path, text), "--build", str(tmp_path)]) == 1
@@ -115,7 +117,7 @@ def test_committed_sample_names_known_cells_and_corners():
         (INV, "tt_025C_1v80"), (INV, "ss_125C_1v62"), (INV, "ff_n40C_1v95"),
         (AOI, "tt_025C_1v80"), ("sky130_fd_sc_hd__einvp_1", "tt_025C_1v80"),
         ("sky130_fd_sc_hd__mux2_1", "tt_025C_1v80"), ("sky130_fd_sc_hd__nand2_1", "tt_025C_1v80"),
-        ("sky130_fd_sc_hd__nor2_1", "tt_025C_1v80")]
+        ("sky130_fd_sc_hd__nor2_1", "tt_025C_1v80"), ("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80")]
 
 
 @pytest.fixture
@@ -177,3 +179,11 @@ def test_no_arguments_characterise_every_cell_at_every_corner(capsys, tmp_path, 
     assert main(["--build", str(tmp_path)]) == 0
     assert calls == [[(name, corner) for name in cells for corner in CORNERS]]
     assert "read back" not in capsys.readouterr().out
+
+
+def test_sample_line_of_a_flop_may_read_its_constraints_back(tmp_path):
+    from katrace.cli import sample_parts
+    from katrace.netlist import cell_set
+    path = sample_file(tmp_path, f"sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80 read-back-constraints\n{INV} tt_025C_1v80\n")
+    assert sample_parts(path, cell_set()) == [(("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80"), {"constraints"}),
+                                              ((INV, "tt_025C_1v80"), set())]

@@ -101,3 +101,32 @@ def test_three_state_entry_of_no_output_fails(tmp_path):
                                          'outputs = { Z = "(!A)" }\nthree_state = { Y = "!TE" }\n')
     with pytest.raises(KatraceError, match="Y, which is no output"):
         cell_set(tmp_path / "cells.toml")
+
+
+def test_operating_point_of_every_template_at_every_corner(kit, tmp_path):
+    # The flop's special_nfet_01v8 devices find their models only through the corner's special
+    # model files, which the loader adds to the continuous subset.
+    from katrace import corners, ngspice
+    from katrace.netlist import write
+    cells = cell_set()
+    paths = [write(cell, kit, tmp_path) for cell in cells.values()]
+    for corner in corners.CORNERS.values():
+        lines = ["* operating point of every template", *kit.models(corner.process),
+                 *[f'.include "{path}"' for path in paths], f".temp {corner.temp}",
+                 f"vpwr vpwr 0 {corner.vdd}", "vgnd vgnd 0 0", "vin low 0 0"]
+        for number, (name, cell) in enumerate(cells.items()):
+            nodes = {pin: "low" for pin in cell.inputs}
+            nodes.update({"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"})
+            nodes.update({pin: f"out{number}_{pin.lower()}" for pin in cell.outputs})
+            lines.append(f"x{number} " + " ".join(nodes[port] for port in kit.twin(name)["ports"]) + f" {name}")
+        lines += [".control", "op", "print v(out0_y)", "quit", ".endc", ".end"]
+        log = ngspice.run("\n".join(lines) + "\n", tmp_path, corner.name)
+        assert "v(out0_y) = " in log, corner.name
+
+
+def test_special_models_come_from_the_corner_file(kit):
+    lines = kit.models("ss")
+    special = [line for line in lines if "special_nfet_01v8__ss.pm3" in line]
+    assert len(special) == 1 and special[0].startswith('.include "/')
+    with pytest.raises(KatraceError, match="no section nokit"):
+        kit.models("nokit")

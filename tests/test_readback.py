@@ -376,3 +376,49 @@ def test_disable_arc_with_a_slew_other_than_zero_fails(cases, case_cells, tmp_pa
         'rise_transition ("scalar") { values ("0"); }', 'rise_transition ("scalar") { values ("0.5"); }'))
     with pytest.raises(KatraceError, match="timing of TE: a three_state_disable group holds rise_transition"):
         stored(path, case_cells)
+
+
+# ------------------------------------------------------------------------------
+# flop
+# ------------------------------------------------------------------------------
+FLOP = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def test_flop_reads_back_with_its_ff_group_clock_and_constraints():
+    data = stored(committed(TT), cells_of())[FLOP]
+    assert data["ff"] == {"state": ["IQ", "IQ_N"], "next_state": "D", "clocked_on": "CLK"}
+    assert data["pins"]["CLK"]["clock"] is True and "clock" not in data["pins"]["D"]
+    assert [group["type"] for group in data["pins"]["D"]["constraints"]] == ["setup_rising", "hold_rising"]
+    for group in data["pins"]["D"]["constraints"]:
+        assert group["related"] == "CLK"
+        assert sorted(group["tables"]) == ["fall_constraint", "rise_constraint"]
+    (arc,) = data["arcs"]
+    assert (arc["related"], arc["type"], arc["sense"], arc["when"]) == ("CLK", "rising_edge", "non_unate", None)
+    assert sorted(group["when"] for group in data["pins"]["CLK"]["power"]) == ["!D&!Q", "!D&Q", "D&!Q", "D&Q"]
+    assert sorted(group["when"] for group in data["pins"]["D"]["power"]) == ["!CLK&!Q", "!CLK&Q", "CLK&!Q", "CLK&Q"]
+
+
+def test_flop_clock_without_clock_true_fails(tmp_path):
+    path = copy(tmp_path, replaced("            clock : true;\n", ""))
+    with pytest.raises(KatraceError, match=f"cell {FLOP}, pin CLK: the flop's clock lacks clock : true"):
+        stored(path, cells_of())
+
+
+def test_flop_ff_group_naming_a_pin_the_cell_lacks_fails(tmp_path):
+    path = copy(tmp_path, replaced('clocked_on : "CLK";', 'clocked_on : "CK";'))
+    with pytest.raises(KatraceError, match=f"cell {FLOP}, ff: .* differs from cells.toml's"):
+        stored(path, cells_of())
+
+
+def test_flop_without_its_hold_group_fails(tmp_path):
+    path = copy(tmp_path, replaced("timing_type : hold_rising;", "timing_type : setup_rising;"))
+    with pytest.raises(KatraceError, match="constraint groups setup_rising, setup_rising"):
+        stored(path, cells_of())
+
+
+def test_flop_constraint_template_reads_the_clock_then_the_data_slew():
+    text = committed(TT).read_text()
+    at = text.index('lu_table_template ("katrace_constraint_')
+    block = text[at:text.index("}", at)]
+    assert "variable_1 : related_pin_transition;" in block
+    assert "variable_2 : constrained_pin_transition;" in block

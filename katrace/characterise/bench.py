@@ -96,12 +96,16 @@ class Bench:
         inputs = [f"v{self.node(pin):<5} {self.node(pin):<5} 0  pwl(0 0 1e-9 0)" for pin in self.cell.inputs]
         # Loads return to VGND behind its source, so their charge is measured.
         loads = [f"cl_{self.node(pin):<4} {self.node(pin):<5} vgnd  1e-15" for pin in self.cell.outputs]
-        loads += self.three_state_elements()
+        loads += self.fixtures()
         return ngspice.deck("transient", models="\n".join(self.models), netlist=self.netlist.resolve(),
                             temp=self.corner.temp, options=self.options, vdd=self.corner.vdd,
                             inputs="\n".join(inputs), ports=" ".join(self.node(port) for port in self.ports),
                             cell=self.cell.name, loads="\n".join(loads), meters="\n".join(power.meters([self.node(pin) for pin in self.cell.inputs])),
                             points="\n".join(points))
+
+    def fixtures(self):
+        """Deck lines around the cell beside its loads."""
+        return self.three_state_elements()
 
     def three_state_elements(self):
         """The preset and pull of each three-state output. Each is a current source that acts as a

@@ -39,6 +39,7 @@ class Unit:
     deck:  str | None = None
     count: int = 1
     place: str = ""
+    optional: list = field(default_factory=list)
 
 
 @dataclass
@@ -474,6 +475,14 @@ def slowest_states(per_state, names=timing.TABLES):
 CHUNK = 64
 
 
+def work_for(job):
+    """The rounds of one job: a flop's own, else those of a combinational or three-state cell."""
+    if cell_set()[job["cell"]].ff:
+        from katrace.characterise.flop import FlopWork
+        return FlopWork(job)
+    return Work(job)
+
+
 def chunks(units, size=CHUNK):
     """Units in groups of at most size transients, as even as they can be. A unit with its own deck
     goes alone."""
@@ -496,17 +505,17 @@ def following(ready, busy):
 
 def run_chunk(task):
     """One chunk's deck in this worker's run folder: its results, folder and seconds."""
-    text, names, stem, build = task
+    text, names, stem, build, optional = task
     started = time.monotonic()
     folder = ngspice.run_folder(build)
-    found = ngspice.measure(text, names, folder, stem)
+    found = ngspice.measure(text, names, folder, stem, optional)
     return found, str(folder), time.monotonic() - started
 
 
 def characterise(jobs, workers, build, report=print):
     """Characterise every job (a cell at a corner) over the workers, chunk by chunk, and return
     each job's summary in order."""
-    works = [Work(job) for job in jobs]
+    works = [work_for(job) for job in jobs]
     summaries = [None] * len(works)
     ready, rounds = [], {}
 
@@ -524,8 +533,10 @@ def characterise(jobs, workers, build, report=print):
         for part, group in enumerate(groups):
             text = group[0].deck or work.bench.transient([line for unit in group for line in unit.lines])
             names = [name for unit in group for name in unit.names]
+            optional = [name for unit in group for name in unit.optional]
             stem = f"{work.cell.name}.{work.corner.name}.r{work.round}.{part}"
-            ready.append(((sum(unit.count for unit in group), size), number, group, (text, names, stem, str(build))))
+            ready.append(((sum(unit.count for unit in group), size), number, group,
+                          (text, names, stem, str(build), optional)))
 
     for number in range(len(works)):
         plan(number)

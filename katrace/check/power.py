@@ -15,6 +15,9 @@ from katrace.characterise.arcs import evaluate, parse, pins_of
 from katrace.characterise.grid import bilinear, linear
 from katrace.characterise.power import METER, balance, meters
 from katrace.kit import read_subckts
+from katrace.netlist import cell_set
+
+POWER_KINDS = ("rise_power", "fall_power")
 
 # Bound of the specification, 5% or 5 fJ, whichever is larger, and the project's own floor
 # for hidden power, whose energies mostly lie under 5 fJ
@@ -202,6 +205,8 @@ def wrong_whens(library):
     """Hidden groups whose when admits a state in which an output switches, as text."""
     found = []
     for cell in library["cells"]:
+        if is_flop(cell):
+            continue
         for group in cell["power"]:
             if cell["pins"][group["pin"]]["direction"] == "input":
                 _, switching = held_states(cell, group)
@@ -216,6 +221,8 @@ def points(library, seed=SEED):
     admits a switching state has no event to simulate and is left to wrong_whens."""
     found = []
     for cell in library["cells"]:
+        if is_flop(cell):
+            continue
         for group in cell["power"]:
             if cell["pins"][group["pin"]]["direction"] == "input":
                 found += hidden_points(cell, group, seed)
@@ -235,6 +242,12 @@ def points(library, seed=SEED):
     if not any(cell["power"] for cell in library["cells"]):
         raise KatraceError("the library holds no internal_power table")
     return found
+
+
+def is_flop(cell):
+    """Whether a library cell is one that cells.toml gives an ff group, checked by katrace.check.flop."""
+    known = cell_set()
+    return cell["name"] in known and bool(known[cell["name"]].ff)
 
 
 def hidden_points(cell, group, seed):
@@ -464,17 +477,36 @@ def check_cell(task):
     return rows
 
 
-def check(library_path, header_path, vdd, netlists, folder, jobs=None):
-    """Rows of every checked point of a library, one fresh ngspice run each, and the hidden
-    groups whose when admits a switching state."""
+def check_any(task):
+    kind, inner = task
+    if kind == "flop":
+        from katrace.check import flop
+        return flop.check_flop(inner)
+    return check_cell(inner)
+
+
+def check(library_path, header_path, vdd, netlists, folder, jobs=None, corner=None):
+    """Rows of every checked point of a library, one fresh ngspice run each, the hidden groups
+    whose when admits a switching state, and each flop's groups that its events need but the
+    library lacks, or holds under no event, as {cell: (missing, misplaced)}."""
+    from katrace.check import flop
     library = liberty.read(library_path)
     wrong = wrong_whens(library)
     if not Path(header_path).is_file():
         raise KatraceError(f"no model header {header_path}")
     chosen = points(library)
+    known = cell_set()
+    flops = {}
     tasks = []
     for cell in library["cells"]:
-        mine = [point for point in chosen if point.cell == cell["name"]]
+        if is_flop(cell):
+            if corner is None:
+                raise KatraceError(f"{cell['name']} is a flop, whose check needs the corner")
+            wrong += flop.switching(cell, known[cell["name"]])
+            flops[cell["name"]] = flop.placement(cell, known[cell["name"]])
+            mine = flop.points(cell, known[cell["name"]])
+        else:
+            mine = [point for point in chosen if point.cell == cell["name"]]
         if not mine:
             continue
         netlist = Path(str(netlists).format(cell=cell["name"]))
@@ -485,15 +517,19 @@ def check(library_path, header_path, vdd, netlists, folder, jobs=None):
         groups = {}
         for point in mine:
             groups.setdefault((point.pin, point.related, point.when), []).append(point)
-        tasks += [(library, cell, part, header_path, vdd, netlist, folder, number)
-                  for number, part in enumerate(groups.values())]
+        if is_flop(cell):
+            tasks += [("flop", (library, cell, part, header_path, vdd, netlist, folder, number, corner))
+                      for number, part in enumerate(groups.values())]
+        else:
+            tasks += [("cell", (library, cell, part, header_path, vdd, netlist, folder, number))
+                      for number, part in enumerate(groups.values())]
     rows = []
-    for part in ngspice.pool(tasks, check_cell, jobs, folder):
+    for part in ngspice.pool(tasks, check_any, jobs, folder):
         rows += part
-    return rows, wrong
+    return rows, wrong, flops
 
 
-def figures(rows, wrong):
+def figures(rows, wrong, flops=None):
     """The printed lines: comments on each worst point, then name = number."""
     lines = []
 
@@ -522,6 +558,9 @@ def figures(rows, wrong):
         lines.append(f"hidden_repeat_fj = {top['difference_fj']:.4f}")
     lines += [f"# when admits a switching state: {text}" for text in wrong]
     lines.append(f"hidden_when_switching = {len(wrong)}")
+    if flops:
+        from katrace.check import flop
+        lines += flop.figures(flops)
     return lines
 
 
@@ -556,7 +595,8 @@ def main(argv=None):
     options = arguments("power", "Internal power of a written library against fresh ngspice runs.", argv)
     try:
         library, out = prepare(options)
-        rows, wrong = check(library, options.header, options.vdd, options.netlists, out, options.jobs)
+        rows, wrong, flops = check(library, options.header, options.vdd, options.netlists, out, options.jobs,
+                                   options.corner)
     except KatraceError as error:
         print(f"katrace.check.power: error: {error}", file=sys.stderr)
         return 1
@@ -564,7 +604,7 @@ def main(argv=None):
         writer = csv.DictWriter(handle, fieldnames=FIELDS)
         writer.writeheader()
         writer.writerows(rows)
-    for line in figures(rows, wrong):
+    for line in figures(rows, wrong, flops):
         print(line)
     print(f"# {len(rows)} points checked, see {out / 'power.csv'}")
     return 0

@@ -1,4 +1,4 @@
-/* katrace test case: inv_1, nand2_1 and nor2_1 with hand-written tables, not measured */
+/* katrace test case: inv_1, nand2_1, nor2_1 and dfxtp_1 with hand-written tables, not measured */
 /* ABC stops on a template whose index is missing or differs in size from its tables, and takes a
    cell's load slope from the first and next-to-last load points. Every table therefore has three
    points, and the template carries the same index. */
@@ -34,6 +34,12 @@ library ("case_mapping") {
         variable_2 : total_output_net_capacitance;
         index_1 ("0.01, 0.1, 1.5");
         index_2 ("0.0005, 0.01, 0.1");
+    }
+    lu_table_template ("katrace_constraint") {
+        variable_1 : related_pin_transition;
+        variable_2 : constrained_pin_transition;
+        index_1 ("0.01, 0.1, 1.5");
+        index_2 ("0.01, 0.1, 1.5");
     }
     cell ("sky130_fd_sc_hd__inv_1") {
         area : 3.7536;
@@ -245,6 +251,98 @@ library ("case_mapping") {
                     values ("0.0155, 0.1105, 1.01", \
                             "0.02, 0.115, 1.015", \
                             "0.09, 0.185, 1.085");
+                }
+            }
+        }
+    }
+    cell ("sky130_fd_sc_hd__dfxtp_1") {
+        area : 20.0192;
+        ff ("IQ", "IQ_N") {
+            next_state : "D";
+            clocked_on : "CLK";
+        }
+        pin ("CLK") {
+            direction : input;
+            clock : true;
+            capacitance : 0.0018;
+            max_transition : 1.5;
+        }
+        pin ("D") {
+            direction : input;
+            capacitance : 0.0017;
+            max_transition : 1.5;
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                rise_constraint ("katrace_constraint") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.01, 0.1, 1.5");
+                    values ("0.06, 0.05, 0.02", \
+                            "0.07, 0.06, 0.03", \
+                            "0.16, 0.15, 0.12");
+                }
+                fall_constraint ("katrace_constraint") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.01, 0.1, 1.5");
+                    values ("0.11, 0.1, 0.07", \
+                            "0.12, 0.11, 0.08", \
+                            "0.24, 0.23, 0.2");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_rising;
+                rise_constraint ("katrace_constraint") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.01, 0.1, 1.5");
+                    values ("-0.03, -0.02, 0.01", \
+                            "-0.04, -0.03, 0", \
+                            "-0.12, -0.11, -0.08");
+                }
+                fall_constraint ("katrace_constraint") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.01, 0.1, 1.5");
+                    values ("-0.05, -0.04, -0.01", \
+                            "-0.06, -0.05, -0.02", \
+                            "-0.17, -0.16, -0.13");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : output;
+            function : "IQ";
+            max_capacitance : 0.1;
+            timing () {
+                related_pin : "CLK";
+                timing_sense : non_unate;
+                timing_type : rising_edge;
+                cell_rise ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.26, 0.31, 0.74", \
+                            "0.27, 0.32, 0.75", \
+                            "0.36, 0.41, 0.84");
+                }
+                cell_fall ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.28, 0.32, 0.6", \
+                            "0.29, 0.33, 0.61", \
+                            "0.38, 0.42, 0.7");
+                }
+                rise_transition ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.03, 0.1, 0.98", \
+                            "0.03, 0.1, 0.98", \
+                            "0.04, 0.11, 0.99");
+                }
+                fall_transition ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.02, 0.07, 0.6", \
+                            "0.02, 0.07, 0.6", \
+                            "0.03, 0.08, 0.61");
                 }
             }
         }

@@ -1,0 +1,151 @@
+# ------------------------------------------------------------------------------
+# constraint.py  own check of setup and hold at unseen slews
+# ------------------------------------------------------------------------------
+import csv
+import sys
+from pathlib import Path
+
+from katrace import KatraceError, corners, liberty, ngspice, readback
+from katrace.characterise import flop as method
+from katrace.characterise.grid import bilinear
+from katrace.check import power
+from katrace.kit import read_subckts
+from katrace.netlist import cell_set
+
+# Bound of the specification, 5% or 2 ps, whichever is larger
+BOUND_PCT = 5.0
+BOUND_NS  = 0.002
+
+SEED   = 3
+FIELDS = ["cell", "kind", "table", "clock_slew", "data_slew", "table_ns", "ngspice_ns", "share", "probes"]
+
+
+def share(table, simulated):
+    """The table's error as a share of 5% or 2 ps, whichever is larger, in ns."""
+    return abs(table - simulated) / max(BOUND_PCT / 100 * abs(simulated), BOUND_NS)
+
+
+def worst(rows):
+    rows = list(rows)
+    if not rows:
+        raise KatraceError("no constraint point was checked")
+    return max(rows, key=lambda row: row["share"])
+
+
+def points(stored, seed=SEED):
+    """(kind, table, clock slew, data slew, table value) at unseen pairs of slews of every
+    constraint table of a flop's stored tables, off the grid in both axes, one pair in the last
+    clock interval and one in the last data interval."""
+    found = []
+    for pin in stored["pins"].values():
+        for group in pin.get("constraints", []):
+            for name in liberty.CONSTRAINT_TABLES:
+                table = group["tables"][name]
+                key = f"{seed}:{stored['cell']}:{group['type']}:{name}"
+                for clock, data in power.unseen(table["index_1"], table["index_2"], key):
+                    value = bilinear(table["index_1"], table["index_2"], table["values"], clock, data)
+                    found.append((group["type"], name, clock, data, value))
+    if not found:
+        raise KatraceError(f"{stored['cell']} holds no constraint table")
+    return found
+
+
+def probe_task(task):
+    """One deck of a round's probes, run in this worker's folder."""
+    text, names, optional, stem, folder = task
+    return ngspice.measure(text, names, ngspice.run_folder(folder), stem, optional)
+
+
+def bisect(flop_bench, chosen, load, folder, jobs=None):
+    """A fresh search at each chosen point. Each round runs every point's next probe, in one deck
+    for each worker, since a deck that loads the kit's whole model section takes seconds to start.
+    Returns the searches."""
+    searches = [method.Search(-method.bracket(flop_bench, clock, data), method.bracket(flop_bench, clock, data))
+                for _, _, clock, data, _ in chosen]
+    workers = ngspice.cores(jobs)
+    for step in range(method.STEPS + 2):
+        blocks = []
+        for number, ((kind, name, clock, data, _), search) in enumerate(zip(chosen, searches)):
+            offset, window = search.next()
+            seconds = method.REFERENCE if window is None else window * search.reference
+            edge = "rise" if name == "rise_constraint" else "fall"
+            blocks.append(method.probe(flop_bench, f"c{number}", kind, edge, clock, data, offset, seconds, load))
+        tasks = []
+        for part in range(min(workers, len(blocks))):
+            mine = blocks[part::workers]
+            tasks.append((flop_bench.transient([line for lines, _, _ in mine for line in lines]),
+                          [name for _, names, _ in mine for name in names], [f"{run.tag}_d" for _, _, run in mine],
+                          f"{flop_bench.cell.name}.constraint.{step}.{part}", str(folder)))
+        found = {}
+        for part in ngspice.pool(tasks, probe_task, jobs, folder):
+            found.update(part)
+        for (_, _, run), search, point in zip(blocks, searches, chosen):
+            where = f" in the {point[0]} {point[1]} check at clock slew {point[2]:.6g} ns, data slew {point[3]:.6g} ns"
+            passed, _, delay = method.outcome(run, found, flop_bench.corner.vdd, search.reference, where)
+            search.take(passed, delay, where)
+    return searches
+
+
+def check(library_path, header, vdd, netlists, folder, corner_name, jobs=None):
+    corner = corners.corner(corner_name)
+    if abs(corner.vdd - vdd) > 1e-9:
+        raise KatraceError(f"the supply {vdd} V is not that of {corner.name}")
+    if not Path(header).is_file():
+        raise KatraceError(f"no model header {header}")
+    known = cell_set()
+    library = liberty.read(library_path)
+    flops = [name for name, cell in known.items() if cell.ff]
+    stored = readback.stored(library_path, known)
+    rows = []
+    for name in flops:
+        cell, data = known[name], stored[name]
+        netlist = Path(str(netlists).format(cell=name))
+        if not netlist.is_file():
+            raise KatraceError(f"no netlist {netlist} of {name}")
+        ports = read_subckts(netlist.read_text())[name]["ports"]
+        facts = dict(library["header"])
+        flop_bench = method.FlopBench(cell, corner, facts, netlist, [f'.include "{Path(header).resolve()}"'],
+                                      tuple(ports))
+        output = next(iter(cell.outputs))
+        arcs = [arc for arc in data["arcs"] if arc["output"] == output and arc["type"] == "rising_edge"]
+        if len(arcs) != 1:
+            raise KatraceError(f"{name} has {len(arcs)} rising_edge arcs to {output}, not one")
+        load = min(arcs[0]["tables"]["cell_rise"]["index_2"])
+        chosen = points(data)
+        searches = bisect(flop_bench, chosen, load, Path(folder) / name, jobs)
+        for (kind, table, clock, slew, value), search in zip(chosen, searches):
+            fresh = search.value * 1e9
+            rows.append({"cell": name, "kind": kind, "table": table, "clock_slew": clock, "data_slew": slew,
+                         "table_ns": value, "ngspice_ns": fresh, "share": share(value, fresh),
+                         "probes": search.probes})
+    return rows
+
+
+def figures(rows):
+    top = worst(rows)
+    return [f"# worst {top['cell']} {top['kind']} {top['table']} at clock slew {top['clock_slew']:.4g}, data slew "
+            f"{top['data_slew']:.4g}: table {top['table_ns']:.5g} ns, ngspice {top['ngspice_ns']:.5g} ns",
+            f"# {len(rows)} points, {sum(row['probes'] for row in rows)} probes",
+            f"share = {top['share']:.4f}"]
+
+
+def main(argv=None):
+    options = power.arguments("constraint", "Setup and hold of a written library against fresh bisections.", argv)
+    try:
+        library, out = power.prepare(options)
+        rows = check(library, options.header, options.vdd, options.netlists, out, options.corner, options.jobs)
+        lines = figures(rows)
+    except KatraceError as error:
+        print(f"katrace.check.constraint: error: {error}", file=sys.stderr)
+        return 1
+    with open(out / "constraint.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+    for line in lines:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

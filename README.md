@@ -8,11 +8,13 @@ takes, so that a netlist mapped onto the kit's names can be timed with katrace's
 corners. Later parts set OpenSTA's path delay and path energy against
 transistor-level runs of the same path.
 
-The cells built so far are sky130_fd_sc_hd__inv_1, inv_4, inv_8, nand2_1, nor2_1,
-a22oi_1, mux2_1 (on the project's own transmission-gate core), fa_1 (the mirror
-adder, two outputs) and einvp_1 (three-state, with enable and disable arcs), with
-timing, internal power of every side state, hidden power of the input toggles that
-leave the outputs still, capacitance and leakage, at the corners below.
+The cells are sky130_fd_sc_hd__inv_1, inv_4, inv_8, nand2_1, nor2_1, a22oi_1,
+mux2_1 (on the project's own transmission-gate core), fa_1 (the mirror adder, two
+outputs), einvp_1 (three-state, with enable and disable arcs) and dfxtp_1 (the
+positive-edge flop, with CLK to Q, setup and hold, and the power of every clock and
+data event), with timing, internal power of every side state, hidden power of the
+input toggles that leave the outputs still, capacitance and leakage, at the corners
+below.
 The committed libraries are in `libs/`, one file for each corner.
 
 | Corner | Process | VDD (V) | Temperature (C) |
@@ -38,7 +40,9 @@ Set-up and the tests:
     bash tools/setup && .venv/bin/python -m pytest -q tests
 
 katrace runs from the checkout, whose `cells/` and `decks/` it reads.
-`katrace --sample .ci/sample` characterises the cell-corners listed in that file,
+`katrace --sample .ci/sample` characterises the cell-corners listed in that file
+(a flop's line may end in `read-back-constraints`, which takes its setup and hold
+tables from the committed library and characterises the rest afresh),
 reads every other cell-corner back from the committed libraries in `libs/` (or
 `--libs FOLDER`), and writes libraries of the whole set, as CI does.
 `katrace --cells CELL --corners CORNER` characterises some cells again and
@@ -63,8 +67,13 @@ signoff runs katrace's own checks as benches, at each corner: internal power, ou
 and hidden, against fresh ngspice runs at unseen points (`python -m katrace.check.power`),
 the three-state disable delay against fresh runs at unseen points
 (`python -m katrace.check.disable`),
+the flop's setup and hold against fresh bisections at unseen slews
+(`python -m katrace.check.constraint`),
+the flop's supply energy over a sequence of clock cycles against the replay of its
+Liberty events (`python -m katrace.check.sequence`),
 rise plus fall internal energy against the twins' tables (`python -m katrace.check.twins`),
-and a small design of random logic mapped onto the library by Yosys and ABC
-(`python -m katrace.check.mapping`, with the script `yosys/map.ys`). Each runs alone
-from the checkout with `--corner`, and the power and disable checks also need
-`--header` (a deck header that loads the corner's models) and `--vdd`.
+and small designs of random logic and of registers mapped onto the library by Yosys
+and ABC (`python -m katrace.check.mapping`, with the scripts in `yosys/`). Each runs
+alone from the checkout with `--corner`, and the power, disable, constraint and
+sequence checks also need `--header` (a deck header that loads the corner's models)
+and `--vdd`.

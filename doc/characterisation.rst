@@ -1452,7 +1452,20 @@ cannot detect a buffer gate, which every read of a library of this set prints, s
 set has no buffer, and it notes that fa_1 is a multi-output cell, which its mapper
 leaves out. In the runs named in section 8 every corner mapped the design onto 10 cells
 (6 nand2_1, 3 inv_1, 1 a22oi_1), with no other warning and the equivalence proven.
-mux2_1 and einvp_1 are not chosen for this design. A library of the inverters alone
+mux2_1 and einvp_1 are not chosen for this design. A second design
+(``tests/cases/mapping/registered_logic.v``, four flops on one clock with no reset, one of
+them in a feedback loop, with logic before and after them) is mapped with
+``yosys/map_registered.ys``: generic synthesis, ``dfflibmap`` onto the library's flop, then
+the same ``abc`` recipe. The proof cuts every register open by name with ``expose
+-evert-dff -shared`` in both the design and the netlist, so that each register's state is
+an input and its next state and clock are outputs, refuses a register that stays uncut or
+has no partner, and proves outputs and next states equal over every input and state with
+``equiv_simple``, so the two agree on every cycle from matching start states. The check
+fails where a register stays an internal Yosys cell, where the netlist's count of
+registers differs from the design's, and where the library's flop lacks its ff group or
+names a pin that the cell lacks. On every corner's library the design mapped onto 4
+dfxtp_1, 9 inv_1, 12 nand2_1 and 4 nor2_1, with the proof passing and no warning beyond
+the two accepted notes. A library of the inverters alone
 fails, because ABC cannot cover an AND with them (``tests/test_mapping.py``). ABC hangs
 where TERM is unset and TMPDIR is long, which a first CI run of this part with an empty
 environment met, so the check gives each run a TMPDIR directly under ``/tmp``.
@@ -1968,18 +1981,50 @@ refined on its own bisected values to 2% or 0.8 ps, at axis midpoints and cell c
 with up to six rounds. index_1 is the clock's slew and index_2 the data's, as the kit's
 template has them. The tables below come from the run of section 10.6.
 
-@@CONSTRAINTS@@
+Each cell gives the table's size (clock by data slews), its range, the rounds of
+refinement it took, and its cost in points and probes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - tt_025C_1v80
+     - ss_125C_1v62
+     - ff_n40C_1v95
+   * - setup_rising rise_constraint
+     - 10 x 9, 18.9 to 205.6 ps, 4 rounds, 323 points, 5,814 probes
+     - 17 x 13, -18.9 to 654.1 ps, 6 rounds, 825 points, 14,850 probes
+     - 13 x 11, 19.0 to 146.8 ps, 5 rounds, 525 points, 9,450 probes
+   * - setup_rising fall_constraint
+     - 11 x 5, 23.3 to 621.7 ps, 3 rounds, 189 points, 3,402 probes
+     - 20 x 9, -188.1 to 1639.7 ps, 5 rounds, 663 points, 11,934 probes
+     - 11 x 5, 49.5 to 526.2 ps, 3 rounds, 189 points, 3,402 probes
+   * - hold_rising rise_constraint
+     - 10 x 10, -147.9 to -7.6 ps, 4 rounds, 361 points, 6,498 probes
+     - 16 x 13, -457.7 to 28.2 ps, 6 rounds, 775 points, 13,950 probes
+     - 9 x 12, -140.2 to 8.9 ps, 4 rounds, 391 points, 7,038 probes
+   * - hold_rising fall_constraint
+     - 12 x 5, -507.4 to 21.2 ps, 3 rounds, 207 points, 3,726 probes
+     - 19 x 13, -1310.5 to 238.0 ps, 8 rounds, 925 points, 16,650 probes
+     - 12 x 8, -470.3 to -19.2 ps, 6 rounds, 345 points, 6,210 probes
 
 The setup of a rising D at ff_n40C_1v95 missed its bound by 0.86 ps against the 0.8 ps
 floor after four rounds, in the interval of clock slews next to 0.01 ns, where each round
 only halves the interval, so constraint tables are allowed six rounds.
 
 A second simulation holds the method at one point
-(``test_flop.py::test_plain_deck_stores_at_the_written_setup_and_is_disturbed_30_percent_short``).
-A hand-written deck, which loads the kit's whole model section and sets its start state
-by a first clock pulse instead of the preset, stores a rising D at the written setup of
-the tt table at clock and data slews of 0.5 ns, and with the data edge 30% later Q is
-disturbed. signoff's runs agree at one point of each table (section 10.5).
+(``test_flop.py::test_plain_deck_stores_at_the_written_setup_and_not_30_percent_short``).
+A hand-written deck (``tests/cases/flop/setup_plain.sp``), which loads the kit's whole
+model section, runs at reltol 1e-4 and sets its start state by a first clock pulse
+instead of the preset, stores a rising D at the written setup of the tt table at clock and
+data slews of 0.5 ns (105.39 ps), and with the data edge 30% later Q stays low. At the
+written setup its CLK to Q delay is 11.1% longer than with a data edge 3 ns early, not the
+10% of the method, so the stricter case
+``test_plain_deck_at_the_written_setup_keeps_its_pushout_within_ten_percent`` fails and
+stands as a listed miss (marked as an expected failure). A bisection of the same deck put
+its own 10% point at 105.93 ps, 0.54 ps from the table, since CLK to Q rises steeply there:
+Q was not stored at 94.85 ps, 10% earlier. signoff's runs agree at one point of each table
+(section 10.5).
 
 10.3 Power of the flop's events
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2019,16 +2064,100 @@ rise_power of the groups ``when`` D different from Q is written as zeros. Edges 
 not measured ramp at the measured edge's slew. The table gives each event's energy at a
 slew of 0.1225 ns (the middle of the index) and Q's at the lightest load.
 
-@@EVENTS@@
+.. list-table::
+   :header-rows: 1
+
+   * - Event (fJ)
+     - tt_025C_1v80
+     - ss_125C_1v62
+     - ff_n40C_1v95
+   * - Q rises (CLK rises, D high, Q low)
+     - 22.50
+     - 18.88
+     - 25.88
+   * - Q falls (CLK rises, D low, Q high)
+     - 24.60
+     - 20.31
+     - 28.54
+   * - CLK rises, D&Q
+     - 7.18
+     - 6.00
+     - 8.36
+   * - CLK rises, !D&!Q
+     - 7.49
+     - 6.22
+     - 8.77
+   * - CLK falls, D&Q
+     - 11.77
+     - 9.57
+     - 13.99
+   * - CLK falls, !D&!Q
+     - 11.44
+     - 9.34
+     - 13.57
+   * - CLK falls, D&!Q (master flips)
+     - 21.20
+     - 17.39
+     - 24.90
+   * - CLK falls, !D&Q (master flips)
+     - 22.64
+     - 18.02
+     - 27.54
+   * - D rises, !CLK&Q
+     - 10.50
+     - 8.87
+     - 11.94
+   * - D falls, !CLK&Q
+     - 13.22
+     - 11.08
+     - 15.22
+   * - D rises, CLK&Q
+     - 0.37
+     - 0.48
+     - 0.33
+   * - D falls, CLK&Q
+     - 3.63
+     - 3.12
+     - 4.17
 
 At tt_025C_1v80 the master's flip on a falling clock costs 21.2 fJ (D high, Q low) and
-22.6 fJ (D low, Q high), against 21.7 fJ in the design review's run, so about a third of
-the flop's energy in a cycle in which D changes while the clock is high would be lost
-without its group. One clock cycle in a pipeline in which D changes while CLK is low and
-Q follows at the next rise costs, at tt_025C_1v80 and 0.1225 ns, the D toggle with CLK
-low, Q's event and the clock's fall with D equal to Q:
+22.6 fJ (D low, Q high), against 21.7 fJ in the design review's run. In a cycle in which Q
+rises at the clock's rise (22.50 fJ) and D falls while the clock is high (3.63 fJ), the
+flip at the clock's fall is 22.64 fJ of 48.77 fJ, 46%, which no group would hold without
+the groups of D different from Q. Two clock cycles of a pipeline in which D toggles while
+CLK is low and Q follows at each rise cost, at tt_025C_1v80 and 0.1225 ns, the events
+below.
 
-@@CYCLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Event of two cycles, D toggling each cycle
+     - fJ
+     - share
+   * - D rises, CLK low (!CLK&!Q)
+     - 10.50
+     - 11%
+   * - CLK rises, Q rises
+     - 22.50
+     - 24%
+   * - CLK falls, D&Q
+     - 11.77
+     - 13%
+   * - D falls, CLK low (!CLK&Q)
+     - 13.22
+     - 14%
+   * - CLK rises, Q falls
+     - 24.60
+     - 26%
+   * - CLK falls, !D&!Q
+     - 11.44
+     - 12%
+   * - total of two cycles
+     - 94.03
+     - 100%
+
+In a cycle in which D holds still, only the clock's hidden rise and fall are spent,
+7.18 fJ and 11.77 fJ with D and Q high.
 
 10.4 Capacitance and leakage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2045,7 +2174,32 @@ transient at gmin 1e-15, at 150 ns and 199 ns, which must agree within 0.1%. At
 tt_025C_1v80 the read matched an operating point steered by a nodeset, which holds there,
 within 0.03% in every state, and the copy's Q must lie at its stored level.
 
-@@CAPLEAK@@
+The table gives the written capacitances and the spread of leakage over the eight
+states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_125C_1v62
+     - ff_n40C_1v95
+   * - CLK capacitance (fF)
+     - 1.3312
+     - 1.3064
+     - 1.3659
+   * - D capacitance (fF)
+     - 1.0902
+     - 1.0564
+     - 1.1284
+   * - leakage, least to largest state (pW)
+     - 10.13 to 20.49
+     - 217.67 to 241.46
+     - 26.45 to 52.86
+   * - cell_leakage_power, mean of the states (pW)
+     - 15.27
+     - 228.35
+     - 39.64
 
 10.5 Own checks of the flop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2072,4 +2226,91 @@ setup and hold and are disturbed 30% short of it.
 10.6 Runs and cost
 ~~~~~~~~~~~~~~~~~~
 
-@@COST@@
+The flop's tables in ``libs/`` were written by three runs of the characteriser on 8
+cores on 2026-12-20, with the code of commit 613ff33 except for the count of constraint
+rounds. tt_025C_1v80 ran with six allowed and ff_n40C_1v95 with six, and every table there
+converged within them, so the present eight leave them unchanged. ss_125C_1v62 ran with
+eight. The runs took 3,362.5 s, 9,605.4 s and 4,373.2 s of one core, and all but about
+500 transients of each corner are constraint probes, so a constraint point costs about
+3.1 s of one core at tt (18 probes of 0.17 s). The other nine cells were read back from
+the libraries of the whole-set run of section 8, unchanged byte for byte. The table gives
+each corner's counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_125C_1v62
+     - ff_n40C_1v95
+   * - transients
+     - 19,942
+     - 57,938
+     - 26,602
+   * - decks
+     - 351
+     - 982
+     - 495
+   * - CLK to Q index
+     - 8 x 7
+     - 9 x 7
+     - 8 x 7
+   * - constraint points and probes
+     - 1,080 points, 19,440 probes
+     - 3,188 points, 57,384 probes
+     - 1,450 points, 26,100 probes
+
+The flop's CLK to Q, power, capacitance and leakage at tt_025C_1v80 (the part that CI
+characterises) took about 500 transients and @@SAMPLE@@. The whole cell-corner with its
+constraints took 3,362.5 s of one core, about 28 minutes of 2 cores, which would take CI
+past 45 minutes, so CI reads the flop's constraints back from ``libs/`` (``.ci/sample``).
+
+10.7 Sequence check
+~~~~~~~~~~~~~~~~~~~
+
+The design review's case R5 asks whether the flop's groups hold every event of a real
+stream of clock cycles. The bench ``python -m katrace.check.sequence`` drives one flop
+through nine clock cycles in one ngspice transient, with the kit's start-up settings and
+signoff's model header, at a slew of 0.17 ns and a Q load of 18 fF, both off every grid.
+D changes while the clock is low, while it is high and not at all, and every event of the
+table of section 10.3 occurs in both directions and every state, after one unmeasured
+capture that sets the stored value. Every edge is followed by the characteriser's settle
+for the load, and every stretch must end settled. The sequence's supply energy is set
+against the replay: the Liberty energy of each event interpolated at its slew (and load
+for Q's group), C_load x VDD^2 for each rising Q, and the leakage of each state times the
+time spent in it. The difference must stay within 5% of the sequence's energy, and it is
+printed for each kind of event too. A group that the replay needs and the library lacks is
+an error that names it. A switch-level flop of capacitors in ``tests/cases/sequence``
+checks the check by hand (``tests/test_sequence.py``), and the replay of one rising Q is
+worked out by hand on a table whose corners all differ. The table gives the figures of
+the runs on the libraries of section 10.6 with the corners' full model sections.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_125C_1v62
+     - ff_n40C_1v95
+   * - sequence energy, ngspice (fJ)
+     - 491.83
+     - 404.92
+     - 574.44
+   * - replay from the Liberty tables (fJ)
+     - 481.63
+     - 396.02
+     - 564.86
+   * - share of 5% of the sequence energy
+     - 0.415
+     - 0.440
+     - 0.334
+
+The replay lies about 2% low at every corner, and the shortfall sits in the clock's
+hidden events: at tt_025C_1v80 the clock's falls with D equal to Q miss 3.57 fJ over four
+events (Q high) and 2.38 fJ over three (Q low), its rises with D equal to Q about 1.1 fJ
+each where D moved in the low phase before, while Q's own events miss 0.03 fJ. The
+floating stack nodes of the clocked feedback keep charge from the event before: the slave
+feedback's node (sfn) lies near -0.2 V just after a capture and near 1 V after a hold,
+and each hidden group is measured after a repeat of its own event, so the charge that a
+fall after a capture moves is held by no group. It lies within the bound, and it is
+written here as a known bias of the method.

@@ -1656,8 +1656,10 @@ The table and the paragraphs of this section before the flop's below hold the ni
 cells of the previous part. dfxtp_1 was characterised on 8 cores in the runs of section
 10.6, whose one-core totals give the flop's share. The whole set of ten cells has not been
 run as a 2-core benchmark, because from the one-core totals it would hold the 2 cores for
-about @@BENCH@@. The estimate takes half of the one-core total, as the runs above found
-within 1%, and it is an estimate, not a run. The flop's cost lies almost wholly in its
+about 3.7 hours: 9,043.9 s of one core for the nine cells in the benchmark above and
+17,341.1 s for the flop's three corners in the runs of section 10.6, 26,385 s in all,
+halved. The estimate takes half of the one-core total, as the runs above found within 1%,
+and it is an estimate, not a run. The flop's cost lies almost wholly in its
 constraint bisections, which the pool spreads over every core as it does the other cells'
 chunks.
 

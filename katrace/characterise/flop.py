@@ -2,17 +2,15 @@
 # flop.py  characterisation of a positive-edge flop, round by round
 # ------------------------------------------------------------------------------
 import itertools
-import json
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from katrace import KatraceError, corners, ngspice
+from katrace import KatraceError, corners, ngspice, readback
 from katrace.characterise import power
 from katrace.characterise.arcs import when
 from katrace.characterise.bench import (BEFORE_STOP, FIRST_STEP, LARGEST_STEP, SETTLE_BASE, SETTLE_PAD, SETTLED,
                                         Bench, Edge)
-from katrace.characterise.cell import LEAD_FLOOR, LEAD_SHARE, Unit
+from katrace.characterise.cell import LEAD_FLOOR, LEAD_SHARE, Unit, Work
 from katrace.characterise.grid import HIDDEN_BOUND, POWER_BOUND, ROUNDS, Refiner, Refiner1D, key
 from katrace.netlist import SUPPLIES, cell_set
 
@@ -705,11 +703,7 @@ class FlopWork:
                     raise KatraceError(f"{name}, {kind} {table}: {error}") from None
         self.round += 1
 
-    def note(self, kind, figure, where):
-        seen = self.settle.setdefault(kind, {"runs": 0, "largest": 0.0, "where": ""})
-        seen["runs"] += 1
-        if figure > seen["largest"]:
-            seen["largest"], seen["where"] = figure, where.strip()
+    note = Work.note
 
     def decide_leads(self):
         for data, runs in self.study.items():
@@ -786,11 +780,7 @@ class FlopWork:
             "runs": {"transients": self.transients, "decks": self.decks},
             "settle": self.settle,
         }
-        path = Path(self.job["build"]) / "char" / corner.name / f"{cell.name}.json"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        partial = path.with_suffix(f".json.{os.getpid()}")
-        partial.write_text(json.dumps(result, indent=1))
-        partial.replace(path)
+        readback.store(result, self.job["build"])
         return {"cell": cell.name, "corner": corner.name, "transients": self.transients, "decks": self.decks,
                 "rounds": self.round, "seconds": self.seconds}
 

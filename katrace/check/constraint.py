@@ -9,27 +9,12 @@ from katrace import KatraceError, corners, liberty, ngspice, readback
 from katrace.characterise import flop as method
 from katrace.characterise.grid import bilinear
 from katrace.check import power
+from katrace.check.disable import share, worst
 from katrace.kit import read_subckts
 from katrace.netlist import cell_set
 
-# Bound of the specification, 5% or 2 ps, whichever is larger
-BOUND_PCT = 5.0
-BOUND_NS  = 0.002
-
 SEED   = 3
 FIELDS = ["cell", "kind", "table", "clock_slew", "data_slew", "table_ns", "ngspice_ns", "share", "probes"]
-
-
-def share(table, simulated):
-    """The table's error as a share of 5% or 2 ps, whichever is larger, in ns."""
-    return abs(table - simulated) / max(BOUND_PCT / 100 * abs(simulated), BOUND_NS)
-
-
-def worst(rows):
-    rows = list(rows)
-    if not rows:
-        raise KatraceError("no constraint point was checked")
-    return max(rows, key=lambda row: row["share"])
 
 
 def points(stored, seed=SEED):

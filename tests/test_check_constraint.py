@@ -1,0 +1,77 @@
+# ------------------------------------------------------------------------------
+# test_check_constraint.py  own check of setup and hold at unseen slews
+# ------------------------------------------------------------------------------
+import pytest
+
+from katrace import KatraceError
+from katrace.check import constraint
+from test_grid import hand
+
+CLOCKS = [0.01, 0.5, 1.5]
+DATA   = [0.01, 0.25, 0.5, 1.5]
+VALUES = [[0.020, 0.060, 0.110, 0.210],
+          [0.010, 0.045, 0.090, 0.180],
+          [0.030, 0.065, 0.105, 0.190]]
+
+
+def flop(values=VALUES):
+    table = {"index_1": CLOCKS, "index_2": DATA, "values": values}
+    groups = [{"type": kind, "related": "CLK", "tables": {"rise_constraint": table, "fall_constraint": table}}
+              for kind in ("setup_rising", "hold_rising")]
+    return {"cell": "case_flop", "pins": {"CLK": {"direction": "input"}, "D": {"direction": "input",
+                                                                             "constraints": groups}}}
+
+
+def cell_of(index, value):
+    return max(i for i in range(len(index) - 1) if index[i] <= value)
+
+
+def test_points_lie_off_the_grid_and_in_the_last_intervals():
+    chosen = constraint.points(flop())
+    assert len(chosen) == 16
+    first = chosen[:4]
+    for _, _, clock, data, _ in first:
+        assert clock not in CLOCKS and data not in DATA
+    assert CLOCKS[-2] < first[2][2] < CLOCKS[-1]
+    assert DATA[-2] < first[3][3] < DATA[-1]
+    assert constraint.points(flop()) == chosen
+
+
+def test_table_values_are_the_bilinear_values_by_hand():
+    for kind, name, clock, data, value in constraint.points(flop()):
+        i, j = cell_of(CLOCKS, clock), cell_of(DATA, data)
+        expected = hand(CLOCKS[i], CLOCKS[i + 1], DATA[j], DATA[j + 1], VALUES[i][j], VALUES[i + 1][j],
+                        VALUES[i][j + 1], VALUES[i + 1][j + 1], clock, data)
+        assert value == pytest.approx(expected)
+
+
+def test_share_just_past_five_percent_and_two_ps():
+    assert constraint.share(0.10499, 0.1) < 1 and constraint.share(0.10501, 0.1) > 1
+    assert constraint.share(0.01199, 0.01) < 1 and constraint.share(0.01201, 0.01) > 1
+    assert constraint.share(-0.03199, -0.03) < 1 and constraint.share(-0.03201, -0.03) > 1
+
+
+def test_worst_row_in_both_orders():
+    low, high = {"share": 0.1, "cell": "a"}, {"share": 0.9, "cell": "b"}
+    assert constraint.worst([low, high]) is high and constraint.worst([high, low]) is high
+    with pytest.raises(KatraceError, match="no point"):
+        constraint.worst([])
+
+
+def test_flop_without_constraint_tables_fails():
+    data = flop()
+    data["pins"]["D"]["constraints"] = []
+    with pytest.raises(KatraceError, match="holds no constraint table"):
+        constraint.points(data)
+
+
+def test_missing_header_or_wrong_supply_fails(tmp_path):
+    with pytest.raises(KatraceError, match="no model header"):
+        constraint.check(tmp_path / "none.lib", tmp_path / "none.sp", 1.8, "{cell}.spice", tmp_path, "tt_025C_1v80")
+    with pytest.raises(KatraceError, match="is not that of tt_025C_1v80"):
+        constraint.check(tmp_path / "none.lib", tmp_path / "none.sp", 1.62, "{cell}.spice", tmp_path, "tt_025C_1v80")
+
+
+def test_bench_without_its_corner_fails(capsys):
+    assert constraint.main(["--vdd", "1.8"]) == 1
+    assert "the corner, its model header and its supply are needed" in capsys.readouterr().err

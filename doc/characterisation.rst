@@ -1481,12 +1481,19 @@ transients, 1141.6 s of wall time and 8834.1 s of one core, and the cells' grids
 edge-history and leading-event decisions and the settle figures of sections 2 to 5 are
 its own. The whole set had taken 54,975 transients in the run of section 8.2 at commit
 0031e1a, so this run took 32% more, the falls timed apart and the edge-history study
-among them.
-The figures of the checks (sections 5.4, 5.5, 5.6, 6, 7 and 9.4) come from the 2-core run
-of ``.ci/run`` below, on a clean clone at commit b2ebb39 with an empty HOME and
-environment, held to 2 cores with ``taskset -c 4,5``, which ended SIGNOFF OPEN with only
-the tool's rows of section 5.6 open. Its ``rebuilt`` check found the sample's fresh tables
-equal to ``libs/``. The step times are the ones that ``.ci/run`` printed.
+among them. dfxtp_1's tables come from the runs of section 10.6, and the nine cells'
+tables were read back into the same libraries unchanged.
+The figures of the checks in sections 5.4, 5.5, 5.6, 6, 7 and 9.4 come from the 2-core run
+of ``.ci/run`` at commit b2ebb39, before the flop joined the libraries (810 s in all). The
+figures of section 10 and the step times below come from the 2-core run of ``.ci/run`` on
+a clean clone at commit 1693c08 with an empty HOME, held to 2 cores with
+``taskset -c 6,7`` while other runs used the remaining cores, which ended SIGNOFF OPEN with
+only the tool's rows of section 5.6 open and caught all four planted faults. Its
+``rebuilt`` check found the sample's fresh tables, the flop's among them, equal to
+``libs/``. In that run the power check's worst rows at every corner and the disable
+check's figures were those of the b2ebb39 run to the digits given, and the median energy
+error against the twins, which now holds the flop's Q, was 19.7% at tt_025C_1v80 and
+24.6% at ff_n40C_1v95. The step times are the ones that ``.ci/run`` printed.
 
 .. list-table::
    :header-rows: 1
@@ -1494,20 +1501,21 @@ equal to ``libs/``. The step times are the ones that ``.ci/run`` printed.
    * - Step
      - 2 cores (s)
    * - installs
-     - 27
+     - 25
    * - unit tests, with the set-up check
-     - 54
+     - 87
    * - characterisation of the sample, with the read-back
-     - 337
-   * - signoff with the three planted faults
-     - 392
+     - 462
+   * - signoff with the four planted faults
+     - 720
    * - total
-     - 810
+     - 1294
 
-The CI total stays under the 60 minutes allowed on 2 cores, and under the 45 minutes to which the sample may grow. The previous part's
-2-core run at commit c722d35 took 1196 s, with 444 s for the sample's characterisation;
-this machine's speed drifts by up to 40% within a day, so the two totals say little of
-the cost of this part's method, which the transient counts of section 8.1 give.
+The CI total of 21.6 minutes stays under the 60 minutes allowed on 2 cores, and under the
+45 minutes to which the sample may grow. The run at b2ebb39 took 810 s, 337 s of it for
+the sample's characterisation. This machine's speed drifts by up to 40% within a day, so
+the two totals say little of the cost of the flop, which the transient counts of section
+8.1 give.
 
 8.1 CI sample
 ~~~~~~~~~~~~~
@@ -1527,8 +1535,14 @@ The sample holds inv_1 at every corner, because the supply and load-charge fault
 it, and one cell of each method at tt_025C_1v80: a22oi_1 for side states, leading events
 and hidden power, einvp_1 for the three-state arcs, and mux2_1 for the transmission-gate
 core that differs from its twin. nand2_1 and nor2_1 at tt_025C_1v80 were added because
-they cost little. The flop is not built yet. The table gives each cell-corner's cost in
-the 2-core CI run, as the one-core seconds of its chunks.
+they cost little. dfxtp_1 at tt_025C_1v80 joins with its CLK to Q, power, capacitance and
+leakage, its constraints read back from ``libs/`` (``read-back-constraints`` in the
+sample file), because their bisections took about 3,080 s of one core at tt (the
+cell-corner's 3,362.5 s of section 10.6 less the 285.8 s of the rest), about 26 minutes of
+the 2 cores, which would take CI past 45 minutes. The own constraint
+check and signoff judge the read-back constraints at every corner. The table gives each
+cell-corner's cost in the 2-core CI run of section 8, as the one-core seconds of its
+chunks.
 
 .. list-table::
    :header-rows: 1
@@ -1538,35 +1552,38 @@ the 2-core CI run, as the one-core seconds of its chunks.
      - One-core seconds
    * - inv_1 tt_025C_1v80
      - 778
-     - 18.1
+     - 16.6
    * - inv_1 ss_125C_1v62
      - 1,150
-     - 28.6
+     - 23.5
    * - inv_1 ff_n40C_1v95
      - 840
-     - 20.1
+     - 17.6
    * - a22oi_1 tt_025C_1v80
      - 5,478
-     - 284.0
+     - 242.8
    * - einvp_1 tt_025C_1v80
      - 1,726
-     - 109.2
+     - 95.4
    * - mux2_1 tt_025C_1v80
      - 1,454
-     - 122.2
+     - 113.7
    * - nand2_1 tt_025C_1v80
      - 1,134
-     - 35.9
+     - 29.1
    * - nor2_1 tt_025C_1v80
      - 1,704
-     - 43.4
-   * - all eight
-     - 14,264
-     - 661.5
+     - 36.3
+   * - dfxtp_1 tt_025C_1v80, constraints read back
+     - 502
+     - 285.8
+   * - all nine
+     - 14,766
+     - 860.8
 
-Their wall time on 2 cores was 334.0 s. In the previous part's 2-core CI run the same
-eight took 11,864 transients, so the falls timed apart (a22oi_1's A1 and A2 and nor2_1's A)
-and the edge-history study add 20% to the sample.
+Their wall time on 2 cores was 458.8 s, against 334.0 s for the first eight in the
+previous part's CI run. A flop transient costs more than any other cell's, 0.57 s on
+average, since every capture follows a leading capture of seven edges in all.
 
 The sample may grow only while the CI total on 2 cores stays under 45 minutes, and fa_1
 stays outside it. In the whole-set run its three corners took 1810.5 s, 2504.0 s and
@@ -1973,7 +1990,8 @@ crossing, and is judged as follows.
 The limit is the offset at which either criterion first fails, since a probe passes only
 where both hold. The bracket reaches half of each ramp and 1.5 ns beyond, on either side
 of the clock's crossing, and is halved 16 times, so each point costs 18 probes and its
-resolution is 0.05 ps at the fastest slews and 0.15 ps at the slowest of tt. The value
+resolution is 0.05 ps at the fastest slews, 0.12 ps at the slowest of tt and ff and
+0.30 ps at the slowest of ss. The value
 written is the passing end of the last bracket. The probes carry the lightest load of the
 timing index (0.5 fF).
 
@@ -2218,12 +2236,100 @@ off the grid in both axes, one in the last clock interval and one in the last da
 interval, and bisects each afresh with signoff's model header. The sequence check is
 described in section 10.7. The table gives the figures of the CI run of section 8.
 
-@@CHECKS@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of dfxtp_1
+     - tt_025C_1v80
+     - ss_125C_1v62
+     - ff_n40C_1v95
+     - Bound
+   * - Q's power, share of 5% or 5 fJ
+     - 0.010
+     - 0.008
+     - 0.010
+     - 1
+   * - hidden power, share of 5% or 5 fJ
+     - 0.007
+     - 0.012
+     - 0.014
+     - 1
+   * - hidden power, share of 5% or 0.5 fJ
+     - 0.066
+     - 0.095
+     - 0.110
+     - 1
+   * - hidden power at a grid slew, difference (fJ)
+     - 0.006
+     - 0.008
+     - 0.006
+     - 0.25
+   * - groups missing on CLK, on D, and matching no event
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0
+   * - setup and hold, share of 5% or 2 ps
+     - 0.262
+     - 0.307
+     - 0.266
+     - 1
+
+The worst constraint points are the hold of a falling D at tt_025C_1v80 (clock slew
+0.672 ns, data slew 0.828 ns, -293.0 ps in the table against -296.9 ps afresh), the setup
+of a falling D at ss_125C_1v62 (0.381 ns and 3.42 ns, 1176.1 ps against 1194.4 ps) and
+the hold of a falling D at ff_n40C_1v95 (0.536 ns and 0.341 ns, -149.1 ps against
+-151.1 ps). Each corner's check took 288 probes. The flop's power rows are a part of the
+power check's figures of section 5.4, whose worst rows at every corner belong to other
+cells.
 
 signoff's own runs at one point of each constraint table store the value at the written
 setup and hold and are disturbed 30% short of it.
 
-@@SIGNOFF@@
+.. list-table::
+   :header-rows: 1
+
+   * - signoff item of dfxtp_1
+     - tt_025C_1v80
+     - ss_125C_1v62
+     - ff_n40C_1v95
+   * - setup of a rising D: table, works at, disturbed at (ps)
+     - 176.1, 184.9, 113.6
+     - 495.2, 520.0, 286.9
+     - 93.0, 97.7, 9.7
+   * - setup of a falling D
+     - 274.7, 288.5, 192.3
+     - 262.2, 275.3, 183.6
+     - 240.4, 252.5, 168.3
+   * - hold of a rising D
+     - -81.4, -75.4, -105.8
+     - -317.5, -301.6, -473.9
+     - -54.9, -51.0, -96.6
+   * - hold of a falling D
+     - -226.3, -215.0, -294.2
+     - -839.0, -797.0, -1091.0
+     - -31.6, -27.7, -44.7
+   * - CLK rise plus fall energy: table, signoff's ngspice (fJ)
+     - 19.85, 20.94
+     - 16.17, 17.12
+     - 23.28, 24.47
+   * - D rise plus fall energy
+     - 4.506, 4.510
+     - 4.037, 4.048
+     - 4.773, 4.773
+   * - Q rise plus fall energy from CLK
+     - 48.19, 48.03
+     - 39.86, 39.69
+     - 55.67, 55.56
+
+Every item passed, with CLK to Q delays and slews within 5% or 2 ps on and between the
+grid points, capacitance within 0.1% and leakage equal. signoff starts the clock's hidden
+events from an operating point and finds about 1 fJ more than the tables, the same charge
+of the clocked feedback's floating nodes that section 10.7 finds in the clock's events
+after a capture. The planted fault that writes the clock's hidden groups under D leaves
+CLK with no group, so signoff's energy item of CLK, which passes on the clean library, is
+not there to fail; the own count of the clock's missing groups catches it (4 against 0 at
+tt_025C_1v80 in the CI run), as the fault's entry in ``signoff/katrace.toml`` names.
 
 10.6 Runs and cost
 ~~~~~~~~~~~~~~~~~~
@@ -2234,7 +2340,8 @@ rounds. tt_025C_1v80 ran with six allowed and ff_n40C_1v95 with six, and every t
 converged within them, so the present eight leave them unchanged. ss_125C_1v62 ran with
 eight. The runs took 3,362.5 s, 9,605.4 s and 4,373.2 s of one core, and all but about
 500 transients of each corner are constraint probes, so a constraint point costs about
-3.1 s of one core at tt (18 probes of 0.17 s). The other nine cells were read back from
+2.8 s of one core at tt (18 probes of 0.16 s, from 3,077 s over 1,080 points, the rest of
+the cell-corner taken at its CI cost of 285.8 s). The other nine cells were read back from
 the libraries of the whole-set run of section 8, unchanged byte for byte. The table gives
 each corner's counts.
 
@@ -2263,7 +2370,8 @@ each corner's counts.
      - 1,450 points, 26,100 probes
 
 The flop's CLK to Q, power, capacitance and leakage at tt_025C_1v80 (the part that CI
-characterises) took about 500 transients and @@SAMPLE@@. The whole cell-corner with its
+characterises) took 502 transients and 285.8 s of one core in the 2-core CI run of
+section 8, about 143 s of the 2 cores. The whole cell-corner with its
 constraints took 3,362.5 s of one core, about 28 minutes of 2 cores, which would take CI
 past 45 minutes, so CI reads the flop's constraints back from ``libs/`` (``.ci/sample``).
 

@@ -53,8 +53,8 @@ def test_each_event_sequence_holds_its_state_at_the_measured_edges(event):
 
 
 def test_capture_sequence_switches_q_at_the_measured_rise():
-    assert flop.capture_events("CLK", 1, False) == [("CLK", 1)]
-    events = flop.capture_events("CLK", 1, True)
+    assert flop.capture_events("CLK", "D", 1, False) == [("CLK", 1)]
+    events = flop.capture_events("CLK", "D", 1, True)
     assert events[0] == events[-1] == ("CLK", 1)
     assert ("D", 0) in events and events[-2] == ("D", 1)
 

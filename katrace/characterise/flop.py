@@ -136,25 +136,24 @@ class Capture:
     tag:    str
     data:   int
     loads:  dict
-    timed:  object
     edge:   object
     number: int
 
 
-def capture_events(clock, data, lead):
+def capture_events(clock, pin, data, lead):
+    """Edges of a capture of D = data on the data pin, with its leading capture where lead."""
     if not lead:
         return [(clock, 1)]
-    return [(clock, 1), (clock, 0), ("D", 1 - data), (clock, 1), (clock, 0), ("D", data), (clock, 1)]
+    return [(clock, 1), (clock, 0), (pin, 1 - data), (clock, 1), (clock, 0), (pin, data), (clock, 1)]
 
 
 def capture(bench, tag, data, slew, load, lead=False):
     """Control lines, result names and the capture of one CLK to Q transient."""
     cell = bench.cell
-    clock, output = cell.clock, next(iter(cell.outputs))
-    events = [(cell.ff["next_state"] if pin == "D" else pin, level) for pin, level in capture_events(clock, data, lead)]
+    clock, pin, output = cell.clock, cell.ff["next_state"], next(iter(cell.outputs))
     loads = {output: load}
-    lines, edges = bench.sequence(slew, {clock: 0, cell.ff["next_state"]: data}, events, loads, 1 - data)
-    run = Capture(tag, data, loads, edges[0], edges[-1], len(edges))
+    lines, edges = bench.sequence(slew, {clock: 0, pin: data}, capture_events(clock, pin, data, lead), loads, 1 - data)
+    run = Capture(tag, data, loads, edges[-1], len(edges))
     out_edge = "rise" if data else "fall"
     names = []
     clock_node, output_node = bench.node(clock), bench.node(output)
@@ -199,12 +198,12 @@ def capture_values(bench, run, found, place=""):
 class Event:
     """A group of hidden events: the pin, the state that its when holds, and the sequence that
     brings the flop there with one unmeasured event of the same kind before the measured ones."""
-    pin:     str
-    kind:    str
-    state:   tuple
-    start:   tuple
-    stored:  int
-    events:  tuple
+    pin:      str
+    kind:     str
+    state:    tuple
+    start:    tuple
+    stored:   int
+    events:   tuple
     measured: int
 
     @property
@@ -557,7 +556,7 @@ class FlopWork:
                 self.constraints[(kind, table)] = {
                     "refiner": Refiner(index["related"], index["constrained"],
                                        rounds=job.get("constraint_rounds", CONSTRAINT_ROUNDS)), "done": False,
-                    "points": 0, "probes": 0}
+                    "points": 0}
         self.capacitances, self.leakage, self.states = {}, None, None
         self.settle = {}
 

@@ -1998,8 +1998,8 @@ timing index (0.5 fF).
 Each table starts on the twin's constraint index (three points an axis, 0.01, 0.5 and
 1.5 ns at tt and ff, 0.01, 2.5 and 5 ns at ss, from the ss_100C_1v60 header) and is
 refined on its own bisected values to 2% or 0.8 ps, at axis midpoints and cell centres,
-with up to six rounds. index_1 is the clock's slew and index_2 the data's, as the kit's
-template has them. The tables below come from the run of section 10.6.
+with up to eight rounds. index_1 is the clock's slew and index_2 the data's, as the kit's
+template has them. The tables below come from the runs of section 10.6.
 
 Each cell gives the table's size (clock by data slews), its range, the rounds of
 refinement it took, and its cost in points and probes.
@@ -2028,9 +2028,12 @@ refinement it took, and its cost in points and probes.
      - 19 x 13, -1310.5 to 238.0 ps, 8 rounds, 925 points, 16,650 probes
      - 12 x 8, -470.3 to -19.2 ps, 6 rounds, 345 points, 6,210 probes
 
-The setup of a rising D at ff_n40C_1v95 missed its bound by 0.86 ps against the 0.8 ps
-floor after four rounds, in the interval of clock slews next to 0.01 ns, where each round
-only halves the interval, so constraint tables are allowed six rounds.
+In first runs with four rounds allowed, the setup of a rising D at ff_n40C_1v95 still
+missed by 0.86 ps against the 0.8 ps floor, in the interval of clock slews next to
+0.01 ns, where each round only halves the interval, and with six allowed the hold of a
+falling D at ss_125C_1v62, whose index reaches 5 ns, still missed by 1.10 ps at a data
+slew of 0.049 ns. Constraint tables are therefore allowed eight rounds, and the table
+above shows the rounds that each used.
 
 A second simulation holds the method at one point
 (``test_flop.py::test_plain_deck_stores_at_the_written_setup_and_not_30_percent_short``).
@@ -2186,9 +2189,9 @@ CLK's capacitance is measured on both edges of a transient in which the first ri
 switches Q and the second does not, for either D, and D's with the clock low and high,
 Q at either level. The larger of the measured states and edges is written. Leakage is
 written for each of the eight states of CLK, D and Q. An operating point steered by a
-nodeset does not hold the latch where ngspice falls back on gmin stepping, which it did
-in every state at ff_n40C_1v95, and a preset left on adds its own current, about 1% of
-the leakage at tt. Each state is therefore a copy of the flop on its own supplies,
+nodeset does not hold the latch where ngspice falls back on gmin stepping, as it did at
+ff_n40C_1v95, where four of the eight copies came out holding the other value, and a
+preset left on adds its own current, about 1% of the leakage at tt. Each state is therefore a copy of the flop on its own supplies,
 preset for the operating point and released, and its supply power is read after a quiet
 transient at gmin 1e-15, at 150 ns and 199 ns, which must agree within 0.1%. At
 tt_025C_1v80 the read matched an operating point steered by a nodeset, which holds there,
@@ -2393,7 +2396,7 @@ printed for each kind of event too. A group that the replay needs and the librar
 an error that names it. A switch-level flop of capacitors in ``tests/cases/sequence``
 checks the check by hand (``tests/test_sequence.py``), and the replay of one rising Q is
 worked out by hand on a table whose corners all differ. The table gives the figures of
-the runs on the libraries of section 10.6 with the corners' full model sections.
+the CI run of section 8.
 
 .. list-table::
    :header-rows: 1

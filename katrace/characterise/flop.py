@@ -340,9 +340,9 @@ def leakage_states(cell):
 def leakage_deck(bench, states):
     """A copy of the flop in each state, each on its own supplies and with its latch preset for
     the operating point. A nodeset does not hold the latch where ngspice falls back on gmin
-    stepping (every state at ff_n40C_1v95), and a preset left on adds its own current, so the
-    preset is released and the supply currents are read after a long quiet transient, twice, to
-    show that they settled."""
+    stepping (four of the eight copies at ff_n40C_1v95), and a preset left on adds its own
+    current, so the preset is released and the supply currents are read after a long quiet
+    transient, twice, to show that they settled."""
     cell, vdd = bench.cell, bench.corner.vdd
     output = next(iter(cell.outputs))
     blocks, reads = [], []

@@ -95,19 +95,25 @@ def resolution(vdd, name, edge, found):
 
 def settled(bench, name, edge, found, place=""):
     """The settle figure of a window in pJ, after checking it against the bound."""
-    early, late, joules = settle(bench.corner.vdd, name, edge, found)
+    return checked(bench.corner.vdd, bench.cell.name, name, edge, found, place)[2]
+
+
+def checked(vdd, cell, name, edge, found, place=""):
+    """settle's currents and figure of a window of a cell, after checking the figure against the
+    bound and the meter's digits against half of it."""
+    early, late, joules = settle(vdd, name, edge, found)
     if not math.isfinite(joules):
         raise KatraceError(f"settle figure is not a number{place}")
-    coarse = resolution(bench.corner.vdd, name, edge, found)
+    coarse = resolution(vdd, name, edge, found)
     if coarse > SETTLE_BOUND / 2:
         raise KatraceError(f"the supply meter's digits resolve the settle figure only to {coarse * 1e3:.3g} fJ{place}, "
                            f"more than half of {SETTLE_BOUND * 1e3:g} fJ")
     if joules > SETTLE_BOUND:
-        raise KatraceError(f"{bench.cell.name} has not settled by the end of the window{place}: the supplies drew "
+        raise KatraceError(f"{cell} has not settled by the end of the window{place}: the supplies drew "
                            f"{late * 1e9:.4g} nA over the last tenth of the settle and {early * 1e9:.4g} nA over the "
                            f"tenth before, a change that carries {joules * 1e3:.3g} fJ over the settle, above "
                            f"{SETTLE_BOUND * 1e3:g} fJ")
-    return joules
+    return early, late, joules
 
 
 def balance(into, out, place=""):

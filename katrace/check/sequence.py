@@ -11,8 +11,7 @@ from katrace import KatraceError, liberty, ngspice
 from katrace.characterise.arcs import evaluate, parse, pins_of, when
 from katrace.characterise.bench import LEAD, SETTLE_BASE, SETTLE_OHMS, SETTLE_PAD, SETTLED, Edge
 from katrace.characterise.grid import bilinear, linear
-from katrace.characterise.power import (METER, SETTLE_BOUND, balance, meters, resolution, settle, settle_marks,
-                                        settle_measures)
+from katrace.characterise.power import METER, balance, checked, meters, settle_marks, settle_measures
 from katrace.check.power import arguments, prepare, ramp
 from katrace.kit import read_subckts, unquote
 
@@ -400,17 +399,7 @@ def simulated(sequence, found, vdd, place=""):
         where = f"{place}, edge {event.number} ({event.pin} {event.edge}, {event.kind})"
         into = -(found[f"{closed}_qs"] - found[f"{opened}_qs"]) * METER
         balance(into, into + (found[f"{closed}_qr"] - found[f"{opened}_qr"]) * METER, where)
-        window, name = event.window(), f"k{event.number}"
-        early, standing, figure = settle(vdd, name, window, found)
-        coarse = resolution(vdd, name, window, found)
-        if coarse > SETTLE_BOUND / 2:
-            raise KatraceError(f"the supply meter's digits resolve the settle figure only to "
-                               f"{coarse * 1e3:.3g} fJ{where}")
-        if figure > SETTLE_BOUND:
-            raise KatraceError(f"the flop has not settled before the next edge{where}: the supplies drew "
-                               f"{standing * 1e9:.4g} nA over the last tenth of the settle and {early * 1e9:.4g} nA "
-                               f"over the tenth before, a change that carries {figure * 1e3:.3g} fJ over the settle, "
-                               f"above {SETTLE_BOUND * 1e3:g} fJ")
+        _, standing, figure = checked(vdd, CELL, f"k{event.number}", event.window(), found, where)
         joules = vdd * into
         if not math.isfinite(joules):
             raise KatraceError(f"energy is not a number{where}")

@@ -112,6 +112,15 @@ def run(options):
         models[corner.name] = kit.models(corner.process)
     # A sample run writes the netlists of the read-back cells too, because the own checks
     # simulate each cell of the written libraries.
+    # Each committed library is parsed once, for a flop's constraints and for the read-back.
+    committed = {}
+
+    def committed_tables(corner):
+        path = Path(options.libs or "libs") / f"katrace__{corner.name}.lib"
+        if path not in committed:
+            committed[path] = readback.stored(path, cells)
+        return path, committed[path]
+
     jobs = []
     for name in chosen:
         path = netlist.write(cells[name], kit, build / "netlists")
@@ -124,9 +133,8 @@ def run(options):
                    "models": models[corner.name], "ports": list(kit.twin(name)["ports"]),
                    "area": round(width * height, 6), "build": str(build)}
             if parts and "constraints" in parts.get((name, corner.name), set()):
-                library = Path(options.libs or "libs") / f"katrace__{corner.name}.lib"
-                data = readback.stored(library, cells)[name]
-                job["constraints"] = data["pins"][cells[name].ff["next_state"]]["constraints"]
+                library, tables = committed_tables(corner)
+                job["constraints"] = tables[name]["pins"][cells[name].ff["next_state"]]["constraints"]
                 print(f"katrace: {name} at {corner.name} takes its constraints from {library}", flush=True)
             jobs.append(job)
 
@@ -137,8 +145,7 @@ def run(options):
             wanted = [name for name in cells if (name, corner.name) not in listed]
             if not wanted:
                 continue
-            path = Path(options.libs or "libs") / f"katrace__{corner.name}.lib"
-            tables = readback.stored(path, cells)
+            path, tables = committed_tables(corner)
             for name in wanted:
                 if tables[name]["corner"] != corner.name:
                     raise KatraceError(f"{path} holds {tables[name]['corner']}, not {corner.name}")

@@ -208,12 +208,8 @@ def constraint_group(group, cell, scale, where):
     for table in group.groups:
         if table.group_name not in liberty.CONSTRAINT_TABLES:
             raise KatraceError(f"{at}: a {kind} group holds {table.group_name}")
-    tables = {}
-    for name in liberty.CONSTRAINT_TABLES:
-        table = delay_table(group, name, scale, scale["time"], f"{at} {kind}")
-        tables[name] = {"index_1": table["index_1"], "index_2": [value * scale["cap"] / scale["time"]
-                                                                  for value in table["index_2"]],
-                        "values": table["values"]}
+    tables = {name: delay_table(group, name, scale, scale["time"], f"{at} {kind}", second="time")
+              for name in liberty.CONSTRAINT_TABLES}
     return {"type": kind, "related": related, "tables": tables}
 
 
@@ -394,8 +390,9 @@ def one_table(group, kind, where):
     return tables[0]
 
 
-def delay_table(group, kind, scale, divisor, where):
-    """A table over slew and load, its values divided by divisor."""
+def delay_table(group, kind, scale, divisor, where, second="cap"):
+    """A table over slew and load, or over two slews where second is "time", its values divided
+    by divisor."""
     at = f"{where}, {kind}"
     table = one_table(group, kind, where)
     slews, loads, values = rows(table, "index_1", at), rows(table, "index_2", at), rows(table, "values", at)
@@ -404,7 +401,7 @@ def delay_table(group, kind, scale, divisor, where):
     if len(values) != len(slews[0]) or any(len(line) != len(loads[0]) for line in values):
         raise KatraceError(f"{at}: values are not {len(slews[0])} rows of {len(loads[0])}, as the indexes give")
     return {"index_1": [value / scale["time"] for value in slews[0]],
-            "index_2": [value / scale["cap"] for value in loads[0]],
+            "index_2": [value / scale[second] for value in loads[0]],
             "values": [[value / divisor for value in line] for line in values]}
 
 

@@ -63,7 +63,7 @@ def test_capture_sequence_switches_q_at_the_measured_rise():
 # probes and searches
 # ------------------------------------------------------------------------------
 def probe(expected=1, tag="b0"):
-    return flop.Probe(tag, "setup_rising", "rise", 0.1e-9, expected, 1e-9)
+    return flop.Probe(tag, 0.1e-9, expected)
 
 
 def test_probe_just_short_of_the_storing_level_is_not_stored():
@@ -242,7 +242,7 @@ def test_flop_groups_in_place():
 def test_clock_groups_under_the_data_pin_are_counted_on_the_clock():
     from katrace.check import flop as check
     missing, misplaced = check.placement(flop_library_cell(moved=True), cell())
-    assert missing == ["CLK when !D&!Q", "CLK when !D&Q", "CLK when D&!Q", "CLK when D&Q"]
+    assert missing == [("CLK", "!D&!Q"), ("CLK", "!D&Q"), ("CLK", "D&!Q"), ("CLK", "D&Q")]
     assert len(misplaced) == 4
     lines = check.figures({FLOP: (missing, misplaced)})
     assert "clock_groups_missing = 4" in lines and "data_groups_missing = 0" in lines

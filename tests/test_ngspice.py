@@ -41,6 +41,15 @@ def test_values_parse_and_fail():
         ngspice.values("delay = garbled\n", ["delay"])
 
 
+def test_failed_optional_measure_is_left_out_and_a_missing_one_still_fails():
+    failed = "delay = 1e-9\n meas tran probe trig v(a) val=1 rise=1 targ v(q) val=1 rise=last failed!\n"
+    assert ngspice.values(failed, ["delay", "probe"], optional=["probe"]) == {"delay": 1e-9}
+    with pytest.raises(KatraceError, match="measure probe failed"):
+        ngspice.values("delay = 1e-9\n", ["delay", "probe"], optional=["probe"])
+    with pytest.raises(KatraceError, match="measure delay failed"):
+        ngspice.values(failed.replace("probe trig", "delay trig"), ["delay"], optional=["probe"])
+
+
 def test_rc_delay_by_hand(tmp_path):
     log = ngspice.run(ngspice.fill(RC, {"second": "late", "level": "0.9"}), tmp_path, "rc")
     found = ngspice.values(log, ["delay", "late"])

@@ -426,15 +426,15 @@ class Work:
         return counts
 
 
-def moved(plain, led):
+def moved(plain, led, names=power.POWER):
     """How far a leading event moves either energy of an arc, in pJ."""
-    return max(abs(plain[name] - led[name]) for name in power.POWER)
+    return max(abs(plain[name] - led[name]) for name in names)
 
 
-def needs_lead(plain, led):
+def needs_lead(plain, led, names=power.POWER):
     """Whether a leading event moves either energy of an arc by more than the bound."""
-    size = max(abs(led[name]) for name in power.POWER)
-    return moved(plain, led) > max(LEAD_SHARE * size, LEAD_FLOOR)
+    size = max(abs(led[name]) for name in names)
+    return moved(plain, led, names) > max(LEAD_SHARE * size, LEAD_FLOOR)
 
 
 def needs_apart(after, alone):

@@ -6,11 +6,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from katrace import KatraceError, corners, ngspice, readback
-from katrace.characterise import power
+from katrace.characterise import hidden, power
 from katrace.characterise.arcs import when
 from katrace.characterise.bench import (BEFORE_STOP, FIRST_STEP, LARGEST_STEP, SETTLE_BASE, SETTLE_PAD, SETTLED,
                                         Bench, Edge)
-from katrace.characterise.cell import LEAD_FLOOR, LEAD_SHARE, Unit, Work
+from katrace.characterise.cell import Unit, Work, moved, needs_lead
 from katrace.characterise.grid import HIDDEN_BOUND, POWER_BOUND, ROUNDS, Refiner, Refiner1D, key
 from katrace.netlist import SUPPLIES, cell_set
 
@@ -234,49 +234,19 @@ def hidden_events(cell):
     return found
 
 
-@dataclass(frozen=True)
-class Toggle:
-    tag:   str
-    event: object
-    loads: dict
-    edges: tuple
-    first: int
-
-
 def toggle(bench, tag, event, slew, light):
-    """Control lines, result names and the run of one hidden event group at one slew."""
+    """Control lines, result names and the hidden.Toggle of one hidden event group at one slew,
+    whose measured edges hidden.tables reads."""
     output = next(iter(bench.cell.outputs))
     loads = {output: light}
     lines, edges = bench.sequence(slew, dict(event.start), list(event.events), loads, event.stored)
-    first = len(edges) - event.measured + 1
-    run = Toggle(tag, event, loads, tuple(edges[-event.measured:]), first)
+    run = hidden.Toggle(tag, event.pin, ((output, dict(event.state)[output]),), loads, tuple(edges[-event.measured:]))
     names = []
-    for number, edge in enumerate(run.edges, first):
+    for number, edge in enumerate(run.edges, 1):
         charges, wanted = power.measures(bench, tag, number, edge)
         lines += charges
         names += wanted
     return lines + ["destroy all"], names, run
-
-
-def toggle_values(bench, run, found, place=""):
-    """rise_power and fall_power of the measured events in pJ, after checking that Q stays at its
-    held level, and under settle the larger settle figure."""
-    vdd = bench.corner.vdd
-    output = next(iter(bench.cell.outputs))
-    level = dict(run.event.state)[output]
-    node = bench.node(output)
-    values, figures = {}, []
-    for number, edge in enumerate(run.edges, run.first):
-        where = f"{place}, {run.event.pin} {edge.edge}"
-        for side in "ab":
-            volts = found[f"{run.tag}_{side}{number}{node}"]
-            if abs(volts - level * vdd) > SETTLED * vdd:
-                raise KatraceError(f"{bench.cell.name} {output} is at {volts:.4g} V, not held at {level * vdd:.4g} V "
-                                   f"while {run.event.pin} moves{where}")
-        values[f"{edge.edge}_power"] = power.energy(bench, run.tag, number, edge, run.loads, found, where)
-        figures.append(power.settled(bench, f"{run.tag}_k{number}", edge, found, where))
-    values["settle"] = max(figures)
-    return values
 
 
 # ------------------------------------------------------------------------------
@@ -397,14 +367,12 @@ def leakage_values(bench, states, found):
 # ------------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Probe:
-    """One probe of a constraint search. offset is the data edge's lead on the clock for setup
-    and its lag behind the clock for hold, both between the 50% crossings, in s."""
+    """One probe of a constraint search: its tag, its offset and the level that Q must store.
+    offset is the data edge's lead on the clock for setup and its lag behind the clock for hold,
+    both between the 50% crossings, in s."""
     tag:      str
-    kind:     str
-    edge:     str
     offset:   float
     expected: int
-    read:     float
 
 
 def bracket(bench, clock_slew, data_slew):
@@ -442,7 +410,7 @@ def probe(bench, tag, kind, edge, clock_slew, data_slew, offset, window, load):
     lines += [f"meas tran {tag}_d trig v({bench.node(clock)}) val={bench.level('input_threshold', 'rise'):.6g} rise=1 "
               f"targ v({bench.node(output)}) val={threshold:.6g} {out_edge}=last",
               f"meas tran {tag}_q find v({bench.node(output)}) at={read:.9g}", "destroy all"]
-    return lines, [f"{tag}_d", f"{tag}_q"], Probe(tag, kind, edge, offset, expected, read)
+    return lines, [f"{tag}_d", f"{tag}_q"], Probe(tag, offset, expected)
 
 
 def stored(level, expected, vdd):
@@ -657,7 +625,7 @@ class FlopWork:
                 number, slew = unit.key
                 event = self.hidden[number]["event"]
                 where = f" for {event.pin} when {event.when} at slew {slew:.6g} ns"
-                values = toggle_values(self.bench, unit.run, found, where + unit.place)
+                values = hidden.tables(self.bench, unit.run, found, where + unit.place)
                 self.note("hidden", values.pop("settle"), where)
                 self.hidden[number]["refiner"].take({slew: values})
             elif unit.kind == "capacitance":
@@ -708,7 +676,7 @@ class FlopWork:
         for data, runs in self.study.items():
             (point, plain), (_, led) = runs[False], runs[True]
             name = "rise_power" if data else "fall_power"
-            self.lead[data] = abs(plain[name] - led[name]) > max(LEAD_SHARE * abs(led[name]), LEAD_FLOOR)
+            self.lead[data] = needs_lead(plain, led, (name,))
             values = dict(plain)
             if self.lead[data]:
                 values[name] = led[name]
@@ -766,7 +734,7 @@ class FlopWork:
                           "tables": {name: {"index_1": refiner.slews, "index_2": refiner.loads,
                                             "values": refiner.table(name)} for name in power.POWER}}],
                "lead": [{"when": f"{data}" if level else f"!{data}", "lead": self.lead[level],
-                         "moved": abs(self.study[level][False][1][name] - self.study[level][True][1][name])}
+                         "moved": moved(self.study[level][False][1], self.study[level][True][1], (name,))}
                         for level, name in ((1, "rise_power"), (0, "fall_power"))],
                "rounds": refiner.round}
         result = {

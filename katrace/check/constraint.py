@@ -45,8 +45,8 @@ def bisect(flop_bench, chosen, load, folder, jobs=None):
     """A fresh search at each chosen point. Each round runs every point's next probe, in one deck
     for each worker, since a deck that loads the kit's whole model section takes seconds to start.
     Returns the searches."""
-    searches = [method.Search(-method.bracket(flop_bench, clock, data), method.bracket(flop_bench, clock, data))
-                for _, _, clock, data, _ in chosen]
+    spans = [method.bracket(flop_bench, clock, data) for _, _, clock, data, _ in chosen]
+    searches = [method.Search(-span, span) for span in spans]
     workers = ngspice.cores(jobs)
     for step in range(method.STEPS + 2):
         blocks = []
@@ -78,9 +78,10 @@ def check(library_path, header, vdd, netlists, folder, corner_name, jobs=None):
     if not Path(header).is_file():
         raise KatraceError(f"no model header {header}")
     known = cell_set()
-    library = liberty.read(library_path)
+    parsed = liberty.parse(library_path)
+    header = liberty.read(library_path, parsed)["header"]
     flops = [name for name, cell in known.items() if cell.ff]
-    stored = readback.stored(library_path, known)
+    stored = readback.stored(library_path, known, parsed)
     rows = []
     for name in flops:
         cell, data = known[name], stored[name]
@@ -88,8 +89,7 @@ def check(library_path, header, vdd, netlists, folder, corner_name, jobs=None):
         if not netlist.is_file():
             raise KatraceError(f"no netlist {netlist} of {name}")
         ports = read_subckts(netlist.read_text())[name]["ports"]
-        facts = dict(library["header"])
-        flop_bench = method.FlopBench(cell, corner, facts, netlist, [f'.include "{Path(header).resolve()}"'],
+        flop_bench = method.FlopBench(cell, corner, dict(header), netlist, [f'.include "{Path(header).resolve()}"'],
                                       tuple(ports))
         output = next(iter(cell.outputs))
         arcs = [arc for arc in data["arcs"] if arc["output"] == output and arc["type"] == "rising_edge"]

@@ -5,17 +5,14 @@ from pathlib import Path
 
 from katrace import KatraceError, corners, ngspice
 from katrace.characterise import flop as method
+from katrace.characterise import hidden
+from katrace.characterise.power import POWER
 from katrace.characterise.arcs import evaluate, parse, pins_of
 from katrace.characterise.grid import bilinear, linear
 from katrace.check import power
 from katrace.kit import read_subckts
 from katrace.netlist import cell_set
 
-# Each edge settles as long as in the check of the other cells, longer than in the
-# characteriser, and every measured event follows an unmeasured one of the same kind.
-SETTLE_OHMS = power.SETTLE_OHMS
-SETTLE_PAD  = power.SETTLE_PAD
-SETTLE_BASE = power.SETTLE_BASE
 
 
 def expected_groups(cell):
@@ -29,12 +26,12 @@ def expected_groups(cell):
 
 def placement(library_cell, cell):
     """The flop's hidden groups as found against those its events need: (missing, misplaced), each
-    a list of text. A group is misplaced where its pin and when match no event of the flop."""
+    a list of (pin, when). A group is misplaced where its pin and when match no event of the flop."""
     needed = expected_groups(cell)
     present = {(group["pin"], group["when"]) for group in library_cell["power"]
                if library_cell["pins"][group["pin"]]["direction"] == "input"}
-    missing = [f"{pin} when {text}" for pin, text in sorted(needed) if (pin, text) not in present]
-    misplaced = [f"{pin} when {text}" for pin, text in sorted(present, key=str) if (pin, text) not in needed]
+    missing = [(pin, text) for pin, text in sorted(needed) if (pin, text) not in present]
+    misplaced = [(pin, text) for pin, text in sorted(present, key=str) if (pin, text) not in needed]
     return missing, misplaced
 
 
@@ -76,7 +73,7 @@ def points(library_cell, cell, seed=power.SEED):
     for group in library_cell["power"]:
         pin, related, text = group["pin"], group["related"], group["when"]
         if library_cell["pins"][pin]["direction"] == "output":
-            for kind in power.POWER_KINDS:
+            for kind in POWER:
                 table = group.get(kind)
                 if not table or "index_2" not in table:
                     raise KatraceError(f"{cell.name} {pin} from {related}: no 2-D {kind} table")
@@ -102,10 +99,12 @@ def points(library_cell, cell, seed=power.SEED):
 
 
 def bench(library, cell, corner, header, netlist, ports):
-    facts = {key: value for key, value in library["header"].items()}
+    """The method's bench on signoff's model header. Each edge settles as long as in the check of
+    the other cells, longer than in the characteriser, and every measured event follows an
+    unmeasured one of the same kind."""
     models = [f'.include "{Path(header).resolve()}"']
-    return method.FlopBench(cell, corner, facts, Path(netlist), models, tuple(ports), ohms=SETTLE_OHMS,
-                            pad=SETTLE_PAD, base=SETTLE_BASE)
+    return method.FlopBench(cell, corner, dict(library["header"]), Path(netlist), models, tuple(ports),
+                            ohms=power.SETTLE_OHMS, pad=power.SETTLE_PAD, base=power.SETTLE_BASE)
 
 
 def check_flop(task):
@@ -143,15 +142,8 @@ def check_flop(task):
         if point.klass == "output":
             values = method.capture_values(flop_bench, run, found, place)
         else:
-            values = method.toggle_values(flop_bench, run, found, place)
-        simulated = values[point.kind] / scale
-        rows.append({"cell": point.cell, "pin": point.pin, "related": point.related, "when": point.when or "",
-                     "state": "&".join(f"{name}={level}" for name, level in point.state), "kind": point.kind,
-                     "class": point.klass, "slew": point.slew, "load": point.load,
-                     "table": point.table, "ngspice": simulated,
-                     "share": power.share(point.table, simulated, power.BOUND_PJ / scale),
-                     "own_share": power.share(point.table, simulated, power.HIDDEN_PJ / scale),
-                     "difference_fj": abs(point.table - simulated) * scale * 1e3})
+            values = hidden.tables(flop_bench, run, found, place)
+        rows.append(power.row(point, values[point.kind] / scale, scale))
     return rows
 
 
@@ -162,11 +154,10 @@ def figures(flops):
     known = cell_set()
     for name, (missing, misplaced) in sorted(flops.items()):
         cell = known[name]
-        for text in missing:
-            pin = text.split()[0]
+        for pin, text in missing:
             counts["clock" if pin == cell.clock else "data"] += 1
-            lines.append(f"# {name}: no group {text}, which an event of the flop needs")
-        lines += [f"# {name}: group {text} matches no event of the flop" for text in misplaced]
+            lines.append(f"# {name}: no group {pin} when {text}, which an event of the flop needs")
+        lines += [f"# {name}: group {pin} when {text} matches no event of the flop" for pin, text in misplaced]
     lines += [f"clock_groups_missing = {counts['clock']}", f"data_groups_missing = {counts['data']}",
               f"flop_groups_misplaced = {sum(len(misplaced) for _, misplaced in flops.values())}"]
     return lines

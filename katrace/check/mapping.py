@@ -189,12 +189,13 @@ def reasons(text):
     return " / ".join(found[:3]) or "no error line"
 
 
-def run(library_path, out, design=DESIGN):
-    """Map a design onto the library. Returns the figures, the instances by cell and the accepted log lines."""
+def run(library_path, out, design=DESIGN, library=None):
+    """Map a design onto the library. Returns the figures, the instances by cell and the accepted log lines.
+    library is the file already parsed, where the caller has it."""
     if design not in DESIGNS:
         raise KatraceError(f"no design {design}, only {', '.join(DESIGNS)}")
     script_name, flop = DESIGNS[design]
-    library = liberty.parse(library_path)
+    library = library if library is not None else liberty.parse(library_path)
     names = {cell["name"] for cell in liberty.read(library_path, library)["cells"]}
     if not names:
         raise KatraceError(f"{library_path} holds no cell")
@@ -267,8 +268,9 @@ def main(argv=None):
     totals = collections.Counter()
     try:
         for name, library in libraries.items():
+            parsed = liberty.parse(library)
             for design, (_, flop) in DESIGNS.items():
-                figures, counts, accepted = run(library, Path(options.out) / name / design, design)
+                figures, counts, accepted = run(library, Path(options.out) / name / design, design, parsed)
                 print(f"# {library} {design}: " + ", ".join(f"{counts[cell]} {cell}" for cell in sorted(counts)))
                 if accepted:
                     print(f"#   {len(accepted)} accepted ABC notes, the first: {accepted[0]}")

@@ -17,8 +17,6 @@ from katrace.characterise.power import METER, balance, meters
 from katrace.kit import read_subckts
 from katrace.netlist import cell_set
 
-POWER_KINDS = ("rise_power", "fall_power")
-
 # Bound of the specification, 5% or 5 fJ, whichever is larger, and the project's own floor
 # for hidden power, whose energies mostly lie under 5 fJ
 BOUND_PCT = 5.0
@@ -201,11 +199,12 @@ def held_states(cell, group):
     return held, switching
 
 
-def wrong_whens(library):
-    """Hidden groups whose when admits a state in which an output switches, as text."""
+def wrong_whens(library, flops=()):
+    """Hidden groups whose when admits a state in which an output switches, as text. The cells
+    named in flops are left to katrace.check.flop."""
     found = []
     for cell in library["cells"]:
-        if is_flop(cell):
+        if cell["name"] in flops:
             continue
         for group in cell["power"]:
             if cell["pins"][group["pin"]]["direction"] == "input":
@@ -216,12 +215,12 @@ def wrong_whens(library):
     return found
 
 
-def points(library, seed=SEED):
+def points(library, seed=SEED, flops=()):
     """Every unseen point of every internal_power table of the library. A hidden group whose when
     admits a switching state has no event to simulate and is left to wrong_whens."""
     found = []
     for cell in library["cells"]:
-        if is_flop(cell):
+        if cell["name"] in flops:
             continue
         for group in cell["power"]:
             if cell["pins"][group["pin"]]["direction"] == "input":
@@ -242,12 +241,6 @@ def points(library, seed=SEED):
     if not any(cell["power"] for cell in library["cells"]):
         raise KatraceError("the library holds no internal_power table")
     return found
-
-
-def is_flop(cell):
-    """Whether a library cell is one that cells.toml gives an ff group, checked by katrace.check.flop."""
-    known = cell_set()
-    return cell["name"] in known and bool(known[cell["name"]].ff)
 
 
 def hidden_points(cell, group, seed):
@@ -466,15 +459,19 @@ def check_cell(task):
     for point, window, _ in plan:
         place = (f" for {point.cell} {point.pin} from {point.related} {point.kind} at slew {point.slew:.6g}, "
                  f"load {point.load:.6g} in {run_folder}/{stem}.sp")
-        simulated = energy(point, window, found, vdd, place) / scale
-        rows.append({"cell": point.cell, "pin": point.pin, "related": point.related, "when": point.when or "",
-                     "state": "&".join(f"{name}={level}" for name, level in point.state), "kind": point.kind,
-                     "class": point.klass, "slew": point.slew, "load": point.load,
-                     "table": point.table, "ngspice": simulated,
-                     "share": share(point.table, simulated, BOUND_PJ / scale),
-                     "own_share": share(point.table, simulated, HIDDEN_PJ / scale),
-                     "difference_fj": abs(point.table - simulated) * scale * 1e3})
+        rows.append(row(point, energy(point, window, found, vdd, place) / scale, scale))
     return rows
+
+
+def row(point, simulated, scale):
+    """The printed row of one checked point, energies in the library's unit (scale pJ)."""
+    return {"cell": point.cell, "pin": point.pin, "related": point.related, "when": point.when or "",
+            "state": "&".join(f"{name}={level}" for name, level in point.state), "kind": point.kind,
+            "class": point.klass, "slew": point.slew, "load": point.load,
+            "table": point.table, "ngspice": simulated,
+            "share": share(point.table, simulated, BOUND_PJ / scale),
+            "own_share": share(point.table, simulated, HIDDEN_PJ / scale),
+            "difference_fj": abs(point.table - simulated) * scale * 1e3}
 
 
 def check_any(task):
@@ -491,15 +488,16 @@ def check(library_path, header_path, vdd, netlists, folder, jobs=None, corner=No
     library lacks, or holds under no event, as {cell: (missing, misplaced)}."""
     from katrace.check import flop
     library = liberty.read(library_path)
-    wrong = wrong_whens(library)
+    known = cell_set()
+    sequential = {name for name, cell in known.items() if cell.ff}
+    wrong = wrong_whens(library, sequential)
     if not Path(header_path).is_file():
         raise KatraceError(f"no model header {header_path}")
-    chosen = points(library)
-    known = cell_set()
+    chosen = points(library, flops=sequential)
     flops = {}
     tasks = []
     for cell in library["cells"]:
-        if is_flop(cell):
+        if cell["name"] in sequential:
             if corner is None:
                 raise KatraceError(f"{cell['name']} is a flop, whose check needs the corner")
             wrong += flop.switching(cell, known[cell["name"]])
@@ -517,7 +515,7 @@ def check(library_path, header_path, vdd, netlists, folder, jobs=None, corner=No
         groups = {}
         for point in mine:
             groups.setdefault((point.pin, point.related, point.when), []).append(point)
-        if is_flop(cell):
+        if cell["name"] in sequential:
             tasks += [("flop", (library, cell, part, header_path, vdd, netlist, folder, number, corner))
                       for number, part in enumerate(groups.values())]
         else:

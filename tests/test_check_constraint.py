@@ -75,3 +75,23 @@ def test_missing_header_or_wrong_supply_fails(tmp_path):
 def test_bench_without_its_corner_fails(capsys):
     assert constraint.main(["--vdd", "1.8"]) == 1
     assert "the corner, its model header and its supply are needed" in capsys.readouterr().err
+
+
+def test_check_runs_a_short_fresh_search_on_the_committed_library(kit, tmp_path, monkeypatch):
+    # One point of the committed tt table, bisected in two halvings with the kit's models: the
+    # whole path from the library to a row, short enough for the unit tests.
+    from pathlib import Path
+    from katrace import corners
+    from katrace.netlist import cell_set, write
+    root = Path(__file__).resolve().parent.parent
+    flop = cell_set()["sky130_fd_sc_hd__dfxtp_1"]
+    write(flop, kit, tmp_path)
+    header = tmp_path / "header.sp"
+    header.write_text("\n".join(["* models of tt", *kit.models("tt"), ".temp 25"]) + "\n")
+    every = constraint.points
+    monkeypatch.setattr(constraint, "points", lambda stored: every(stored)[:1])
+    rows = constraint.check(root / "libs" / "katrace__tt_025C_1v80.lib", header, corners.corner("tt_025C_1v80").vdd,
+                            str(tmp_path / "{cell}.spice"), tmp_path / "out", "tt_025C_1v80", jobs=1, steps=2)
+    (row,) = rows
+    assert row["probes"] == 4 and row["kind"] == "setup_rising"
+    assert abs(row["ngspice_ns"]) < 2.0 and row["share"] >= 0

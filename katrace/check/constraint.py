@@ -41,14 +41,14 @@ def probe_task(task):
     return ngspice.measure(text, names, ngspice.run_folder(folder), stem, optional)
 
 
-def bisect(flop_bench, chosen, load, folder, jobs=None):
+def bisect(flop_bench, chosen, load, folder, jobs=None, steps=method.STEPS):
     """A fresh search at each chosen point. Each round runs every point's next probe, in one deck
     for each worker, since a deck that loads the kit's whole model section takes seconds to start.
     Returns the searches."""
     spans = [method.bracket(flop_bench, clock, data) for _, _, clock, data, _ in chosen]
-    searches = [method.Search(-span, span) for span in spans]
+    searches = [method.Search(-span, span, steps_max=steps) for span in spans]
     workers = ngspice.cores(jobs)
-    for step in range(method.STEPS + 2):
+    for step in range(steps + 2):
         blocks = []
         for number, ((kind, name, clock, data, _), search) in enumerate(zip(chosen, searches)):
             offset, window = search.next()
@@ -71,7 +71,8 @@ def bisect(flop_bench, chosen, load, folder, jobs=None):
     return searches
 
 
-def check(library_path, header, vdd, netlists, folder, corner_name, jobs=None):
+def check(library_path, header, vdd, netlists, folder, corner_name, jobs=None, steps=method.STEPS):
+    """Rows of each flop's constraint points, each bisected afresh in steps halvings."""
     corner = corners.corner(corner_name)
     if abs(corner.vdd - vdd) > 1e-9:
         raise KatraceError(f"the supply {vdd} V is not that of {corner.name}")
@@ -79,7 +80,7 @@ def check(library_path, header, vdd, netlists, folder, corner_name, jobs=None):
         raise KatraceError(f"no model header {header}")
     known = cell_set()
     parsed = liberty.parse(library_path)
-    header = liberty.read(library_path, parsed)["header"]
+    facts = liberty.read(library_path, parsed)["header"]
     flops = [name for name, cell in known.items() if cell.ff]
     stored = readback.stored(library_path, known, parsed)
     rows = []
@@ -89,16 +90,16 @@ def check(library_path, header, vdd, netlists, folder, corner_name, jobs=None):
         if not netlist.is_file():
             raise KatraceError(f"no netlist {netlist} of {name}")
         ports = read_subckts(netlist.read_text())[name]["ports"]
-        flop_bench = method.FlopBench(cell, corner, dict(header), netlist, [f'.include "{Path(header).resolve()}"'],
+        flop_bench = method.FlopBench(cell, corner, dict(facts), netlist, [f'.include "{Path(header).resolve()}"'],
                                       tuple(ports))
         output = next(iter(cell.outputs))
         arcs = [arc for arc in data["arcs"] if arc["output"] == output and arc["type"] == "rising_edge"]
         if len(arcs) != 1:
             raise KatraceError(f"{name} has {len(arcs)} rising_edge arcs to {output}, not one")
         load = min(arcs[0]["tables"]["cell_rise"]["index_2"])
-        chosen = points(data)
-        searches = bisect(flop_bench, chosen, load, Path(folder) / name, jobs)
-        for (kind, table, clock, slew, value), search in zip(chosen, searches):
+        picked = points(data)
+        searches = bisect(flop_bench, picked, load, Path(folder) / name, jobs, steps)
+        for (kind, table, clock, slew, value), search in zip(picked, searches):
             fresh = search.value * 1e9
             rows.append({"cell": name, "kind": kind, "table": table, "clock_slew": clock, "data_slew": slew,
                          "table_ns": value, "ngspice_ns": fresh, "share": share(value, fresh),

@@ -31,6 +31,10 @@ def arguments(argv):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["wire"]:
+        from katrace.wire.command import main as wire
+        return wire(argv[1:])
     options = arguments(argv)
     try:
         run(options)

@@ -16,7 +16,7 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 def configured():
     """The patches that signoff/katrace.toml plants."""
     text = (ROOT / "signoff" / "katrace.toml").read_text()
-    return sorted(ROOT / entry["patch"] for entry in tomllib.loads(text).get("fault", []) if "patch" in entry)
+    return sorted({ROOT / entry["patch"] for entry in tomllib.loads(text).get("fault", []) if "patch" in entry})
 
 
 def test_every_patch_is_planted_and_every_planted_patch_exists():

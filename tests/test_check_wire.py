@@ -1,0 +1,113 @@
+# ------------------------------------------------------------------------------
+# test_check_wire.py  own check of the wire solver against ngspice
+# ------------------------------------------------------------------------------
+import pytest
+
+from katrace import KatraceError, project
+from katrace.check import wire
+from katrace.wire import solve
+from katrace.wire.tree import from_spice
+
+ROOT = project("tests").parent
+SINGLE = wire.Case("single_rc", "single_rc", str(ROOT / "tests" / "cases" / "wire" / "single_rc.sp"), "in")
+
+
+def test_delay_share_just_past_five_percent():
+    assert wire.share(105.01e-12, 100e-12) > 1
+    assert wire.share(104.99e-12, 100e-12) < 1
+    assert wire.share(94.99e-12, 100e-12) > 1
+
+
+def test_delay_share_just_past_two_picoseconds():
+    assert wire.share(12.01e-12, 10e-12) > 1
+    assert wire.share(11.99e-12, 10e-12) < 1
+    assert wire.share(-2.01e-12, 0.0) > 1
+
+
+def test_energy_share_just_past_three_percent():
+    assert wire.energy_share(1.0301e-15, 1e-15) > 1
+    assert wire.energy_share(1.0299e-15, 1e-15) < 1
+    assert wire.energy_share(0.9699e-15, 1e-15) > 1
+    with pytest.raises(KatraceError, match="total energy is 0"):
+        wire.energy_share(1e-15, 0.0)
+
+
+@pytest.mark.parametrize("kind", ["from_root", "resistor"])
+def test_worst_in_both_orders(kind):
+    low = {"kind": kind, "share": 0.3, "item": "low"}
+    high = {"kind": kind, "share": 0.7, "item": "high"}
+    other = {"kind": "energy", "share": 5.0, "item": "other"}
+    assert wire.worst([low, high, other], kind)["item"] == "high"
+    assert wire.worst([high, low, other], kind)["item"] == "high"
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(KatraceError, match="no from_source was compared"):
+        wire.worst([{"kind": "from_root", "share": 0.1}], "from_source")
+
+
+def test_random_trees_are_fixed_by_the_seed(tmp_path):
+    folders = [tmp_path / "a", tmp_path / "b"]
+    for folder in folders:
+        folder.mkdir()
+    first, second = (wire.random_trees(folder) for folder in folders)
+    assert len(first) == wire.RANDOM
+    trees = []
+    for one, two in zip(first, second):
+        assert open(one.path).read() == open(two.path).read()
+        trees.append(from_spice(one.path, one.root))
+    sizes = [len(tree.nodes) for tree in trees]
+    assert wire.SMALLEST <= min(sizes) < 50 and 150 < max(sizes) <= wire.LARGEST
+    # some nodes hold no capacitance, so the Kron reduction is exercised
+    assert any(len(tree.caps) < len(tree.nodes) for tree in trees)
+
+
+def test_single_rc_against_ngspice(tmp_path):
+    rows = wire.check_case((SINGLE, 1e3, 10e-12, tmp_path, 0))
+    assert {row["kind"] for row in rows} == {"from_root", "from_source", "energy", "resistor"}
+    assert max(row["share"] for row in rows if row["kind"] != "resistor") < 0.05
+    energy = next(row for row in rows if row["kind"] == "energy")
+    # 2 kohm in all into 10 fF under a 10 ps ramp loses nearly half of C VDD^2
+    assert 0.4 * 10e-15 * 1.8 ** 2 < energy["ngspice"] < 0.5 * 10e-15 * 1.8 ** 2
+
+
+def test_ngspice_run_that_fails_is_an_error(tmp_path):
+    tree = from_spice(SINGLE.path, SINGLE.root)
+    missing = wire.Case("missing", "single_rc", str(tmp_path / "none.sp"), "in")
+    with pytest.raises(KatraceError, match="ngspice"):
+        wire.simulate(missing, tree, solve.Drive(1e3, 10e-12, 1.8), tmp_path, "missing")
+
+
+def test_ngspice_measure_that_fails_is_an_error(tmp_path):
+    # a deck whose tree never reaches the crossing: the node is cut from the driver in ngspice's copy
+    garbled = tmp_path / "cut.sp"
+    garbled.write_text("* cut\nr1 other out 1k\nc1 out 0 10f\n.end\n")
+    tree = from_spice(SINGLE.path, SINGLE.root)
+    case = wire.Case("cut", "single_rc", str(garbled), "in")
+    with pytest.raises(KatraceError, match="measure t_1 failed|ngspice"):
+        wire.simulate(case, tree, solve.Drive(1e3, 10e-12, 1.8), tmp_path, "cut")
+
+
+def test_resistor_missing_from_the_solver_fails():
+    tree = from_spice(SINGLE.path, SINGLE.root)
+    drive = solve.Drive(1e3, 10e-12, 1.8)
+    solution = solve.solve(tree, drive)
+    from katrace.wire.energy import energy
+    mine = energy(solution)
+    reference = {"from_root": dict(solution.from_root), "from_source": dict(solution.from_source),
+                 "energy": {**mine.resistors, "r9": 1e-16}}
+    with pytest.raises(KatraceError, match="no energy of r9"):
+        wire.compare(SINGLE, tree, drive, solution, mine, reference)
+
+
+def test_single_rc_fit_is_taken_before_the_screen():
+    fit, rc_ps = wire.single_rc_fit()
+    assert rc_ps == pytest.approx(10.0)
+    assert fit.shape == pytest.approx(1.0) and fit.mean == pytest.approx(rc_ps)
+
+
+def test_seven_node_reading_matches_the_documents_table():
+    tree = from_spice(ROOT / "tests" / "cases" / "wire" / "seven_node.sp", "1")
+    assert sorted(tree.nodes, key=int) == sorted(wire.DOCUMENT, key=int)
+    assert sorted(r.ohms for r in tree.resistors) == [60.0] * 6
+    assert sorted(tree.caps.values()) == pytest.approx([0.5e-12] + [1e-12] * 4 + [1.2e-12] * 2)

@@ -52,6 +52,14 @@ libraries again from the stored tables. `--jobs N` limits the workers, which def
 to the cores the process may use. `--publish libs` copies the written libraries into
 `libs/`.
 
+`katrace wire NETLIST --input NODE --resistance OHM --ramp NS --vdd V` solves an RC
+tree (a SPICE netlist of R elements and grounded C elements) driven at NODE by a ramp
+from 0 to V behind the driver resistance, and prints for each node the Elmore delay,
+m2, the gamma fit and the 50% delay from the driven node and from the source, and the
+energy of each resistor. `--spef FILE --net NAME` reads a `*D_NET` of a SPEF instead,
+driven at the net's driver pin, `--at NS ...` adds the voltages at those times, and
+`--json` prints the same figures as JSON. The method is in `doc/wire.rst`.
+
 ## Tools
 
 katrace needs ngspice, OpenSTA (`sta`), Yosys and the sky130A kit under
@@ -72,6 +80,8 @@ the flop's setup and hold against fresh bisections at unseen slews
 the flop's supply energy over a sequence of clock cycles against the replay of its
 Liberty events (`python -m katrace.check.sequence`),
 rise plus fall internal energy against the twins' tables (`python -m katrace.check.twins`),
+the wire solver's delays and energies against ngspice on a fixed set of RC trees, once for
+all corners (`python -m katrace.check.wire`),
 and small designs of random logic and of registers mapped onto the library by Yosys
 and ABC (`python -m katrace.check.mapping`, with the scripts in `yosys/`). Each runs
 alone from the checkout with `--corner`, and the power, disable, constraint and

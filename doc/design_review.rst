@@ -128,13 +128,22 @@ the reviewers' own, from the runs that showed each case.
        returns NaN without an error.
      - high
      - Kron reduction of zero-C nodes, every non-finite result an error.
-     - Not built yet (wire solver).
+     - ``test_wire.py::test_node_without_capacitance_follows_its_neighbours`` solves a
+       tree with a node without capacitance inside and one at a leaf, and
+       ``test_steps_agree_with_modes`` finds the same delays by trapezoidal steps,
+       which need no reduction. ``test_result_that_is_not_finite_fails`` feeds a tree
+       whose values overflow. The wire check's random trees leave one node in ten
+       without capacitance (wire datasheet, section 6).
    * - R10
      - The gamma median of the document is negative below n = 1/3, so a fixed bound
        against scipy cannot hold.
      - medium
      - Bound stated as a function of n, fit reported invalid below n = 1/3.
-     - Not built yet (wire solver).
+     - ``test_wire.py::test_document_median_against_scipy_within_the_bound_in_n`` holds
+       the document's median between 0.019/n and 0.033/n of 1/lambda below scipy's at
+       25 shapes from n = 0.2 to 50, and
+       ``test_fit_is_invalid_just_under_a_third_and_valid_just_over`` takes n = 0.3332
+       and 0.3334.
    * - R11
      - Bilinear errors of the two axes add at the centre of a cell, where signoff's
        between point lies, 4.8% for a table refined to 2.5% at axis midpoints.
@@ -315,7 +324,14 @@ that are not built yet, and the table says which part each waits for.
      - A negative mean or variance is an error naming the node, and the fault's item is
        a figure taken before any validity screen (the single RC's n against 1 and its
        mean against RC), with a slow-ramp case besides.
-     - Waits for the wire solver and the planted gamma fault.
+     - The wire check prints ``gamma_rc_n`` and ``gamma_rc_mean_ratio`` before the
+       screen, and the faults ``gamma_moments_swapped_shape`` and
+       ``gamma_moments_swapped_mean`` name the rows ``gamma_single_rc_shape`` and
+       ``gamma_single_rc_mean``.
+       ``test_wire.py::test_negative_mean_or_variance_is_an_error_naming_the_node`` and
+       ``test_exchanged_moments_are_caught_on_the_single_rc_and_the_slow_ramp`` (the
+       patch in a copy: n = -1.0, -100 ps, and a valid fit of 400 ps for 510 ps under a
+       ramp of 100 RC).
    * - R20
      - The solver's delay is measured from the source in front of the driver resistor,
        while OpenSTA and ngspice measure wire delay from the driver pin. fa_1 COUT at tt
@@ -325,7 +341,12 @@ that are not built yet, and the table says which part each waits for.
      - The solver reports delay from the root and from the source, and the path takes
        all three wire delays from the driver pin, the solver's root driven by a ramp
        fitted to ngspice's driver-pin waveform.
-     - Waits for the wire solver and the path correlation.
+     - ``test_wire.py::test_heavy_driver_delay_is_mostly_the_driver`` gives 730 ps from
+       the source, 709 ps at the driver pin and 21.1 ps from the root, with the 913 ps
+       slew taken as the library's 20% to 80% time (a 1,522 ps ramp). The wire check
+       holds both delays to ngspice (rows ``wire_delay_root`` and
+       ``wire_delay_source``). The wire table of the path waits for the path
+       correlation.
    * - R21
      - Setup and hold on the twin's 3 by 3 index fail the own 5% or 2 ps check, and a
        refined point costs a whole bisection. A curve through the twin's values misses

@@ -111,3 +111,31 @@ def test_seven_node_reading_matches_the_documents_table():
     assert sorted(tree.nodes, key=int) == sorted(wire.DOCUMENT, key=int)
     assert sorted(r.ohms for r in tree.resistors) == [60.0] * 6
     assert sorted(tree.caps.values()) == pytest.approx([0.5e-12] + [1e-12] * 4 + [1.2e-12] * 2)
+
+
+def test_seven_node_reading_is_the_nearest_of_the_candidates():
+    # The figure's connections could not be read. With the chain 1-2-3-4-5 and node 6 on
+    # node 1, node 7 hangs on node 1 or 6 and the capacitors take any of their 105 places;
+    # the committed reading is the candidate nearest the document's SPICE column.
+    import itertools
+    from katrace.wire.tree import Resistor, Tree, check
+    committed = from_spice(ROOT / "tests" / "cases" / "wire" / "seven_node.sp", "1")
+    drive = solve.Drive(wire.SEVEN_OHMS, 0.0, 1.0)
+    spice = {node: columns[0] * 1e-9 for node, columns in wire.DOCUMENT.items()}
+
+    def miss(tree):
+        found = solve.solve(tree, drive).from_source
+        return max(abs(found[node] - spice[node]) for node in spice)
+
+    candidates = []
+    for parent in ("1", "6"):
+        edges = [("1", "2"), ("2", "3"), ("3", "4"), ("4", "5"), ("1", "6"), (parent, "7")]
+        for places in set(itertools.permutations([0.5e-12, 1.2e-12, 1.2e-12, 1e-12, 1e-12, 1e-12, 1e-12])):
+            tree = check(Tree("candidate", "1", [Resistor(f"r{a}{b}", a, b, 60.0) for a, b in edges],
+                              {str(at + 1): farads for at, farads in enumerate(places)}))
+            candidates.append((miss(tree), parent, places))
+    candidates.sort()
+    assert len(candidates) == 210
+    best, second = candidates[0][0], candidates[1][0]
+    assert miss(committed) == pytest.approx(best, abs=1e-15)
+    assert best < 1.5e-12 < 10e-12 < second

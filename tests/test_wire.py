@@ -204,6 +204,20 @@ def test_steps_agree_with_modes(drive):
     assert theirs.dissipated == pytest.approx(mine.dissipated, rel=5e-3)
 
 
+def test_stepped_waveform_between_steps_and_in_the_last_interval():
+    tree, drive = branched(), solve.Drive(150.0, 40e-12, VDD)
+    modes, steps = solve.solve(tree, drive), solve.solve(tree, drive, limit=1)
+    grid = steps.engine.times
+    for at in (grid[len(grid) // 3] + 0.37 * (grid[len(grid) // 3 + 1] - grid[len(grid) // 3]),
+               grid[-2] + 0.61 * (grid[-1] - grid[-2])):
+        assert not np.any(np.isclose(grid, at, rtol=0, atol=1e-18))
+        mine, theirs = modes.waveforms([at]), steps.waveforms([at])
+        for node in tree.nodes:
+            assert theirs[node][0] == pytest.approx(mine[node][0], rel=1e-4)
+    with pytest.raises(KatraceError, match="past the last step"):
+        steps.waveforms([grid[-1] * 1.01])
+
+
 def test_node_without_capacitance_follows_its_neighbours():
     tree = branched()
     solution = solve.solve(tree, solve.Drive(150.0, 40e-12, VDD))
@@ -240,6 +254,12 @@ def test_energy_of_every_resistor_adds_to_the_balance():
         assert set(energy.resistors) == ({"driver"} if drive.resistance else set()) | {"ra", "rb", "rc", "rd", "re",
                                                                                          "rf"}
         assert energy.resistors["rf"] == 0.0 or energy.resistors["rf"] < 1e-30
+
+
+def test_crossings_that_do_not_settle_in_the_step_count_fail(monkeypatch):
+    monkeypatch.setattr(solve, "ITERATIONS", 1)
+    with pytest.raises(KatraceError, match="did not settle in 1 steps"):
+        solve.solve(branched(), solve.Drive(150.0, 40e-12, VDD))
 
 
 def test_bad_drive_fails():

@@ -55,30 +55,20 @@ def modal_energy(modes):
     energy is a quadratic form in the exponentials' integrals."""
     tree, drive, net = modes.tree, modes.drive, modes.net
     rates, ramp, vdd = modes.rates, drive.ramp, drive.vdd
-    shapes, weights = modes.shapes, modes.weights
-    n_held = len(modes.held)
+    rows, weights = modes.rows, modes.weights
     total_c = tree.total_cap
 
-    # coefficients of the held nodes, per unit vdd
-    if ramp > 0:
-        held_p = -(shapes @ (weights / rates ** 2)) / ramp
-        held_exp = shapes * (weights / (rates ** 2 * ramp))[None, :]
-        held_after = shapes * (weights * np.expm1(-rates * ramp) / (rates ** 2 * ramp))[None, :]
-    else:
-        held_p = np.zeros(n_held)
-        held_exp = np.zeros((n_held, n_held))
-        held_after = -shapes * (weights / rates)[None, :]
-
-    # every node of the network, then the source as the last row
+    # coefficients of every node of the network per unit vdd, then the source as the last row
     count = len(net.nodes)
     p = np.zeros(count + 1)
-    exp = np.zeros((count + 1, n_held))
-    after = np.zeros((count + 1, n_held))
-    p[modes.held], exp[modes.held], after[modes.held] = held_p, held_exp, held_after
-    if len(modes.free):
-        p[modes.free] = modes.spread_held @ held_p
-        exp[modes.free] = modes.spread_held @ held_exp
-        after[modes.free] = modes.spread_held @ held_after
+    exp = np.zeros((count + 1, len(rates)))
+    after = np.zeros((count + 1, len(rates)))
+    if ramp > 0:
+        p[:count] = -(rows @ (weights / rates ** 2)) / ramp
+        exp[:count] = rows * (weights / (rates ** 2 * ramp))[None, :]
+        after[:count] = rows * (weights * np.expm1(-rates * ramp) / (rates ** 2 * ramp))[None, :]
+    else:
+        after[:count] = -rows * (weights / rates)[None, :]
 
     # resistors, as quadratic forms over all branches at once
     named = branches(tree, drive, net.nodes)
@@ -96,12 +86,11 @@ def modal_energy(modes):
     found = {name: vdd ** 2 * amount / resistance for (name, _, _, _), amount, resistance in zip(named, total, ohms)}
 
     # source: the charge of every capacitor passes through it
-    c_held = net.c[modes.held]
     if ramp > 0:
-        weights_c = c_held @ held_exp
+        weights_c = net.c @ exp[:count]
         lam_t = rates * ramp
         moment = (-np.expm1(-lam_t) - lam_t * np.exp(-lam_t)) / rates ** 2
-        charge_at_ramp = total_c + c_held @ held_p + weights_c @ np.exp(-lam_t)
+        charge_at_ramp = total_c + net.c @ p[:count] + weights_c @ np.exp(-lam_t)
         rising_part = total_c / 2 - (weights_c * rates) @ moment / ramp
         source = vdd ** 2 * (rising_part + total_c - charge_at_ramp)
     else:

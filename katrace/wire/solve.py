@@ -9,6 +9,7 @@ import scipy.sparse
 import scipy.sparse.linalg
 
 from katrace import KatraceError
+from katrace.wire.moments import moments
 
 # Above this many nodes the tree is solved by trapezoidal steps on sparse matrices, because the
 # modes' eigen-decomposition grows with the cube of the node count.
@@ -172,43 +173,47 @@ class Modes:
         self.rates, vectors = np.linalg.eigh(scale[:, None] * reduced * scale[None, :])
         if not self.rates[0] > 0:
             raise KatraceError(f"{tree.name}: the tree's matrix is not positive definite")
-        self.shapes = scale[:, None] * vectors
         self.weights = vectors.T @ (scale * source)
-        finite(self.rates, "tree's mode")
-        finite(self.weights, "tree's mode")
 
-    def held_voltages(self, times):
-        """Voltages of the nodes with capacitance, rows are nodes."""
-        h = ramp_response(self.rates, times, self.drive.ramp)
-        return self.drive.vdd * self.shapes @ (self.weights[:, None] * h.T)
+        # each node's voltage is vdd times its row of modes plus direct times the source
+        shapes = scale[:, None] * vectors
+        self.rows = np.empty((len(net.nodes), len(self.rates)))
+        self.direct = np.zeros(len(net.nodes))
+        self.rows[self.held] = shapes
+        if len(self.free):
+            self.rows[self.free] = self.spread_held @ shapes
+            self.direct[self.free] = self.spread_source
+        for values in (self.rates, self.weights, self.rows):
+            finite(values, "tree's mode")
 
     def voltages(self, times):
         """Voltages of every node of the network at times, rows in network order."""
         times = np.atleast_1d(np.asarray(times, dtype=float))
-        out = np.empty((len(self.net.nodes), len(times)))
-        held = self.held_voltages(times)
-        out[self.held] = held
-        if len(self.free):
-            out[self.free] = self.spread_held @ held + self.spread_source[:, None] * self.drive.source(times)[None, :]
-        return out
+        h = ramp_response(self.rates, times, self.drive.ramp)
+        return (self.drive.vdd * self.rows @ (self.weights[:, None] * h.T)
+                + self.direct[:, None] * self.drive.source(times)[None, :])
 
     def node_values(self, times, slope=False):
-        """v_i(t_i) and dv_i/dt(t_i) of the held nodes, one time a node."""
+        """v_i(t_i), or dv_i/dt(t_i), of every node, one time a node."""
         function = ramp_slope if slope else ramp_response
         h = function(self.rates, times, self.drive.ramp)
-        return self.drive.vdd * np.einsum("ik,ik->i", self.shapes, h * self.weights[None, :])
+        modal = self.drive.vdd * np.einsum("ik,ik->i", self.rows, h * self.weights[None, :])
+        if slope:
+            rising = (times > 0) & (times < self.drive.ramp)
+            return modal + self.direct * np.where(rising, self.drive.vdd / max(self.drive.ramp, 1e-300), 0.0)
+        return modal + self.direct * self.drive.source(times)
 
 
 def crossings(modes, level):
-    """Each network node's time of crossing level, by a guarded Newton search on the closed form."""
-    net, drive = modes.net, modes.drive
-    largest = 1.0 / modes.rates[0]
-    count = len(modes.held)
-    low, high = np.zeros(count), np.full(count, drive.ramp + 50 * largest)
+    """Each network node's time of crossing level, by Newton steps on the closed form kept inside
+    a bracket that every evaluation narrows."""
+    drive = modes.drive
+    count = len(modes.net.nodes)
+    low, high = np.zeros(count), np.full(count, drive.ramp + 50 / modes.rates[0])
     if np.any(modes.node_values(high) < level):
         raise KatraceError(f"{modes.tree.name}: a node never reaches {level:g} V")
-    elmore = modes.shapes @ (modes.weights / modes.rates ** 2)
     stop = TOLERANCE * high[0]
+    elmore = modes.rows @ (modes.weights / modes.rates ** 2)
     for guess in (drive.ramp + 2 * elmore, 0.5 * drive.ramp + 0.5 * elmore):
         above = modes.node_values(guess) >= level
         high = np.where(above, np.minimum(guess, high), high)
@@ -223,28 +228,11 @@ def crossings(modes, level):
             step = times - value / slope
         inside = np.isfinite(step) & (step >= low) & (step <= high)
         update = np.where(inside, step, 0.5 * (low + high))
-        if np.max(np.abs(update - times)) < stop:
-            times = update
-            break
+        done = np.max(np.abs(update - times)) < stop
         times = update
-    held = times
-    out = np.empty(len(net.nodes))
-    out[modes.held] = held
-    if len(modes.free):
-        out[modes.free] = [free_crossing(modes, at, level, held) for at in range(len(modes.free))]
-    return out
-
-
-def free_crossing(modes, at, level, held):
-    """Crossing of a node without capacitance, whose voltage is a fixed blend of its neighbours'."""
-    low, high = 0.0, modes.drive.ramp + 50 / modes.rates[0]
-    for _ in range(200):
-        middle = 0.5 * (low + high)
-        voltage = modes.voltages([middle])[modes.free[at], 0]
-        low, high = (middle, high) if voltage < level else (low, middle)
-        if high - low < TOLERANCE * high:
-            break
-    return 0.5 * (low + high)
+        if done:
+            return times
+    raise KatraceError(f"{modes.tree.name}: the crossings did not settle in {ITERATIONS} steps")
 
 
 # ------------------------------------------------------------------------------
@@ -290,6 +278,8 @@ class Steps:
 
     def voltages(self, times):
         times = np.atleast_1d(np.asarray(times, dtype=float))
+        if np.any(times > self.times[-1]):
+            raise KatraceError(f"{self.tree.name}: a time lies past the last step, {self.times[-1]:.4g} s")
         return np.array([np.interp(times, self.times, row) for row in self.v])
 
 
@@ -342,7 +332,6 @@ def solve(tree, drive, elmore=None, limit=MODAL_LIMIT):
         times = crossings(engine, level)
     else:
         if elmore is None:
-            from katrace.wire.moments import moments
             elmore = [-first for first, _ in moments(tree, drive.resistance).values()]
         engine = Steps(tree, drive, elmore)
         times = step_crossings(engine, level)

@@ -84,6 +84,6 @@ the wire solver's delays and energies against ngspice on a fixed set of RC trees
 all corners (`python -m katrace.check.wire`),
 and small designs of random logic and of registers mapped onto the library by Yosys
 and ABC (`python -m katrace.check.mapping`, with the scripts in `yosys/`). Each runs
-alone from the checkout with `--corner`, and the power, disable, constraint and
-sequence checks also need `--header` (a deck header that loads the corner's models)
-and `--vdd`.
+alone from the checkout with `--corner`, except the wire check, which no corner bears
+on, and the power, disable, constraint and sequence checks also need `--header` (a
+deck header that loads the corner's models) and `--vdd`.

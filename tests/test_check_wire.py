@@ -139,3 +139,20 @@ def test_seven_node_reading_is_the_nearest_of_the_candidates():
     best, second = candidates[0][0], candidates[1][0]
     assert miss(committed) == pytest.approx(best, abs=1e-15)
     assert best < 1.5e-12 < 10e-12 < second
+
+
+def test_classes_take_the_worst_of_each_in_both_orders():
+    def row(kind, solver, reference, share=0.0, tree="t", ramp=1e-11):
+        return {"class": "random", "tree": tree, "resistance": 100.0, "ramp": ramp, "kind": kind, "item": "n",
+                "solver": solver, "ngspice": reference, "share": share}
+
+    rows = [row("from_root", 11e-12, 10e-12), row("from_root", 10.5e-12, 10e-12, ramp=1e-10),
+            row("from_source", 20e-12, 23e-12), row("energy", 1.01e-15, 1e-15), row("energy", 1.02e-15, 1e-15),
+            row("resistor", 0, 0, share=0.2), row("resistor", 0, 0, share=0.1)]
+    for ordered in (rows, rows[::-1]):
+        entry = wire.classes(ordered)["random"]
+        assert len(entry["runs"]) == 2 and entry["delays"] == 2
+        assert entry["from_root"] == pytest.approx(1.0)
+        assert entry["from_source"] == pytest.approx(3.0)
+        assert entry["energy"] == pytest.approx(2.0)
+        assert entry["resistor"] == pytest.approx(0.2)

@@ -266,11 +266,21 @@ def single_rc_fit():
 # ------------------------------------------------------------------------------
 
 def classes(rows):
-    """Worst share of each kind for each class of tree."""
+    """For each class of tree: runs, node delays compared, the worst delay errors from the root
+    and from the source in ps, and the worst total and resistor energy errors in % of the
+    event's energy."""
     out = {}
     for row in rows:
-        key = (row["class"], row["kind"])
-        out[key] = max(out.get(key, 0.0), row["share"])
+        entry = out.setdefault(row["class"], {"runs": set(), "delays": 0, "from_root": 0.0, "from_source": 0.0,
+                                              "energy": 0.0, "resistor": 0.0})
+        entry["runs"].add((row["tree"], row["resistance"], row["ramp"]))
+        if row["kind"] in ("from_root", "from_source"):
+            entry[row["kind"]] = max(entry[row["kind"]], abs(row["solver"] - row["ngspice"]) / 1e-12)
+            entry["delays"] += row["kind"] == "from_root"
+        elif row["kind"] == "energy":
+            entry["energy"] = max(entry["energy"], abs(row["solver"] - row["ngspice"]) / row["ngspice"] * 100)
+        else:
+            entry["resistor"] = max(entry["resistor"], row["share"])
     return out
 
 
@@ -288,8 +298,11 @@ def figures(rows, seven, rc_fit, rc_ps):
     lines.append(f"# worst resistor: {resistor['item']} of {resistor['tree']} at {resistor['resistance']:g} ohm and "
                  f"ramp {resistor['ramp'] * 1e12:g} ps, solver {resistor['solver'] / 1e-15:.5g} fJ, ngspice "
                  f"{resistor['ngspice'] / 1e-15:.5g} fJ, {resistor['share']:.4f}% of the event's total")
-    for (kind, part), amount in sorted(classes(rows).items()):
-        lines.append(f"# class {kind} {part}: worst {'%' if part == 'resistor' else 'share'} {amount:.4f}")
+    lines.append("# class: runs, node delays, worst ps from the root and from the source, worst % of the "
+                 "event's energy in total and in one resistor")
+    for kind, entry in classes(rows).items():
+        lines.append(f"#   {kind}  {len(entry['runs'])}  {entry['delays']}  {entry['from_root']:.4f}  "
+                     f"{entry['from_source']:.4f}  {entry['energy']:.4f}  {entry['resistor']:.4f}")
     lines.append("# seven-node tree, ns: node, document SPICE, ngspice, solver, document gamma, gamma, n, Elmore")
     for row in seven:
         gamma_delay = f"{row['gamma']:.4f}" if isinstance(row["gamma"], float) else row["gamma"]

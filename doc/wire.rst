@@ -120,12 +120,13 @@ The document's median is Pearson's approximation. Against
 ``test_document_median_against_scipy_within_the_bound_in_n`` checks at 25 shapes. The
 gap is 0.0265/lambda at n = 1 (ln 2 against 2/3).
 
-The fit is poor for ramps much slower than the tree. The sum of a slow ramp and a
-short impulse response is nearly uniform, so Pearson's median falls below its mean and
-the gamma delay goes negative. The 10 ps single RC under a 1 ns ramp gives n = 3.12 and
-a gamma delay of -44.5 ps, where the solver gives 10.0 ps (``katrace wire
-tests/cases/wire/single_rc.sp --input in --resistance 0 --ramp 1 --vdd 1.8``). The command prints the fit for every node. The solver's delays, not the
-fit, are what the path correlation uses.
+The fit is poor for ramps much slower than the tree. A slow ramp's slope convolved
+with a short impulse response is nearly uniform, so Pearson's median falls below the
+mean and the gamma delay goes negative. The 10 ps single RC under a 1 ns ramp gives
+n = 3.12 and a gamma delay of -44.5 ps, where the solver gives 10.0 ps (``katrace wire
+tests/cases/wire/single_rc.sp --input in --resistance 0 --ramp 1 --vdd 1.8``). The
+command prints the fit for every node, and the path correlation is to take the
+solver's delays, not the fit.
 
 4. Energy
 ---------
@@ -180,13 +181,14 @@ with the node numbers lost. Each pair was read as (gamma, SPICE), and the rows a
 chain 1-2-3-4-5 and the branch 1-6-7. With that chain, node 7 on node 1 or node 6 and
 the capacitors in any of their 105 places, 210 candidates remain. The committed tree
 (``tests/cases/wire/seven_node.sp``) is the one whose solved delays lie nearest the
-document's SPICE column: 1.4 ps at worst, against 10.5 ps for the next candidate
+document's SPICE column, within 1.5 ps at every node, where every other candidate
+misses some node by more than 10 ps
 (``tests/test_check_wire.py::test_seven_node_reading_is_the_nearest_of_the_candidates``).
 Its capacitors are 0.5 pF at node 1, 1.2 pF at nodes 5 and 7 and 1 pF elsewhere. The
 SPICE column therefore chose the reading and is no independent check of the solver.
 The check is the agreement of ngspice and the solver on the rebuilt tree.
 
-The table below is printed by the wire check at commit ad1090e (80 ohm and a 1 ps
+The table below is printed by the wire check at commit 202ee9b (80 ohm and a 1 ps
 ramp, delays from the source's 50% point, in ns). The document's gamma column is
 printed beside the fit of section 3 and is never a pass mark. It lies above the fit at
 the nodes near the driver, by 0.10 ns at node 1, and no reading of the inputs used for
@@ -297,8 +299,8 @@ the event's energy. signoff judges the worst shares in the rows ``wire_delay_roo
 ``wire_delay_source`` and ``wire_energy``. The bench states ``no_corners``, since an
 RC tree holds no device.
 
-The table below gives the worst errors of each class from the wire check at commit
-ad1090e (3 workers, 69 s), where a delay count is nodes times drives.
+The table below gives the worst errors of each class as printed by the wire check at
+commit 202ee9b (8 workers, 40 s), where a delay count is nodes times drives.
 
 .. list-table::
    :header-rows: 1
@@ -360,7 +362,21 @@ valid fit of 400 ps under the slow ramp.
 8. Time
 -------
 
-The benchmark below was run once with ``python -m katrace.check.wire --benchmark``
-(a random tree of 1,000 nodes, 1 kohm and a 100 ps ramp, one thread each).
+The solver and ngspice were timed once on the same random tree of 1,000 nodes (seed
+15, 1 kohm and a 100 ps ramp) by ``python -m katrace.check.wire --benchmark`` at commit
+fea61a6, each on one thread (``OPENBLAS_NUM_THREADS=1``) of an otherwise idle machine.
+Each side computed every node's crossing and every resistor's energy.
 
-BENCHMARK
+.. list-table::
+   :header-rows: 1
+
+   * - Solver (s)
+     - ngspice (s)
+     - ngspice over solver
+   * - 1.208
+     - 7.020
+     - 5.8
+
+Most of the solver's time goes to the crossing search, which evaluates every mode at
+every node's own time, and to the eigen-decomposition. Both grow with the square and
+the cube of the node count, which is why trees of more than 2,000 nodes are stepped.

@@ -284,7 +284,7 @@ ramps of 10 ps, 100 ps and 1 ns, 207 runs and one of the seven-node table.
      - 1 kohm into 10 fF
    * - ladder
      - 1
-     - 50 segments of 1.25 ohm and 2 fF (10 um of met1 each)
+     - 50 segments of 10 um of met1, 8.929 ohm and 1.724 fF each (the sky130hd platform's layer table)
    * - random
      - 20
      - 5 to 200 nodes, each hung on one of the last few, 2 to 200 ohm, 0.2 to 5 fF, one node in ten without capacitance, seed 15

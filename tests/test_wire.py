@@ -408,3 +408,8 @@ def test_wire_command_errors(capsys, tmp_path):
     assert "no netlist" in capsys.readouterr().err
     assert main(["wire", "--resistance", "0", "--ramp", "0", "--vdd", "1.8"]) == 1
     assert "--spef with --net" in capsys.readouterr().err
+
+
+def test_fit_of_zero_mean_is_invalid_not_a_crash():
+    fit = gamma.fit(0.0, 50e-24)
+    assert fit.shape == 0.0 and not fit.valid

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 import argparse
 import csv
-import math
 import os
 import sys
 import time
@@ -33,10 +32,11 @@ SMALLEST  = 5
 LARGEST   = 200
 ZERO_CAP  = 0.1
 
-# The ladder's segment is 10 um of met1 at about 0.125 ohm and 0.2 fF a um.
+# The ladder's segment is 10 um of met1, at 0.8929 ohm and 0.1724 fF a um by the layer table of
+# the sky130hd platform (set_layer_rc in the flow scripts' setRC.tcl).
 LADDER_SEGMENTS = 50
-LADDER_OHMS     = 1.25
-LADDER_FARADS   = 2e-15
+LADDER_OHMS     = 8.929
+LADDER_FARADS   = 1.724e-15
 
 # The seven-node tree is driven as its figure gives, 80 ohm, with a 1 ps ramp for a step.
 SEVEN_OHMS = 80.0
@@ -114,7 +114,7 @@ def random_trees(folder, seed=SEED, count=RANDOM):
         size = int(generator.integers(SMALLEST, LARGEST + 1))
         resistors, caps = [], {"n0": float(generator.uniform(0.2e-15, 5e-15))}
         for node in range(1, size):
-            parent = max(0, node - 1 - int(generator.geometric(0.3)) + 1)
+            parent = max(0, node - int(generator.geometric(0.3)))
             resistors.append((f"n{parent}", f"n{node}", float(generator.uniform(2.0, 200.0))))
             farads = 0.0 if generator.random() < ZERO_CAP else float(generator.uniform(0.2e-15, 5e-15))
             caps[f"n{node}"] = farads

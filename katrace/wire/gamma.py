@@ -44,6 +44,8 @@ def raw(m1, m2, ramp=0.0):
     variance = 2 * second - first ** 2 + span ** 2 / 12
     if variance == 0:
         return Fit(mean, variance, math.inf, math.inf, mean, mean - span / 2)
+    if mean == 0:
+        return Fit(mean, variance, 0.0, 0.0, -math.inf, -math.inf)
     shape = mean ** 2 / variance
     rate = mean / variance
     median = (3 * shape - 1) / (3 * rate)

@@ -243,10 +243,10 @@ class Steps:
     """The tree's response by trapezoidal steps on sparse matrices, for trees too large for the
     modes. Voltages between the steps are linear."""
 
-    def __init__(self, tree, drive, elmore):
+    def __init__(self, tree, drive):
         self.tree, self.drive = tree, drive
         net = self.net = network(tree, drive, sparse=True)
-        span = SETTLE * max(elmore)
+        span = SETTLE * max(-first for first, _ in moments(tree, drive.resistance).values())
         grids = []
         if drive.ramp > 0:
             grids.append(np.linspace(0, drive.ramp, RAMP_STEPS + 1))
@@ -322,7 +322,7 @@ class Solution:
         return {node: finite(out[node], f"waveform of {node}") for node in self.tree.nodes}
 
 
-def solve(tree, drive, elmore=None, limit=MODAL_LIMIT):
+def solve(tree, drive, limit=MODAL_LIMIT):
     """Each node's 50% crossing, its delay from the root (the driver pin) and from the source's
     50% crossing, by the modes or, above limit nodes, by trapezoidal steps."""
     chosen = method(len(tree.nodes), limit)
@@ -331,9 +331,7 @@ def solve(tree, drive, elmore=None, limit=MODAL_LIMIT):
         engine = Modes(tree, drive)
         times = crossings(engine, level)
     else:
-        if elmore is None:
-            elmore = [-first for first, _ in moments(tree, drive.resistance).values()]
-        engine = Steps(tree, drive, elmore)
+        engine = Steps(tree, drive)
         times = step_crossings(engine, level)
     crossing = {node: float(times[at]) for at, node in enumerate(engine.net.nodes)}
     if engine.net.fixed:

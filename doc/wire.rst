@@ -188,7 +188,7 @@ Its capacitors are 0.5 pF at node 1, 1.2 pF at nodes 5 and 7 and 1 pF elsewhere.
 SPICE column therefore chose the reading and is no independent check of the solver.
 The check is the agreement of ngspice and the solver on the rebuilt tree.
 
-The table below is printed by the wire check at commit 202ee9b (80 ohm and a 1 ps
+The table below is printed by the wire check at commit 5eca5fc (80 ohm and a 1 ps
 ramp, delays from the source's 50% point, in ns). The document's gamma column is
 printed beside the fit of section 3 and is never a pass mark. It lies above the fit at
 the nodes near the driver, by 0.10 ns at node 1, and no reading of the inputs used for
@@ -300,7 +300,7 @@ the event's energy. signoff judges the worst shares in the rows ``wire_delay_roo
 RC tree holds no device.
 
 The table below gives the worst errors of each class as printed by the wire check at
-commit 202ee9b (8 workers, 40 s), where a delay count is nodes times drives.
+commit 5eca5fc (8 workers, 40 s), where a delay count is nodes times drives.
 
 .. list-table::
    :header-rows: 1
@@ -322,10 +322,10 @@ commit 202ee9b (8 workers, 40 s), where a delay count is nodes times drives.
    * - ladder
      - 9
      - 459
-     - 0.0076
-     - 0.0047
-     - 0.0003
-     - 0.0003
+     - 0.0096
+     - 0.0049
+     - 0.0002
+     - 0.0002
    * - random
      - 180
      - 18,630

@@ -364,7 +364,7 @@ valid fit of 400 ps under the slow ramp.
 
 The solver and ngspice were timed once on the same random tree of 1,000 nodes (seed
 15, 1 kohm and a 100 ps ramp) by ``python -m katrace.check.wire --benchmark`` at commit
-fea61a6, each on one thread (``OPENBLAS_NUM_THREADS=1``) of an otherwise idle machine.
+51bc9ba, each on one thread (``OPENBLAS_NUM_THREADS=1``), with no other job running.
 Each side computed every node's crossing and every resistor's energy.
 
 .. list-table::
@@ -373,9 +373,13 @@ Each side computed every node's crossing and every resistor's energy.
    * - Solver (s)
      - ngspice (s)
      - ngspice over solver
-   * - 1.208
-     - 7.020
-     - 5.8
+   * - 1.699
+     - 7.959
+     - 4.7
+
+Two other runs of the same benchmark on this machine, one at commit fea61a6 and one at
+51bc9ba while other jobs were ending, gave ratios of 5.8 and 3.9, so the ratio moves
+by about a quarter from run to run.
 
 Most of the solver's time goes to the crossing search, which evaluates every mode at
 every node's own time, and to the eigen-decomposition. Both grow with the square and

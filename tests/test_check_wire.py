@@ -1,12 +1,15 @@
 # ------------------------------------------------------------------------------
 # test_check_wire.py  own check of the wire solver against ngspice
 # ------------------------------------------------------------------------------
+import itertools
+
 import pytest
 
 from katrace import KatraceError, project
 from katrace.check import wire
 from katrace.wire import solve
-from katrace.wire.tree import from_spice
+from katrace.wire.energy import energy
+from katrace.wire.tree import Resistor, Tree, check, from_spice
 
 ROOT = project("tests").parent
 SINGLE = wire.Case("single_rc", "single_rc", str(ROOT / "tests" / "cases" / "wire" / "single_rc.sp"), "in")
@@ -92,7 +95,6 @@ def test_resistor_missing_from_the_solver_fails():
     tree = from_spice(SINGLE.path, SINGLE.root)
     drive = solve.Drive(1e3, 10e-12, 1.8)
     solution = solve.solve(tree, drive)
-    from katrace.wire.energy import energy
     mine = energy(solution)
     reference = {"from_root": dict(solution.from_root), "from_source": dict(solution.from_source),
                  "energy": {**mine.resistors, "r9": 1e-16}}
@@ -117,8 +119,6 @@ def test_seven_node_reading_is_the_nearest_of_the_candidates():
     # The figure's connections could not be read. With the chain 1-2-3-4-5 and node 6 on
     # node 1, node 7 hangs on node 1 or 6 and the capacitors take any of their 105 places;
     # the committed reading is the candidate nearest the document's SPICE column.
-    import itertools
-    from katrace.wire.tree import Resistor, Tree, check
     committed = from_spice(ROOT / "tests" / "cases" / "wire" / "seven_node.sp", "1")
     drive = solve.Drive(wire.SEVEN_OHMS, 0.0, 1.0)
     spice = {node: columns[0] * 1e-9 for node, columns in wire.DOCUMENT.items()}

@@ -271,9 +271,11 @@ def test_bad_drive_fails():
         solve.Drive(0.0, 0.0, 0.0)
 
 
-def test_result_that_is_not_finite_fails():
-    tree = check(Tree("huge", "a", [Resistor("r1", "a", "b", 1e300)], {"b": 1e300}))
-    with pytest.raises(KatraceError, match="not a finite number|not positive definite|never reaches"):
+@pytest.mark.parametrize("ohms, farads, words", [(1.0, 1e-320, "mode is not a finite number"),
+                                                 (1e300, 1e300, "not positive definite")])
+def test_result_that_is_not_finite_fails(ohms, farads, words):
+    tree = check(Tree("extreme", "a", [Resistor("r1", "a", "b", ohms)], {"b": farads}))
+    with np.errstate(over="ignore"), pytest.raises(KatraceError, match=words):
         solve.solve(tree, solve.Drive(0.0, 0.0, VDD))
 
 

@@ -9,7 +9,7 @@ from katrace import KatraceError
 from katrace.wire import energy as wire_energy
 from katrace.wire import gamma, moments, solve, tree as wire_tree
 
-PS, FS, FJ = 1e-12, 1e-15, 1e-15
+PS, FJ = 1e-12, 1e-15
 
 
 def arguments(argv):

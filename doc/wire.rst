@@ -364,7 +364,8 @@ valid fit of 400 ps under the slow ramp.
 
 The solver and ngspice were timed once on the same random tree of 1,000 nodes (seed
 15, 1 kohm and a 100 ps ramp) by ``python -m katrace.check.wire --benchmark`` at commit
-51bc9ba, each on one thread (``OPENBLAS_NUM_THREADS=1``), with no other job running.
+51bc9ba, each on one thread (``OPENBLAS_NUM_THREADS=1``), once the one-minute load
+average of the machine had fallen to 2.8 after earlier jobs.
 Each side computed every node's crossing and every resistor's energy.
 
 .. list-table::
@@ -381,6 +382,6 @@ Two other runs of the same benchmark on this machine, one at commit fea61a6 and 
 51bc9ba while other jobs were ending, gave ratios of 5.8 and 3.9, so the ratio moves
 by about a quarter from run to run.
 
-Most of the solver's time goes to the crossing search, which evaluates every mode at
-every node's own time, and to the eigen-decomposition. Both grow with the square and
-the cube of the node count, which is why trees of more than 2,000 nodes are stepped.
+The crossing search evaluates every mode at every node's own time, and the
+eigen-decomposition grows with the cube of the node count, which is why trees of more
+than 2,000 nodes are stepped.

@@ -1512,7 +1512,11 @@ error against the twins, which now holds the flop's Q, was 19.7% at tt_025C_1v80
      - 1294
 
 The CI total of 21.6 minutes stays under the 60 minutes allowed on 2 cores, and under the
-45 minutes to which the sample may grow. The run at b2ebb39 took 810 s, 337 s of it for
+45 minutes to which the sample may grow. Once the wire solver had joined, with its bench
+and two more planted faults, the 2-core run of ``.ci/run`` at commit 31b88fa (clean
+clone, empty HOME, ``taskset -c 6,7``) took 1,967 s: 34 s of installs, 86 s of unit
+tests, 464 s of characterisation and 1,383 s of signoff. It ended SIGNOFF OPEN with the
+same rows open and caught all six planted faults. The run at b2ebb39 took 810 s, 337 s of it for
 the sample's characterisation. This machine's speed drifts by up to 40% within a day, so
 the two totals say little of the cost of the flop, which the transient counts of section
 8.1 give.

@@ -82,13 +82,24 @@ def test_ngspice_run_that_fails_is_an_error(tmp_path):
 
 
 def test_ngspice_measure_that_fails_is_an_error(tmp_path):
-    # a deck whose tree never reaches the crossing: the node is cut from the driver in ngspice's copy
-    garbled = tmp_path / "cut.sp"
-    garbled.write_text("* cut\nr1 other out 1k\nc1 out 0 10f\n.end\n")
+    # ngspice's copy of the tree holds out at a third of VDD through a divider to ground, so its
+    # 50% crossing never comes
+    divided = tmp_path / "divided.sp"
+    divided.write_text("* divided\nr1 in out 1k\nr2 out 0 500\nc1 out 0 10f\n.end\n")
     tree = from_spice(SINGLE.path, SINGLE.root)
-    case = wire.Case("cut", "single_rc", str(garbled), "in")
-    with pytest.raises(KatraceError, match="measure t_1 failed|ngspice"):
-        wire.simulate(case, tree, solve.Drive(1e3, 10e-12, 1.8), tmp_path, "cut")
+    case = wire.Case("divided", "single_rc", str(divided), "in")
+    with pytest.raises(KatraceError, match="measure t_1 failed"):
+        wire.simulate(case, tree, solve.Drive(1e3, 10e-12, 1.8), tmp_path, "divided_check")
+
+
+def test_deck_that_would_overwrite_its_tree_is_refused(tmp_path):
+    path = tmp_path / "same.sp"
+    path.write_text("* same\nr1 in out 1k\nc1 out 0 10f\n.end\n")
+    tree = from_spice(path, "in")
+    with pytest.raises(KatraceError, match="would overwrite the tree"):
+        wire.simulate(wire.Case("same", "single_rc", str(path), "in"), tree, solve.Drive(1e3, 10e-12, 1.8),
+                      tmp_path, "same")
+    assert path.read_text().startswith("* same")
 
 
 def test_resistor_missing_from_the_solver_fails():

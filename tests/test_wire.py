@@ -184,8 +184,9 @@ def test_method_changes_just_past_the_node_limit():
 def test_tree_just_past_the_limit_is_stepped():
     solution = solve.solve(ladder(solve.MODAL_LIMIT + 1, ohms=0.5, farads=0.2e-15), solve.Drive(100.0, 50e-12, VDD))
     assert solution.method == "steps"
-    # Elmore of the far end: 100 ohm x 400 fF + 0.5 ohm x 0.2 fF x 2000 x 2001 / 2
-    assert 0 < solution.from_root[f"n{solve.MODAL_LIMIT}"] < 200.1e-12 + 1e-12
+    # The far end's delay from the root stays under the ladder's own Elmore delay,
+    # 0.5 ohm x 0.2 fF x 2000 x 2001 / 2 = 200.1 ps.
+    assert 0 < solution.from_root[f"n{solve.MODAL_LIMIT}"] < 200.1e-12
 
 
 @pytest.mark.parametrize("drive", [solve.Drive(150.0, 0.0, VDD), solve.Drive(150.0, 40e-12, VDD),
@@ -253,7 +254,8 @@ def test_energy_of_every_resistor_adds_to_the_balance():
         assert abs(energy.balance) < 1e-9 * energy.source
         assert set(energy.resistors) == ({"driver"} if drive.resistance else set()) | {"ra", "rb", "rc", "rd", "re",
                                                                                          "rf"}
-        assert energy.resistors["rf"] == 0.0 or energy.resistors["rf"] < 1e-30
+        # rf leads to a leaf without capacitance, so no current flows in it
+        assert abs(energy.resistors["rf"]) < 1e-30
 
 
 def test_crossings_that_do_not_settle_in_the_step_count_fail(monkeypatch):

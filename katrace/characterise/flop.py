@@ -241,12 +241,7 @@ def toggle(bench, tag, event, slew, light):
     loads = {output: light}
     lines, edges = bench.sequence(slew, dict(event.start), list(event.events), loads, event.stored)
     run = hidden.Toggle(tag, event.pin, ((output, dict(event.state)[output]),), loads, tuple(edges[-event.measured:]))
-    names = []
-    for number, edge in enumerate(run.edges, 1):
-        charges, wanted = power.measures(bench, tag, number, edge)
-        lines += charges
-        names += wanted
-    return lines + ["destroy all"], names, run
+    return hidden.measured(bench, lines, run)
 
 
 # ------------------------------------------------------------------------------

@@ -29,9 +29,15 @@ def block(bench, tag, pin, state, held, slew, light):
     loads = {output: light for output in bench.cell.outputs}
     lines, edges = bench.setup(slew, levels, loads, EDGES)
     toggle = Toggle(tag, pin, tuple(sorted(held.items())), loads, tuple(edges[-2:]))
+    return measured(bench, lines, toggle)
+
+
+def measured(bench, lines, toggle):
+    """A transient's control lines with the charge measures of the toggle's edges, its result
+    names and the toggle."""
     names = []
     for number, edge in enumerate(toggle.edges, 1):
-        charges, wanted = power.measures(bench, tag, number, edge)
+        charges, wanted = power.measures(bench, toggle.tag, number, edge)
         lines += charges
         names += wanted
     return lines + ["destroy all"], names, toggle

@@ -159,6 +159,9 @@ def deck(case, tree, drive, stop):
 
 def simulate(case, tree, drive, folder, stem):
     """ngspice's crossings, delays and resistor energies of one tree and drive."""
+    # A deck written over the tree it includes would include itself, and ngspice then crashes.
+    if (Path(folder) / f"{stem}.sp").resolve() == Path(case.path).resolve():
+        raise KatraceError(f"the deck {stem}.sp would overwrite the tree {case.path} that it includes")
     elmore = max(-first for first, _ in moments.moments(tree, drive.resistance).values())
     stop = drive.ramp + SETTLE * elmore
     text, names = deck(case, tree, drive, stop)

@@ -7,8 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from katrace import KatraceError, corners, liberty, netlist, ngspice, readback
-from katrace.characterise.cell import characterise
+from katrace import KatraceError, corners, liberty, netlist, ngspice, pending, readback
+from katrace.characterise.pool import characterise
 from katrace.kit import Kit
 
 
@@ -158,6 +158,7 @@ def run(options):
             read_back += len(wanted)
 
     # characterisation in chunks of every cell and corner
+    unlisted = []
     if options.assemble:
         print(f"katrace: {len(chosen_corners)} libraries written again from the stored tables", flush=True)
     else:
@@ -170,13 +171,15 @@ def run(options):
         seconds = sum(summary["seconds"] for summary in summaries)
         print(f"katrace: characterised in {time.monotonic() - begun:.1f} s, {seconds:.1f} s of one core in "
               f"{sum(summary['transients'] for summary in summaries)} transients", flush=True)
+        unlisted = left_out(summaries)
     if listed is not None:
         print(f"katrace: {len(jobs)} cell-corners characterised, {read_back} read back from "
               f"{', '.join(sources) or 'no library'}", flush=True)
 
     # libraries
     for corner in chosen_corners:
-        path = liberty.write(corner, facts[corner.name], chosen if options.alone else list(cells), build)
+        path = liberty.write(corner, facts[corner.name], chosen if options.alone else list(cells), build,
+                             pending.left_out(corner.name))
         print(f"katrace: wrote {path}", flush=True)
         if options.publish:
             target = Path(options.publish) / path.name
@@ -184,6 +187,24 @@ def run(options):
             shutil.copyfile(path, target)
             print(f"katrace: published {target}", flush=True)
     print(f"katrace: done in {time.monotonic() - started:.1f} s", flush=True)
+    if unlisted:
+        raise KatraceError(f"{len(unlisted)} table{'s' * (len(unlisted) > 1)} left out that signoff/pending does "
+                           f"not list: {', '.join(unlisted)}")
+
+
+def left_out(summaries):
+    """Print a row for each constraint table that missed its bound and was left out, and return the
+    keys of those that signoff/pending does not list."""
+    unlisted = []
+    for summary in summaries:
+        for pin, kind, table, figures in summary.get("left_out", []):
+            key = pending.left_out_key(summary["cell"], summary["corner"], pin, kind, table)
+            print(f"katrace: left out {key}  misses by {figures['miss_ps']:.3f} ps against its bound of "
+                  f"{figures['bound_ps']:.3f} ps at clock slew {figures['clock_slew']:.6g} ns, data slew "
+                  f"{figures['data_slew']:.6g} ns after {figures['rounds']} rounds", flush=True)
+            if (summary["cell"], pin, kind, table) not in pending.left_out(summary["corner"]):
+                unlisted.append(key)
+    return unlisted
 
 
 if __name__ == "__main__":

@@ -122,7 +122,9 @@ def template_text(templates):
     return lines
 
 
-def cell_text(data, facts, templates):
+def cell_text(data, facts, templates, listed=()):
+    """The cell group of one cell's stored tables. listed holds (cell, pin, timing_type, table) of
+    the constraint tables that signoff/pending leaves out."""
     time, cap, leak, energy = scales(facts)
     lines = [f'    cell ("{data["cell"]}") {{',
              f'        area : {number(data["area"])};',
@@ -155,11 +157,12 @@ def cell_text(data, facts, templates):
             for group in pin.get("constraints", []):
                 if group["type"] not in CONSTRAINT_TYPES:
                     raise KatraceError(f"{data['cell']}: {name} has a {group['type']} group, not one katrace writes")
+                kinds = written(data["cell"], name, group, listed)
+                if not kinds:
+                    continue
                 lines += ["            timing () {", f'                related_pin : "{group["related"]}";',
                           f"                timing_type : {group['type']};"]
-                for kind in CONSTRAINT_TABLES:
-                    if kind not in group["tables"]:
-                        raise KatraceError(f"{data['cell']}: the {group['type']} group of {name} has no {kind}")
+                for kind in kinds:
                     lines += constraint_table(kind, group["tables"][kind], time, 16, templates)
                 lines.append("            }")
         else:
@@ -208,7 +211,26 @@ def cell_text(data, facts, templates):
     return lines
 
 
-def library_text(corner, facts, cells):
+def written(cell, pin, group, listed):
+    """The tables of a constraint group that are written: every one but those that missed their
+    bound in characterisation (the group's left_out) and those that signoff/pending leaves out. A
+    table that missed must not be in the stored tables."""
+    kinds = []
+    for kind in CONSTRAINT_TABLES:
+        where = f"{cell}: the {group['type']} {kind} table of {pin}"
+        if kind in group.get("left_out", {}):
+            if kind in group["tables"]:
+                raise KatraceError(f"{where} missed its bound, yet the stored tables hold it")
+            continue
+        if (cell, pin, group["type"], kind) in listed:
+            continue
+        if kind not in group["tables"]:
+            raise KatraceError(f"{where} is missing, and signoff/pending does not leave it out")
+        kinds.append(kind)
+    return kinds
+
+
+def library_text(corner, facts, cells, listed=()):
     name = f"katrace__{corner.name}"
     size, unit = facts["capacitive_load_unit"]
     lines = [f"/* {name}.lib, written by katrace.liberty from katrace's own ngspice runs; generated, not edited */",
@@ -237,13 +259,14 @@ def library_text(corner, facts, cells):
         if data["corner"] != corner.name or abs(data["vdd"] - corner.vdd) > 1e-9 or data["temp"] != corner.temp:
             raise KatraceError(f"{data['cell']} was measured at {data['corner']}, {data['vdd']} V, {data['temp']} C, "
                                f"not at {corner.name}")
-        body += cell_text(data, facts, templates)
+        body += cell_text(data, facts, templates, listed)
     lines += template_text(templates) + body + ["}"]
     return "\n".join(lines) + "\n"
 
 
-def write(corner, facts, cell_names, build):
-    """build/lib/CORNER/katrace__CORNER.lib from the stored tables of every cell."""
+def write(corner, facts, cell_names, build, listed=()):
+    """build/lib/CORNER/katrace__CORNER.lib from the stored tables of every cell, less the
+    constraint tables in listed, (cell, pin, timing_type, table) as pending.left_out() gives them."""
     folder = Path(build) / "char" / corner.name
     cells = []
     for name in cell_names:
@@ -251,7 +274,7 @@ def write(corner, facts, cell_names, build):
         if not path.is_file():
             raise KatraceError(f"no stored tables of {name} at {corner.name} ({path})")
         cells.append(json.loads(path.read_text()))
-    text = library_text(corner, facts, cells)
+    text = library_text(corner, facts, cells, listed)
     path = Path(build) / "lib" / corner.name / f"katrace__{corner.name}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(f".lib.{os.getpid()}")

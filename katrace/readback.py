@@ -6,8 +6,8 @@ import json
 import os
 from pathlib import Path
 
-from katrace import KatraceError, corners, liberty
-from katrace.characterise.arcs import evaluate, parse
+from katrace import KatraceError, corners, liberty, pending
+from katrace.function import evaluate, parse
 from katrace.kit import unquote
 
 PREFIX   = "katrace__"
@@ -17,13 +17,17 @@ LOADS    = ("capacitance", "rise_capacitance", "fall_capacitance")
 FLOATING = ("rise_transition", "fall_transition")
 
 
-def stored(path, cells, library=None):
+def stored(path, cells, library=None, listed=None):
     """{cell: stored tables} of a library that katrace.liberty wrote, in ns, pF, nW and pJ.
-    library is the file already parsed, where the caller has it."""
+    library is the file already parsed, where the caller has it. listed gives the constraint
+    tables left out at the library's corner as pending.left_out() does, by default from
+    signoff/pending. A table may be absent only where it is listed, and a listed one must be
+    absent."""
     path = Path(path)
     library = library if library is not None else liberty.parse(path)
     scale = scales(library, path)
     corner, vdd, temp = operating_point(library, path)
+    listed = pending.left_out(corner.name) if listed is None else listed
 
     found = {}
     for group in library.get_groups("cell"):
@@ -33,8 +37,9 @@ def stored(path, cells, library=None):
             raise KatraceError(f"{where}: no such cell in cells.toml")
         if name in found:
             raise KatraceError(f"{where}: the cell appears twice")
+        mine = {key[1:]: reason for key, reason in listed.items() if key[0] == name}
         found[name] = {"cell": name, "corner": corner.name, "vdd": vdd, "temp": temp,
-                       **cell_tables(group, cells[name], scale, where), "read_back": str(path)}
+                       **cell_tables(group, cells[name], scale, where, mine), "read_back": str(path)}
     missing = [name for name in cells if name not in found]
     if missing:
         raise KatraceError(f"{path}, cell {missing[0]}: cells.toml names it, the library does not hold it")
@@ -118,7 +123,10 @@ def flop_group(group, cell, where):
     return ff
 
 
-def cell_tables(group, cell, scale, where):
+def cell_tables(group, cell, scale, where, listed=None):
+    """The stored tables of one cell. listed gives {(pin, timing_type, table): reason} of the
+    cell's constraint tables left out."""
+    listed = dict(listed or {})
     pins, arcs, groups = {}, [], []
     ff = flop_group(group, cell, where)
     for pin in group.get_groups("pin"):
@@ -128,7 +136,7 @@ def cell_tables(group, cell, scale, where):
             raise KatraceError(f"{at}: the pin appears twice")
         direction = text(pin, "direction", at)
         if name in cell.inputs and direction == "input":
-            pins[name] = input_pin(pin, cell, scale, at)
+            pins[name] = input_pin(pin, cell, scale, at, listed)
         elif name in cell.outputs and direction == "output":
             pins[name] = output_pin(pin, cell, scale, at)
             arcs += [timing_arc(timing, name, cell, scale, at) for timing in pin.get_groups("timing")]
@@ -140,6 +148,11 @@ def cell_tables(group, cell, scale, where):
     missing = [name for name in (*cell.inputs, *cell.outputs) if name not in pins]
     if missing:
         raise KatraceError(f"{where}: no pin {missing[0]}, which cells.toml names")
+    for pin, kind, table in listed:
+        if not cell.ff or pin != cell.ff["next_state"] or kind not in liberty.CONSTRAINT_TYPES \
+                or table not in liberty.CONSTRAINT_TABLES:
+            raise KatraceError(f"{where}: signoff/pending leaves out {pin} {kind} {table}, which is no constraint "
+                               f"table of the cell")
 
     # output power onto its arcs
     for key in sorted({(power["output"], power["related"]) for power in groups}):
@@ -164,7 +177,7 @@ def cell_tables(group, cell, scale, where):
     return found
 
 
-def input_pin(group, cell, scale, where):
+def input_pin(group, cell, scale, where, listed=None):
     found = {"direction": "input"}
     name = unquote(group.args[0])
     clock = text(group, "clock", where, needed=False)
@@ -179,11 +192,7 @@ def input_pin(group, cell, scale, where):
     found["max_transition"] = figure(group, "max_transition", where, scale["time"])
     constraints = [constraint_group(timing, cell, scale, where) for timing in group.get_groups("timing")]
     if cell.ff and name == cell.ff["next_state"]:
-        kinds = sorted(entry["type"] for entry in constraints)
-        if kinds != sorted(liberty.CONSTRAINT_TYPES):
-            raise KatraceError(f"{where}: constraint groups {', '.join(kinds) or 'none'}, where the flop's data pin "
-                               f"needs {', '.join(liberty.CONSTRAINT_TYPES)}")
-        found["constraints"] = constraints
+        found["constraints"] = constraint_groups(constraints, name, cell, listed or {}, where)
     elif constraints:
         raise KatraceError(f"{where}: timing groups on an input that is no flop's data pin")
     found["power"] = []
@@ -209,8 +218,37 @@ def constraint_group(group, cell, scale, where):
         if table.group_name not in liberty.CONSTRAINT_TABLES:
             raise KatraceError(f"{at}: a {kind} group holds {table.group_name}")
     tables = {name: delay_table(group, name, scale, scale["time"], f"{at} {kind}", second="time")
-              for name in liberty.CONSTRAINT_TABLES}
+              for name in liberty.CONSTRAINT_TABLES if group.get_groups(name)}
+    if not tables:
+        raise KatraceError(f"{at}: a {kind} group holds no table")
     return {"type": kind, "related": related, "tables": tables}
+
+
+def constraint_groups(groups, pin, cell, listed, where):
+    """The setup and hold groups of a flop's data pin, each table present or left out. A table may
+    be absent only where listed names it, and its reason is kept under the group's listed; a
+    table that listed names must be absent. A group whose tables are all left out is kept with
+    none, so that the checks report it as listed."""
+    kinds = [group["type"] for group in groups]
+    twice = sorted({kind for kind in kinds if kinds.count(kind) > 1})
+    if twice:
+        raise KatraceError(f"{where}: {twice[0]} is given twice")
+    by_kind = {group["type"]: group for group in groups}
+    found = []
+    for kind in liberty.CONSTRAINT_TYPES:
+        group = by_kind.get(kind) or {"type": kind, "related": cell.clock, "tables": {}}
+        group["listed"] = {}
+        for table in liberty.CONSTRAINT_TABLES:
+            reason = listed.get((pin, kind, table))
+            if table in group["tables"] and reason is not None:
+                raise KatraceError(f"{where}, {kind} {table}: signoff/pending leaves the table out, but the library "
+                                   f"holds it")
+            if table not in group["tables"]:
+                if reason is None:
+                    raise KatraceError(f"{where}, {kind}: no {table} table, and signoff/pending lists none left out")
+                group["listed"][table] = reason
+        found.append(group)
+    return found
 
 
 def output_pin(group, cell, scale, where):

@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from katrace import KatraceError
-from katrace.characterise.arcs import arcs, evaluate, parse, worst
+from katrace.characterise.arcs import arcs, worst
+from katrace.function import evaluate, parse
 from katrace.netlist import Cell
 
 

@@ -9,8 +9,9 @@ import pytest
 from katrace import KatraceError, ngspice
 from katrace.characterise import timing
 from katrace.characterise.arcs import hidden_when
-from katrace.characterise.cell import (CHUNK, Unit, Work, characterise, chunks, following, needs_lead,
-                                       slowest_states)
+from katrace.characterise.cell import Work, slowest_states
+from katrace.characterise.pool import CHUNK, characterise, chunks, following
+from katrace.characterise.rounds import Unit, needs_lead
 from katrace.corners import corner
 from katrace.netlist import Cell, cell_set, write
 

@@ -90,8 +90,32 @@ def test_check_runs_a_short_fresh_search_on_the_committed_library(kit, tmp_path,
     header.write_text("\n".join(["* models of tt", *kit.models("tt"), ".temp 25"]) + "\n")
     every = constraint.points
     monkeypatch.setattr(constraint, "points", lambda stored: every(stored)[:1])
-    rows = constraint.check(root / "libs" / "katrace__tt_025C_1v80.lib", header, corners.corner("tt_025C_1v80").vdd,
-                            str(tmp_path / "{cell}.spice"), tmp_path / "out", "tt_025C_1v80", jobs=1, steps=2)
+    rows, absent = constraint.check(root / "libs" / "katrace__tt_025C_1v80.lib", header,
+                                    corners.corner("tt_025C_1v80").vdd, str(tmp_path / "{cell}.spice"), tmp_path / "out",
+                                    "tt_025C_1v80", jobs=1, steps=2)
     (row,) = rows
+    assert absent == []
     assert row["probes"] == 4 and row["kind"] == "setup_rising"
     assert abs(row["ngspice_ns"]) < 2.0 and row["share"] >= 0
+
+
+def test_listed_table_has_no_points_and_is_reported_as_listed():
+    data = flop()
+    hold = data["pins"]["D"]["constraints"][1]
+    del hold["tables"]["fall_constraint"]
+    hold["listed"] = {"fall_constraint": "misses an independent deck"}
+    chosen = constraint.points(data)
+    assert len(chosen) == 12 and ("hold_rising", "fall_constraint") not in {point[:2] for point in chosen}
+    assert constraint.listed(data) == [("hold_rising", "fall_constraint", "misses an independent deck")]
+    rows = [{"cell": "case_flop", "kind": "setup_rising", "table": "rise_constraint", "clock_slew": 0.1,
+             "data_slew": 0.1, "table_ns": 0.1, "ngspice_ns": 0.1, "share": 0.0, "probes": 18}]
+    lines = constraint.figures(rows, [("case_flop", "hold_rising", "fall_constraint", "misses an independent deck")])
+    assert lines[0].startswith("# listed, not checked: case_flop hold_rising fall_constraint")
+    assert "tables_listed = 1" in lines and lines[-1] == "share = 0.0000"
+
+
+def test_absent_table_that_is_not_listed_fails():
+    data = flop()
+    del data["pins"]["D"]["constraints"][1]["tables"]["fall_constraint"]
+    with pytest.raises(KatraceError, match="no hold_rising fall_constraint table, and none is listed"):
+        constraint.points(data)

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from katrace import KatraceError, liberty
-from katrace.check import power
+from katrace.check import common, groups, power
 from test_grid import LOADS, SLEWS, VALUES, hand
 
 
@@ -22,7 +22,7 @@ def library(**groups):
 
 
 def test_unseen_points_lie_off_the_grid_and_in_the_last_intervals():
-    points = power.unseen(SLEWS, LOADS, "case")
+    points = common.unseen(SLEWS, LOADS, "case")
     assert len(points) == 4
     for slew, load in points:
         for value, index in ((slew, SLEWS), (load, LOADS)):
@@ -31,8 +31,8 @@ def test_unseen_points_lie_off_the_grid_and_in_the_last_intervals():
             assert 0.15 <= share <= 0.4 or 0.6 <= share <= 0.85
     assert SLEWS[-2] < points[2][0] < SLEWS[-1]
     assert LOADS[-2] < points[3][1] < LOADS[-1]
-    assert power.unseen(SLEWS, LOADS, "case") == points
-    assert power.unseen(SLEWS, LOADS, "other") != points
+    assert common.unseen(SLEWS, LOADS, "case") == points
+    assert common.unseen(SLEWS, LOADS, "other") != points
 
 
 def test_interpolation_off_the_grid_in_both_axes():
@@ -58,25 +58,25 @@ def test_interpolation_in_the_last_interval():
 
 
 def test_share_just_past_the_percentage():
-    assert power.share(0.10499, 0.1) < 1
-    assert power.share(0.10501, 0.1) > 1
-    assert power.share(0.09501, 0.1) < 1
-    assert power.share(0.09499, 0.1) > 1
+    assert common.share(0.10499, 0.1) < 1
+    assert common.share(0.10501, 0.1) > 1
+    assert common.share(0.09501, 0.1) < 1
+    assert common.share(0.09499, 0.1) > 1
 
 
 def test_share_just_past_the_floor():
-    assert power.share(0.01499, 0.01) < 1
-    assert power.share(0.01501, 0.01) > 1
-    assert power.share(-0.00499, 0.0) < 1
-    assert power.share(-0.00501, 0.0) > 1
+    assert common.share(0.01499, 0.01) < 1
+    assert common.share(0.01501, 0.01) > 1
+    assert common.share(-0.00499, 0.0) < 1
+    assert common.share(-0.00501, 0.0) > 1
 
 
 def test_worst_share_in_both_orders():
     low, high = {"share": 0.2, "cell": "low"}, {"share": 0.7, "cell": "high"}
-    assert power.worst([low, high]) is high
-    assert power.worst([high, low]) is high
+    assert common.worst([low, high]) is high
+    assert common.worst([high, low]) is high
     with pytest.raises(KatraceError, match="no point"):
-        power.worst([])
+        common.worst([])
 
 
 def test_side_state_of_an_inverter_and_a_nand():
@@ -124,7 +124,7 @@ def window(loads=None, before=(("Y", 0),), after=(("Y", 1),), count=1):
 
 
 def test_energy_by_hand_and_its_guards():
-    point = power.Point("case_inv", "Y", "A", None, "rise_power", 0.05, 0.02, 0.0)
+    point = common.Point("case_inv", "Y", "A", None, "rise_power", 0.05, 0.02, 0.0)
     assert power.energy(point, window(), found(), 1.8) == pytest.approx(1.8 * 4e-15 * 1e12)
     # 1 uA standing over the 1 ns window
     assert power.energy(point, window(), found(charge=-41e-15, standing=1e-6), 1.8) == \
@@ -140,7 +140,7 @@ def test_energy_by_hand_and_its_guards():
 def test_energy_of_two_outputs_is_shared_and_loses_every_rising_load():
     # COUT rises into 20 fF and SUM falls from 10 fF: 40 fC drawn, 36 fC into COUT's load,
     # and the rest split between the two groups.
-    point = power.Point("case_fa", "COUT", "A", "B&!CIN", "rise_power", 0.05, 0.02, 0.0)
+    point = common.Point("case_fa", "COUT", "A", "B&!CIN", "rise_power", 0.05, 0.02, 0.0)
     loads = {"COUT": 20e-15, "SUM": 10e-15}
     event = window(loads, (("COUT", 0), ("SUM", 1)), (("COUT", 1), ("SUM", 0)), 2)
     readings = found(k_a_cout=0.0, k_b_cout=1.8, k_a_sum=1.8, k_b_sum=0.0)
@@ -155,7 +155,7 @@ def test_energy_of_two_outputs_is_shared_and_loses_every_rising_load():
 
 def test_floating_output_is_not_checked_but_its_rise_is_taken():
     # A disable leaves Z floating, so only its start is held to its rail.
-    point = power.Point("case_einv", "Z", "TE", "A", "rise_power", 0.05, 0.02, 0.0)
+    point = common.Point("case_einv", "Z", "TE", "A", "rise_power", 0.05, 0.02, 0.0)
     event = window({"Z": 20e-15}, (("Z", 0),), (("Z", None),))
     readings = found(charge=-40e-15, k_a_z=0.0, k_b_z=0.9)
     assert power.energy(point, event, readings, 1.8) == pytest.approx(1.8 * (40e-15 - 18e-15) * 1e12)
@@ -177,10 +177,10 @@ EINV = {"name": "case_einv", "pins": {"A": {"direction": "input"}, "TE": {"direc
 
 
 def test_split_count_of_a_full_adder():
-    assert power.switched(FA, "A", {"B": 1, "CIN": 0}) == ["COUT", "SUM"]
-    assert power.switched(FA, "A", {"B": 0, "CIN": 0}) == ["SUM"]
-    assert power.switched(FA, "CIN", {"A": 1, "B": 1}) == ["SUM"]
-    assert power.switched(FA, "CIN", {"A": 0, "B": 1}) == ["COUT", "SUM"]
+    assert groups.switched(FA, "A", {"B": 1, "CIN": 0}) == ["COUT", "SUM"]
+    assert groups.switched(FA, "A", {"B": 0, "CIN": 0}) == ["SUM"]
+    assert groups.switched(FA, "CIN", {"A": 1, "B": 1}) == ["SUM"]
+    assert groups.switched(FA, "CIN", {"A": 0, "B": 1}) == ["COUT", "SUM"]
 
 
 def test_full_adder_windows_share_by_the_outputs_switched():
@@ -208,19 +208,19 @@ def test_three_state_side_states():
     assert power.side_state(EINV, "Z", "TE", "A") == ({"A": 1}, None, 0)
     with pytest.raises(KatraceError, match="2 side states"):
         power.side_state(EINV, "Z", "TE", None)
-    assert power.switched(EINV, "TE", {"A": 1}) == ["Z"]
-    assert power.switched(EINV, "A", {"TE": 0}) == []
+    assert groups.switched(EINV, "TE", {"A": 1}) == ["Z"]
+    assert groups.switched(EINV, "A", {"TE": 0}) == []
 
 
 def test_three_state_hidden_groups():
     # A toggling under !TE leaves Z floating, with no level to hold, and TE has no hidden group.
-    held, switching = power.held_states(EINV, {"pin": "A", "when": "!TE"})
+    held, switching = groups.held_states(EINV, {"pin": "A", "when": "!TE"})
     assert (held, switching) == ([({"TE": 0}, {"Z": None})], [])
-    held, switching = power.held_states(EINV, {"pin": "TE", "when": "!A"})
+    held, switching = groups.held_states(EINV, {"pin": "TE", "when": "!A"})
     assert (held, switching) == ([], [({"A": 0}, {"Z": None})])
     library = {"cells": [{**EINV, "power": [{"pin": "TE", "related": "TE", "when": "A"},
                                             {"pin": "A", "related": "A", "when": "!TE"}]}]}
-    assert power.wrong_whens(library) == ["case_einv TE when A admits A=1"]
+    assert groups.wrong_whens(library) == ["case_einv TE when A admits A=1"]
 
 
 @pytest.mark.parametrize("when, kind, edge, first, rail", [("!A", "rise_power", "enable", 0, 0),
@@ -228,7 +228,7 @@ def test_three_state_hidden_groups():
                                                           ("A", "fall_power", "enable", 0, 1),
                                                           ("A", "rise_power", "disable", 1, 1)])
 def test_three_state_events_follow_the_driven_level(when, kind, edge, first, rail):
-    point = power.Point("case_einv", "Z", "TE", when, kind, 0.05, 0.02, 0.0)
+    point = common.Point("case_einv", "Z", "TE", when, kind, 0.05, 0.02, 0.0)
     state, start, preset = power.schedule(EINV, point)
     assert (state, start, preset) == ({"A": int(when == "A")}, first, power.Preset("Z", rail, 1))
     starts, seconds, end = [1e-9, 3e-9, 5e-9], 0.1e-9, 7e-9
@@ -295,7 +295,7 @@ def test_switch_cell_against_its_hand_value(cases, tmp_path, rise, fall, passes)
     path, header = write_case(cases, tmp_path, rise, fall)
     rows, wrong, _ = power.check(path, header, 1.8, str(cases / "linear" / "switch.spice"), tmp_path, jobs=1)
     assert (len(rows), wrong) == (8, [])
-    top = power.worst(rows)
+    top = common.worst(rows)
     assert (top["share"] <= 1) == passes
     if passes:
         assert top["share"] < 0.01
@@ -330,7 +330,7 @@ def test_hidden_toggle_against_its_hand_value(cases, tmp_path, rise, fall, passe
     rows, wrong, _ = power.check(path, header, 1.8, str(cases / "linear" / "nand.spice"), tmp_path, jobs=1)
     assert wrong == []
     assert sorted({row["class"] for row in rows}) == ["hidden", "repeat"]
-    assert len(rows) == 2 * (power.FREE + 2)
+    assert len(rows) == 2 * (common.FREE + 2)
     assert {row["state"] for row in rows} == {"B=0"}
     top = max(rows, key=lambda row: row["own_share"])
     assert (top["own_share"] <= 1) == passes
@@ -354,11 +354,11 @@ def test_hidden_when_naming_its_own_pin_or_no_input_fails(cases, tmp_path):
 
 
 def test_hidden_shares_just_past_the_own_floor():
-    assert power.share(0.00049, 0.0, power.HIDDEN_PJ) < 1
-    assert power.share(0.00051, 0.0, power.HIDDEN_PJ) > 1
-    assert power.share(-0.00049, 0.0, power.HIDDEN_PJ) < 1
-    assert power.share(-0.00051, 0.0, power.HIDDEN_PJ) > 1
-    assert power.share(0.00051, 0.0) < 1
+    assert common.share(0.00049, 0.0, common.HIDDEN_PJ) < 1
+    assert common.share(0.00051, 0.0, common.HIDDEN_PJ) > 1
+    assert common.share(-0.00049, 0.0, common.HIDDEN_PJ) < 1
+    assert common.share(-0.00051, 0.0, common.HIDDEN_PJ) > 1
+    assert common.share(0.00051, 0.0) < 1
 
 
 def test_figures_pick_the_worst_hidden_rows_in_both_orders():
@@ -423,9 +423,9 @@ def test_switch_three_state_inverter_against_its_hand_value(cases, tmp_path, ena
     assert liberty.read(path)["cells"][0]["pins"]["Z"]["three_state"] == "!TE"
     rows, wrong, _ = power.check(path, header, 1.8, str(netlist), tmp_path, jobs=1)
     assert wrong == []
-    assert len(rows) == 3 * 8 + 2 * (power.FREE + 2)
+    assert len(rows) == 3 * 8 + 2 * (common.FREE + 2)
     output = [row for row in rows if row["class"] == "output"]
-    assert (power.worst(output)["share"] <= 1) == passes
+    assert (common.worst(output)["share"] <= 1) == passes
     if passes:
-        assert power.worst(output)["share"] < 0.01
+        assert common.worst(output)["share"] < 0.01
         assert max(row["difference_fj"] for row in rows) < 0.05

@@ -7,6 +7,7 @@ import pytest
 
 from katrace import KatraceError, project
 from katrace.check import wire
+from katrace.check.gamma import single_rc_fit
 from katrace.wire import solve
 from katrace.wire.energy import energy
 from katrace.wire.tree import Resistor, Tree, check, from_spice
@@ -114,7 +115,7 @@ def test_resistor_missing_from_the_solver_fails():
 
 
 def test_single_rc_fit_is_taken_before_the_screen():
-    fit, rc_ps = wire.single_rc_fit()
+    fit, rc_ps = single_rc_fit()
     assert rc_ps == pytest.approx(10.0)
     assert fit.shape == pytest.approx(1.0) and fit.mean == pytest.approx(rc_ps)
 

@@ -216,7 +216,7 @@ def test_flop_clock_and_data():
 def flop_library_cell(moved=False, rise=0.0):
     """The flop as liberty.read gives it, with each group its events need. moved puts the clock's
     groups under D, as a writer that confuses the pins would."""
-    from katrace.check import flop as check
+    from katrace.check import groups as check
     table = {"index_1": [0.01, 0.1, 1.0], "values": [[0.001, 0.002, 0.003]]}
     zeros = {"index_1": [0.01, 0.1, 1.0], "values": [[rise, 0.0, 0.0]]}
     groups = []
@@ -232,26 +232,26 @@ def flop_library_cell(moved=False, rise=0.0):
 
 
 def test_flop_groups_in_place():
-    from katrace.check import flop as check
-    assert check.placement(flop_library_cell(), cell()) == ([], [])
-    assert check.switching(flop_library_cell(), cell()) == []
-    lines = check.figures({FLOP: check.placement(flop_library_cell(), cell())})
+    from katrace.check import groups
+    assert groups.placement(flop_library_cell(), cell()) == ([], [])
+    assert groups.flop_switching(flop_library_cell(), cell()) == []
+    lines = groups.flop_lines({FLOP: groups.placement(flop_library_cell(), cell())})
     assert lines[-3:] == ["clock_groups_missing = 0", "data_groups_missing = 0", "flop_groups_misplaced = 0"]
 
 
 def test_clock_groups_under_the_data_pin_are_counted_on_the_clock():
-    from katrace.check import flop as check
-    missing, misplaced = check.placement(flop_library_cell(moved=True), cell())
+    from katrace.check import groups
+    missing, misplaced = groups.placement(flop_library_cell(moved=True), cell())
     assert missing == [("CLK", "!D&!Q"), ("CLK", "!D&Q"), ("CLK", "D&!Q"), ("CLK", "D&Q")]
     assert len(misplaced) == 4
-    lines = check.figures({FLOP: (missing, misplaced)})
+    lines = groups.flop_lines({FLOP: (missing, misplaced)})
     assert "clock_groups_missing = 4" in lines and "data_groups_missing = 0" in lines
-    assert len(check.switching(flop_library_cell(moved=True), cell())) == 4
+    assert len(groups.flop_switching(flop_library_cell(moved=True), cell())) == 4
 
 
 def test_clock_rise_power_where_q_switches_is_counted():
-    from katrace.check import flop as check
-    found = check.switching(flop_library_cell(rise=0.001), cell())
+    from katrace.check import groups
+    found = groups.flop_switching(flop_library_cell(rise=0.001), cell())
     assert len(found) == 2 and all("switches Q" in text for text in found)
 
 

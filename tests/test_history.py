@@ -8,7 +8,8 @@ import pytest
 from katrace import KatraceError, ngspice, project
 from katrace.characterise import timing
 from katrace.characterise.arcs import Arc
-from katrace.characterise.cell import characterise, needs_apart, run_blocks
+from katrace.characterise.cell import needs_apart, run_blocks
+from katrace.characterise.pool import characterise
 from katrace.corners import corner
 from katrace.netlist import cell_set, write
 from katrace.readback import stored

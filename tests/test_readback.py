@@ -12,6 +12,7 @@ from katrace.corners import CORNERS, corner
 from katrace.kit import read_header
 from katrace.liberty import library_text
 from katrace.netlist import Cell, cell_set
+from katrace.pending import left_out
 from katrace.readback import owner, store, stored
 
 LIBS   = Path(__file__).resolve().parent.parent / "libs"
@@ -92,7 +93,7 @@ def test_committed_library_round_trips(name, kit, tmp_path, record_property):
     assert list(tables) == list(cells)
     chosen = corner(name)
     facts = kit.facts(chosen.header, list(cells), cache=tmp_path / f"{chosen.header}.json")
-    written = library_text(chosen, facts, list(tables.values()))
+    written = library_text(chosen, facts, list(tables.values()), left_out(name))
     assert differences(source, written) == []
     found = "byte-equal" if written == source else "within the rebuilt bound only"
     record_property("round_trip", found)
@@ -412,7 +413,7 @@ def test_flop_ff_group_naming_a_pin_the_cell_lacks_fails(tmp_path):
 
 def test_flop_without_its_hold_group_fails(tmp_path):
     path = copy(tmp_path, replaced("timing_type : hold_rising;", "timing_type : setup_rising;"))
-    with pytest.raises(KatraceError, match="constraint groups setup_rising, setup_rising"):
+    with pytest.raises(KatraceError, match="setup_rising is given twice"):
         stored(path, cells_of())
 
 

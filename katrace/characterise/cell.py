@@ -3,10 +3,7 @@
 # ------------------------------------------------------------------------------
 import itertools
 import json
-import math
 import os
-import time
-from concurrent.futures import FIRST_COMPLETED, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -15,31 +12,13 @@ from katrace.characterise import capacitance, hidden, leakage, power, timing, tr
 from katrace.characterise.arcs import arcs as cell_arcs, held_states, hidden_when, when, worst
 from katrace.characterise.bench import Bench
 from katrace.characterise.grid import HIDDEN_BOUND, POWER_BOUND, ROUNDS, Refiner, Refiner1D, key
+from katrace.characterise.rounds import Rounds, Unit, moved, needs_lead
 from katrace.netlist import cell_set
-
-# An output event is measured after one unmeasured event of the same kind where that moves its
-# energy by more than this, found at one point of each arc and state (pJ, share).
-LEAD_FLOOR = 0.0001
-LEAD_SHARE = 0.005
 
 # The related pin's fall is timed in a transient of its own, from the operating point, where the
 # rise before it moves its delay or slew by more than this, found at the same point (ns, share).
 HISTORY_FLOOR = 0.0001
 HISTORY_SHARE = 0.005
-
-
-@dataclass
-class Unit:
-    """One transient (or one deck) of a round and what its results feed."""
-    kind:  str
-    key:   tuple
-    lines: list
-    names: list
-    run:   object = None
-    deck:  str | None = None
-    count: int = 1
-    place: str = ""
-    optional: list = field(default_factory=list)
 
 
 @dataclass
@@ -78,7 +57,7 @@ class Arc:
         return self.arc.type == "combinational"
 
 
-class Work:
+class Work(Rounds):
     """The rounds of one cell at one corner. plan() gives the next round's units, take() reads
     their results, and result() writes the stored tables once plan() has nothing left."""
 
@@ -291,14 +270,6 @@ class Work:
                                        f"when {entry['when']}: {error}") from None
         self.round += 1
 
-    def note(self, kind, figure, where):
-        """Count the runs of each kind and keep the largest settle figure among their windows, with
-        where it was found."""
-        seen = self.settle.setdefault(kind, {"runs": 0, "largest": 0.0, "where": ""})
-        seen["runs"] += 1
-        if figure > seen["largest"]:
-            seen["largest"], seen["where"] = figure, where.strip()
-
     def decide_leads(self):
         """Measure an arc and state after a leading event wherever that moves the energy."""
         for entry in self.arcs:
@@ -426,17 +397,6 @@ class Work:
         return counts
 
 
-def moved(plain, led, names=power.POWER):
-    """How far a leading event moves either energy of an arc, in pJ."""
-    return max(abs(plain[name] - led[name]) for name in names)
-
-
-def needs_lead(plain, led, names=power.POWER):
-    """Whether a leading event moves either energy of an arc by more than the bound."""
-    size = max(abs(led[name]) for name in names)
-    return moved(plain, led, names) > max(LEAD_SHARE * size, LEAD_FLOOR)
-
-
 def needs_apart(after, alone):
     """Whether the rise before it moves the fall's delay or slew by more than the bound. after
     holds the fall's tables as timed after the rise, alone as timed from the operating point."""
@@ -467,104 +427,6 @@ def slowest_states(per_state, names=timing.TABLES):
         top = worst(giving.values())
         found |= {number for number, value in giving.items() if value == top}
     return found
-
-
-# ------------------------------------------------------------------------------
-# work units over the pool
-# ------------------------------------------------------------------------------
-CHUNK = 64
-
-
-def work_for(job):
-    """The rounds of one job: a flop's own, else those of a combinational or three-state cell."""
-    if cell_set()[job["cell"]].ff:
-        from katrace.characterise.flop import FlopWork
-        return FlopWork(job)
-    return Work(job)
-
-
-def chunks(units, size=CHUNK):
-    """Units in groups of at most size transients, as even as they can be. A unit with its own deck
-    goes alone."""
-    if size < 1:
-        raise KatraceError(f"a chunk of {size} transients holds nothing")
-    alone = [[unit] for unit in units if unit.deck]
-    rest = [unit for unit in units if not unit.deck]
-    count = math.ceil(len(rest) / size) if rest else 0
-    return alone + [rest[number::count] for number in range(count)]
-
-
-def following(ready, busy):
-    """Where in the ready chunks ((transients, inputs), job, ...) the next one to run lies. Every
-    cell and corner with work takes its turn, so that each advances round by round, and among
-    equals the largest chunk goes first."""
-    if not ready:
-        raise KatraceError("no chunk is ready")
-    return min(range(len(ready)), key=lambda at: (busy.count(ready[at][1]), -ready[at][0][0], -ready[at][0][1], at))
-
-
-def run_chunk(task):
-    """One chunk's deck in this worker's run folder: its results, folder and seconds."""
-    text, names, stem, build, optional = task
-    started = time.monotonic()
-    folder = ngspice.run_folder(build)
-    found = ngspice.measure(text, names, folder, stem, optional)
-    return found, str(folder), time.monotonic() - started
-
-
-def characterise(jobs, workers, build, report=print):
-    """Characterise every job (a cell at a corner) over the workers, chunk by chunk, and return
-    each job's summary in order."""
-    works = [work_for(job) for job in jobs]
-    summaries = [None] * len(works)
-    ready, rounds = [], {}
-
-    def plan(number):
-        work = works[number]
-        units = work.plan()
-        if not units:
-            summaries[number] = work.result()
-            report(f"{work.cell.name} at {work.corner.name}: done, {work.transients} transients in {work.decks} "
-                   f"decks, {work.round} rounds, {work.seconds:.1f} s of one core")
-            return
-        groups = chunks(units)
-        rounds[number] = {"units": units, "found": {}, "left": len(groups)}
-        size = len(work.bench.cell.inputs)
-        for part, group in enumerate(groups):
-            text = group[0].deck or work.bench.transient([line for unit in group for line in unit.lines])
-            names = [name for unit in group for name in unit.names]
-            optional = [name for unit in group for name in unit.optional]
-            stem = f"{work.cell.name}.{work.corner.name}.r{work.round}.{part}"
-            ready.append(((sum(unit.count for unit in group), size), number, group,
-                          (text, names, stem, str(build), optional)))
-
-    for number in range(len(works)):
-        plan(number)
-    with ngspice.executor(workers, build) as pool:
-        running = {}
-        while ready or running:
-            while ready and len(running) < workers:
-                _, number, group, task = ready.pop(following(ready, [entry[0] for entry in running.values()]))
-                running[pool.submit(run_chunk, task)] = (number, group, task[2])
-            finished, _ = wait(running, return_when=FIRST_COMPLETED)
-            for future in finished:
-                number, group, stem = running.pop(future)
-                found, folder, seconds = future.result()
-                work, entry = works[number], rounds[number]
-                work.seconds += seconds
-                work.decks += 1
-                for unit in group:
-                    unit.place = f" in {folder}/{stem}.sp, see {stem}.log"
-                entry["found"].update(found)
-                entry["left"] -= 1
-                if entry["left"]:
-                    continue
-                work.take(entry["units"], entry["found"])
-                plan(number)
-                if summaries[number] is None:
-                    report(f"{work.cell.name} at {work.corner.name}, round {work.round - 1} done: "
-                           f"{work.transients} of {work.planned} transients")
-    return summaries
 
 
 def run_blocks(bench, lines, names, folder, stem):

@@ -10,8 +10,8 @@ from katrace.characterise import hidden, power
 from katrace.characterise.arcs import when
 from katrace.characterise.bench import (BEFORE_STOP, FIRST_STEP, LARGEST_STEP, SETTLE_BASE, SETTLE_PAD, SETTLED,
                                         Bench, Edge)
-from katrace.characterise.cell import Unit, Work, moved, needs_lead
-from katrace.characterise.grid import HIDDEN_BOUND, POWER_BOUND, ROUNDS, Refiner, Refiner1D, key
+from katrace.characterise.grid import HIDDEN_BOUND, POWER_BOUND, ROUNDS, Missed, Refiner, Refiner1D, key
+from katrace.characterise.rounds import Rounds, Unit, moved, needs_lead
 from katrace.netlist import SUPPLIES, cell_set
 
 # Preset of the stored value. The operating point leaves the idle latch in whichever state
@@ -483,10 +483,17 @@ class Search:
         return self.high
 
 
+def missed(error, rounds):
+    """Figures of a constraint table that still misses after its last round, in ps and ns."""
+    miss, _, clock, data, simulated, interpolated = error.worst
+    return {"miss_ps": miss * 1e3, "bound_ps": error.bound * 1e3, "clock_slew": clock, "data_slew": data,
+            "simulated_ns": simulated, "interpolated_ns": interpolated, "rounds": rounds}
+
+
 # ------------------------------------------------------------------------------
 # rounds
 # ------------------------------------------------------------------------------
-class FlopWork:
+class FlopWork(Rounds):
     """The rounds of a flop at one corner, with the same plan(), take() and result() as Work."""
 
     def __init__(self, job):
@@ -661,11 +668,12 @@ class FlopWork:
                                        for point, search in zip(wanted, searches)})
                 try:
                     entry["done"] = entry["refiner"].step()
+                except Missed as error:
+                    # The table is left out of the library and listed, and the rest of the cell is written.
+                    entry["done"], entry["missed"] = True, missed(error, entry["refiner"].rounds)
                 except KatraceError as error:
                     raise KatraceError(f"{name}, {kind} {table}: {error}") from None
         self.round += 1
-
-    note = Work.note
 
     def decide_leads(self):
         for data, runs in self.study.items():
@@ -743,8 +751,10 @@ class FlopWork:
             "settle": self.settle,
         }
         readback.store(result, self.job["build"])
+        left_out = [(data, group["type"], table, figures) for group in pins[data]["constraints"]
+                    for table, figures in group.get("left_out", {}).items()]
         return {"cell": cell.name, "corner": corner.name, "transients": self.transients, "decks": self.decks,
-                "rounds": self.round, "seconds": self.seconds}
+                "rounds": self.round, "seconds": self.seconds, "left_out": left_out}
 
     def constraint_groups(self):
         """The setup and hold groups, bisected here or read back with the rest of a stored library."""
@@ -752,12 +762,17 @@ class FlopWork:
             return self.read_back
         groups = []
         for kind in KINDS:
-            tables, cost = {}, {}
+            tables, cost, left_out = {}, {}, {}
             for table in TABLES:
                 entry = self.constraints[(kind, table)]
                 refiner = entry["refiner"]
-                tables[table] = {"index_1": refiner.slews, "index_2": refiner.loads, "values": refiner.table("constraint")}
+                if "missed" in entry:
+                    left_out[table] = entry["missed"]
+                else:
+                    tables[table] = {"index_1": refiner.slews, "index_2": refiner.loads,
+                                     "values": refiner.table("constraint")}
                 probes = sum(search.probes for (k, t, _), search in self.searches.items() if (k, t) == (kind, table))
                 cost[table] = {"points": entry["points"], "probes": probes, "rounds": refiner.round}
-            groups.append({"type": kind, "related": self.cell.clock, "tables": tables, "cost": cost})
+            groups.append({"type": kind, "related": self.cell.clock, "tables": tables, "cost": cost,
+                           "left_out": left_out})
         return groups

@@ -16,6 +16,15 @@ POWER_BOUND  = (2.5, 0.0025)
 HIDDEN_BOUND = (2.5, 0.00025)
 
 
+class Missed(KatraceError):
+    """A table that still misses its bound after the last round, with its worst point: (error,
+    name, slew, load, simulated, interpolated) and the bound there, in the table's unit."""
+
+    def __init__(self, text, worst, bound):
+        super().__init__(text)
+        self.worst, self.bound = worst, bound
+
+
 def key(value):
     return round(float(value), 12)
 
@@ -141,8 +150,10 @@ class Refiner:
         if self.round >= self.rounds:
             error, name, s, l, simulated, interpolated = worst
             unit = "pJ" if name.endswith("_power") else "ns"
-            raise KatraceError(f"{name} still misses after {self.rounds} rounds: {interpolated:.6g} against "
-                               f"{simulated:.6g} {unit} at slew {s:.6g} ns, load {l:.6g} pF")
+            pct, floor = self.bound(name)
+            raise Missed(f"{name} still misses after {self.rounds} rounds: {interpolated:.6g} against "
+                         f"{simulated:.6g} {unit} at slew {s:.6g} ns, load {l:.6g} pF", worst,
+                         max(pct / 100 * abs(simulated), floor))
         slews, loads = self.slews, self.loads
         self.slews = sorted(set(slews) | {midpoint(slews[i], slews[i + 1]) for i in bad_slews})
         self.loads = sorted(set(loads) | {midpoint(loads[j], loads[j + 1]) for j in bad_loads})

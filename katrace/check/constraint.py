@@ -8,7 +8,7 @@ from pathlib import Path
 from katrace import KatraceError, corners, liberty, ngspice, readback
 from katrace.characterise import flop as method
 from katrace.characterise.grid import bilinear
-from katrace.check import power
+from katrace.check import common
 from katrace.check.disable import share, worst
 from katrace.kit import read_subckts
 from katrace.netlist import cell_set
@@ -17,17 +17,29 @@ SEED   = 3
 FIELDS = ["cell", "kind", "table", "clock_slew", "data_slew", "table_ns", "ngspice_ns", "share", "probes"]
 
 
+def listed(stored):
+    """(kind, table, reason) of each constraint table of a flop that signoff/pending leaves out, as
+    the read-back found it absent."""
+    return [(group["type"], name, reason) for pin in stored["pins"].values()
+            for group in pin.get("constraints", []) for name, reason in sorted(group.get("listed", {}).items())]
+
+
 def points(stored, seed=SEED):
     """(kind, table, clock slew, data slew, table value) at unseen pairs of slews of every
     constraint table of a flop's stored tables, off the grid in both axes, one pair in the last
-    clock interval and one in the last data interval."""
+    clock interval and one in the last data interval. A table that the read-back found left out
+    and listed has no points."""
     found = []
     for pin in stored["pins"].values():
         for group in pin.get("constraints", []):
             for name in liberty.CONSTRAINT_TABLES:
+                if name in group.get("listed", {}):
+                    continue
+                if name not in group["tables"]:
+                    raise KatraceError(f"{stored['cell']}: no {group['type']} {name} table, and none is listed")
                 table = group["tables"][name]
                 key = f"{seed}:{stored['cell']}:{group['type']}:{name}"
-                for clock, data in power.unseen(table["index_1"], table["index_2"], key):
+                for clock, data in common.unseen(table["index_1"], table["index_2"], key):
                     value = bilinear(table["index_1"], table["index_2"], table["values"], clock, data)
                     found.append((group["type"], name, clock, data, value))
     if not found:
@@ -83,7 +95,7 @@ def check(library_path, header, vdd, netlists, folder, corner_name, jobs=None, s
     facts = liberty.read(library_path, parsed)["header"]
     flops = [name for name, cell in known.items() if cell.ff]
     stored = readback.stored(library_path, known, parsed)
-    rows = []
+    rows, absent = [], []
     for name in flops:
         cell, data = known[name], stored[name]
         netlist = Path(str(netlists).format(cell=name))
@@ -97,6 +109,7 @@ def check(library_path, header, vdd, netlists, folder, corner_name, jobs=None, s
         if len(arcs) != 1:
             raise KatraceError(f"{name} has {len(arcs)} rising_edge arcs to {output}, not one")
         load = min(arcs[0]["tables"]["cell_rise"]["index_2"])
+        absent += [(name, *entry) for entry in listed(data)]
         picked = points(data)
         searches = bisect(flop_bench, picked, load, Path(folder) / name, jobs, steps)
         for (kind, table, clock, slew, value), search in zip(picked, searches):
@@ -104,23 +117,30 @@ def check(library_path, header, vdd, netlists, folder, corner_name, jobs=None, s
             rows.append({"cell": name, "kind": kind, "table": table, "clock_slew": clock, "data_slew": slew,
                          "table_ns": value, "ngspice_ns": fresh, "share": share(value, fresh),
                          "probes": search.probes})
-    return rows
+    return rows, absent
 
 
-def figures(rows):
+def figures(rows, absent=()):
+    """Printed lines: each table left out and listed, which is reported and not passed, then the
+    worst point."""
     top = worst(rows)
-    return [f"# worst {top['cell']} {top['kind']} {top['table']} at clock slew {top['clock_slew']:.4g}, data slew "
-            f"{top['data_slew']:.4g}: table {top['table_ns']:.5g} ns, ngspice {top['ngspice_ns']:.5g} ns",
-            f"# {len(rows)} points, {sum(row['probes'] for row in rows)} probes",
-            f"share = {top['share']:.4f}"]
+    lines = [f"# listed, not checked: {cell} {kind} {table} is left out of the library ({reason})"
+             for cell, kind, table, reason in absent]
+    return lines + [f"# worst {top['cell']} {top['kind']} {top['table']} at clock slew {top['clock_slew']:.4g}, "
+                    f"data slew {top['data_slew']:.4g}: table {top['table_ns']:.5g} ns, ngspice "
+                    f"{top['ngspice_ns']:.5g} ns",
+                    f"# {len(rows)} points, {sum(row['probes'] for row in rows)} probes",
+                    f"tables_listed = {len(absent)}",
+                    f"share = {top['share']:.4f}"]
 
 
 def main(argv=None):
-    options = power.arguments("constraint", "Setup and hold of a written library against fresh bisections.", argv)
+    options = common.arguments("constraint", "Setup and hold of a written library against fresh bisections.", argv)
     try:
-        library, out = power.prepare(options)
-        rows = check(library, options.header, options.vdd, options.netlists, out, options.corner, options.jobs)
-        lines = figures(rows)
+        library, out = common.prepare(options)
+        rows, absent = check(library, options.header, options.vdd, options.netlists, out, options.corner,
+                             options.jobs)
+        lines = figures(rows, absent)
     except KatraceError as error:
         print(f"katrace.check.constraint: error: {error}", file=sys.stderr)
         return 1

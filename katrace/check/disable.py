@@ -9,11 +9,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from katrace import KatraceError, liberty, ngspice, readback
-from katrace.characterise.arcs import evaluate, parse, pins_of, when
+from katrace.characterise.arcs import when
 from katrace.characterise.grid import bilinear
 from katrace.characterise.tristate import DISABLE_SHARE, PULL_OHMS, SAG_SHARE
-from katrace.check.power import (LEAD, SEED, SETTLE_BASE, SETTLE_OHMS, SETTLE_PAD, arguments, prepare, pwl,
-                                 ramp, unseen)
+from katrace.check.common import LEAD, SEED, SETTLE_BASE, SETTLE_OHMS, SETTLE_PAD, arguments, prepare, unseen
+from katrace.check.power import pwl, ramp
+from katrace.function import evaluate, parse, pins_of
 from katrace.kit import read_subckts
 from katrace.netlist import cell_set
 

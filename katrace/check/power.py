@@ -1,45 +1,23 @@
 # ------------------------------------------------------------------------------
 # power.py  own check of internal power at unseen points
 # ------------------------------------------------------------------------------
-import argparse
 import csv
 import math
-import os
-import random
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from katrace import KatraceError, liberty, ngspice, project
-from katrace.characterise.arcs import evaluate, parse, pins_of
+from katrace import KatraceError, liberty, ngspice
 from katrace.characterise.grid import bilinear, linear
 from katrace.characterise.power import METER, balance, meters
+from katrace.check import flop
+from katrace.check.common import (EDGES, LEAD, SEED, SETTLE_BASE, SETTLE_OHMS, SETTLE_PAD, SETTLED, STANDING, Point,
+                                  arguments, prepare, row, unseen, unseen_slews, worst)
+from katrace.check import groups as liberty_groups
+from katrace.check.groups import held_states, levels, output_level, pins_by_direction, switched, trees
+from katrace.function import evaluate, parse, pins_of
 from katrace.kit import read_subckts
 from katrace.netlist import cell_set
-
-# Bound of the specification, 5% or 5 fJ, whichever is larger, and the project's own floor
-# for hidden power, whose energies mostly lie under 5 fJ
-BOUND_PCT = 5.0
-BOUND_PJ  = 0.005
-HIDDEN_PJ = 0.0005
-
-# Unseen points of each table: drawn inside an interval but away from its ends and from the
-# midpoint, which refinement simulated. Two lie anywhere, one in the last slew interval and
-# one in the last load interval.
-SEED      = 1
-SPOTS     = ((0.15, 0.4), (0.6, 0.85))
-FREE      = 2
-
-# Three edges a transient, of which the last is measured, so that it follows one unmeasured
-# event of the same kind. The input holds until LEAD, and each edge settles longer than the
-# characteriser's. The outputs must lie within SETTLED of their rails as the window closes.
-LEAD        = 0.1e-9
-SETTLE_OHMS = 200e3
-SETTLE_PAD  = 50e-15
-SETTLE_BASE = 1e-9
-SETTLED     = 1e-3
-EDGES       = 3
-STANDING    = 0.1
 
 # Preset of a three-state output before each enable edge, a conductance to the opposite rail.
 # It comes on PRESET_ON of the way through the gap and is taken out PRESET_LEAD before the
@@ -48,21 +26,6 @@ PRESET_SIEMENS = 1e-3
 PRESET_ON      = 0.2
 PRESET_EDGE    = 5e-12
 PRESET_LEAD    = 5e-12
-
-@dataclass(frozen=True)
-class Point:
-    cell:    str
-    pin:     str
-    related: str
-    when:    str | None
-    kind:    str
-    slew:    float
-    load:    float
-    table:   float
-    klass:   str = "output"
-    state:   tuple = ()
-    held:    tuple = ()
-
 
 @dataclass(frozen=True)
 class Window:
@@ -82,53 +45,6 @@ class Preset:
     pin:  str
     rail: int
     on:   int
-
-
-def unseen(index_1, index_2, seed):
-    """(slew, load) points off the grid in both axes, some in the last interval of each."""
-    chooser = random.Random(seed)
-
-    def inside(index, last=False):
-        at = len(index) - 2 if last else chooser.randrange(len(index) - 1)
-        low, high = chooser.choice(SPOTS)
-        share = chooser.uniform(low, high)
-        return index[at] + share * (index[at + 1] - index[at])
-
-    points = [(inside(index_1), inside(index_2)) for _ in range(FREE)]
-    points += [(inside(index_1, last=True), inside(index_2)), (inside(index_1), inside(index_2, last=True))]
-    return points
-
-
-def trees(cell):
-    """Each output's function and three-state expression as trees, the latter None for an output
-    that is always driven."""
-    outputs = pins_by_direction(cell, "output")
-    missing = sorted(pin for pin in outputs if not cell["pins"][pin].get("function"))
-    if missing:
-        raise KatraceError(f"{cell['name']}: output {', '.join(missing)} has no function")
-    found = {}
-    for pin in outputs:
-        three_state = cell["pins"][pin].get("three_state")
-        found[pin] = (parse(cell["pins"][pin]["function"]), parse(three_state) if three_state else None)
-    return found
-
-
-def output_level(pair, state):
-    """An output's level in a state, or None where its driver is off."""
-    function, off = pair
-    if off is not None and evaluate(off, state):
-        return None
-    return int(evaluate(function, state))
-
-
-def levels(cell, state):
-    return {pin: output_level(pair, state) for pin, pair in trees(cell).items()}
-
-
-def switched(cell, related, state):
-    """The outputs that the related pin switches, or turns on or off, in a side state."""
-    low, high = levels(cell, {**state, related: 0}), levels(cell, {**state, related: 1})
-    return [pin for pin in low if low[pin] != high[pin]]
 
 
 def side_state(cell, pin, related, when):
@@ -156,63 +72,6 @@ def side_state(cell, pin, related, when):
         raise KatraceError(f"{cell['name']} {pin} from {related}: the group holds {len(found)} side states "
                            f"and no when to tell them apart")
     return found[0]
-
-
-def unseen_slews(index, seed):
-    """Slews off the grid, one of them in the last interval."""
-    chooser = random.Random(seed)
-    found = []
-    for number in range(FREE + 1):
-        at = len(index) - 2 if number == FREE else chooser.randrange(len(index) - 1)
-        low, high = chooser.choice(SPOTS)
-        found.append(index[at] + chooser.uniform(low, high) * (index[at + 1] - index[at]))
-    return found
-
-
-def pins_by_direction(cell, direction):
-    return [name for name, data in cell["pins"].items() if data["direction"] == direction]
-
-
-def held_states(cell, group):
-    """The other inputs' states that a hidden group's when admits, each with the outputs' held
-    levels (None for an output whose driver stays off), and the states it admits in which an
-    output follows the pin or is turned on or off by it."""
-    inputs = pins_by_direction(cell, "input")
-    pairs = trees(cell)
-    pin, text = group["pin"], group["when"]
-    if not text:
-        raise KatraceError(f"{cell['name']} {pin}: hidden power without a when")
-    guard = parse(text)
-    if not pins_of(guard) <= set(inputs):
-        raise KatraceError(f"{cell['name']} {pin}: when {text!r} names a pin that is no input")
-    if pin in pins_of(guard):
-        raise KatraceError(f"{cell['name']} {pin}: the when {text!r} of its hidden power names the pin itself")
-    others = [name for name in inputs if name != pin]
-    held, switching = [], []
-    for number in range(2 ** len(others)):
-        state = {name: (number >> bit) & 1 for bit, name in enumerate(others)}
-        if not evaluate(guard, state):
-            continue
-        low = {output: output_level(pair, {**state, pin: 0}) for output, pair in pairs.items()}
-        high = {output: output_level(pair, {**state, pin: 1}) for output, pair in pairs.items()}
-        (held if low == high else switching).append((state, low))
-    return held, switching
-
-
-def wrong_whens(library, flops=()):
-    """Hidden groups whose when admits a state in which an output switches, as text. The cells
-    named in flops are left to katrace.check.flop."""
-    found = []
-    for cell in library["cells"]:
-        if cell["name"] in flops:
-            continue
-        for group in cell["power"]:
-            if cell["pins"][group["pin"]]["direction"] == "input":
-                _, switching = held_states(cell, group)
-                found += [f"{cell['name']} {group['pin']} when {group['when']} admits "
-                          + "&".join(f"{name}={level}" for name, level in state.items())
-                          for state, _ in switching]
-    return found
 
 
 def points(library, seed=SEED, flops=()):
@@ -404,19 +263,6 @@ def energy(point, window, found, vdd, place=""):
     return joules * 1e12
 
 
-def share(table, simulated, floor=BOUND_PJ):
-    """The table's error as a share of 5% or the floor (5 fJ unless given), whichever is larger."""
-    return abs(table - simulated) / max(BOUND_PCT / 100 * abs(simulated), floor)
-
-
-def worst(rows):
-    """The row of the largest share."""
-    rows = list(rows)
-    if not rows:
-        raise KatraceError("no point was checked")
-    return max(rows, key=lambda row: row["share"])
-
-
 FIELDS = ["cell", "pin", "related", "when", "state", "kind", "class", "slew", "load", "table", "ngspice", "share",
           "own_share", "difference_fj"]
 
@@ -463,21 +309,9 @@ def check_cell(task):
     return rows
 
 
-def row(point, simulated, scale):
-    """The printed row of one checked point, energies in the library's unit (scale pJ)."""
-    return {"cell": point.cell, "pin": point.pin, "related": point.related, "when": point.when or "",
-            "state": "&".join(f"{name}={level}" for name, level in point.state), "kind": point.kind,
-            "class": point.klass, "slew": point.slew, "load": point.load,
-            "table": point.table, "ngspice": simulated,
-            "share": share(point.table, simulated, BOUND_PJ / scale),
-            "own_share": share(point.table, simulated, HIDDEN_PJ / scale),
-            "difference_fj": abs(point.table - simulated) * scale * 1e3}
-
-
 def check_any(task):
     kind, inner = task
     if kind == "flop":
-        from katrace.check import flop
         return flop.check_flop(inner)
     return check_cell(inner)
 
@@ -486,22 +320,18 @@ def check(library_path, header_path, vdd, netlists, folder, jobs=None, corner=No
     """Rows of every checked point of a library, one fresh ngspice run each, the hidden groups
     whose when admits a switching state, and each flop's groups that its events need but the
     library lacks, or holds under no event, as {cell: (missing, misplaced)}."""
-    from katrace.check import flop
     library = liberty.read(library_path)
     known = cell_set()
     sequential = {name for name, cell in known.items() if cell.ff}
-    wrong = wrong_whens(library, sequential)
+    wrong, flops = liberty_groups.found(library)
     if not Path(header_path).is_file():
         raise KatraceError(f"no model header {header_path}")
     chosen = points(library, flops=sequential)
-    flops = {}
     tasks = []
     for cell in library["cells"]:
         if cell["name"] in sequential:
             if corner is None:
                 raise KatraceError(f"{cell['name']} is a flop, whose check needs the corner")
-            wrong += flop.switching(cell, known[cell["name"]])
-            flops[cell["name"]] = flop.placement(cell, known[cell["name"]])
             mine = flop.points(cell, known[cell["name"]])
         else:
             mine = [point for point in chosen if point.cell == cell["name"]]
@@ -554,39 +384,8 @@ def figures(rows, wrong, flops=None):
         top = max(repeat, key=lambda row: row["difference_fj"])
         comment("hidden on its own grid", top)
         lines.append(f"hidden_repeat_fj = {top['difference_fj']:.4f}")
-    lines += [f"# when admits a switching state: {text}" for text in wrong]
-    lines.append(f"hidden_when_switching = {len(wrong)}")
-    if flops:
-        from katrace.check import flop
-        lines += flop.figures(flops)
+    lines += liberty_groups.lines(wrong, flops)
     return lines
-
-
-def arguments(name, description, argv=None):
-    """Options of a check bench that simulates a written library at one corner, from signoff's
-    environment or the command line."""
-    parser = argparse.ArgumentParser(prog=f"python -m katrace.check.{name}", description=description)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD") or "nan"))
-    parser.add_argument("--lib", help="default: build/lib/CORNER/katrace__CORNER.lib")
-    parser.add_argument("--netlists", default="build/netlists/{cell}.spice")
-    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or f"build/check/{name}")
-    parser.add_argument("--jobs", type=int)
-    return parser.parse_args(argv)
-
-
-def prepare(options):
-    """The library path and the output folder of a bench's options, which must name the corner,
-    its model header and its supply."""
-    if not options.corner or not options.header or not math.isfinite(options.vdd):
-        raise KatraceError("the corner, its model header and its supply are needed "
-                           "(SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_VDD or --corner, --header, --vdd)")
-    project("decks")
-    library = Path(options.lib or f"build/lib/{options.corner}/katrace__{options.corner}.lib")
-    out = Path(options.out)
-    out.mkdir(parents=True, exist_ok=True)
-    return library, out
 
 
 def main(argv=None):

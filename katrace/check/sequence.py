@@ -8,11 +8,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from katrace import KatraceError, liberty, ngspice
-from katrace.characterise.arcs import evaluate, parse, pins_of, when
+from katrace.characterise.arcs import when
 from katrace.characterise.bench import LEAD, SETTLE_BASE, SETTLE_OHMS, SETTLE_PAD, SETTLED, Edge
 from katrace.characterise.grid import bilinear, linear
 from katrace.characterise.power import METER, balance, checked, meters, settle_marks, settle_measures
-from katrace.check.power import arguments, prepare, ramp
+from katrace.check.common import arguments, prepare
+from katrace.check.power import ramp
+from katrace.function import evaluate, parse, pins_of
 from katrace.kit import read_subckts, unquote
 
 CELL   = "sky130_fd_sc_hd__dfxtp_1"

@@ -13,6 +13,7 @@ import numpy as np
 
 from katrace import KatraceError, ngspice, project
 from katrace.wire import energy as wire_energy
+from katrace.check.gamma import single_rc_fit
 from katrace.wire import gamma, moments, solve, tree as wire_tree
 
 # Bounds of the specification: delay 5% or 2 ps, whichever is larger; energy 3% of the event's
@@ -49,9 +50,6 @@ POINTS = 20000
 # ngspice options of the check decks, tighter than the characteriser's because a linear tree
 # runs in a moment
 OPTIONS = "method=trap reltol=1e-5 abstol=1e-15 vntol=1e-9 chgtol=1e-20 trtol=1"
-
-# Fit of the single RC, taken before the fit's validity screen
-RC_NODE = "out"
 
 BENCHMARK_NODES = 1000
 
@@ -253,15 +251,6 @@ def seven_node(folder):
             row.update(gamma=f"refused ({error})", gamma_n="-")
         rows.append(row)
     return rows
-
-
-def single_rc_fit():
-    """The fit of the single RC's output, driven at its input with a step, before any screen."""
-    path = project("tests") / "cases" / "wire" / "single_rc.sp"
-    tree = wire_tree.from_spice(path, "in")
-    m1, m2 = moments.moments(tree, 0.0)[RC_NODE]
-    resistor = tree.resistors[0]
-    return gamma.raw(m1, m2), resistor.ohms * tree.caps[RC_NODE] / gamma.PS
 
 
 # ------------------------------------------------------------------------------

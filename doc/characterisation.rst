@@ -22,33 +22,13 @@ and ``tests/test_cell.py`` finds the same inv_1 delay to the last digit with bot
 Each corner takes its thresholds, units and slew derate from the kit Liberty header
 of the same process, and its twins' index of slews and loads from the same file.
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: Corner, Process, VDD (V), Temperature (C), Header read from, Kit tables compared
+   :widths: 12 7 4 11 29 8
 
-   * - Corner
-     - Process
-     - VDD (V)
-     - Temperature (C)
-     - Header read from
-     - Kit tables compared
-   * - tt_025C_1v80
-     - tt
-     - 1.80
-     - 25
-     - sky130_fd_sc_hd__tt_025C_1v80
-     - same
-   * - ss_125C_1v62
-     - ss
-     - 1.62
-     - 125
-     - sky130_fd_sc_hd__ss_100C_1v60
-     - none
-   * - ff_n40C_1v95
-     - ff
-     - 1.95
-     - -40
-     - sky130_fd_sc_hd__ff_n40C_1v95
-     - same
+   tt_025C_1v80, tt, 1.80, 25,  sky130_fd_sc_hd__tt_025C_1v80, same
+   ss_125C_1v62, ss, 1.62, 125, sky130_fd_sc_hd__ss_100C_1v60, none
+   ff_n40C_1v95, ff, 1.95, -40, sky130_fd_sc_hd__ff_n40C_1v95, same
 
 125 C is the upper edge of the device models' range. Nothing beyond it was
 simulated. The kit ships no slow library at 125 C, so the ss corner has no kit table
@@ -56,21 +36,15 @@ to be compared with.
 
 The three headers give the same values, listed below as read by the kit reader.
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: Attribute, Value
+   :widths: 46 17
 
-   * - Attribute
-     - Value
-   * - time, voltage, current, leakage power units
-     - 1ns, 1V, 1mA, 1nW
-   * - capacitive load unit
-     - 1 pf
-   * - input and output thresholds, rise and fall
-     - 50%
-   * - slew lower and upper thresholds, rise and fall
-     - 20% and 80%
-   * - slew_derate_from_library
-     - 1.0
+   "time, voltage, current, leakage power units",    "1ns, 1V, 1mA, 1nW"
+   capacitive load unit,                             1 pf
+   "input and output thresholds, rise and fall",     50%
+   "slew lower and upper thresholds, rise and fall", 20% and 80%
+   slew_derate_from_library,                         1.0
 
 2. Method
 ---------
@@ -149,141 +123,31 @@ parentheses is a corner at which that state stayed within the bound and is timed
 the rise. The negative figures are the node's charge at work: the fall after the rise
 comes out early, by up to 31 ps (fa_1's CIN to SUM at ss_125C_1v62).
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: Cell, Arc, State, tt_025C_1v80, ss_125C_1v62, ff_n40C_1v95
+   :widths: 7 21 10 17 15 17
 
-   * - Cell
-     - Arc
-     - State
-     - tt_025C_1v80
-     - ss_125C_1v62
-     - ff_n40C_1v95
-   * - nor2_1
-     - A to Y
-     - !B
-     - -2.69% / +1.70%
-     - -3.10% / +2.54%
-     - -2.19% / +2.10%
-   * - a22oi_1
-     - A1 to Y
-     - A2&!B1&!B2
-     - -4.21% / +1.97%
-     - -4.29% / +3.23%
-     - -3.52% / +3.01%
-   * - a22oi_1
-     - A1 to Y
-     - A2&!B1&B2
-     - -4.40% / +1.53%
-     - -4.43% / +2.48%
-     - -3.58% / +2.53%
-   * - a22oi_1
-     - A1 to Y
-     - A2&B1&!B2
-     - -3.65% / +0.27%
-     - -3.68% / +1.02%
-     - -2.75% / +1.11%
-   * - a22oi_1
-     - A2 to Y
-     - A1&!B1&!B2
-     - -3.58% / +0.51%
-     - -3.54% / +1.51%
-     - -2.59% / +1.54%
-   * - a22oi_1
-     - A2 to Y
-     - A1&!B1&B2
-     - -3.66% / +0.30%
-     - -3.70% / +1.08%
-     - -2.75% / +1.13%
-   * - a22oi_1
-     - A2 to Y
-     - A1&B1&!B2
-     - -3.14% / +0.07%
-     - -3.23% / +0.20%
-     - -2.35% / +0.56%
-   * - fa_1
-     - A to COUT
-     - !B&CIN
-     - -1.11% / +0.00%
-     - -1.17% / +0.00%
-     - -0.96% / -0.02%
-   * - fa_1
-     - A to COUT
-     - B&!CIN
-     - -1.65% / -0.01%
-     - -1.71% / -0.00%
-     - -1.45% / -0.01%
-   * - fa_1
-     - B to COUT
-     - A&!CIN
-     - -4.02% / -0.65%
-     - -3.87% / -0.60%
-     - -2.91% / -0.74%
-   * - fa_1
-     - CIN to COUT
-     - A&!B
-     - +0.38% / -1.13%
-     - +0.30% / -1.05%
-     - +0.41% / -1.60%
-   * - fa_1
-     - A to SUM (positive)
-     - !B&!CIN
-     - -2.58% / +0.01%
-     - -2.67% / -0.01%
-     - -2.35% / -0.00%
-   * - fa_1
-     - A to SUM (positive)
-     - B&CIN
-     - -2.16% / +0.00%
-     - -2.20% / -0.01%
-     - -1.91% / +0.01%
-   * - fa_1
-     - A to SUM (negative)
-     - !B&CIN
-     - -1.20% / -1.91%
-     - -1.18% / -4.01%
-     - -0.99% / -0.53%
-   * - fa_1
-     - A to SUM (negative)
-     - B&!CIN
-     - -1.20% / +0.00%
-     - -1.24% / +0.03%
-     - -1.05% / -0.00%
-   * - fa_1
-     - B to SUM (positive)
-     - !A&!CIN
-     - -1.78% / -0.46%
-     - -1.57% / -0.07%
-     - -2.63% / -0.93%
-   * - fa_1
-     - B to SUM (positive)
-     - A&CIN
-     - -2.98% / -0.13%
-     - -3.11% / -0.15%
-     - -2.58% / -0.12%
-   * - fa_1
-     - B to SUM (negative)
-     - A&!CIN
-     - -3.87% / +0.68%
-     - -3.83% / +0.83%
-     - -2.92% / +0.63%
-   * - fa_1
-     - CIN to SUM (positive)
-     - A&B
-     - -6.26% / -0.44%
-     - -6.16% / -0.54%
-     - -4.70% / -0.56%
-   * - fa_1
-     - CIN to SUM (negative)
-     - A&!B
-     - -4.34% / +1.94%
-     - -4.73% / +2.63%
-     - -3.60% / +1.91%
-   * - fa_1
-     - B to SUM (negative)
-     - !A&CIN
-     - (-0.14% / -0.14%)
-     - -0.22% / -1.06%
-     - (-0.04% / +0.04%)
+   nor2_1,  A to Y,                !B,         -2.69% / +1.70%,   -3.10% / +2.54%, -2.19% / +2.10%
+   a22oi_1, A1 to Y,               A2&!B1&!B2, -4.21% / +1.97%,   -4.29% / +3.23%, -3.52% / +3.01%
+   a22oi_1, A1 to Y,               A2&!B1&B2,  -4.40% / +1.53%,   -4.43% / +2.48%, -3.58% / +2.53%
+   a22oi_1, A1 to Y,               A2&B1&!B2,  -3.65% / +0.27%,   -3.68% / +1.02%, -2.75% / +1.11%
+   a22oi_1, A2 to Y,               A1&!B1&!B2, -3.58% / +0.51%,   -3.54% / +1.51%, -2.59% / +1.54%
+   a22oi_1, A2 to Y,               A1&!B1&B2,  -3.66% / +0.30%,   -3.70% / +1.08%, -2.75% / +1.13%
+   a22oi_1, A2 to Y,               A1&B1&!B2,  -3.14% / +0.07%,   -3.23% / +0.20%, -2.35% / +0.56%
+   fa_1,    A to COUT,             !B&CIN,     -1.11% / +0.00%,   -1.17% / +0.00%, -0.96% / -0.02%
+   fa_1,    A to COUT,             B&!CIN,     -1.65% / -0.01%,   -1.71% / -0.00%, -1.45% / -0.01%
+   fa_1,    B to COUT,             A&!CIN,     -4.02% / -0.65%,   -3.87% / -0.60%, -2.91% / -0.74%
+   fa_1,    CIN to COUT,           A&!B,       +0.38% / -1.13%,   +0.30% / -1.05%, +0.41% / -1.60%
+   fa_1,    A to SUM (positive),   !B&!CIN,    -2.58% / +0.01%,   -2.67% / -0.01%, -2.35% / -0.00%
+   fa_1,    A to SUM (positive),   B&CIN,      -2.16% / +0.00%,   -2.20% / -0.01%, -1.91% / +0.01%
+   fa_1,    A to SUM (negative),   !B&CIN,     -1.20% / -1.91%,   -1.18% / -4.01%, -0.99% / -0.53%
+   fa_1,    A to SUM (negative),   B&!CIN,     -1.20% / +0.00%,   -1.24% / +0.03%, -1.05% / -0.00%
+   fa_1,    B to SUM (positive),   !A&!CIN,    -1.78% / -0.46%,   -1.57% / -0.07%, -2.63% / -0.93%
+   fa_1,    B to SUM (positive),   A&CIN,      -2.98% / -0.13%,   -3.11% / -0.15%, -2.58% / -0.12%
+   fa_1,    B to SUM (negative),   A&!CIN,     -3.87% / +0.68%,   -3.83% / +0.83%, -2.92% / +0.63%
+   fa_1,    CIN to SUM (positive), A&B,        -6.26% / -0.44%,   -6.16% / -0.54%, -4.70% / -0.56%
+   fa_1,    CIN to SUM (negative), A&!B,       -4.34% / +1.94%,   -4.73% / +2.63%, -3.60% / +1.91%
+   fa_1,    B to SUM (negative),   !A&CIN,     (-0.14% / -0.14%), -0.22% / -1.06%, (-0.04% / +0.04%)
 
 Every other arc and state moved by 0.03% or less: the inverters, nand2_1, mux2_1, einvp_1's
 A and the other states of nor2_1 and a22oi_1. fa_1's remaining states moved by 0.14% or
@@ -326,59 +190,19 @@ therefore settles 200 kohm x (C_load + 20 fF), the settle that einvp_1's enable 
 alone had before. The table gives the largest figure of each cell in fJ, over the three
 corners at 100 kohm and at each corner at 200 kohm.
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: Cell, "100 kohm, largest", "200 kohm, tt_025C_1v80", "200 kohm, ss_125C_1v62", "200 kohm, ff_n40C_1v95"
+   :widths: 7 7 12 12 12
 
-   * - Cell
-     - 100 kohm, largest
-     - 200 kohm, tt_025C_1v80
-     - 200 kohm, ss_125C_1v62
-     - 200 kohm, ff_n40C_1v95
-   * - inv_1
-     - 0.0097
-     - 0.0000
-     - 0.0016
-     - 0.0000
-   * - inv_4
-     - 0.0195
-     - 0.0000
-     - 0.0000
-     - 0.0000
-   * - inv_8
-     - 0.0180
-     - 0.0180
-     - 0.0162
-     - 0.0195
-   * - nand2_1
-     - 0.0194
-     - 0.0090
-     - 0.0097
-     - 0.0058
-   * - nor2_1
-     - 3.7490
-     - 0.0097
-     - 0.0097
-     - 0.0082
-   * - a22oi_1
-     - 4.9247
-     - 0.0233
-     - 0.0356
-     - 0.0170
-   * - mux2_1
-     - 0.0081
-     - 0.0018
-     - 0.0016
-     - 0.0020
-   * - fa_1
-     - 0.0210
-     - 0.0144
-     - 0.0129
-     - 0.0156
-   * - einvp_1
-     - 3.1303
-     - 0.0018
-     - 0.0016
-     - 0.0019
+   inv_1,   0.0097, 0.0000, 0.0016, 0.0000
+   inv_4,   0.0195, 0.0000, 0.0000, 0.0000
+   inv_8,   0.0180, 0.0180, 0.0162, 0.0195
+   nand2_1, 0.0194, 0.0090, 0.0097, 0.0058
+   nor2_1,  3.7490, 0.0097, 0.0097, 0.0082
+   a22oi_1, 4.9247, 0.0233, 0.0356, 0.0170
+   mux2_1,  0.0081, 0.0018, 0.0016, 0.0020
+   fa_1,    0.0210, 0.0144, 0.0129, 0.0156
+   einvp_1, 3.1303, 0.0018, 0.0016, 0.0019
 
 The meter's printed digits resolve 1e-18 C or better while it holds less than 10 pC, so the
 figure moves in steps of up to VDD x 10 x 1e-18 C, 0.016 to 0.0195 fJ, which is what the
@@ -440,205 +264,37 @@ timing tables, and the rounds the most that any of them took. The transients inc
 leading-event and edge-history studies, the falls timed apart, the capacitance runs and
 the hidden-power runs of each cell and corner.
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: Corner, Cell, Slews, Loads, Largest load (pF), Rounds, Transients
+   :widths: 12 7 8 8 7 6 10
 
-   * - Corner
-     - Cell
-     - Slews
-     - Loads
-     - Largest load (pF)
-     - Rounds
-     - Transients
-   * - tt_025C_1v80
-     - inv_1
-     - 13
-     - 16
-     - 0.1813
-     - 2
-     - 778
-   * - tt_025C_1v80
-     - inv_4
-     - 13
-     - 16
-     - 0.5631
-     - 2
-     - 778
-   * - tt_025C_1v80
-     - inv_8
-     - 14
-     - 16
-     - 1.0355
-     - 2
-     - 840
-   * - tt_025C_1v80
-     - nand2_1
-     - 13
-     - 11 to 12
-     - 0.1666
-     - 2
-     - 1,134
-   * - tt_025C_1v80
-     - nor2_1
-     - 13 to 14
-     - 11 to 12
-     - 0.0861
-     - 2
-     - 1,704
-   * - tt_025C_1v80
-     - a22oi_1
-     - 10 to 12
-     - 9 to 12
-     - 0.0888
-     - 2
-     - 5,478
-   * - tt_025C_1v80
-     - mux2_1
-     - 9 to 10
-     - 7
-     - 0.1730
-     - 1
-     - 1,454
-   * - tt_025C_1v80
-     - fa_1
-     - 7 to 9
-     - 7 to 8
-     - 0.1566
-     - 1
-     - 6,402
-   * - tt_025C_1v80
-     - einvp_1
-     - 7 to 12
-     - 7 to 11
-     - 0.0788
-     - 2
-     - 1,726
-   * - ss_125C_1v62
-     - inv_1
-     - 16
-     - 19
-     - 0.4097
-     - 3
-     - 1,150
-   * - ss_125C_1v62
-     - inv_4
-     - 19
-     - 19
-     - 1.2169
-     - 3
-     - 1,372
-   * - ss_125C_1v62
-     - inv_8
-     - 19
-     - 18
-     - 2.2293
-     - 3
-     - 1,298
-   * - ss_125C_1v62
-     - nand2_1
-     - 14 to 17
-     - 12 to 14
-     - 0.3197
-     - 2
-     - 1,522
-   * - ss_125C_1v62
-     - nor2_1
-     - 17
-     - 11 to 14
-     - 0.1755
-     - 3
-     - 2,310
-   * - ss_125C_1v62
-     - a22oi_1
-     - 12 to 15
-     - 10 to 12
-     - 0.1961
-     - 2
-     - 6,552
-   * - ss_125C_1v62
-     - mux2_1
-     - 10 to 11
-     - 7 to 9
-     - 0.3685
-     - 2
-     - 1,798
-   * - ss_125C_1v62
-     - fa_1
-     - 8 to 13
-     - 7 to 9
-     - 0.3410
-     - 3
-     - 8,714
-   * - ss_125C_1v62
-     - einvp_1
-     - 7 to 14
-     - 7 to 12
-     - 0.1599
-     - 2
-     - 2,224
-   * - ff_n40C_1v95
-     - inv_1
-     - 14
-     - 16
-     - 0.2371
-     - 2
-     - 840
-   * - ff_n40C_1v95
-     - inv_4
-     - 14
-     - 19
-     - 0.7343
-     - 3
-     - 1,002
-   * - ff_n40C_1v95
-     - inv_8
-     - 14
-     - 18
-     - 1.3513
-     - 3
-     - 948
-   * - ff_n40C_1v95
-     - nand2_1
-     - 14
-     - 15 to 16
-     - 0.2216
-     - 2
-     - 1,654
-   * - ff_n40C_1v95
-     - nor2_1
-     - 15
-     - 14 to 16
-     - 0.1209
-     - 3
-     - 2,498
-   * - ff_n40C_1v95
-     - a22oi_1
-     - 12 to 14
-     - 10 to 13
-     - 0.1199
-     - 2
-     - 6,812
-   * - ff_n40C_1v95
-     - mux2_1
-     - 10 to 12
-     - 7 to 9
-     - 0.2307
-     - 2
-     - 1,937
-   * - ff_n40C_1v95
-     - fa_1
-     - 8 to 11
-     - 7 to 9
-     - 0.2051
-     - 2
-     - 7,302
-   * - ff_n40C_1v95
-     - einvp_1
-     - 7 to 14
-     - 7 to 14
-     - 0.1099
-     - 3
-     - 2,494
+   tt_025C_1v80, inv_1,   13,       16,       0.1813, 2, 778
+   tt_025C_1v80, inv_4,   13,       16,       0.5631, 2, 778
+   tt_025C_1v80, inv_8,   14,       16,       1.0355, 2, 840
+   tt_025C_1v80, nand2_1, 13,       11 to 12, 0.1666, 2, "1,134"
+   tt_025C_1v80, nor2_1,  13 to 14, 11 to 12, 0.0861, 2, "1,704"
+   tt_025C_1v80, a22oi_1, 10 to 12, 9 to 12,  0.0888, 2, "5,478"
+   tt_025C_1v80, mux2_1,  9 to 10,  7,        0.1730, 1, "1,454"
+   tt_025C_1v80, fa_1,    7 to 9,   7 to 8,   0.1566, 1, "6,402"
+   tt_025C_1v80, einvp_1, 7 to 12,  7 to 11,  0.0788, 2, "1,726"
+   ss_125C_1v62, inv_1,   16,       19,       0.4097, 3, "1,150"
+   ss_125C_1v62, inv_4,   19,       19,       1.2169, 3, "1,372"
+   ss_125C_1v62, inv_8,   19,       18,       2.2293, 3, "1,298"
+   ss_125C_1v62, nand2_1, 14 to 17, 12 to 14, 0.3197, 2, "1,522"
+   ss_125C_1v62, nor2_1,  17,       11 to 14, 0.1755, 3, "2,310"
+   ss_125C_1v62, a22oi_1, 12 to 15, 10 to 12, 0.1961, 2, "6,552"
+   ss_125C_1v62, mux2_1,  10 to 11, 7 to 9,   0.3685, 2, "1,798"
+   ss_125C_1v62, fa_1,    8 to 13,  7 to 9,   0.3410, 3, "8,714"
+   ss_125C_1v62, einvp_1, 7 to 14,  7 to 12,  0.1599, 2, "2,224"
+   ff_n40C_1v95, inv_1,   14,       16,       0.2371, 2, 840
+   ff_n40C_1v95, inv_4,   14,       19,       0.7343, 3, "1,002"
+   ff_n40C_1v95, inv_8,   14,       18,       1.3513, 3, 948
+   ff_n40C_1v95, nand2_1, 14,       15 to 16, 0.2216, 2, "1,654"
+   ff_n40C_1v95, nor2_1,  15,       14 to 16, 0.1209, 3, "2,498"
+   ff_n40C_1v95, a22oi_1, 12 to 14, 10 to 13, 0.1199, 2, "6,812"
+   ff_n40C_1v95, mux2_1,  10 to 12, 7 to 9,   0.2307, 2, "1,937"
+   ff_n40C_1v95, fa_1,    8 to 11,  7 to 9,   0.2051, 2, "7,302"
+   ff_n40C_1v95, einvp_1, 7 to 14,  7 to 14,  0.1099, 3, "2,494"
 
 The power tables of each side state of a22oi_1, mux2_1, fa_1 and the einvp_1 enable arc
 (sections 5.1 and 9) and every hidden-power table (section 5.3) held on their 7-point
@@ -661,114 +317,30 @@ The tables below give the values written by the same runs. The first holds the r
 and fall capacitance of each input in fF, the larger over the states of the other
 inputs, and that of einvp_1's Z with the driver off (section 9.3).
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: Cell, Pin, tt_025C_1v80, ss_125C_1v62, ff_n40C_1v95
+   :widths: 7 3 13 13 13
 
-   * - Cell
-     - Pin
-     - tt_025C_1v80
-     - ss_125C_1v62
-     - ff_n40C_1v95
-   * - inv_1
-     - A
-     - 2.056 / 2.056
-     - 2.035 / 2.034
-     - 2.096 / 2.096
-   * - inv_4
-     - A
-     - 8.225 / 8.225
-     - 8.138 / 8.138
-     - 8.385 / 8.385
-   * - inv_8
-     - A
-     - 16.45 / 16.45
-     - 16.28 / 16.28
-     - 16.77 / 16.77
-   * - nand2_1
-     - A
-     - 2.056 / 2.056
-     - 2.035 / 2.035
-     - 2.096 / 2.096
-   * - nand2_1
-     - B
-     - 2.022 / 2.002
-     - 2.002 / 1.982
-     - 2.058 / 2.043
-   * - nor2_1
-     - A
-     - 2.027 / 2.027
-     - 2.008 / 2.008
-     - 2.066 / 2.066
-   * - nor2_1
-     - B
-     - 2.056 / 2.056
-     - 2.035 / 2.034
-     - 2.096 / 2.096
-   * - a22oi_1
-     - A1
-     - 2.027 / 2.027
-     - 2.008 / 2.008
-     - 2.066 / 2.066
-   * - a22oi_1
-     - A2
-     - 1.992 / 1.972
-     - 1.975 / 1.955
-     - 2.027 / 2.013
-   * - a22oi_1
-     - B1
-     - 2.056 / 2.056
-     - 2.034 / 2.034
-     - 2.096 / 2.096
-   * - a22oi_1
-     - B2
-     - 2.022 / 2.002
-     - 2.002 / 1.982
-     - 2.058 / 2.043
-   * - mux2_1
-     - A0
-     - 1.09 / 1.09
-     - 1.056 / 1.056
-     - 1.128 / 1.128
-   * - mux2_1
-     - A1
-     - 1.09 / 1.09
-     - 1.056 / 1.056
-     - 1.128 / 1.128
-   * - mux2_1
-     - S
-     - 2.18 / 2.18
-     - 2.112 / 2.112
-     - 2.257 / 2.257
-   * - fa_1
-     - A
-     - 3.917 / 3.894
-     - 3.794 / 3.772
-     - 4.054 / 4.035
-   * - fa_1
-     - B
-     - 3.719 / 3.728
-     - 3.606 / 3.628
-     - 3.843 / 3.852
-   * - fa_1
-     - CIN
-     - 2.816 / 2.846
-     - 2.74 / 2.769
-     - 2.907 / 2.943
-   * - einvp_1
-     - A
-     - 2.056 / 2.056
-     - 2.035 / 2.035
-     - 2.096 / 2.096
-   * - einvp_1
-     - TE
-     - 1.949 / 1.906
-     - 1.853 / 1.847
-     - 2.016 / 1.97
-   * - einvp_1
-     - Z
-     - 2.553 / 2.397
-     - 2.791 / 2.621
-     - 2.363 / 2.249
+   inv_1,   A,   2.056 / 2.056, 2.035 / 2.034, 2.096 / 2.096
+   inv_4,   A,   8.225 / 8.225, 8.138 / 8.138, 8.385 / 8.385
+   inv_8,   A,   16.45 / 16.45, 16.28 / 16.28, 16.77 / 16.77
+   nand2_1, A,   2.056 / 2.056, 2.035 / 2.035, 2.096 / 2.096
+   nand2_1, B,   2.022 / 2.002, 2.002 / 1.982, 2.058 / 2.043
+   nor2_1,  A,   2.027 / 2.027, 2.008 / 2.008, 2.066 / 2.066
+   nor2_1,  B,   2.056 / 2.056, 2.035 / 2.034, 2.096 / 2.096
+   a22oi_1, A1,  2.027 / 2.027, 2.008 / 2.008, 2.066 / 2.066
+   a22oi_1, A2,  1.992 / 1.972, 1.975 / 1.955, 2.027 / 2.013
+   a22oi_1, B1,  2.056 / 2.056, 2.034 / 2.034, 2.096 / 2.096
+   a22oi_1, B2,  2.022 / 2.002, 2.002 / 1.982, 2.058 / 2.043
+   mux2_1,  A0,  1.09 / 1.09,   1.056 / 1.056, 1.128 / 1.128
+   mux2_1,  A1,  1.09 / 1.09,   1.056 / 1.056, 1.128 / 1.128
+   mux2_1,  S,   2.18 / 2.18,   2.112 / 2.112, 2.257 / 2.257
+   fa_1,    A,   3.917 / 3.894, 3.794 / 3.772, 4.054 / 4.035
+   fa_1,    B,   3.719 / 3.728, 3.606 / 3.628, 3.843 / 3.852
+   fa_1,    CIN, 2.816 / 2.846, 2.74 / 2.769,  2.907 / 2.943
+   einvp_1, A,   2.056 / 2.056, 2.035 / 2.035, 2.096 / 2.096
+   einvp_1, TE,  1.949 / 1.906, 1.853 / 1.847, 2.016 / 1.97
+   einvp_1, Z,   2.553 / 2.397, 2.791 / 2.621, 2.363 / 2.249
 
 The second holds the leakage in pW of the least and the most leaky input state, and
 ``cell_leakage_power``, the mean over every state.
@@ -894,72 +466,18 @@ a time step too small. The table gives the reference energies and how far the ch
 options lie from them, from one run of the study on 2026-12-19 with the code of commit
 9766f21 (``.venv/bin/python tools/energy_convergence.py``).
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: Corner, Cell, Slew (ns), Load (pF), Reference rise / fall (fJ), "Chosen, difference (fJ)", Delay difference
+   :widths: 12 5 4 6 16 15 10
 
-   * - Corner
-     - Cell
-     - Slew (ns)
-     - Load (pF)
-     - Reference rise / fall (fJ)
-     - Chosen, difference (fJ)
-     - Delay difference
-   * - ff_n40C_1v95
-     - inv_1
-     - 1.5
-     - 0.0005
-     - 14.525 / 6.618
-     - 0.001 / 0.001
-     - 0.005%
-   * - ff_n40C_1v95
-     - inv_1
-     - 0.01
-     - 0.2371
-     - 7.220 / -0.629
-     - 0.000 / -0.017
-     - 0.030%
-   * - ff_n40C_1v95
-     - inv_8
-     - 1.5
-     - 0.0005
-     - 119.891 / 56.834
-     - 0.012 / 0.011
-     - 0.002%
-   * - ff_n40C_1v95
-     - inv_8
-     - 0.01
-     - 1.351
-     - 57.711 / -5.031
-     - -0.001 / -0.734
-     - 0.007%
-   * - ss_125C_1v62
-     - inv_1
-     - 5.0
-     - 0.0005
-     - 10.732 / 5.451
-     - -0.005 / -0.004
-     - 0.042%
-   * - ss_125C_1v62
-     - inv_1
-     - 0.01
-     - 0.4097
-     - 5.233 / -0.171
-     - 0.000 / 0.000
-     - 0.019%
-   * - ss_125C_1v62
-     - inv_8
-     - 5.0
-     - 0.0005
-     - 87.780 / 45.203
-     - -0.041 / -0.029
-     - 0.003%
-   * - ss_125C_1v62
-     - inv_8
-     - 0.01
-     - 2.229
-     - 41.862 / -1.373
-     - -0.002 / 0.000
-     - 0.038%
+   ff_n40C_1v95, inv_1, 1.5,  0.0005, 14.525 / 6.618,   0.001 / 0.001,   0.005%
+   ff_n40C_1v95, inv_1, 0.01, 0.2371, 7.220 / -0.629,   0.000 / -0.017,  0.030%
+   ff_n40C_1v95, inv_8, 1.5,  0.0005, 119.891 / 56.834, 0.012 / 0.011,   0.002%
+   ff_n40C_1v95, inv_8, 0.01, 1.351,  57.711 / -5.031,  -0.001 / -0.734, 0.007%
+   ss_125C_1v62, inv_1, 5.0,  0.0005, 10.732 / 5.451,   -0.005 / -0.004, 0.042%
+   ss_125C_1v62, inv_1, 0.01, 0.4097, 5.233 / -0.171,   0.000 / 0.000,   0.019%
+   ss_125C_1v62, inv_8, 5.0,  0.0005, 87.780 / 45.203,  -0.041 / -0.029, 0.003%
+   ss_125C_1v62, inv_8, 0.01, 2.229,  41.862 / -1.373,  -0.002 / 0.000,  0.038%
 
 The chosen options, the first part's ``method=trap reltol=3e-3 chgtol=1e-16 trtol=1e-3``,
 lie within 0.05 fJ of the reference on every edge but one, and every delay within
@@ -1025,105 +543,25 @@ measured with the leading pair there. The table gives the energy moved in fJ at 
 corner from the whole-set run of section 8, in parentheses where it stayed under the bound
 and the state is measured without the pair.
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: Cell, Arc, State, tt_025C_1v80, ss_125C_1v62, ff_n40C_1v95
+   :widths: 7 21 9 12 12 12
 
-   * - Cell
-     - Arc
-     - State
-     - tt_025C_1v80
-     - ss_125C_1v62
-     - ff_n40C_1v95
-   * - a22oi_1
-     - A2 to Y
-     - A1&B1&!B2
-     - 0.134
-     - 0.177
-     - 0.102
-   * - a22oi_1
-     - B2 to Y
-     - A1&!A2&B1
-     - 0.127
-     - 0.167
-     - (0.089)
-   * - fa_1
-     - B to COUT
-     - !A&CIN
-     - 0.149
-     - 0.172
-     - (0.069)
-   * - fa_1
-     - B to COUT
-     - A&!CIN
-     - (0.097)
-     - 0.100
-     - (0.090)
-   * - fa_1
-     - CIN to COUT
-     - !A&B
-     - 0.611
-     - 0.638
-     - 0.458
-   * - fa_1
-     - CIN to COUT
-     - A&!B
-     - 0.149
-     - 0.140
-     - 0.116
-   * - fa_1
-     - A to SUM (positive)
-     - !B&!CIN
-     - 0.135
-     - 0.156
-     - 0.105
-   * - fa_1
-     - A to SUM (positive)
-     - B&CIN
-     - 0.106
-     - 0.133
-     - (0.081)
-   * - fa_1
-     - B to SUM (positive)
-     - !A&!CIN
-     - 1.167
-     - 1.102
-     - 1.183
-   * - fa_1
-     - B to SUM (negative)
-     - !A&CIN
-     - 0.149
-     - 0.172
-     - (0.069)
-   * - fa_1
-     - B to SUM (negative)
-     - A&!CIN
-     - (0.097)
-     - 0.100
-     - (0.090)
-   * - fa_1
-     - CIN to SUM (positive)
-     - !A&!B
-     - 1.799
-     - 1.656
-     - 1.842
-   * - fa_1
-     - CIN to SUM (negative)
-     - !A&B
-     - 0.611
-     - 0.638
-     - 0.458
-   * - fa_1
-     - CIN to SUM (negative)
-     - A&!B
-     - 0.149
-     - 0.140
-     - 0.116
-   * - einvp_1
-     - TE to Z (enable)
-     - !A
-     - 0.198
-     - 0.195
-     - 0.173
+   a22oi_1, A2 to Y,               A1&B1&!B2, 0.134,   0.177, 0.102
+   a22oi_1, B2 to Y,               A1&!A2&B1, 0.127,   0.167, (0.089)
+   fa_1,    B to COUT,             !A&CIN,    0.149,   0.172, (0.069)
+   fa_1,    B to COUT,             A&!CIN,    (0.097), 0.100, (0.090)
+   fa_1,    CIN to COUT,           !A&B,      0.611,   0.638, 0.458
+   fa_1,    CIN to COUT,           A&!B,      0.149,   0.140, 0.116
+   fa_1,    A to SUM (positive),   !B&!CIN,   0.135,   0.156, 0.105
+   fa_1,    A to SUM (positive),   B&CIN,     0.106,   0.133, (0.081)
+   fa_1,    B to SUM (positive),   !A&!CIN,   1.167,   1.102, 1.183
+   fa_1,    B to SUM (negative),   !A&CIN,    0.149,   0.172, (0.069)
+   fa_1,    B to SUM (negative),   A&!CIN,    (0.097), 0.100, (0.090)
+   fa_1,    CIN to SUM (positive), !A&!B,     1.799,   1.656, 1.842
+   fa_1,    CIN to SUM (negative), !A&B,      0.611,   0.638, 0.458
+   fa_1,    CIN to SUM (negative), A&!B,      0.149,   0.140, 0.116
+   einvp_1, TE to Z (enable),      !A,        0.198,   0.195, 0.173
 
 Every other state moved by less than 0.1 fJ, at most 0.095 fJ for einvp_1's enable with A
 high at ff_n40C_1v95, nand2_1 by at most 0.078 fJ, and the inverters, nor2_1 and mux2_1 by
@@ -1236,39 +674,15 @@ disable point. Each power group runs as a deck of its own, so a large cell sprea
 the workers. The table gives the figures of the signoff step of the runs named in
 section 8.
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: Figure, tt_025C_1v80, ss_125C_1v62, ff_n40C_1v95, Bound
+   :widths: 49 12 12 12 5
 
-   * - Figure
-     - tt_025C_1v80
-     - ss_125C_1v62
-     - ff_n40C_1v95
-     - Bound
-   * - output, share of 5% or 5 fJ
-     - 0.027
-     - 0.051
-     - 0.259
-     - 1
-   * - hidden, share of 5% or 5 fJ
-     - 0.023
-     - 0.042
-     - 0.028
-     - 1
-   * - hidden, share of 5% or 0.5 fJ
-     - 0.228
-     - 0.420
-     - 0.281
-     - 1
-   * - hidden, repeat at a grid slew (fJ)
-     - 0.115
-     - 0.199
-     - 0.128
-     - 0.25
-   * - hidden groups whose when admits a switching state
-     - 0
-     - 0
-     - 0
-     - 0
+   "output, share of 5% or 5 fJ",                     0.027, 0.051, 0.259, 1
+   "hidden, share of 5% or 5 fJ",                     0.023, 0.042, 0.028, 1
+   "hidden, share of 5% or 0.5 fJ",                   0.228, 0.420, 0.281, 1
+   "hidden, repeat at a grid slew (fJ)",              0.115, 0.199, 0.128, 0.25
+   hidden groups whose when admits a switching state, 0,     0,     0,     0
 
 The worst output points are inv_8's rising output at tt (48.49 fJ against 48.35 fJ at
 slew 1.43 ns, 404 fF), a22oi_1 A1 to Y falling in state A2&B1&!B2 at ss (6.38 fJ against
@@ -1298,42 +712,20 @@ limit of 40% holds for the median over every point of the library. The kit ships
 tables at ss_125C_1v62, so that corner is not compared. The table gives the medians of
 the CI run of section 8, for all cells and for each cell.
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: Cells, tt_025C_1v80, ff_n40C_1v95
+   :widths: 7 12 12
 
-   * - Cells
-     - tt_025C_1v80
-     - ff_n40C_1v95
-   * - all
-     - 18.6%
-     - 22.1%
-   * - inv_1
-     - 15.7%
-     - 19.7%
-   * - inv_4
-     - 10.8%
-     - 20.5%
-   * - inv_8
-     - 7.2%
-     - 14.5%
-   * - nand2_1
-     - 17.7%
-     - 24.0%
-   * - nor2_1
-     - 7.3%
-     - 9.1%
-   * - a22oi_1
-     - 15.2%
-     - 9.1%
-   * - mux2_1
-     - 5.3%
-     - 9.8%
-   * - fa_1
-     - 52.8%
-     - 52.9%
-   * - einvp_1
-     - 39.6%
-     - 43.2%
+   all,     18.6%, 22.1%
+   inv_1,   15.7%, 19.7%
+   inv_4,   10.8%, 20.5%
+   inv_8,   7.2%,  14.5%
+   nand2_1, 17.7%, 24.0%
+   nor2_1,  7.3%,  9.1%
+   a22oi_1, 15.2%, 9.1%
+   mux2_1,  5.3%,  9.8%
+   fa_1,    52.8%, 52.9%
+   einvp_1, 39.6%, 43.2%
 
 fa_1 and einvp_1 lie furthest from their twins. The twin's rise plus fall energy of fa_1
 grows with the load, from 2.8 fJ at 0.5 fF to 47.8 fJ at 157 fF for COUT from A at slew
@@ -1473,43 +865,37 @@ environment met, so the check gives each run a TMPDIR directly under ``/tmp``.
 8. Run time
 -----------
 
-The figures of this datasheet come from the runs below, all on this machine on
-2026-12-20, except where a paragraph names its own run. Every table in ``libs/`` was
-written by one run of ``katrace`` with no arguments on a clean clone at commit 9214966, on
-8 cores, the whole-set run: it characterised the nine cells at three corners in 72,721
-transients, 1141.6 s of wall time and 8834.1 s of one core, and the cells' grids, the
-edge-history and leading-event decisions and the settle figures of sections 2 to 5 are
-its own. The whole set had taken 54,975 transients in the run of section 8.2 at commit
-0031e1a, so this run took 32% more, the falls timed apart and the edge-history study
-among them. dfxtp_1's tables come from the runs of section 10.6, and the nine cells'
-tables were read back into the same libraries unchanged.
+The figures of this datasheet come from the runs below, all on this machine on 2026-12-20,
+except where a paragraph names its own run. Every table in ``libs/`` was written by one
+run of ``katrace`` with no arguments on a clean clone at commit 9214966, on 8 cores, the
+whole-set run: it characterised the nine cells at three corners in 72,721 transients,
+1141.6 s of wall time and 8834.1 s of one core, and the cells' grids, the edge-history and
+leading-event decisions and the settle figures of sections 2 to 5 are its own. The whole
+set had taken 54,975 transients in the run of section 8.2 at commit 0031e1a, so this run
+took 32% more, the falls timed apart and the edge-history study among them. dfxtp_1's
+tables come from the runs of section 7 of the flop datasheet (katrace flop dfxtp_1
+datasheet), and the nine cells' tables were read back into the same libraries unchanged.
 The figures of the checks in sections 5.4, 5.5, 5.6, 6, 7 and 9.4 come from the 2-core run
 of ``.ci/run`` at commit b2ebb39, before the flop joined the libraries (810 s in all). The
-figures of section 10 and the step times below come from the 2-core run of ``.ci/run`` on
-a clean clone at commit 1693c08 with an empty HOME, held to 2 cores with
-``taskset -c 6,7`` while other runs used the remaining cores, which ended SIGNOFF OPEN with
-only the tool's rows of section 5.6 open and caught all four planted faults. Its
+figures of the flop datasheet and the step times below come from the 2-core run of
+``.ci/run`` on a clean clone at commit 1693c08 with an empty HOME, held to 2 cores with
+``taskset -c 6,7`` while other runs used the remaining cores, which ended SIGNOFF OPEN
+with only the tool's rows of section 5.6 open and caught all four planted faults. Its
 ``rebuilt`` check found the sample's fresh tables, the flop's among them, equal to
 ``libs/``. In that run the power check's worst rows at every corner and the disable
 check's figures were those of the b2ebb39 run to the digits given, and the median energy
-error against the twins, which now holds the flop's Q, was 19.7% at tt_025C_1v80 and
-24.6% at ff_n40C_1v95. The step times are the ones that ``.ci/run`` printed.
+error against the twins, which now holds the flop's Q, was 19.7% at tt_025C_1v80 and 24.6%
+at ff_n40C_1v95. The step times are the ones that ``.ci/run`` printed.
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: Step, 2 cores (s)
+   :widths: 50 5
 
-   * - Step
-     - 2 cores (s)
-   * - installs
-     - 25
-   * - unit tests, with the set-up check
-     - 87
-   * - characterisation of the sample, with the read-back
-     - 462
-   * - signoff with the four planted faults
-     - 720
-   * - total
-     - 1294
+   installs,                                             25
+   "unit tests, with the set-up check",                  87
+   "characterisation of the sample, with the read-back", 462
+   signoff with the four planted faults,                 720
+   total,                                                1294
 
 The CI total of 21.6 minutes stays under the 60 minutes allowed on 2 cores, and under the
 45 minutes to which the sample may grow. Once the wire solver had joined, with its bench
@@ -1540,50 +926,28 @@ it, and one cell of each method at tt_025C_1v80: a22oi_1 for side states, leadin
 and hidden power, einvp_1 for the three-state arcs, and mux2_1 for the transmission-gate
 core that differs from its twin. nand2_1 and nor2_1 at tt_025C_1v80 were added because
 they cost little. dfxtp_1 at tt_025C_1v80 joins with its CLK to Q, power, capacitance and
-leakage, its constraints read back from ``libs/`` (``read-back-constraints`` in the
-sample file), because their bisections took about 3,080 s of one core at tt (the
-cell-corner's 3,362.5 s of section 10.6 less the 285.8 s of the rest), about 26 minutes of
-the 2 cores, which would take CI past 45 minutes. The own constraint
-check and signoff judge the read-back constraints at every corner. The table gives each
+leakage, its constraints read back from ``libs/`` (``read-back-constraints`` in the sample
+file), because their bisections took about 3,080 s of one core at tt (the cell-corner's
+3,362.5 s of section 7 of the flop datasheet less the 285.8 s of the rest), about 26
+minutes of the 2 cores, which would take CI past 45 minutes. The own constraint check and
+signoff judge the read-back constraints at every corner. The table gives each
 cell-corner's cost in the 2-core CI run of section 8, as the one-core seconds of its
 chunks.
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: Cell-corner, Transients, One-core seconds
+   :widths: 43 10 8
 
-   * - Cell-corner
-     - Transients
-     - One-core seconds
-   * - inv_1 tt_025C_1v80
-     - 778
-     - 16.6
-   * - inv_1 ss_125C_1v62
-     - 1,150
-     - 23.5
-   * - inv_1 ff_n40C_1v95
-     - 840
-     - 17.6
-   * - a22oi_1 tt_025C_1v80
-     - 5,478
-     - 242.8
-   * - einvp_1 tt_025C_1v80
-     - 1,726
-     - 95.4
-   * - mux2_1 tt_025C_1v80
-     - 1,454
-     - 113.7
-   * - nand2_1 tt_025C_1v80
-     - 1,134
-     - 29.1
-   * - nor2_1 tt_025C_1v80
-     - 1,704
-     - 36.3
-   * - dfxtp_1 tt_025C_1v80, constraints read back
-     - 502
-     - 285.8
-   * - all nine
-     - 14,766
-     - 860.8
+   inv_1 tt_025C_1v80,                            778,      16.6
+   inv_1 ss_125C_1v62,                            "1,150",  23.5
+   inv_1 ff_n40C_1v95,                            840,      17.6
+   a22oi_1 tt_025C_1v80,                          "5,478",  242.8
+   einvp_1 tt_025C_1v80,                          "1,726",  95.4
+   mux2_1 tt_025C_1v80,                           "1,454",  113.7
+   nand2_1 tt_025C_1v80,                          "1,134",  29.1
+   nor2_1 tt_025C_1v80,                           "1,704",  36.3
+   "dfxtp_1 tt_025C_1v80, constraints read back", 502,      285.8
+   all nine,                                      "14,766", 860.8
 
 Their wall time on 2 cores was 458.8 s, against 334.0 s for the first eight in the
 previous part's CI run. A flop transient costs more than any other cell's, 0.57 s on
@@ -1673,16 +1037,16 @@ runs, and its share of the later run's single-core total.
      - 354.7
      - 3.9%
 
-The table and the paragraphs of this section before the flop's below hold the nine
-cells of the previous part. dfxtp_1 was characterised on 8 cores in the runs of section
-10.6, whose one-core totals give the flop's share. The whole set of ten cells has not been
-run as a 2-core benchmark, because from the one-core totals it would hold the 2 cores for
-about 3.7 hours: 9,043.9 s of one core for the nine cells in the benchmark above and
-17,341.1 s for the flop's three corners in the runs of section 10.6, 26,385 s in all,
-halved. The estimate takes half of the one-core total, as the runs above found within 1%,
-and it is an estimate, not a run. The flop's cost lies almost wholly in its
-constraint bisections, which the pool spreads over every core as it does the other cells'
-chunks.
+The table and the paragraphs of this section before the flop's below hold the nine cells
+of the previous part. dfxtp_1 was characterised on 8 cores in the runs of section 7 of the
+flop datasheet, whose one-core totals give the flop's share. The whole set of ten cells
+has not been run as a 2-core benchmark, because from the one-core totals it would hold the
+2 cores for about 3.7 hours: 9,043.9 s of one core for the nine cells in the benchmark
+above and 17,341.1 s for the flop's three corners in the runs of section 7 of the flop
+datasheet, 26,385 s in all, halved. The estimate takes half of the one-core total, as the
+runs above found within 1%, and it is an estimate, not a run. The flop's cost lies almost
+wholly in its constraint bisections, which the pool spreads over every core as it does the
+other cells' chunks.
 
 fa_1 takes 72% of the whole, and its transients grew by 72%, since thirteen of its
 eighteen arcs and states (fourteen at ss_125C_1v62) time their fall apart. a22oi_1's grew
@@ -1735,37 +1099,16 @@ maps two devices onto one twin device, and it refuses a template marked ``same``
 nets cannot be renamed onto the twin's, gate, body and the drain and source pair of every
 device alike (``tests/test_netlist.py``).
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: Device, Role, Twin device, W (um)
+   :widths: 10 40 7 10
 
-   * - Device
-     - Role
-     - Twin device
-     - W (um)
-   * - XPS, XNS
-     - select inverter
-     - X3, X10
-     - 0.42, 0.42
-   * - XPA0, XNA0
-     - A0 input inverter
-     - X6, X1
-     - 0.42, 0.42
-   * - XPA1, XNA1
-     - A1 input inverter
-     - X4, X5
-     - 0.42, 0.42
-   * - XPT0, XNT0
-     - A0 transmission gate, on while S is low
-     - X0, X11
-     - 0.42, 0.42
-   * - XPT1, XNT1
-     - A1 transmission gate, on while S is high
-     - X2, X9
-     - 0.42, 0.42
-   * - XPX, XNX
-     - output inverter
-     - X8, X7
-     - 1.0, 0.65
+   "XPS, XNS",   select inverter,                            "X3, X10", "0.42, 0.42"
+   "XPA0, XNA0", A0 input inverter,                          "X6, X1",  "0.42, 0.42"
+   "XPA1, XNA1", A1 input inverter,                          "X4, X5",  "0.42, 0.42"
+   "XPT0, XNT0", "A0 transmission gate, on while S is low",  "X0, X11", "0.42, 0.42"
+   "XPT1, XNT1", "A1 transmission gate, on while S is high", "X2, X9",  "0.42, 0.42"
+   "XPX, XNX",   output inverter,                            "X8, X7",  "1.0, 0.65"
 
 A0 and A1 to X are positive unate, each with two side states. S to X is written as two
 timing groups, positive with ``when`` !A0&A1 and negative with ``when`` A0&!A1, each with
@@ -1837,21 +1180,13 @@ about 0.8 ns to 8.7 ns at tt_025C_1v80. The resistor is a compromise between the
 causes in the driven level and the delay it adds. Operating points of einvp_1 driving
 against the pull, run once at each corner, gave the sags below as shares of the swing.
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: Pull, "Z driven high, tt / ss / ff", "Z driven low, tt / ss / ff"
+   :widths: 8 22 21
 
-   * - Pull
-     - Z driven high, tt / ss / ff
-     - Z driven low, tt / ss / ff
-   * - 100 kohm
-     - 8.27% / 11.05% / 7.04%
-     - 2.80% / 4.78% / 1.84%
-   * - 1 Mohm
-     - 0.83% / 1.11% / 0.71%
-     - 0.28% / 0.48% / 0.18%
-   * - 10 Mohm
-     - 0.08% / 0.11% / 0.07%
-     - 0.03% / 0.05% / 0.02%
+   100 kohm, 8.27% / 11.05% / 7.04%, 2.80% / 4.78% / 1.84%
+   1 Mohm,   0.83% / 1.11% / 0.71%,  0.28% / 0.48% / 0.18%
+   10 Mohm,  0.08% / 0.11% / 0.07%,  0.03% / 0.05% / 0.02%
 
 100 kohm would eat most of the 10% swing that the delay is read at, and 10 Mohm would
 make the delay ten times longer again, so 1 Mohm is used. The disable check prints the
@@ -1896,24 +1231,12 @@ output never crosses the 10% level is an error. A switch-level three-state inver
 its hand RC value within 0.5% in the check's tests, and tables 10% high fail
 (``tests/test_check_disable.py``). The table gives the figures of the CI run of section 8.
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: Figure, tt_025C_1v80, ss_125C_1v62, ff_n40C_1v95, Bound
+   :widths: 52 12 12 12 5
 
-   * - Figure
-     - tt_025C_1v80
-     - ss_125C_1v62
-     - ff_n40C_1v95
-     - Bound
-   * - disable delay, share of 5% or 2 ps
-     - 0.095
-     - 0.242
-     - 0.138
-     - 1
-   * - largest sag of the driven level (share of the swing)
-     - 0.83%
-     - 1.11%
-     - 0.71%
-     - 2%
+   "disable delay, share of 5% or 2 ps",                 0.095, 0.242, 0.138, 1
+   largest sag of the driven level (share of the swing), 0.83%, 1.11%, 0.71%, 2%
 
 The worst point at every corner is the 0 to Z delay (cell_rise) at the lightest loads,
 0.783 ns in the table against 0.786 ns at tt_025C_1v80 and 0.963 ns against 0.952 ns at
@@ -1922,512 +1245,7 @@ ss_125C_1v62 (slew 3.06 ns, 2.7 fF).
 10. Flop
 --------
 
-dfxtp_1 is a positive-edge D flop of 24 devices, connected as the twin's: a clock
-inverter and buffer, a data inverter, a master latch (a pass gate open while CLK is low,
-an inverter and a clocked feedback), a slave latch of the same form open while CLK is
-high, and the output inverter. Four of its pass devices are special_nfet_01v8 of
-0.36 um, which keep the twin's model name. In Liberty the cell has
-``ff ("IQ", "IQ_N") { next_state : "D"; clocked_on : "CLK"; }``, Q has
-``function : "IQ"`` and CLK has ``clock : true``. Its pins are listed below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Pin
-     - Direction
-     - Tables
-   * - CLK
-     - input, clock
-     - capacitance, hidden power of the clock's events that leave Q still
-   * - D
-     - input
-     - capacitance, setup_rising and hold_rising related to CLK, hidden power in each
-       clock phase
-   * - Q
-     - output
-     - rising_edge arc from CLK (non_unate), output power related to CLK
-
-10.1 Stored value and CLK to Q
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With CLK low the master follows D and the slave holds the stored value. The design
-review had found that the operating point gives Q equal to the inverse of D, which holds
-at tt_025C_1v80 only: at ss_125C_1v62 the operating point gave Q low for either D, and
-at ff_n40C_1v95 it gave Q high for either D, because the idle slave latch settles in
-whichever state Newton's method reaches first. Every flop transient therefore starts from
-an operating point with the stored value preset. A 1 mS conductance, set by a control
-source, holds the slave node s1 at the wanted rail for the operating point and is taken
-out between 20 and 25 ps, 75 ps before the first edge. Since the latch holds the same
-level, the release moves nothing, and the charge balance and settle check of every
-window confirm it. The standing current of a first edge is read from 40 ps on.
-
-CLK to Q is timed on the clock's rise storing D, with Q starting at the other level:
-D = 1 gives cell_rise and rise_transition, and D = 0 gives cell_fall and
-fall_transition, both measured at every point of the timing index, which is refined as
-the other cells' are. The same transients give Q's rise_power and fall_power related to
-CLK. The leading-event study of section 5.2 found that a capture following an unmeasured
-capture of the same kind moves the energy by 0.29 fJ (rise) and 0.23 fJ (fall) at
-tt_025C_1v80, more than 0.5%, so every capture is measured after one, and its delay and
-slew are read at its first clock edge, which starts from the preset operating point.
-Neither edge follows another, so no edge-history study is needed.
-
-10.2 Setup and hold
-~~~~~~~~~~~~~~~~~~~
-
-Setup and hold are found by bisection on the offset between the data's and the clock's
-50% crossings, positive for data before the clock in setup and for data after the clock
-in hold. A setup probe starts with D at its old level and Q preset to it, moves D to the
-new level at the offset, and raises the clock. A hold probe starts with D at the level
-to be stored and Q preset to the other, raises the clock and moves D away at the offset.
-Each probe is one short transient, which ends a fixed window after the clock's 50%
-crossing, and is judged as follows.
-
-* Q stored if it lies within 10% of the swing of its new rail as the window closes. A
-  probe whose Q never crosses is not stored, never an error.
-* A stored probe passes if its CLK to Q delay, to Q's last crossing of 50%, is at most
-  10% longer than the reference.
-* The reference is the first probe of the search, with the data edge at the bracket's
-  far end, which must store (its window is 5 ns). The second probe, at the near end,
-  must fail. A bracket whose ends do not differ is an error.
-* Later probes close at three times the reference delay after the clock's crossing.
-
-The limit is the offset at which either criterion first fails, since a probe passes only
-where both hold. The bracket reaches half of each ramp and 1.5 ns beyond, on either side
-of the clock's crossing, and is halved 16 times, so each point costs 18 probes and its
-resolution is 0.05 ps at the fastest slews, 0.12 ps at the slowest of tt and ff and
-0.30 ps at the slowest of ss. The value
-written is the passing end of the last bracket. The probes carry the lightest load of the
-timing index (0.5 fF).
-
-Each table starts on the twin's constraint index (three points an axis, 0.01, 0.5 and
-1.5 ns at tt and ff, 0.01, 2.5 and 5 ns at ss, from the ss_100C_1v60 header) and is
-refined on its own bisected values to 2% or 0.8 ps, at axis midpoints and cell centres,
-with up to eight rounds. index_1 is the clock's slew and index_2 the data's, as the kit's
-template has them. The tables below come from the runs of section 10.6.
-
-Each cell gives the table's size (clock by data slews), its range, the rounds of
-refinement it took, and its cost in points and probes.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Table
-     - tt_025C_1v80
-     - ss_125C_1v62
-     - ff_n40C_1v95
-   * - setup_rising rise_constraint
-     - 10 x 9, 18.9 to 205.6 ps, 4 rounds, 323 points, 5,814 probes
-     - 17 x 13, -18.9 to 654.1 ps, 6 rounds, 825 points, 14,850 probes
-     - 13 x 11, 19.0 to 146.8 ps, 5 rounds, 525 points, 9,450 probes
-   * - setup_rising fall_constraint
-     - 11 x 5, 23.3 to 621.7 ps, 3 rounds, 189 points, 3,402 probes
-     - 20 x 9, -188.1 to 1639.7 ps, 5 rounds, 663 points, 11,934 probes
-     - 11 x 5, 49.5 to 526.2 ps, 3 rounds, 189 points, 3,402 probes
-   * - hold_rising rise_constraint
-     - 10 x 10, -147.9 to -7.6 ps, 4 rounds, 361 points, 6,498 probes
-     - 16 x 13, -457.7 to 28.2 ps, 6 rounds, 775 points, 13,950 probes
-     - 9 x 12, -140.2 to 8.9 ps, 4 rounds, 391 points, 7,038 probes
-   * - hold_rising fall_constraint
-     - 12 x 5, -507.4 to 21.2 ps, 3 rounds, 207 points, 3,726 probes
-     - 19 x 13, -1310.5 to 238.0 ps, 8 rounds, 925 points, 16,650 probes
-     - 12 x 8, -470.3 to -19.2 ps, 6 rounds, 345 points, 6,210 probes
-
-In first runs with four rounds allowed, the setup of a rising D at ff_n40C_1v95 still
-missed by 0.86 ps against the 0.8 ps floor, in the interval of clock slews next to
-0.01 ns, where each round only halves the interval, and with six allowed the hold of a
-falling D at ss_125C_1v62, whose index reaches 5 ns, still missed by 1.10 ps at a data
-slew of 0.049 ns. Constraint tables are therefore allowed eight rounds, and the table
-above shows the rounds that each used.
-
-A second simulation holds the method at one point
-(``test_flop.py::test_plain_deck_stores_at_the_written_setup_and_not_30_percent_short``).
-A hand-written deck (``tests/cases/flop/setup_plain.sp``), which loads the kit's whole
-model section, runs at reltol 1e-4 and sets its start state by a first clock pulse
-instead of the preset, stores a rising D at the written setup of the tt table at clock and
-data slews of 0.5 ns (105.39 ps), and with the data edge 30% later Q stays low. At the
-written setup its CLK to Q delay is 11.1% longer than with a data edge 3 ns early, not the
-10% of the method, so the stricter case
-``test_plain_deck_at_the_written_setup_keeps_its_pushout_within_ten_percent`` fails and
-stands as a listed miss (marked as an expected failure). A bisection of the same deck put
-its own 10% point at 105.93 ps, 0.54 ps from the table, since CLK to Q rises steeply there:
-Q was not stored at 94.85 ps, 10% earlier. signoff's runs agree at one point of each table
-(section 10.5).
-
-10.3 Power of the flop's events
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Every event of the flop is written under one group, as the table gives. Each hidden group
-holds one state of D and Q, or of CLK and Q, so that a table never takes values from
-another state's runs, and each is measured after one unmeasured event of the same kind in
-the same state, from a stored value preset as in section 10.1.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Event
-     - Written under
-     - Sequence of the transient (measured edges last)
-   * - CLK rises with D different from Q
-     - Q, related_pin CLK, rise_power or fall_power
-     - CLK rise (timed), fall, D toggles, CLK rise, fall, D toggles back, CLK rise
-   * - CLK rises with D equal to Q
-     - CLK, ``when`` D&Q or !D&!Q, rise_power
-     - CLK rise, fall, rise, fall
-   * - CLK falls with D equal to Q
-     - CLK, ``when`` D&Q or !D&!Q, fall_power
-     - as above
-   * - CLK falls with D different from Q (the master flips)
-     - CLK, ``when`` D&!Q or !D&Q, fall_power, its rise_power zero
-     - CLK rise, D toggles, CLK fall, D back, CLK rise, D toggles, CLK fall
-   * - D toggles while CLK is low
-     - D, ``when`` !CLK&Q or !CLK&!Q
-     - D rise, fall, rise, fall
-   * - D toggles while CLK is high
-     - D, ``when`` CLK&Q or CLK&!Q
-     - CLK rise, then D toggles four times
-
-The clock's rise with D different from Q switches Q, so its energy is Q's, and the
-rise_power of the groups ``when`` D different from Q is written as zeros. Edges that are
-not measured ramp at the measured edge's slew. The table gives each event's energy at a
-slew of 0.1225 ns (the middle of the index) and Q's at the lightest load.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Event (fJ)
-     - tt_025C_1v80
-     - ss_125C_1v62
-     - ff_n40C_1v95
-   * - Q rises (CLK rises, D high, Q low)
-     - 22.50
-     - 18.88
-     - 25.88
-   * - Q falls (CLK rises, D low, Q high)
-     - 24.60
-     - 20.31
-     - 28.54
-   * - CLK rises, D&Q
-     - 7.18
-     - 6.00
-     - 8.36
-   * - CLK rises, !D&!Q
-     - 7.49
-     - 6.22
-     - 8.77
-   * - CLK falls, D&Q
-     - 11.77
-     - 9.57
-     - 13.99
-   * - CLK falls, !D&!Q
-     - 11.44
-     - 9.34
-     - 13.57
-   * - CLK falls, D&!Q (master flips)
-     - 21.20
-     - 17.39
-     - 24.90
-   * - CLK falls, !D&Q (master flips)
-     - 22.64
-     - 18.02
-     - 27.54
-   * - D rises, !CLK&Q
-     - 10.50
-     - 8.87
-     - 11.94
-   * - D falls, !CLK&Q
-     - 13.22
-     - 11.08
-     - 15.22
-   * - D rises, CLK&Q
-     - 0.37
-     - 0.48
-     - 0.33
-   * - D falls, CLK&Q
-     - 3.63
-     - 3.12
-     - 4.17
-
-At tt_025C_1v80 the master's flip on a falling clock costs 21.2 fJ (D high, Q low) and
-22.6 fJ (D low, Q high), against 21.7 fJ in the design review's run. In a cycle in which Q
-rises at the clock's rise (22.50 fJ) and D falls while the clock is high (3.63 fJ), the
-flip at the clock's fall is 22.64 fJ of 48.77 fJ, 46%, which no group would hold without
-the groups of D different from Q. Two clock cycles of a pipeline in which D toggles while
-CLK is low and Q follows at each rise cost, at tt_025C_1v80 and 0.1225 ns, the events
-below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Event of two cycles, D toggling each cycle
-     - fJ
-     - share
-   * - D rises, CLK low (!CLK&!Q)
-     - 10.50
-     - 11%
-   * - CLK rises, Q rises
-     - 22.50
-     - 24%
-   * - CLK falls, D&Q
-     - 11.77
-     - 13%
-   * - D falls, CLK low (!CLK&Q)
-     - 13.22
-     - 14%
-   * - CLK rises, Q falls
-     - 24.60
-     - 26%
-   * - CLK falls, !D&!Q
-     - 11.44
-     - 12%
-   * - total of two cycles
-     - 94.03
-     - 100%
-
-In a cycle in which D holds still, only the clock's hidden rise and fall are spent,
-7.18 fJ and 11.77 fJ with D and Q high.
-
-10.4 Capacitance and leakage
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-CLK's capacitance is measured on both edges of a transient in which the first rise
-switches Q and the second does not, for either D, and D's with the clock low and high,
-Q at either level. The larger of the measured states and edges is written. Leakage is
-written for each of the eight states of CLK, D and Q. An operating point steered by a
-nodeset does not hold the latch where ngspice falls back on gmin stepping, as it did at
-ff_n40C_1v95, where four of the eight copies came out holding the other value, and a
-preset left on adds its own current, about 1% of the leakage at tt. Each state is therefore a copy of the flop on its own supplies,
-preset for the operating point and released, and its supply power is read after a quiet
-transient at gmin 1e-15, at 150 ns and 199 ns, which must agree within 0.1%. At
-tt_025C_1v80 the read matched an operating point steered by a nodeset, which holds there,
-within 0.03% in every state, and the copy's Q must lie at its stored level.
-
-The table gives the written capacitances and the spread of leakage over the eight
-states.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt_025C_1v80
-     - ss_125C_1v62
-     - ff_n40C_1v95
-   * - CLK capacitance (fF)
-     - 1.3312
-     - 1.3064
-     - 1.3659
-   * - D capacitance (fF)
-     - 1.0902
-     - 1.0564
-     - 1.1284
-   * - leakage, least to largest state (pW)
-     - 10.13 to 20.49
-     - 217.67 to 241.46
-     - 26.45 to 52.86
-   * - cell_leakage_power, mean of the states (pW)
-     - 15.27
-     - 228.35
-     - 39.64
-
-10.5 Own checks of the flop
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The power check (section 5.4) covers the flop's groups with its own runs: Q's tables at
-four unseen points each, with a leading capture, and each hidden group at three unseen
-slews and one grid slew, with the check's longer settle. It also counts, for the clock
-and for D, the groups that the flop's events need and that the pin lacks, and the groups
-that match no event, and it adds to the count of hidden ``when`` strings that admit a
-switching state every clock group with a non-zero rise_power whose ``when`` admits D
-different from Q. The constraint check (``python -m katrace.check.constraint``) draws four
-pairs of clock and data slews for each of the four constraint tables with a fixed seed,
-off the grid in both axes, one in the last clock interval and one in the last data
-interval, and bisects each afresh with signoff's model header. The sequence check is
-described in section 10.7. The table gives the figures of the CI run of section 8.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure of dfxtp_1
-     - tt_025C_1v80
-     - ss_125C_1v62
-     - ff_n40C_1v95
-     - Bound
-   * - Q's power, share of 5% or 5 fJ
-     - 0.010
-     - 0.008
-     - 0.010
-     - 1
-   * - hidden power, share of 5% or 5 fJ
-     - 0.007
-     - 0.012
-     - 0.014
-     - 1
-   * - hidden power, share of 5% or 0.5 fJ
-     - 0.066
-     - 0.095
-     - 0.110
-     - 1
-   * - hidden power at a grid slew, difference (fJ)
-     - 0.006
-     - 0.008
-     - 0.006
-     - 0.25
-   * - groups missing on CLK, on D, and matching no event
-     - 0, 0, 0
-     - 0, 0, 0
-     - 0, 0, 0
-     - 0
-   * - setup and hold, share of 5% or 2 ps
-     - 0.262
-     - 0.307
-     - 0.266
-     - 1
-
-The worst constraint points are the hold of a falling D at tt_025C_1v80 (clock slew
-0.672 ns, data slew 0.828 ns, -293.0 ps in the table against -296.9 ps afresh), the setup
-of a falling D at ss_125C_1v62 (0.381 ns and 3.42 ns, 1176.1 ps against 1194.4 ps) and
-the hold of a falling D at ff_n40C_1v95 (0.536 ns and 0.341 ns, -149.1 ps against
--151.1 ps). Each corner's check took 288 probes. The flop's power rows are a part of the
-power check's figures of section 5.4, whose worst rows at every corner belong to other
-cells.
-
-signoff's own runs at one point of each constraint table store the value at the written
-setup and hold and are disturbed 30% short of it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - signoff item of dfxtp_1
-     - tt_025C_1v80
-     - ss_125C_1v62
-     - ff_n40C_1v95
-   * - setup of a rising D: table, works at, disturbed at (ps)
-     - 176.1, 184.9, 113.6
-     - 495.2, 520.0, 286.9
-     - 93.0, 97.7, 9.7
-   * - setup of a falling D
-     - 274.7, 288.5, 192.3
-     - 262.2, 275.3, 183.6
-     - 240.4, 252.5, 168.3
-   * - hold of a rising D
-     - -81.4, -75.4, -105.8
-     - -317.5, -301.6, -473.9
-     - -54.9, -51.0, -96.6
-   * - hold of a falling D
-     - -226.3, -215.0, -294.2
-     - -839.0, -797.0, -1091.0
-     - -31.6, -27.7, -44.7
-   * - CLK rise plus fall energy: table, signoff's ngspice (fJ)
-     - 19.85, 20.94
-     - 16.17, 17.12
-     - 23.28, 24.47
-   * - D rise plus fall energy
-     - 4.506, 4.510
-     - 4.037, 4.048
-     - 4.773, 4.773
-   * - Q rise plus fall energy from CLK
-     - 48.19, 48.03
-     - 39.86, 39.69
-     - 55.67, 55.56
-
-Every item passed, with CLK to Q delays and slews within 5% or 2 ps on and between the
-grid points, capacitance within 0.1% and leakage equal. signoff starts the clock's hidden
-events from an operating point and finds about 1 fJ more than the tables, the same charge
-of the clocked feedback's floating nodes that section 10.7 finds in the clock's events
-after a capture. The planted fault that writes the clock's hidden groups under D leaves
-CLK with no group, so signoff's energy item of CLK, which passes on the clean library, is
-not there to fail; the own count of the clock's missing groups catches it (4 against 0 at
-tt_025C_1v80 in the CI run), as the fault's entry in ``signoff/katrace.toml`` names.
-
-10.6 Runs and cost
-~~~~~~~~~~~~~~~~~~
-
-The flop's tables in ``libs/`` were written by three runs of the characteriser on 8
-cores on 2026-12-20, with the code of commit 613ff33 except for the count of constraint
-rounds. tt_025C_1v80 ran with six allowed and ff_n40C_1v95 with six, and every table there
-converged within them, so the present eight leave them unchanged. ss_125C_1v62 ran with
-eight. The runs took 3,362.5 s, 9,605.4 s and 4,373.2 s of one core, and all but about
-500 transients of each corner are constraint probes, so a constraint point costs about
-2.8 s of one core at tt (18 probes of 0.16 s, from 3,077 s over 1,080 points, the rest of
-the cell-corner taken at its CI cost of 285.8 s). The other nine cells were read back from
-the libraries of the whole-set run of section 8, unchanged byte for byte. The table gives
-each corner's counts.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt_025C_1v80
-     - ss_125C_1v62
-     - ff_n40C_1v95
-   * - transients
-     - 19,942
-     - 57,938
-     - 26,602
-   * - decks
-     - 351
-     - 982
-     - 495
-   * - CLK to Q index
-     - 8 x 7
-     - 9 x 7
-     - 8 x 7
-   * - constraint points and probes
-     - 1,080 points, 19,440 probes
-     - 3,188 points, 57,384 probes
-     - 1,450 points, 26,100 probes
-
-The flop's CLK to Q, power, capacitance and leakage at tt_025C_1v80 (the part that CI
-characterises) took 502 transients and 285.8 s of one core in the 2-core CI run of
-section 8, about 143 s of the 2 cores. The whole cell-corner with its
-constraints took 3,362.5 s of one core, about 28 minutes of 2 cores, which would take CI
-past 45 minutes, so CI reads the flop's constraints back from ``libs/`` (``.ci/sample``).
-
-10.7 Sequence check
-~~~~~~~~~~~~~~~~~~~
-
-The design review's case R5 asks whether the flop's groups hold every event of a real
-stream of clock cycles. The bench ``python -m katrace.check.sequence`` drives one flop
-through nine clock cycles in one ngspice transient, with the kit's start-up settings and
-signoff's model header, at a slew of 0.17 ns and a Q load of 18 fF, both off every grid.
-D changes while the clock is low, while it is high and not at all, and every event of the
-table of section 10.3 occurs in both directions and every state, after one unmeasured
-capture that sets the stored value. Every edge is followed by the characteriser's settle
-for the load, and every stretch must end settled. The sequence's supply energy is set
-against the replay: the Liberty energy of each event interpolated at its slew (and load
-for Q's group), C_load x VDD^2 for each rising Q, and the leakage of each state times the
-time spent in it. The difference must stay within 5% of the sequence's energy, and it is
-printed for each kind of event too. A group that the replay needs and the library lacks is
-an error that names it. A switch-level flop of capacitors in ``tests/cases/sequence``
-checks the check by hand (``tests/test_sequence.py``), and the replay of one rising Q is
-worked out by hand on a table whose corners all differ. The table gives the figures of
-the CI run of section 8.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt_025C_1v80
-     - ss_125C_1v62
-     - ff_n40C_1v95
-   * - sequence energy, ngspice (fJ)
-     - 491.83
-     - 404.92
-     - 574.44
-   * - replay from the Liberty tables (fJ)
-     - 481.63
-     - 396.02
-     - 564.86
-   * - share of 5% of the sequence energy
-     - 0.415
-     - 0.440
-     - 0.334
-
-The replay lies about 2% low at every corner, and the shortfall sits in the clock's
-hidden events: at tt_025C_1v80 the clock's falls with D equal to Q miss 3.57 fJ over four
-events (Q high) and 2.38 fJ over three (Q low), its rises with D equal to Q about 1.1 fJ
-each where D moved in the low phase before, while Q's own events miss 0.03 fJ. The
-floating stack nodes of the clocked feedback keep charge from the event before: the slave
-feedback's node (sfn) lies near -0.2 V just after a capture and near 1 V after a hold,
-and each hidden group is measured after a repeat of its own event, so the charge that a
-fall after a capture moves is held by no group. It lies within the bound, and it is
-written here as a known bias of the method.
+The flop dfxtp_1 has its own datasheet, katrace flop dfxtp_1 datasheet. It gives the
+flop's pins, its stored value and CLK to Q, the setup and hold search and tables, the power
+of its clock and data events, its capacitance and leakage, its own checks and signoff's
+items, and the runs that wrote its tables.

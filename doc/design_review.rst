@@ -6,7 +6,8 @@ in it and had only the requirements and the plan. Each fault below was shown wit
 failing case and the plan was fixed as stated. A second round of cases, found by
 reading the plan and the specification, was taken with the first part, and the plan
 as revised after the first part had one more round, as had its extension for the flop,
-the wire solver and the path. The tables give each fault with
+the wire solver and the path, and its later extension for the path energy and a cheaper
+constraint search. The tables give each fault with
 the test or run that covers it, or say which part it waits for. Test names are those
 of ``tests/``.
 
@@ -60,17 +61,17 @@ the reviewers' own, from the runs that showed each case.
      - A failed measure is an error that names its deck and log:
        ``test_ngspice.py::test_failed_measure_names_deck_and_log``,
        ``test_values_parse_and_fail`` and, for a delay arc whose output never crosses,
-       ``test_linear.py::test_missing_output_crossing_names_deck_and_log``. The
-       disable arcs of einvp_1 are measured against a 1 Mohm pull, to where Z leaves its
-       rail by 10% of the swing, and a pull that stops Z short of that is an error
-       (``test_tristate.py::test_disable_swing_just_short_and_just_past``). The
-       flop's setup and hold probes are judged by Q's level as a fixed window closes,
-       and a probe whose Q never crosses is not stored
+       ``test_linear.py::test_missing_output_crossing_names_deck_and_log``. The disable arcs
+       of einvp_1 are measured against a 1 Mohm pull, to where Z leaves its rail by 10% of
+       the swing, and a pull that stops Z short of that is an error
+       (``test_tristate.py::test_disable_swing_just_short_and_just_past``). The flop's setup
+       and hold probes are judged by Q's level as a fixed window closes, and a probe whose Q
+       never crosses is not stored
        (``test_flop.py::test_probe_where_q_never_crosses_is_not_stored``,
-       ``test_probe_just_short_of_the_storing_level_is_not_stored``), while a bracket
-       whose ends do not differ is an error
-       (``test_bracket_without_a_change_of_outcome_fails``). The runs of datasheet
-       section 10.6 bisected every constraint point of dfxtp_1 at three corners.
+       ``test_probe_just_short_of_the_storing_level_is_not_stored``), while a bracket whose
+       ends do not differ is an error (``test_bracket_without_a_change_of_outcome_fails``).
+       The runs of section 7 of the flop datasheet (katrace flop dfxtp_1 datasheet) bisected
+       every constraint point of dfxtp_1 at three corners.
    * - R4
      - ABC cannot map onto INV, AOI22, MUX2, FA, EINV and DFF and stops with "ABC
        failed with status B".
@@ -87,36 +88,37 @@ the reviewers' own, from the runs that showed each case.
        dfxtp_1 at tt) and lands in no internal_power group.
      - high
      - Four clock and data groups of the flop.
-     - dfxtp_1 writes the clock's fall with D different from Q under CLK with ``when``
-       D&!Q and !D&Q (21.2 and 22.6 fJ at tt, datasheet section 10.3). The sequence
-       check drives one flop through clock cycles in which D changes while CLK is low,
-       high and not at all and sets its supply energy against the replay of the Liberty
-       events, per event kind (datasheet section 10.7), and the power check counts the
-       clock's and D's missing groups (``test_flop.py::test_clock_groups_under_the_data_pin_are_counted_on_the_clock``).
+     - dfxtp_1 writes the clock's fall with D different from Q under CLK with ``when`` D&!Q
+       and !D&Q (21.2 and 22.6 fJ at tt, flop datasheet, section 4). The sequence check
+       drives one flop through clock cycles in which D changes while CLK is low, high and
+       not at all and sets its supply energy against the replay of the Liberty events, per
+       event kind (flop datasheet, section 6.2), and the power check counts the clock's and
+       D's missing groups
+       (``test_flop.py::test_clock_groups_under_the_data_pin_are_counted_on_the_clock``).
    * - R6
      - Characterisation costs more than the budget, 33,500 transients before
        refinement at 0.25 s for a full adder.
      - high
      - One deck for each cell, corner and refinement round, both edges in one
        transient, only written tables refined, the budget replaced by measured figures.
-     - The measured step times are in the characterisation datasheet. The kit's FET
-       models are loaded without the section's legacy discrete models, which cuts a
-       model load from 7.5 s to 0.3 s with equal results:
-       ``test_cell.py::test_trimmed_models_equal_the_whole_section``. The work is cut
-       into chunks of at most 64 transients that spread one cell over every core
+     - The measured step times are in the characterisation datasheet. The kit's FET models
+       are loaded without the section's legacy discrete models, which cuts a model load from
+       7.5 s to 0.3 s with equal results:
+       ``test_cell.py::test_trimmed_models_equal_the_whole_section``. The work is cut into
+       chunks of at most 64 transients that spread one cell over every core
        (``test_cell.py::test_chunks_just_past_the_size``), and the wall time on 2 cores
-       against the single-core total is in section 8 of the datasheet. The whole set of
-       nine cells took 76 minutes on 2 cores at commit 62251c8, 72% of it for fa_1, so CI
-       characterises the sample of R14 and took 13.5 minutes in all on 2 cores at commit
-       b2ebb39.
+       against the single-core total is in section 8 of the characterisation datasheet. The
+       whole set of nine cells took 76 minutes on 2 cores at commit 62251c8, 72% of it for
+       fa_1, so CI characterises the sample of R14 and took 13.5 minutes in all on 2 cores
+       at commit b2ebb39.
    * - R7
      - Fault builds characterise whole corners again and signoff runs the benches a
        second time, 28 minutes or more.
      - high
      - Each fault builds one cell at one corner, benches run once inside signoff.
-     - signoff's ``faults`` check in CI, timed in the datasheet. The ss supply fault
-       characterises inv_1 at ss_125C_1v62 alone and writes a library of that one cell
-       (``katrace --alone``), which signoff judges with its fails item on inv_1.
+     - signoff's ``faults`` check in CI, timed in the characterisation datasheet. The ss
+       supply fault characterises inv_1 at ss_125C_1v62 alone and writes a library of that
+       one cell (``katrace --alone``), which signoff judges with its fails item on inv_1.
    * - R8
      - ``os.cpu_count()`` gives 8 under an affinity of 2 cores, so 8 ngspice processes
        would share 2 cores.
@@ -166,7 +168,7 @@ the reviewers' own, from the runs that showed each case.
        ``test_linear.py::test_hidden_toggle_moves_the_input_capacitor_charge`` finds the
        hand value of a switch-level NAND. Output events that move by more than 0.5% or
        0.1 fJ with a leading event carry one, found by a run at one point of each arc
-       and state (datasheet section 5.2).
+       and state (characterisation datasheet, section 5.2).
    * - R13
      - The 5 fJ floor of the power bound exceeds most hidden energies, so a table of
        zeros or of twice the true value passes.
@@ -241,13 +243,13 @@ at tt.
      - The sample is chosen by measured cost, with inv_1 at every corner and one cell of
        each method at tt as its least form. Cells outside it are read back from
        ``libs/`` and judged like the rest.
-     - One cell-corner of fa_1 (tt_025C_1v80) took 1171 s on 2 cores, 2271 s of one
-       core in 3,747 transients, 0.61 s a transient with the model load of each chunk
-       (section 8 of the datasheet). CI characterises the sample in ``.ci/sample`` and
-       reads every other cell-corner back from ``libs/`` (``katrace --sample``). A
-       committed library read back and written again equals its source byte for byte,
-       and a library lacking a table or a ``when`` fails (``test_readback.py``). The CI
-       totals on 2 and 8 cores are in section 8 of the datasheet.
+     - One cell-corner of fa_1 (tt_025C_1v80) took 1171 s on 2 cores, 2271 s of one core in
+       3,747 transients, 0.61 s a transient with the model load of each chunk (section 8 of
+       the characterisation datasheet). CI characterises the sample in ``.ci/sample`` and
+       reads every other cell-corner back from ``libs/`` (``katrace --sample``). A committed
+       library read back and written again equals its source byte for byte, and a library
+       lacking a table or a ``when`` fails (``test_readback.py``). The CI totals on 2 and 8
+       cores are in section 8 of the characterisation datasheet.
    * - R15
      - The charge balance cannot close while load capacitors return to node 0. For
        a22oi_1 at tt, A1 rising, slew 1.478 ns, 80.2 fF, the supplies and inputs give
@@ -256,10 +258,10 @@ at tt.
      - high
      - Every load returns to VGND behind its source, and the balance counts every input
        source.
-     - ``test_power.py::test_load_returned_to_node_0_fails_the_balance`` runs a 200 fF
-       event with the load moved to node 0 and the balance fails. Every input source is
-       summed by the deck's charge meter, and every event of a22oi_1, still inputs
-       included, balances at all three corners in the runs of the datasheet.
+     - ``test_power.py::test_load_returned_to_node_0_fails_the_balance`` runs a 200 fF event
+       with the load moved to node 0 and the balance fails. Every input source is summed by
+       the deck's charge meter, and every event of a22oi_1, still inputs included, balances
+       at all three corners in the runs of the characterisation datasheet.
    * - R16
      - Side states that are never the slowest get no energy at inserted points. For
        a22oi_1 A1 to Y at tt, state B1 B2 = 01 is the slowest nowhere, and filled from
@@ -270,7 +272,7 @@ at tt.
      - Each state of a22oi_1 has its own power table on the base index, refined on its
        own runs (``test_cell.py::test_each_when_takes_only_its_own_states_energy``), and
        the own check tests every ``when`` at unseen points. The states that were slowest
-       nowhere are listed in section 5.1 of the datasheet.
+       nowhere are listed in section 5.1 of the characterisation datasheet.
    * - R17
      - The disable arc's pull resistor sits inside the enable arc's energy window. For
        einvp_1 at tt a 10 Mohm pull makes the enable energy 15.9 fJ against 11.1 fJ and
@@ -356,13 +358,13 @@ that are not built yet, and the table says which part each waits for.
      - Constraint tables refined on their own bisected values, their cost counted as
        points times probes, and the flop's constraints read back in CI where they would
        take it past 45 minutes.
-     - The runs of datasheet section 10.6 refined the four constraint tables at each
-       corner to 2% or 0.8 ps, with up to six rounds, and wrote their cost as points
-       times probes (1,080 points and 19,440 probes at tt, 3,362 s of one core for the
-       whole cell-corner). CI characterises the flop's CLK to Q and power at tt and
-       reads its constraints back (``.ci/sample``), and the constraint check bisects
-       afresh at unseen slews at every corner. The 2-core benchmark of the whole set
-       was not run (datasheet section 8.2).
+     - The runs of section 7 of the flop datasheet refined the four constraint tables at
+       each corner to 2% or 0.8 ps, with up to six rounds, and wrote their cost as points
+       times probes (1,080 points and 19,440 probes at tt, 3,362 s of one core for the whole
+       cell-corner). CI characterises the flop's CLK to Q and power at tt and reads its
+       constraints back (``.ci/sample``), and the constraint check bisects afresh at unseen
+       slews at every corner. The 2-core benchmark of the whole set was not run
+       (characterisation datasheet, section 8.2).
    * - R22
      - A settle check that sets the current at a window's end against the standing
        current before the event compares two states. a22oi_1 at ss, A1 rising with A2
@@ -373,9 +375,111 @@ that are not built yet, and the table says which part each waits for.
      - Every window is judged within its new state, the supply current of the last
        tenth of its settle against the tenth before, and the energy that their
        difference carries over the settle is bounded.
-     - ``test_settle.py::test_event_whose_new_state_leaks_more_passes`` runs the case
-       and finds the cell leaking more after the event than before and the window
-       settled. ``test_enable_with_the_earlier_short_settle_is_refused`` refuses the
-       einvp_1 enable with the settle it had before the enable transients were
-       lengthened, and passes it with the present one. Timing, power, hidden, enable and
-       capacitance windows all carry the check (section 2 of the datasheet).
+     - ``test_settle.py::test_event_whose_new_state_leaks_more_passes`` runs the case and
+       finds the cell leaking more after the event than before and the window settled.
+       ``test_enable_with_the_earlier_short_settle_is_refused`` refuses the einvp_1 enable
+       with the settle it had before the enable transients were lengthened, and passes it
+       with the present one. Timing, power, hidden, enable and capacitance windows all carry
+       the check (section 2 of the characterisation datasheet).
+
+5. Faults of the review of the plan for the path energy and the constraint search
+---------------------------------------------------------------------------------
+
+After an independent deck had found the ff hold of a falling D optimistic, the plan for
+the path energy and a cheaper constraint search was read by one reviewer with no part in
+the extension, who read the requirements too, ran short OpenSTA and ngspice decks and
+replayed the project's refiner on splines through the committed tables. The figures are
+the reviewer's own. R25 is fixed and R24 in part, and the table says which part each of
+the others waits for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R23
+     - The energy of the clock and input nets is counted by neither side. OpenSTA's
+       ``report_power`` counts switching only on nets that an instance drives. Two dfxtp_1
+       and an inv_1 at tt gave the same figures with 50 fF more on ``clk``, which had no
+       switching entry. An ideal ramp source driving four CLK pins and 20 fF behind
+       200 ohm delivered 46.1 fC a rise (83.0 fJ a cycle as VDD times charge), while V
+       times I read +42.8 fJ on the rise and -39.2 fJ on the fall. In the adder the clock
+       net is 12% to 20% of the design's energy a cycle.
+     - high
+     - The clock and every primary input are driven through library cells that stand in
+       the mapped netlist and in the deck, and their nets are measured like every other.
+       The ideal sources drive only those cells.
+     - Not built yet. The path energy part, the adder's energy per operation at three
+       corners, will cover it with its path energy table at each corner and that table's
+       line for the clock net.
+   * - R24
+     - The ff hold of a falling D stays in the library while an independent deck misses it
+       by 7% to 10% at four grid points, on the optimistic side (3.7 ps at a clock slew of
+       1.0 ns and a data slew of 0.01 ns). The own constraint check shares katrace's
+       preset, model subset and tolerances, and signoff compares constraints only roughly,
+       so no check in CI can see it.
+     - high
+     - The table is left out and listed with its miss until the cause is found, and a
+       plain deck of this kind becomes a standing second simulation at one point of each
+       constraint table and corner.
+     - The table (dfxtp_1, ff_n40C_1v95, hold_rising fall_constraint) is left out of the
+       library and listed in ``signoff/pending`` as
+       ``release1:left_out:sky130_fd_sc_hd__dfxtp_1/ff_n40C_1v95/D/hold_rising/fall_constraint``
+       with its miss, 4.29 ps at a clock slew of 1.0481 ns and a data slew of 0.0192 ns,
+       2.06 times the 5% or 2 ps bound (flop datasheet, section 3.2). Finding the cause,
+       and the standing plain-deck simulation at one point of each constraint table and
+       corner, wait for the part that holds the flop's setup and hold to an independent
+       deck.
+   * - R25
+     - A table left out at one corner stops every CI run. CI reads dfxtp_1's constraints
+       back from ``libs/``, and with the ff hold_rising fall_constraint removed from a
+       copy, ``readback.stored()`` raised "pin D, timing of CLK hold_rising: no
+       fall_constraint table". The own constraint check also indexes all four tables.
+     - high
+     - The read-back and the own checks accept an absent table only where
+       ``signoff/pending`` names that arc at that corner, and report it as listed.
+     - A listed absence is reported as listed and an unlisted one fails
+       (``test_pending.py::test_listed_absent_table_is_reported_as_listed``,
+       ``test_unlisted_absent_table_fails``), and a left-out row whose table the library
+       still holds fails (``test_left_out_row_whose_table_the_library_holds_fails``).
+   * - R26
+     - A VCD whose scope or names do not match is read without complaint. OpenSTA 3.1.0
+       ``read_vcd -scope tb/dut`` on a VCD whose scope is tb/wrong printed "Annotated 0
+       pin activities" and exited 0, and ``report_power`` gave 4.93 uW from default
+       activities against 8.70 uW with the right scope.
+     - high
+     - Each ``read_vcd`` is followed by ``report_activity_annotation``, and every net of
+       the mapped netlist must be annotated from the VCD.
+     - Waits for the path energy part, whose tests read a VCD with a wrong scope and one
+       with a renamed net, and both must fail.
+   * - R27
+     - The path leakage row can never fail. At ss and 125 C the design leaks about
+       3.8 nW, 0.038 fJ in a 10 ns cycle, against a floor of 1% of the total of about
+       5 fJ, so a tenfold error passes. The transient's standing current at tt and ff is
+       the solver's gmin floor (1.92 pA against 0.125 pA DC for inv_1, 8.4 to 12.9 pA for
+       fa_1).
+     - medium
+     - ngspice leakage comes from DC operating points of each instance in each state it
+       visits, weighted by time, and is held to 10% of itself with no share of the total.
+     - Waits for the path energy part, which will give the leakage line of its path
+       energy table at three corners and work out one instance's leakage in one state by
+       hand.
+   * - R28
+     - The two cost cuts of the constraint search do not cut cost. The project's refiner,
+       replayed on splines through the committed tables, gives 5,904 points with
+       arithmetic midpoints (5,718 in the last run) and 6,046 with geometric ones (3,178
+       at ss becomes 3,388). A narrow bracket under a fixed count of 16 halvings costs 19
+       or 20 probes against 18 now. The search also takes its first probe, at the passing
+       end, as the reference, so a narrow bracket's far end would always pass its own
+       pushout test.
+     - medium
+     - Arithmetic midpoints stay, the search ends at a stated resolution of at most a
+       tenth of the 2 ps floor, and the reference stays at a distant data edge, never an
+       end of the narrow bracket.
+     - Waits for the part that cuts the constraint search, which will give the probes of
+       each table before and after at one corner at least, from runs at named commits,
+       and a test that a narrow bracket's reference is the distant edge.

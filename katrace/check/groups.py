@@ -2,11 +2,10 @@
 # groups.py  hidden power groups of a written library, read only
 # ------------------------------------------------------------------------------
 import argparse
-import os
 import sys
 from pathlib import Path
 
-from katrace import KatraceError, liberty
+from katrace import KatraceError, corners, liberty
 from katrace.characterise import flop as method
 from katrace.function import evaluate, parse, pins_of
 from katrace.netlist import cell_set
@@ -140,20 +139,30 @@ def flop_switching(library_cell, cell):
     return found
 
 
-def flop_lines(flops):
-    """Printed lines of the flops' group placement: the clock's and the data pin's missing groups,
-    and the groups that match no event."""
-    lines, counts = [], {"clock": 0, "data": 0}
-    known = cell_set()
+def flop_comments(flops):
+    """Comment lines of the flops' group placement: each missing group and each group that
+    matches no event."""
+    lines = []
     for name, (missing, misplaced) in sorted(flops.items()):
-        cell = known[name]
-        for pin, text in missing:
-            counts["clock" if pin == cell.clock else "data"] += 1
-            lines.append(f"# {name}: no group {pin} when {text}, which an event of the flop needs")
+        lines += [f"# {name}: no group {pin} when {text}, which an event of the flop needs" for pin, text in missing]
         lines += [f"# {name}: group {pin} when {text} matches no event of the flop" for pin, text in misplaced]
-    lines += [f"clock_groups_missing = {counts['clock']}", f"data_groups_missing = {counts['data']}",
-              f"flop_groups_misplaced = {sum(len(misplaced) for _, misplaced in flops.values())}"]
     return lines
+
+
+def flop_counts(flops):
+    """{figure: count} of the flops' missing clock and data groups and their misplaced groups."""
+    known = cell_set()
+    counts = {"clock_groups_missing": 0, "data_groups_missing": 0, "flop_groups_misplaced": 0}
+    for name, (missing, misplaced) in flops.items():
+        for pin, _ in missing:
+            counts["clock_groups_missing" if pin == known[name].clock else "data_groups_missing"] += 1
+        counts["flop_groups_misplaced"] += len(misplaced)
+    return counts
+
+
+def flop_lines(flops):
+    """Printed lines of the flops' group placement, comments then name = number."""
+    return flop_comments(flops) + [f"{name} = {count}" for name, count in flop_counts(flops).items()]
 
 
 def found(library):
@@ -180,21 +189,30 @@ def lines(wrong, flops):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m katrace.check.groups",
-                                     description="Hidden power groups of a written library, without simulation.")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--lib", help="default: build/lib/CORNER/katrace__CORNER.lib")
+                                     description="Hidden power groups of the written libraries, without simulation.")
+    parser.add_argument("--corners", nargs="+", help="default: every corner of katrace")
+    parser.add_argument("--lib", help="one library instead of build/lib/CORNER/katrace__CORNER.lib of each corner")
     options = parser.parse_args(argv)
+    libraries = {"lib": options.lib} if options.lib else {
+        name: f"build/lib/{name}/katrace__{name}.lib" for name in (options.corners or corners.CORNERS)}
+    totals = {"hidden_when_switching": 0, "clock_groups_missing": 0, "data_groups_missing": 0,
+              "flop_groups_misplaced": 0}
+    printed = []
     try:
-        if not options.corner and not options.lib:
-            raise KatraceError("the corner is needed (SIGNOFF_CORNER or --corner), or --lib")
-        path = Path(options.lib or f"build/lib/{options.corner}/katrace__{options.corner}.lib")
-        if not path.is_file():
-            raise KatraceError(f"no library {path}")
-        printed = lines(*found(liberty.read(path)))
+        for name, path in libraries.items():
+            if not Path(path).is_file():
+                raise KatraceError(f"no library {path}")
+            wrong, flops = found(liberty.read(path))
+            printed += [f"# {name}: when admits a switching state: {text}" for text in wrong]
+            printed += [f"# {name}: {line[2:]}" for line in flop_comments(flops)]
+            totals["hidden_when_switching"] += len(wrong)
+            for figure, count in flop_counts(flops).items():
+                totals[figure] += count
     except KatraceError as error:
         print(f"katrace.check.groups: error: {error}", file=sys.stderr)
         return 1
-    for line in printed:
+    printed.append(f"# {len(libraries)} libraries read: {', '.join(str(path) for path in libraries.values())}")
+    for line in printed + [f"{figure} = {count}" for figure, count in totals.items()]:
         print(line)
     return 0
 

@@ -25,8 +25,9 @@ The committed libraries are in `libs/`, one file for each corner.
 
 125 C is the upper edge of the device models' range, and nothing beyond it was
 simulated. The method, the grids and the measured figures are in
-`doc/characterisation.rst`, and the design review's faults with the tests that cover
-them in `doc/design_review.rst`.
+`doc/characterisation.rst`, those of the flop in `doc/flop.rst`, and the design review's
+faults with the tests that cover them in `doc/design_review.rst`. A table that misses its
+bound is left out of the library and listed in `signoff/pending` with its miss.
 
 ## Use
 
@@ -82,8 +83,12 @@ Liberty events (`python -m katrace.check.sequence`),
 rise plus fall internal energy against the twins' tables (`python -m katrace.check.twins`),
 the wire solver's delays and energies against ngspice on a fixed set of RC trees, once for
 all corners (`python -m katrace.check.wire`),
-and small designs of random logic and of registers mapped onto the library by Yosys
-and ABC (`python -m katrace.check.mapping`, with the scripts in `yosys/`). Each runs
-alone from the checkout with `--corner`, except the wire check, which no corner bears
-on, and the power, disable, constraint and sequence checks also need `--header` (a
-deck header that loads the corner's models) and `--vdd`.
+small designs of random logic and of registers mapped onto the library by Yosys
+and ABC (`python -m katrace.check.mapping`, with the scripts in `yosys/`),
+the hidden power groups of the written library, read without simulation
+(`python -m katrace.check.groups`), and the gamma fit of a single RC
+(`python -m katrace.check.gamma`). The last two let a planted fault in the writer or
+the fit be caught in seconds. Each runs alone from the checkout with `--corner`, except
+the wire and gamma checks, which no corner bears on, and the power, disable, constraint
+and sequence checks also need `--header` (a deck header that loads the corner's models)
+and `--vdd`.

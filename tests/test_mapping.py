@@ -138,7 +138,7 @@ def test_command_prints_the_figures_of_each_library(capsys, tmp_path):
     assert mapping.main(["--lib", str(GATES), "--out", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "foreign_cells = 0" in lines and "yosys_warnings = 0" in lines
-    assert "mapped_registers = 4" in lines
+    assert "mapped_registers = 18" in lines
     assert any(line.startswith("mapped_cells = ") for line in lines)
 
 
@@ -229,3 +229,21 @@ def test_proof_rejects_a_wrong_register(tmp_path, fault, message):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert re.search(message, done.stdout + done.stderr)
+
+
+# ------------------------------------------------------------------------------
+# adder
+# ------------------------------------------------------------------------------
+def test_adder_maps_onto_full_adders_and_flops_and_is_proven(tmp_path):
+    figures, counts, _ = mapping.run(GATES, tmp_path, "adder4")
+    assert counts == {"sky130_fd_sc_hd__fa_1": 4, FLOP: 14}
+    assert figures["mapped_registers"] == 14 and figures["foreign_cells"] == figures["yosys_warnings"] == 0
+    assert mapping.PROVEN in (tmp_path / mapping.LOG).read_text()
+
+
+def test_adder_on_a_library_without_a_full_adder_fails(tmp_path):
+    text = GATES.read_text()
+    library = tmp_path / "no_adder.lib"
+    library.write_text(text.replace(cell_block(text, "sky130_fd_sc_hd__fa_1"), ""))
+    with pytest.raises(KatraceError, match="holds no sky130_fd_sc_hd__fa_1, which the techmap of adder4 places"):
+        mapping.run(library, tmp_path / "run", "adder4")

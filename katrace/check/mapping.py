@@ -21,9 +21,15 @@ LOG     = "yosys.log"
 GENERIC = "generic.json"
 FLOP    = "sky130_fd_sc_hd__dfxtp_1"
 
-#           design               script              flop of its registers
-DESIGNS = {"random_logic":     ("map.ys",            None),
-           "registered_logic": ("map_registered.ys", FLOP)}
+#           design               script              flop of its registers  folder of tests/cases
+DESIGNS = {"random_logic":     ("map.ys",            None,                  "mapping"),
+           "registered_logic": ("map_registered.ys", FLOP,                  "mapping"),
+           "adder4":           ("map_adder.ys",      FLOP,                  "adder4")}
+
+# Files of yosys/ that a script reads beside the design, and the cells that a design's techmap
+# places, which the library must hold
+TECHMAPS = ("fa_map.v",)
+NEEDS    = {"adder4": ("sky130_fd_sc_hd__fa_1",)}
 
 WARNING = re.compile(r"^(?:Warning:|ABC: Warnings?:)")
 ERROR   = re.compile(r"^(?:ERROR:|ABC: Error|Segmentation fault|.*Assertion .* failed)")
@@ -194,19 +200,23 @@ def run(library_path, out, design=DESIGN, library=None):
     library is the file already parsed, where the caller has it."""
     if design not in DESIGNS:
         raise KatraceError(f"no design {design}, only {', '.join(DESIGNS)}")
-    script_name, flop = DESIGNS[design]
+    script_name, flop, folder = DESIGNS[design]
     library = library if library is not None else liberty.parse(library_path)
     names = {cell["name"] for cell in liberty.read(library_path, library)["cells"]}
     if not names:
         raise KatraceError(f"{library_path} holds no cell")
     if flop:
         check_flop(library, flop, library_path)
+    lacking = [cell for cell in NEEDS.get(design, ()) if cell not in names]
+    if lacking:
+        raise KatraceError(f"{library_path} holds no {lacking[0]}, which the techmap of {design} places")
     program = shutil.which("yosys")
     if not program:
         raise KatraceError("yosys is not on PATH")
     script = project("yosys") / script_name
-    source = project("tests") / "cases" / "mapping" / f"{design}.v"
-    for path in (script, source):
+    source = project("tests") / "cases" / folder / f"{design}.v"
+    techmaps = [project("yosys") / name for name in TECHMAPS]
+    for path in (script, source, *techmaps):
         if not path.is_file():
             raise KatraceError(f"no {path}")
 
@@ -217,10 +227,12 @@ def run(library_path, out, design=DESIGN, library=None):
     # lies directly under /tmp, because ABC hangs with a long TMPDIR where TERM is unset.
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    for name in (LIBRARY, f"{design}.v", NETLIST, LOG, GENERIC, "stat.txt"):
+    for name in (LIBRARY, f"{design}.v", NETLIST, LOG, GENERIC, "stat.txt", *TECHMAPS):
         (out / name).unlink(missing_ok=True)
     shutil.copyfile(library_path, out / LIBRARY)
     shutil.copyfile(source, out / f"{design}.v")
+    for path in techmaps:
+        shutil.copyfile(path, out / path.name)
 
     # mapping
     with tempfile.TemporaryDirectory(prefix="katrace-map-", dir="/tmp") as temporary:
@@ -269,7 +281,7 @@ def main(argv=None):
     try:
         for name, library in libraries.items():
             parsed = liberty.parse(library)
-            for design, (_, flop) in DESIGNS.items():
+            for design, (_, flop, _) in DESIGNS.items():
                 figures, counts, accepted = run(library, Path(options.out) / name / design, design, parsed)
                 print(f"# {library} {design}: " + ", ".join(f"{counts[cell]} {cell}" for cell in sorted(counts)))
                 if accepted:

@@ -1,4 +1,4 @@
-/* katrace test case: inv_1, nand2_1, nor2_1 and dfxtp_1 with hand-written tables, not measured */
+/* katrace test case: inv_1, nand2_1, nor2_1, fa_1 and dfxtp_1 with hand-written tables, not measured */
 /* ABC stops on a template whose index is missing or differs in size from its tables, and takes a
    cell's load slope from the first and next-to-last load points. Every table therefore has three
    points, and the template carries the same index. */
@@ -251,6 +251,232 @@ library ("case_mapping") {
                     values ("0.0155, 0.1105, 1.01", \
                             "0.02, 0.115, 1.015", \
                             "0.09, 0.185, 1.085");
+                }
+            }
+        }
+    }
+    cell ("sky130_fd_sc_hd__fa_1") {
+        area : 20.0192;
+        pin ("A") {
+            direction : input;
+            capacitance : 0.0035;
+            max_transition : 1.5;
+        }
+        pin ("B") {
+            direction : input;
+            capacitance : 0.0035;
+            max_transition : 1.5;
+        }
+        pin ("CIN") {
+            direction : input;
+            capacitance : 0.0035;
+            max_transition : 1.5;
+        }
+        pin ("COUT") {
+            direction : output;
+            function : "(A&B)|(A&CIN)|(B&CIN)";
+            max_capacitance : 0.1;
+            timing () {
+                related_pin : "A";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.0252, 0.105, 0.861", \
+                            "0.0342, 0.114, 0.87", \
+                            "0.1742, 0.254, 1.01");
+                }
+                cell_fall ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.0179, 0.0635, 0.4955", \
+                            "0.0224, 0.068, 0.5", \
+                            "0.0924, 0.138, 0.57");
+                }
+                rise_transition ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.022, 0.136, 1.216", \
+                            "0.031, 0.145, 1.225", \
+                            "0.171, 0.285, 1.365");
+                }
+                fall_transition ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.0135, 0.0705, 0.6105", \
+                            "0.018, 0.075, 0.615", \
+                            "0.088, 0.145, 0.685");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.0252, 0.105, 0.861", \
+                            "0.0342, 0.114, 0.87", \
+                            "0.1742, 0.254, 1.01");
+                }
+                cell_fall ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.0179, 0.0635, 0.4955", \
+                            "0.0224, 0.068, 0.5", \
+                            "0.0924, 0.138, 0.57");
+                }
+                rise_transition ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.022, 0.136, 1.216", \
+                            "0.031, 0.145, 1.225", \
+                            "0.171, 0.285, 1.365");
+                }
+                fall_transition ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.0135, 0.0705, 0.6105", \
+                            "0.018, 0.075, 0.615", \
+                            "0.088, 0.145, 0.685");
+                }
+            }
+            timing () {
+                related_pin : "CIN";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.0252, 0.105, 0.861", \
+                            "0.0342, 0.114, 0.87", \
+                            "0.1742, 0.254, 1.01");
+                }
+                cell_fall ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.0179, 0.0635, 0.4955", \
+                            "0.0224, 0.068, 0.5", \
+                            "0.0924, 0.138, 0.57");
+                }
+                rise_transition ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.022, 0.136, 1.216", \
+                            "0.031, 0.145, 1.225", \
+                            "0.171, 0.285, 1.365");
+                }
+                fall_transition ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.0135, 0.0705, 0.6105", \
+                            "0.018, 0.075, 0.615", \
+                            "0.088, 0.145, 0.685");
+                }
+            }
+        }
+        pin ("SUM") {
+            direction : output;
+            function : "(A^B)^CIN";
+            max_capacitance : 0.1;
+            timing () {
+                related_pin : "A";
+                timing_sense : non_unate;
+                timing_type : combinational;
+                cell_rise ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.0252, 0.105, 0.861", \
+                            "0.0342, 0.114, 0.87", \
+                            "0.1742, 0.254, 1.01");
+                }
+                cell_fall ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.0179, 0.0635, 0.4955", \
+                            "0.0224, 0.068, 0.5", \
+                            "0.0924, 0.138, 0.57");
+                }
+                rise_transition ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.022, 0.136, 1.216", \
+                            "0.031, 0.145, 1.225", \
+                            "0.171, 0.285, 1.365");
+                }
+                fall_transition ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.0135, 0.0705, 0.6105", \
+                            "0.018, 0.075, 0.615", \
+                            "0.088, 0.145, 0.685");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : non_unate;
+                timing_type : combinational;
+                cell_rise ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.0252, 0.105, 0.861", \
+                            "0.0342, 0.114, 0.87", \
+                            "0.1742, 0.254, 1.01");
+                }
+                cell_fall ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.0179, 0.0635, 0.4955", \
+                            "0.0224, 0.068, 0.5", \
+                            "0.0924, 0.138, 0.57");
+                }
+                rise_transition ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.022, 0.136, 1.216", \
+                            "0.031, 0.145, 1.225", \
+                            "0.171, 0.285, 1.365");
+                }
+                fall_transition ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.0135, 0.0705, 0.6105", \
+                            "0.018, 0.075, 0.615", \
+                            "0.088, 0.145, 0.685");
+                }
+            }
+            timing () {
+                related_pin : "CIN";
+                timing_sense : non_unate;
+                timing_type : combinational;
+                cell_rise ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.0252, 0.105, 0.861", \
+                            "0.0342, 0.114, 0.87", \
+                            "0.1742, 0.254, 1.01");
+                }
+                cell_fall ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.0179, 0.0635, 0.4955", \
+                            "0.0224, 0.068, 0.5", \
+                            "0.0924, 0.138, 0.57");
+                }
+                rise_transition ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.022, 0.136, 1.216", \
+                            "0.031, 0.145, 1.225", \
+                            "0.171, 0.285, 1.365");
+                }
+                fall_transition ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.0135, 0.0705, 0.6105", \
+                            "0.018, 0.075, 0.615", \
+                            "0.088, 0.145, 0.685");
                 }
             }
         }

@@ -347,8 +347,11 @@ that are not built yet, and the table says which part each waits for.
        the source, 709 ps at the driver pin and 21.1 ps from the root, with the 913 ps
        slew taken as the library's 20% to 80% time (a 1,522 ps ramp). The wire check
        holds both delays to ngspice (rows ``wire_delay_root`` and
-       ``wire_delay_source``). The wire table of the path waits for the path
-       correlation.
+       ``wire_delay_source``). The wire table of the path (section 5 of the
+       correlation datasheet) gives each wire of OpenSTA's worst path three ways from
+       the driver pin, the solver's root driven by a ramp through ngspice's 20% and 80%
+       crossings of the driver pin, and row ``path_wire_solver`` holds the solver to
+       5% or 2 ps of ngspice at every corner.
    * - R21
      - Setup and hold on the twin's 3 by 3 index fail the own 5% or 2 ps check, and a
        refined point costs a whole bisection. A curve through the twin's values misses

@@ -21,9 +21,6 @@ STAGES    = "stages.txt"
 SDF       = "adder4.sdf"
 ANNOTATED = "annotated.txt"
 
-# Each sta run takes well under a second. The limit only stops a hung run.
-TIMEOUT = 120
-
 # Figures that the reports print to five decimals are compared to one unit of the last
 # decimal, since two roundings of the same delay can differ by that much.
 DIGIT = 1.5e-5
@@ -199,13 +196,8 @@ def execute(script, folder, environment, written):
         stale.unlink(missing_ok=True)
 
     command = [program, "-no_init", "-no_splash", "-threads", "1", "-exit", str(script.resolve())]
-    try:
-        done = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, errors="replace", timeout=TIMEOUT)
-    except subprocess.TimeoutExpired as expired:
-        output = expired.output or ""
-        log.write_text(output if isinstance(output, str) else output.decode(errors="replace"))
-        raise KatraceError(f"sta did not finish {script.name} within {TIMEOUT} s, see {log}") from None
+    done = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, errors="replace")
     log.write_text(done.stdout)
     if done.returncode != 0:
         raise KatraceError(f"sta exited with {done.returncode} on {script.name}, see {log}")

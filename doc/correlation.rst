@@ -1,0 +1,228 @@
+katrace path correlation datasheet
+==================================
+
+A 4-bit ripple adder between flops is mapped onto katrace's cells, placed, routed
+into a SPEF, and timed by OpenSTA on katrace's Liberty at each corner. The same
+netlist and SPEF are simulated in ngspice with katrace's transistor netlists, and
+OpenSTA's worst path is set against the crossings of the same pins. The path bench
+(``python -m katrace.check.path``) does this at one corner, and signoff runs it at
+every corner. This datasheet covers the path delay. The energy of the same design is
+not built yet and stands in ``signoff/pending``.
+
+1. Design
+---------
+
+The design (``tests/cases/adder4/adder4.v``) registers A, B and CIN, adds them in a
+ripple of four full adders, and registers SUM and COUT. Every bit is a port and a
+register of its own, so that no bus index reaches the SPEF, the deck or the report
+names. Its instances are listed below.
+
+.. csv-table::
+   :header: "Instance", "Cell", "Connection"
+   :widths: 30, 25, 45
+
+   "a0_q_reg to a3_q_reg, b0_q_reg to b3_q_reg", "sky130_fd_sc_hd__dfxtp_1", "D from port aN or bN, Q to adderN"
+   "cin_q_reg", "sky130_fd_sc_hd__dfxtp_1", "D from port cin, Q (cin_q) to adder0 CIN"
+   "adder0 to adder3", "sky130_fd_sc_hd__fa_1", "COUT of adderN (c1 to c4) to CIN of the next"
+   "sum0_reg to sum3_reg", "sky130_fd_sc_hd__dfxtp_1", "D from SUM of adderN, Q to port sumN"
+   "cout_reg", "sky130_fd_sc_hd__dfxtp_1", "D from c4, Q to port cout"
+
+Yosys maps the design once onto the tt_025C_1v80 library (``yosys/map_adder.ys``):
+generic synthesis, ``extract_fa`` with a techmap onto fa_1 (``yosys/fa_map.v``),
+``dfflibmap`` onto dfxtp_1, and ABC's older ``map`` for any logic that remains, which
+here is none. The flops take the names of the nets they drive and the full adders the
+names of their bits. The mapped netlist is proven equal to the design with every
+register cut open and paired by name, as in the mapping check, and the mapping check
+maps the adder onto the library of every corner besides its other two designs. The same
+netlist and SPEF are timed and simulated at every corner, so the corners differ only in
+their libraries and devices.
+
+2. Placement and routing
+------------------------
+
+The placement (``tests/cases/adder4/placement.csv``) puts every instance at its cell
+centre on the unithd grid and every port on the die edge, in two groups 644 um apart:
+the flops and adders of bits 0 and 1 in the west and those of bits 2 and 3 in the
+east, with cout_reg in the west. Two nets of the carry chain therefore cross the die,
+c2 (adder1 COUT to adder2 CIN) and c4 (adder3 COUT to cout_reg D). Every pin of an
+instance lies at the instance's point.
+
+Each net is routed as a rectilinear tree: a met1 trunk at the driver's y from the
+least to the greatest x of the net's pins, a met2 branch at each pin that lies off the
+trunk, and a via where a branch leaves the trunk. Every wire is cut into sections of
+at most 20 um, each section's resistance between its end nodes and its capacitance
+split equally onto them. The SPEF holds wire parasitics only, and OpenSTA, the wire
+solver and the deck add the pins' Liberty capacitance themselves. The layer values are
+those of the sky130hd platform of OpenROAD-flow-scripts (its ``setRC.tcl``, the
+``set_layer_rc`` lines), which a test reads on this machine and compares with the
+constants of ``katrace/correlate/spef.py``.
+
+.. csv-table::
+   :header: "Layer", "Resistance (ohm/um)", "Capacitance (fF/um)"
+   :widths: 30, 35, 35
+
+   "met1", "0.8929", "0.172375"
+   "met2", "0.8929", "0.136233"
+   "via (met1 to met2)", "4.5 ohm each", ""
+
+The routed nets of the path are listed below, with the Elmore delay from the driver
+pin with the receivers' tt pin capacitance added, as ``tests/test_spef.py`` computes
+it. Every net that an instance drives carries at most 0.9 of the tt library's last
+load index (156.6 fF), wire and pins together, and the other nets are under 15 um.
+The clock net, driven by its port near the middle of the flops, is 789.6 um long
+(150.8 fF).
+
+.. csv-table::
+   :header: "Net", "Routed", "Elmore delay (ps)"
+   :widths: 20, 50, 30
+
+   "cin_q", "9.20 um met1", "0.03"
+   "c1", "9.20 um met1", "0.03"
+   "c2", "644.00 um met1", "33.55"
+   "c3", "9.20 um met1, 2.72 um met2, 1 via", "0.05"
+   "c4", "644.00 um met1, 2.72 um met2, 1 via", "32.77"
+
+OpenSTA reads the SPEF with no warning and finds no unannotated driver
+(``tests/test_spef.py``), and the wire solver reads every net of it.
+
+3. Timing
+---------
+
+OpenSTA (``tcl/path.tcl``) defines one corner named as katrace names it, reads the
+corner's library, the mapped netlist and the SPEF, and defines a 10 ns clock on
+``clk`` with propagated clock latency and a 0.1 ns transition on every input. It
+reports the worst max path from a flop's CLK pin to a flop's D pin with the arrival,
+slew and load at every pin, and for each cell stage the timing group used, found by
+``report_edges`` (which names each group's ``when``) and ``report_dcalc`` (which gives
+the slew and effective load of the lookup). It writes an SDF, which a second run
+(``tcl/read_sdf.tcl``) reads back with no warning, and every cell arc and wire of the
+design is annotated from it. A warning or error line in either log, or a report that
+OpenSTA did not write, fails the bench.
+
+4. Whole-path simulation
+------------------------
+
+The deck (``decks/path.sp``, filled by ``katrace/correlate/deck.py``) holds every
+instance as katrace's transistor netlist (``build/netlists``), every net's RC tree from
+the SPEF, one zero-volt source in series with each instance's VPWR, and a straight
+ramp on every input, as the characteriser drives its cells. It includes the model
+header that signoff gives for the corner and runs with the kit's start-up settings
+and the characteriser's transient options. The clock rises in the middle of each
+cycle. The first rising edge loads the first cycle's inputs, so the state at time zero
+does not matter, and the second launches the path's first edge.
+
+The vector (``katrace/correlate/vector.py``) toggles the D port of the launching flop
+and holds every other port. At each logic stage it sets the side pins to a state that
+lets the stage's input switch its output in the sense of the timing group that OpenSTA
+used. The fa_1 COUT arcs have no ``when``, so their tables hold the slower of two side
+states. The bench therefore runs two vectors, one with the first state of each arc and
+one with the last, and compares the slower path, as the tables assume. A crossing
+that never comes fails the run.
+
+Each path point is measured at its 50% crossing after the launching edge. A wire's
+delay is taken three ways, each from the driver pin's 50% crossing to the load pin's:
+OpenSTA's, ngspice's, and the wire solver's on the SPEF tree with the receivers' pin
+capacitance added. The solver's root is driven by a ramp through ngspice's 20% and
+80% crossings of the driver pin, with no driver resistance, as OpenSTA drives its wire
+model from the driver pin (case R20 of the design review).
+
+5. Results
+----------
+
+The figures below come from the path bench in the CI run of commit b919fdc (a clean
+clone with an empty HOME, on 6 cores of the 8-core machine). At every corner OpenSTA's
+worst path runs from a0_q_reg's CLK through adder0 (A to COUT) and the carry chain to
+cout_reg's D, and every slew and load of it lies inside the library's index. The whole
+path is listed first, with the delay of the slower vector that was compared and that of
+the other vector.
+
+.. csv-table::
+   :header: "Corner", "OpenSTA (ns)", "ngspice (ns)", "Other vector (ns)", "Error (%)"
+   :widths: 22, 18, 18, 22, 20
+
+   "tt_025C_1v80", "2.54804", "2.55799", "2.46774", "-0.39"
+   "ss_125C_1v62", "4.06653", "4.09346", "3.95601", "-0.66"
+   "ff_n40C_1v95", "2.15319", "2.15584", "2.15298", "-0.12"
+
+Each stage is listed below with the side state that the compared vector set. Every
+fa_1 COUT group that OpenSTA used has no ``when``, and the flop's CLK to Q group is its
+rising_edge arc.
+
+.. csv-table::
+   :header: "Corner", "Stage", "Arc", "Side state", "OpenSTA (ps)", "ngspice (ps)", "Error (%)"
+   :widths: 14, 10, 22, 14, 13, 13, 14
+
+   "tt_025C_1v80", "a0_q_reg", "CLK rise to Q fall", "none", "235.84", "230.21", "+2.45"
+   "tt_025C_1v80", "adder0", "A fall to COUT fall", "B=0, CIN=1", "327.83", "326.34", "+0.46"
+   "tt_025C_1v80", "adder1", "CIN fall to COUT fall", "A=0, B=1", "707.76", "706.21", "+0.22"
+   "tt_025C_1v80", "adder2", "CIN fall to COUT fall", "A=0, B=1", "505.27", "523.63", "-3.51"
+   "tt_025C_1v80", "adder3", "CIN fall to COUT fall", "A=0, B=1", "705.47", "705.02", "+0.06"
+   "ss_125C_1v62", "a0_q_reg", "CLK rise to Q fall", "none", "364.83", "358.80", "+1.68"
+   "ss_125C_1v62", "adder0", "A fall to COUT fall", "B=0, CIN=1", "540.65", "537.89", "+0.51"
+   "ss_125C_1v62", "adder1", "CIN fall to COUT fall", "A=0, B=1", "1137.99", "1133.73", "+0.38"
+   "ss_125C_1v62", "adder2", "CIN fall to COUT fall", "A=0, B=1", "823.48", "865.10", "-4.81"
+   "ss_125C_1v62", "adder3", "CIN fall to COUT fall", "A=0, B=1", "1133.53", "1131.53", "+0.18"
+   "ff_n40C_1v95", "a0_q_reg", "CLK rise to Q rise", "none", "194.74", "191.58", "+1.65"
+   "ff_n40C_1v95", "adder0", "A rise to COUT rise", "B=1, CIN=0", "108.78", "109.84", "-0.97"
+   "ff_n40C_1v95", "adder1", "CIN rise to COUT rise", "A=1, B=0", "814.92", "816.88", "-0.24"
+   "ff_n40C_1v95", "adder2", "CIN rise to COUT rise", "A=1, B=0", "156.54", "157.22", "-0.43"
+   "ff_n40C_1v95", "adder3", "CIN rise to COUT rise", "A=1, B=0", "811.93", "812.24", "-0.04"
+
+The largest stage error, -4.81% at ss_125C_1v62 and -3.51% at tt_025C_1v80, is adder2
+from CIN to COUT, the one stage whose input is the far end of a long net (c2, driven by
+adder1's COUT with a slew of 0.53 ns at tt). Its cause has not been traced. The table is
+indexed by the 20% to 80% slew of a straight ramp, and the waveform at the end of c2 is
+no ramp, which is one candidate. The other stages lie within 2.5%, and the whole path
+within 0.7%.
+
+The wires of the path are listed below three ways, in ps, each from the driver pin's 50%
+crossing to the load pin's, with the solver's error against ngspice.
+
+.. csv-table::
+   :header: "Corner", "Net", "OpenSTA", "ngspice", "Solver", "Solver error (%)"
+   :widths: 16, 12, 16, 16, 16, 24
+
+   "tt_025C_1v80", "a0_q", "0.07", "0.07", "0.07", "+1.43"
+   "tt_025C_1v80", "c1", "0.03", "0.03", "0.03", "-0.36"
+   "tt_025C_1v80", "c2", "33.24", "33.60", "33.55", "-0.14"
+   "tt_025C_1v80", "c3", "0.05", "0.05", "0.05", "+9.55"
+   "tt_025C_1v80", "c4", "32.47", "32.83", "32.77", "-0.19"
+   "ss_125C_1v62", "a0_q", "0.07", "0.07", "0.07", "-1.25"
+   "ss_125C_1v62", "c1", "0.03", "0.03", "0.03", "-2.46"
+   "ss_125C_1v62", "c2", "33.32", "33.49", "33.51", "+0.06"
+   "ss_125C_1v62", "c3", "0.05", "0.05", "0.05", "+7.22"
+   "ss_125C_1v62", "c4", "32.57", "32.77", "32.75", "-0.07"
+   "ff_n40C_1v95", "a0_q", "0.07", "0.09", "0.07", "-18.81"
+   "ff_n40C_1v95", "c1", "0.03", "0.03", "0.03", "+2.31"
+   "ff_n40C_1v95", "c2", "33.46", "34.12", "33.61", "-1.50"
+   "ff_n40C_1v95", "c3", "0.06", "0.06", "0.06", "-6.25"
+   "ff_n40C_1v95", "c4", "32.67", "33.78", "32.79", "-2.93"
+
+Nets c2 and c4 carry 32.8 to 34.1 ps of wire delay in ngspice at every corner, and the
+other nets under 0.1 ps. The solver's worst share of its 5% or 2 ps bound is 0.50, on
+c4 at ff_n40C_1v95 (0.99 ps), and OpenSTA's wire delays lie within 1.11 ps of ngspice.
+The run times of the bench are in section 7.
+
+6. Bounds and tests
+-------------------
+
+The rows below are held by signoff at every corner. The path bound is the
+specification's 10%, and the wire bound is that of the wire solver, 5% or 2 ps.
+
+.. csv-table::
+   :header: "Row", "Figure", "Bound"
+   :widths: 25, 40, 35
+
+   "path_delay", "path.delay_share", "at most 1, a share of 10% of the ngspice delay"
+   "path_wire_nets", "path.wire_nets_20ps", "at least 2 nets of 20 ps or more"
+   "path_wire_solver", "path.wire_solver_share", "at most 1, a share of 5% or 2 ps"
+   "path_index", "path.outside_index", "0 slews or loads outside the index"
+
+The tests hold each bound just past its limit (``tests/test_path.py``), pick the worst
+stage in both orders, and refuse a SPEF net that names a pin the netlist lacks, a path
+report that OpenSTA did not write, a failed measure, a vector that does not sensitise
+the path, and a mapped netlist with a cell that is not in the library. The SPEF writer
+is compared at net c4 with a hand sum of its wire's resistance and capacitance
+(``tests/test_spef.py``). One stage, adder2 from CIN to COUT without parasitics, is
+replayed by hand from the tt table at its slew and load
+(``test_path.py::test_one_stage_replayed_from_the_liberty_table``).

@@ -857,7 +857,11 @@ fails where a register stays an internal Yosys cell, where the netlist's count o
 registers differs from the design's, and where the library's flop lacks its ff group or
 names a pin that the cell lacks. On every corner's library the design mapped onto 4
 dfxtp_1, 9 inv_1, 12 nand2_1 and 4 nor2_1, with the proof passing and no warning beyond
-the two accepted notes. A library of the inverters alone
+the two accepted notes. The adder of the path correlation (``tests/cases/adder4/adder4.v``)
+is the third design, mapped with ``yosys/map_adder.ys`` (``extract_fa`` and a techmap onto
+fa_1, then ``dfflibmap`` and the same ``abc`` recipe) and proven in the same way. In the CI
+run of commit b919fdc every corner's library took it onto 4 fa_1 and 14 dfxtp_1 with no
+warning, and the correlation datasheet describes it. A library of the inverters alone
 fails, because ABC cannot cover an AND with them (``tests/test_mapping.py``). ABC hangs
 where TERM is unset and TMPDIR is long, which a first CI run of this part with an empty
 environment met, so the check gives each run a TMPDIR directly under ``/tmp``.

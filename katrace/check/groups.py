@@ -75,7 +75,7 @@ def held_states(cell, group):
 
 def wrong_whens(library, flops=()):
     """Hidden groups whose when admits a state in which an output switches, as text. The cells
-    named in flops are left to katrace.check.flop."""
+    named in flops are left to flop_switching."""
     found = []
     for cell in library["cells"]:
         if cell["name"] in flops:

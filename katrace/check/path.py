@@ -136,7 +136,7 @@ def wire_rows(report, times, solver):
     return rows
 
 
-def solver_delays(report, times, spef_path, library, vdd):
+def solver_delays(report, times, spef_path, instances, vdd):
     """Each wire's delay from the driver pin to the load pin by the solver, in s, with the root
     driven by a ramp through ngspice's fitting crossings of the driver pin and no driver
     resistance, and each receiver's Liberty pin capacitance at its pin."""
@@ -145,7 +145,7 @@ def solver_delays(report, times, spef_path, library, vdd):
     for wire in report.wires:
         tree = wire_tree.from_spef(spef_path, wire.net)
         caps = dict(tree.caps)
-        for pin, farads in pin_loads(tree, library).items():
+        for pin, farads in pin_loads(tree, instances).items():
             caps[pin] = caps.get(pin, 0.0) + farads
         tree = wire_tree.Tree(tree.name, tree.root, tree.resistors, caps)
         number = index[wire.driver]
@@ -159,14 +159,15 @@ def solver_delays(report, times, spef_path, library, vdd):
     return found
 
 
-def pin_loads(tree, library):
-    """{pin node: F} of the Liberty capacitance of each receiver pin of a tree."""
+def pin_loads(tree, instances):
+    """{pin node: F} of the Liberty capacitance of each receiver pin of a tree, from
+    {instance: stored tables of its cell}."""
     found = {}
     for node in tree.nodes:
         if ":" not in node or node == tree.root:
             continue
         instance, pin = node.split(":", 1)
-        cell = library.get(instance)
+        cell = instances.get(instance)
         if cell is None:
             continue
         found[node] = cell["pins"][pin]["capacitance"] * 1e-12

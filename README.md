@@ -15,7 +15,10 @@ positive-edge flop, with CLK to Q, setup and hold, and the power of every clock 
 data event), with timing, internal power of every side state, hidden power of the
 input toggles that leave the outputs still, capacitance and leakage, at the corners
 below.
-The committed libraries are in `libs/`, one file for each corner.
+The committed libraries are in `libs/`, one file for each corner. A 4-bit ripple adder
+between flops, mapped onto these cells, placed and routed into a SPEF, is timed by
+OpenSTA at each corner and simulated in ngspice with the cells' transistor netlists, and
+OpenSTA's worst path is held to ngspice within 10% (`doc/correlation.rst`).
 
 | Corner | Process | VDD (V) | Temperature (C) |
 |---|---|---|---|
@@ -92,3 +95,8 @@ the fit be caught in seconds. Each runs alone from the checkout with `--corner`,
 the wire and gamma checks, which no corner bears on, and the power, disable, constraint
 and sequence checks also need `--header` (a deck header that loads the corner's models)
 and `--vdd`.
+The path bench (`python -m katrace.check.path`, with `--corner` and `--header`) maps the
+adder (`tests/cases/adder4/`, `yosys/map_adder.ys`), writes its SPEF from the committed
+placement, times it with the scripts in `tcl/`, writes and reads back its SDF, and runs
+the whole design in ngspice (`decks/path.sp`). It prints the path delay both ways, each
+stage, and each wire of the path three ways (OpenSTA, ngspice and the wire solver).

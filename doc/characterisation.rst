@@ -911,6 +911,37 @@ the sample's characterisation. This machine's speed drifts by up to 40% within a
 the two totals say little of the cost of the flop, which the transient counts of section
 8.1 give.
 
+Four planted faults once ran a whole bench to read one figure that needs no simulation:
+each gamma fault the wire bench, and the wrong-pin and widened-when faults the power
+bench at three corners. Their figures now also come from two benches that simulate
+nothing (``katrace.check.groups`` reads the written libraries and ``katrace.check.gamma``
+fits one RC), and those faults name the rows of these benches. The table below sets the
+2-core runs of ``.ci/run`` before and after this change side by side, each on a clean clone
+with an empty HOME held to 2 cores with ``taskset -c 6,7``. The run before is that of
+commit fab6b15, during which other runs of this session used the remaining six cores for
+part of the time. It ended SIGNOFF FAIL on the lock check alone, since the locked limits
+had moved on, and its signoff time is the total less the other steps. The run after is
+that of commit 50577ba, with nothing else running on the machine, which also holds the
+adder's path bench and ended SIGNOFF OPEN with only the tool's rows of section 5.6 open,
+all six planted faults caught and ``rebuilt`` passing.
+
+.. csv-table::
+   :header: Step, fab6b15 (s), 50577ba (s)
+   :widths: 50, 15, 15
+
+   installs,                                              35,   39
+   "unit tests, with the set-up check",                   109,  164
+   "characterisation of the sample, with the read-back",  589,  528
+   signoff,                                               1581, 900
+   "of which the planted faults",                         982,  62
+   total,                                                 2314, 1631
+
+The faults step fell from 982 s to 62 s. The unit tests grew by the path's tests, two of
+which run the whole adder in ngspice, and signoff by the path bench, which took 184 s,
+169 s and 139 s at tt_025C_1v80, ss_125C_1v62 and ff_n40C_1v95 in the run after (section 7
+of the correlation datasheet). The total of 27.2 minutes stays under the 45 minutes to
+which the sample may grow.
+
 8.1 CI sample
 ~~~~~~~~~~~~~
 

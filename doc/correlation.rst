@@ -226,3 +226,16 @@ is compared at net c4 with a hand sum of its wire's resistance and capacitance
 (``tests/test_spef.py``). One stage, adder2 from CIN to COUT without parasitics, is
 replayed by hand from the tt table at its slew and load
 (``test_path.py::test_one_stage_replayed_from_the_liberty_table``).
+
+7. Run time
+-----------
+
+The path bench runs inside signoff at each corner and maps, routes and times the design
+afresh before it runs its two decks side by side. In the 2-core run of ``.ci/run`` at
+commit 50577ba (clean clone, empty HOME, ``taskset -c 6,7`` with nothing else running)
+it took 184 s at tt_025C_1v80, 169 s at ss_125C_1v62 and 139 s at ff_n40C_1v95, beside
+signoff's other checks, and gave the figures of section 5 to the digits printed. The deck
+of that run holds 194 resistors and 205 capacitors from the SPEF and 18 instances of 448
+transistors in all (4 fa_1 of 28 and 14 dfxtp_1 of 24), and runs two clock cycles and half
+a period of settle.
+

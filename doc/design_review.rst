@@ -119,6 +119,9 @@ the reviewers' own, from the runs that showed each case.
      - signoff's ``faults`` check in CI, timed in the characterisation datasheet. The ss
        supply fault characterises inv_1 at ss_125C_1v62 alone and writes a library of that
        one cell (``katrace --alone``), which signoff judges with its fails item on inv_1.
+       The writer and gamma faults name rows of benches that simulate nothing, and the
+       faults step took 62 s of the 2-core run at commit 50577ba (section 8 of the
+       characterisation datasheet).
    * - R8
      - ``os.cpu_count()`` gives 8 under an affinity of 2 cores, so 8 ngspice processes
        would share 2 cores.

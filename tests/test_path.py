@@ -52,6 +52,13 @@ def test_wire_floor_just_past_twenty_ps():
     assert path.wire_nets(rows[:1]) == 0
 
 
+def test_slower_vector_in_both_orders():
+    assert path.slower({0: 2.55, 1: 2.47}) == 0 and path.slower({0: 2.47, 1: 2.55}) == 1
+    assert path.slower({1: 2.5, 0: 2.5}) == 0
+    with pytest.raises(KatraceError, match="no vector"):
+        path.slower({})
+
+
 def test_worst_in_both_orders():
     low, high = {"share": 0.2}, {"share": 0.7}
     assert path.worst([low, high]) is high and path.worst([high, low]) is high

@@ -67,6 +67,13 @@ def wire_share(solved_ps, simulated_ps, pct=WIRE_PCT, floor=WIRE_PS):
     return abs(solved_ps - simulated_ps) / max(pct / 100 * abs(simulated_ps), floor)
 
 
+def slower(delays):
+    """The option of the longest path delay in {option: ns}, the lower option where two tie."""
+    if not delays:
+        raise KatraceError("no vector was simulated")
+    return max(delays, key=lambda option: (delays[option], -option))
+
+
 def wire_nets(rows, floor=WIRE_FLOOR):
     """How many wires carry floor ps or more of ngspice delay."""
     return sum(row["ngspice_ps"] >= floor for row in rows)
@@ -232,7 +239,7 @@ def run(corner_name, library_path, mapped_library, header, netlists, out, jobs=N
     with ThreadPoolExecutor(min(len(OPTIONS), ngspice.cores(jobs))) as pool:
         results = dict(zip(OPTIONS, pool.map(simulated, OPTIONS)))
     delays = {option: arrivals(report, times)[-1] for option, (times, _) in results.items()}
-    chosen = max(delays, key=lambda option: (delays[option], -option))
+    chosen = slower(delays)
     times, sensitised = results[chosen]
     stored = readback.stored(library_path, cells)
     solver = solver_delays(report, times, spef_path, stored_pins(stored, found), corner.vdd)

@@ -365,7 +365,7 @@ that are not built yet, and the table says which part each waits for.
        points times probes, and the flop's constraints read back in CI where they would
        take it past 45 minutes.
      - The runs of section 7 of the flop datasheet refined the four constraint tables at
-       each corner to 2% or 0.8 ps, with up to six rounds, and wrote their cost as points
+       each corner to 2% or 0.8 ps, with up to eight rounds, and wrote their cost as points
        times probes (1,080 points and 19,440 probes at tt, 3,362 s of one core for the whole
        cell-corner). CI characterises the flop's CLK to Q and power at tt and reads its
        constraints back (``.ci/sample``), and the constraint check bisects afresh at unseen

@@ -94,7 +94,7 @@ def test_check_runs_a_short_fresh_search_on_the_committed_library(kit, tmp_path,
                                     corners.corner("tt_025C_1v80").vdd, str(tmp_path / "{cell}.spice"), tmp_path / "out",
                                     "tt_025C_1v80", jobs=1, steps=2)
     (row,) = rows
-    assert absent == []
+    assert [entry[:3] for entry in absent] == [("sky130_fd_sc_hd__dfxtp_1", "hold_rising", "fall_constraint")]
     assert row["probes"] == 4 and row["kind"] == "setup_rising"
     assert abs(row["ngspice_ns"]) < 2.0 and row["share"] >= 0
 

@@ -89,14 +89,17 @@ def test_unlisted_absent_table_fails():
 
 
 def test_left_out_row_whose_table_the_library_holds_fails():
-    with pytest.raises(KatraceError, match="hold_rising fall_constraint: signoff/pending leaves the table out, but "
+    setup = (FLOP, "D", "setup_rising", "fall_constraint")
+    listed = {**pending.left_out(TT), setup: "misses"}
+    with pytest.raises(KatraceError, match="setup_rising fall_constraint: signoff/pending leaves the table out, but "
                                            "the library holds it"):
-        stored(LIBS / f"katrace__{TT}.lib", cell_set(), listed={HOLD: "misses"})
+        stored(LIBS / f"katrace__{TT}.lib", cell_set(), listed=listed)
 
 
 def test_left_out_row_of_no_constraint_table_fails():
+    listed = {**pending.left_out(TT), (INV, "A", "hold_rising", "fall_constraint"): "x"}
     with pytest.raises(KatraceError, match="leaves out A hold_rising fall_constraint, which is no constraint table"):
-        stored(LIBS / f"katrace__{TT}.lib", cell_set(), listed={(INV, "A", "hold_rising", "fall_constraint"): "x"})
+        stored(LIBS / f"katrace__{TT}.lib", cell_set(), listed=listed)
 
 
 # ------------------------------------------------------------------------------
@@ -126,8 +129,10 @@ def test_listed_table_is_not_written_and_an_unlisted_absence_fails():
         liberty.written(FLOP, "D", group(("rise_constraint",)), ())
 
 
-def test_committed_ff_library_lacks_the_listed_table():
-    text = (LIBS / f"katrace__{FF}.lib").read_text()
+@pytest.mark.parametrize("corner", [TT, "ss_125C_1v62", FF])
+def test_committed_library_lacks_the_listed_hold_of_a_falling_d(corner):
+    assert HOLD in pending.left_out(corner)
+    text = (LIBS / f"katrace__{corner}.lib").read_text()
     start = text.index("timing_type : hold_rising;")
     block = text[start:text.index("            }", start)]
     assert "rise_constraint (" in block and "fall_constraint (" not in block

@@ -390,9 +390,10 @@ def test_flop_reads_back_with_its_ff_group_clock_and_constraints():
     assert data["ff"] == {"state": ["IQ", "IQ_N"], "next_state": "D", "clocked_on": "CLK"}
     assert data["pins"]["CLK"]["clock"] is True and "clock" not in data["pins"]["D"]
     assert [group["type"] for group in data["pins"]["D"]["constraints"]] == ["setup_rising", "hold_rising"]
-    for group in data["pins"]["D"]["constraints"]:
-        assert group["related"] == "CLK"
-        assert sorted(group["tables"]) == ["fall_constraint", "rise_constraint"]
+    setup, hold = data["pins"]["D"]["constraints"]
+    assert setup["related"] == hold["related"] == "CLK"
+    assert sorted(setup["tables"]) == ["fall_constraint", "rise_constraint"] and setup["listed"] == {}
+    assert sorted(hold["tables"]) == ["rise_constraint"] and sorted(hold["listed"]) == ["fall_constraint"]
     (arc,) = data["arcs"]
     assert (arc["related"], arc["type"], arc["sense"], arc["when"]) == ("CLK", "rising_edge", "non_unate", None)
     assert sorted(group["when"] for group in data["pins"]["CLK"]["power"]) == ["!D&!Q", "!D&Q", "D&!Q", "D&Q"]

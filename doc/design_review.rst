@@ -433,13 +433,15 @@ the others waits for.
        plain deck of this kind becomes a standing second simulation at one point of each
        constraint table and corner.
      - The table (dfxtp_1, ff_n40C_1v95, hold_rising fall_constraint) is left out of the
-       library and listed in ``signoff/pending`` as
-       ``release1:left_out:sky130_fd_sc_hd__dfxtp_1/ff_n40C_1v95/D/hold_rising/fall_constraint``
-       with its miss, 4.29 ps at a clock slew of 1.0481 ns and a data slew of 0.0192 ns,
-       2.06 times the 5% or 2 ps bound (flop datasheet, section 3.2). Finding the cause,
-       and the standing plain-deck simulation at one point of each constraint table and
-       corner, wait for the part that holds the flop's setup and hold to an independent
-       deck.
+       library and listed in ``signoff/pending`` with its miss, 4.29 ps at a clock slew of
+       1.0481 ns and a data slew of 0.0192 ns, 2.06 times the 5% or 2 ps bound.
+       ``tools/hold_study.py`` traces the difference to the method's latch preset, which
+       leaves the floating node of the master's feedback at VPWR, and finds the tt and ss
+       tables of the same arc optimistic by 3.93 and 5.51 ps at clock and data slews of
+       0.01 ns, so they are left out and listed too (flop datasheet, section 3.2). A start
+       from a real capture in the method, and the standing plain-deck simulation at one
+       point of each constraint table and corner, wait for the part that holds the flop's
+       setup and hold to an independent deck.
    * - R25
      - A table left out at one corner stops every CI run. CI reads dfxtp_1's constraints
        back from ``libs/``, and with the ff hold_rising fall_constraint removed from a

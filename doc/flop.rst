@@ -130,14 +130,40 @@ falling D at ss_125C_1v62, whose index reaches 5 ns, still missed by 1.10 ps at 
 slew of 0.049 ns. Constraint tables are therefore allowed eight rounds, and the table
 above shows the rounds that each used.
 
-The hold of a falling D at ff_n40C_1v95 (hold_rising fall_constraint) is left out of the
-library. The independent deck of case R24 of the katrace design review (section 5), whose
+The hold of a falling D (hold_rising fall_constraint) is left out of the library at every
+corner. The independent deck of case R24 of the katrace design review (section 5), whose
 start state comes from a first clock pulse and which loads the kit's whole model section at
-reltol 1e-5, finds the table optimistic by 4.29 ps at a clock slew of 1.0481 ns and a data
-slew of 0.0192 ns, 2.06 times the 5% or 2 ps bound. That deck is the reviewer's and is not
-yet part of katrace. The table stands in ``signoff/pending`` with that miss until its cause
-is found, and the committed library was written again from its read-back tables less that
-table. Its figures above are those of the runs of section 7.
+reltol 1e-5, finds the ff table optimistic by 4.29 ps at a clock slew of 1.0481 ns and a
+data slew of 0.0192 ns, 2.06 times the 5% or 2 ps bound. The study ``tools/hold_study.py``
+traces the difference to the method's start state. It bisects the hold of a falling D at
+clock and data slews of 0.01 ns in katrace's own probe code and in a plain deck of its own
+(a first clock pulse, the whole model section, gear at reltol 1e-5, 1 ps steps, Q's 50%
+crossing, a reference data edge 3 ns late), changing one factor at a time from each side.
+The start alone moves the hold by the whole difference, and every other factor (model
+subset, tolerances, steps, the reading of Q, the reference probe, a longer lead) by
+0.1 ps or less. Its results are listed below, each the hold in ps, from runs on this
+machine of commit d94fd64 at ff_n40C_1v95 and of the working tree of commit eaf1982 at the
+other two corners (``--start-only``, which runs each side's own deck and its start
+changed).
+
+.. csv-table::
+   :header: "Corner", "Preset start (ps)", "First clock pulse (ps)", "Miss (ps)", "Share of the bound"
+   :widths: 20, 20, 22, 16, 22
+
+   "tt_025C_1v80", "-58.180", "-54.246", "3.93", "1.45"
+   "ss_125C_1v62", "-87.201", "-81.693", "5.51", "1.35"
+   "ff_n40C_1v95", "-44.063", "-41.194", "2.87", "1.39"
+
+The preset start gives the table's value to the digits in both decks, and the pulse start
+gives the same value in both. The node ``mfp``, between the pull-ups of the master's
+feedback, floats while CLK is low. From the preset's operating point it sits at VPWR,
+while after a real capture of 0 and D's rise it is coupled above VPWR (2.27 V against
+1.95 V at ff), and at the clock edge that charge helps the master to the new data, so the
+hold is less negative. Presetting ``mfp`` to its pulse level as well gives the pulse value
+within 0.1 ps at ff. The tables stand in ``signoff/pending`` with these misses until the
+method starts each probe from a real capture, and the committed libraries were written
+again from their read-back tables less these tables. Their figures above are those of the
+runs of section 7.
 
 A constraint table that still misses its refinement bound after the last round is left out
 of the written library in the same way. The rest of the cell is written, katrace prints the
@@ -310,7 +336,9 @@ The worst constraint points are the hold of a falling D at tt_025C_1v80 (clock s
 0.672 ns, data slew 0.828 ns, -293.0 ps in the table against -296.9 ps afresh), the setup
 of a falling D at ss_125C_1v62 (0.381 ns and 3.42 ns, 1176.1 ps against 1194.4 ps) and the
 hold of a falling D at ff_n40C_1v95 (0.536 ns and 0.341 ns, -149.1 ps against -151.1 ps).
-Each corner's check took 288 probes. The flop's power rows are a part of the power check's
+Each corner's check took 288 probes. The holds of a falling D have since been left out of
+the libraries at every corner (section 3.2), and the check now reports them as listed and
+checks the other three tables. The flop's power rows are a part of the power check's
 figures of section 5.4 of the characterisation datasheet, whose worst rows at every corner
 belong to other cells.
 

@@ -66,8 +66,9 @@ constants of ``katrace/correlate/spef.py``.
    "via (met1 to met2)", "4.5 ohm each", ""
 
 The routed nets of the path are listed below, with the Elmore delay from the driver
-pin with the receivers' tt pin capacitance added, as ``tests/test_spef.py`` computes
-it. Every net that an instance drives carries at most 0.9 of the tt library's last
+pin with the receivers' tt pin capacitance added, computed from the SPEF that the path
+bench wrote in the CI run of commit b919fdc (``tests/test_spef.py`` holds the bounds
+below, not these values). Every net that an instance drives carries at most 0.9 of the tt library's last
 load index (156.6 fF), wire and pins together, and the other nets are under 15 um.
 The clock net, driven by its port near the middle of the flops, is 789.6 um long
 (150.8 fF).
@@ -95,8 +96,9 @@ reports the worst max path from a flop's CLK pin to a flop's D pin with the arri
 slew and load at every pin, and for each cell stage the timing group used, found by
 ``report_edges`` (which names each group's ``when``) and ``report_dcalc`` (which gives
 the slew and effective load of the lookup). It writes an SDF, which a second run
-(``tcl/read_sdf.tcl``) reads back with no warning, and every cell arc and wire of the
-design is annotated from it. A warning or error line in either log, or a report that
+(``tcl/read_sdf.tcl``) reads back with no warning. The bench fails where a cell arc is
+left without an annotation, and in the CI run of commit b919fdc all 95 arcs of the design
+(50 cell arcs and 45 net arcs) were annotated at every corner. A warning or error line in either log, or a report that
 OpenSTA did not write, fails the bench.
 
 4. Whole-path simulation

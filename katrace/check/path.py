@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from katrace import KatraceError, corners, ngspice, project, readback
+from katrace import KatraceError, corners, liberty, ngspice, project, readback
 from katrace.correlate import deck, design, spef, sta, vector
 from katrace.netlist import cell_set
 from katrace.wire import solve, tree as wire_tree
@@ -225,6 +225,7 @@ def run(corner_name, library_path, mapped_library, header, netlists, out, jobs=N
     spef_path = spef.write(found, spef.route(found, placement), out / "adder4.spef")
     spef.check(spef_path, found)
     report = sta.run(out / "sta", Path(library_path), netlist, PERIOD_NS, SLEW_NS, spef_path, corner_name)
+    parsed = liberty.parse(library_path)
     stages = [vector.Stage(stage.instance, stage.from_pin, stage.to_pin, stage.from_edge, stage.to_edge)
               for stage in report.stages]
     launch = deck.launch_time(PERIOD_NS)
@@ -232,7 +233,7 @@ def run(corner_name, library_path, mapped_library, header, netlists, out, jobs=N
     def simulated(option):
         cycles, sensitised = vector.vector(found, cells, stages, option)
         times, _ = deck.simulate(found, spef_path, corner_name, library_path, cycles, PERIOD_NS, SLEW_NS, wanted,
-                                 out / f"deck{option}", header=header, netlists=netlists)
+                                 out / f"deck{option}", header=header, netlists=netlists, parsed=parsed)
         return times, sensitised
 
     # Each deck runs in its own ngspice process, so threads are enough to run them side by side.
@@ -241,7 +242,7 @@ def run(corner_name, library_path, mapped_library, header, netlists, out, jobs=N
     delays = {option: arrivals(report, times)[-1] for option, (times, _) in results.items()}
     chosen = slower(delays)
     times, sensitised = results[chosen]
-    stored = readback.stored(library_path, cells)
+    stored = readback.stored(library_path, cells, parsed)
     solver = solver_delays(report, times, spef_path, stored_pins(stored, found), corner.vdd)
     return Timed(report, times, chosen, delays, sensitised, solver), stored
 

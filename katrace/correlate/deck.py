@@ -289,12 +289,13 @@ def cell_netlists(design, kit, cells, folder, written=None):
 
 
 def simulate(design, spef, corner_name, library, cycles, period_ns, slew_ns, measures, folder,
-             kit=None, cells=None, clock=CLOCK, header=None, netlists=None):
+             kit=None, cells=None, clock=CLOCK, header=None, netlists=None, parsed=None):
     """Run the design with the parasitics of its SPEF at one corner and return the measured times
     {name: ns} and the deck's path. cycles is a list of {data input: 0 or 1}, measures a list of
     Measure. A measure whose crossing never comes fails. header, where given, is a deck header
     that loads the corner's models (signoff's), in place of the kit's model lines, and netlists a
-    folder of the cells' written netlists."""
+    folder of the cells' written netlists. parsed is the library already parsed, where the
+    caller has it."""
     corner = corners.corner(corner_name)
     kit = kit or Kit()
     if header is not None and not Path(header).is_file():
@@ -302,7 +303,7 @@ def simulate(design, spef, corner_name, library, cycles, period_ns, slew_ns, mea
     spef, folder = Path(spef), Path(folder)
     if not period_ns > 0 or not slew_ns > 0:
         raise KatraceError(f"{design.name}: period {period_ns} ns and slew {slew_ns} ns must both be above zero")
-    facts = liberty.read(library)["header"]
+    facts = liberty.read(library, parsed)["header"]
     ramps = edge_ramps(facts, slew_ns, period_ns, library)
 
     stem = f"{design.name}_{corner.name}"

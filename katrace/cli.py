@@ -171,6 +171,11 @@ def run(options):
         seconds = sum(summary["seconds"] for summary in summaries)
         print(f"katrace: characterised in {time.monotonic() - begun:.1f} s, {seconds:.1f} s of one core in "
               f"{sum(summary['transients'] for summary in summaries)} transients", flush=True)
+        for summary in summaries:
+            for kind, table, cost in summary.get("costs", []):
+                print(f"katrace: {summary['cell']} at {summary['corner']}, {kind} {table}: {cost['points']} points, "
+                      f"{cost['probes']} probes ({cost['references']} references), {cost['rounds']} rounds, {cost['seconds']:.1f} s of one core, "
+                      f"{cost['guessed']} narrow brackets of which {cost['fell_back']} fell back", flush=True)
         unlisted = left_out(summaries)
     if listed is not None:
         print(f"katrace: {len(jobs)} cell-corners characterised, {read_back} read back from "

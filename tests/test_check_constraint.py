@@ -78,25 +78,33 @@ def test_bench_without_its_corner_fails(capsys):
 
 
 def test_check_runs_a_short_fresh_search_on_the_committed_library(kit, tmp_path, monkeypatch):
-    # One point of the committed tt table, bisected in two halvings with the kit's models: the
-    # whole path from the library to a row, short enough for the unit tests.
+    # One point of the committed tt table, searched to a resolution of 1 ns with the kit's models,
+    # so that the reference and the narrow bracket's two ends end it, and the plain deck at one
+    # grid point in one round of two parts: the whole path from the library to its rows, short
+    # enough for the unit tests.
     from pathlib import Path
-    from katrace import corners
+    from katrace import corners, pending
     from katrace.netlist import cell_set, write
     root = Path(__file__).resolve().parent.parent
     flop = cell_set()["sky130_fd_sc_hd__dfxtp_1"]
     write(flop, kit, tmp_path)
     header = tmp_path / "header.sp"
     header.write_text("\n".join(["* models of tt", *kit.models("tt"), ".temp 25"]) + "\n")
-    every = constraint.points
+    every, grid = constraint.points, constraint.plain_points
     monkeypatch.setattr(constraint, "points", lambda stored: every(stored)[:1])
-    rows, absent = constraint.check(root / "libs" / "katrace__tt_025C_1v80.lib", header,
-                                    corners.corner("tt_025C_1v80").vdd, str(tmp_path / "{cell}.spice"), tmp_path / "out",
-                                    "tt_025C_1v80", jobs=1, steps=2)
+    monkeypatch.setattr(constraint, "plain_points", lambda stored: grid(stored)[:1])
+    rows, absent, plain_rows = constraint.check(root / "libs" / "katrace__tt_025C_1v80.lib", header,
+                                                corners.corner("tt_025C_1v80").vdd, str(tmp_path / "{cell}.spice"),
+                                                tmp_path / "out", "tt_025C_1v80", jobs=1, resolution=1e-9,
+                                                plain_search=(1, 2))
     (row,) = rows
-    assert [entry[:3] for entry in absent] == [("sky130_fd_sc_hd__dfxtp_1", "hold_rising", "fall_constraint")]
-    assert row["probes"] == 4 and row["kind"] == "setup_rising"
+    assert [entry[:3] for entry in absent] == [(cell, kind, table)
+                                               for cell, _, kind, table in pending.left_out("tt_025C_1v80")]
+    assert row["probes"] == 3 and row["kind"] == "setup_rising"
     assert abs(row["ngspice_ns"]) < 2.0 and row["share"] >= 0
+    (plain_row,) = plain_rows
+    assert plain_row["kind"] == "setup_rising" and plain_row["probes"] == 4 and not plain_row["fell_back"]
+    assert plain_row["share"] < 1
 
 
 def test_listed_table_has_no_points_and_is_reported_as_listed():
@@ -109,9 +117,16 @@ def test_listed_table_has_no_points_and_is_reported_as_listed():
     assert constraint.listed(data) == [("hold_rising", "fall_constraint", "misses an independent deck")]
     rows = [{"cell": "case_flop", "kind": "setup_rising", "table": "rise_constraint", "clock_slew": 0.1,
              "data_slew": 0.1, "table_ns": 0.1, "ngspice_ns": 0.1, "share": 0.0, "probes": 18}]
-    lines = constraint.figures(rows, [("case_flop", "hold_rising", "fall_constraint", "misses an independent deck")])
+    plain_rows = [{"cell": "case_flop", "kind": "setup_rising", "table": "rise_constraint", "clock_slew": 0.5,
+                   "data_slew": 0.5, "table_ns": 0.1, "plain_ns": 0.1005, "share": 0.1, "probes": 33,
+                   "fell_back": False, "seconds": 30.0}]
+    lines = constraint.figures(rows, [("case_flop", "hold_rising", "fall_constraint", "misses an independent deck")],
+                               plain_rows)
     assert lines[0].startswith("# listed, not checked: case_flop hold_rising fall_constraint")
-    assert "tables_listed = 1" in lines and lines[-1] == "share = 0.0000"
+    assert "tables_listed = 1" in lines and lines[-2:] == ["share = 0.0000", "plain_share = 0.1000"]
+    assert "# plain deck: 1 points, 33 probes, 30.0 s of one core" in lines
+    with pytest.raises(KatraceError, match="plain deck checked no point"):
+        constraint.figures(rows, [], [])
 
 
 def test_absent_table_that_is_not_listed_fails():

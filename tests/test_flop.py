@@ -66,43 +66,88 @@ def probe(expected=1, tag="b0"):
     return flop.Probe(tag, 0.1e-9, expected)
 
 
+def found(expected, level, delay=None, first=None):
+    """Results of probe(expected): Q at first (its start level unless given) before the probed
+    clock edge, at level as the window closes, and its delay where it crossed."""
+    values = {"b0_a": (1 - expected) * VDD if first is None else first, "b0_q": level}
+    if delay is not None:
+        values["b0_d"] = delay
+    return values
+
+
 def test_probe_just_short_of_the_storing_level_is_not_stored():
-    assert not flop.outcome(probe(1), {"b0_q": 0.8999 * VDD, "b0_d": 2e-10}, VDD, 2e-10)[1]
-    assert flop.outcome(probe(1), {"b0_q": 0.9001 * VDD, "b0_d": 2e-10}, VDD, 2e-10)[1]
-    assert not flop.outcome(probe(0), {"b0_q": 0.1001 * VDD, "b0_d": 2e-10}, VDD, 2e-10)[1]
-    assert flop.outcome(probe(0), {"b0_q": 0.0999 * VDD, "b0_d": 2e-10}, VDD, 2e-10)[1]
+    assert not flop.outcome(probe(1), found(1, 0.8999 * VDD, 2e-10), VDD, 2e-10)[1]
+    assert flop.outcome(probe(1), found(1, 0.9001 * VDD, 2e-10), VDD, 2e-10)[1]
+    assert not flop.outcome(probe(0), found(0, 0.1001 * VDD, 2e-10), VDD, 2e-10)[1]
+    assert flop.outcome(probe(0), found(0, 0.0999 * VDD, 2e-10), VDD, 2e-10)[1]
 
 
 def test_probe_where_q_never_crosses_is_not_stored():
-    passed, kept, delay = flop.outcome(probe(1), {"b0_q": 0.01}, VDD, 2e-10)
+    passed, kept, delay = flop.outcome(probe(1), found(1, 0.01), VDD, 2e-10)
     assert (passed, kept, delay) == (False, False, None)
+
+
+def test_probe_whose_q_never_settles_is_not_stored():
+    # Q crossed its threshold but still lies between the storing levels as the window closes.
+    passed, kept, _ = flop.outcome(probe(1), found(1, 0.5 * VDD, 2e-10), VDD, 2e-10)
+    assert not passed and not kept
 
 
 def test_stored_probe_without_a_crossing_fails():
     with pytest.raises(KatraceError, match="never crossed"):
-        flop.outcome(probe(1), {"b0_q": VDD}, VDD, 2e-10)
+        flop.outcome(probe(1), found(1, VDD), VDD, 2e-10)
+
+
+def test_q_away_from_its_start_before_the_probed_edge_fails():
+    share = flop.SETTLED * VDD
+    assert flop.outcome(probe(1), found(1, VDD, 2e-10, 0.999 * share), VDD, 2e-10)[0]
+    with pytest.raises(KatraceError, match="before the probed clock edge"):
+        flop.outcome(probe(1), found(1, VDD, 2e-10, 1.001 * share), VDD, 2e-10)
+    assert flop.outcome(probe(0), found(0, 0.0, 2e-10, VDD - 0.999 * share), VDD, 2e-10)[0]
+    with pytest.raises(KatraceError, match="before the probed clock edge"):
+        flop.outcome(probe(0), found(0, 0.0, 2e-10, VDD - 1.001 * share), VDD, 2e-10)
+
+
+def test_garbled_or_missing_probe_result_fails():
+    with pytest.raises(KeyError):
+        flop.outcome(probe(1), {"b0_q": VDD, "b0_d": 2e-10}, VDD, 2e-10)
+    with pytest.raises(TypeError):
+        flop.outcome(probe(1), found(1, "1.8V", 2e-10), VDD, 2e-10)
 
 
 def test_pushout_just_past_ten_percent():
     reference = 2e-10
-    assert flop.outcome(probe(), {"b0_q": VDD, "b0_d": 1.0999 * reference}, VDD, reference)[0]
-    assert not flop.outcome(probe(), {"b0_q": VDD, "b0_d": 1.1001 * reference}, VDD, reference)[0]
+    assert flop.outcome(probe(), found(1, VDD, 1.0999 * reference), VDD, reference)[0]
+    assert not flop.outcome(probe(), found(1, VDD, 1.1001 * reference), VDD, reference)[0]
 
 
-def search_with(stores_from, pushes_from, steps=flop.STEPS):
-    """A search against a model flop that stores from one offset and keeps its CLK to Q delay
-    within the pushout from another, both in s."""
-    search = flop.Search(-2e-9, 2e-9, steps_max=steps)
-    reference = 3e-10
-    while not search.done:
-        offset, window = search.next()
+def model_flop(stores_from, pushes_from, reference=3e-10):
+    """A flop that stores from one offset and keeps its CLK to Q delay within the pushout from
+    another, both in s, as a function of a probe's offset and window: (passed, delay)."""
+    def run(offset, window, search):
         kept = offset >= stores_from
         delay = reference * (1.0 if offset >= pushes_from else 1.5)
-        level = VDD if kept else 0.0
-        passed = flop.outcome(probe(), {"b0_q": level, "b0_d": delay}, VDD,
-                              None if window is None else search.reference)[0]
-        search.take(passed, delay)
-    return search
+        return flop.outcome(probe(), found(1, VDD if kept else 0.0, delay), VDD,
+                            None if window is None else search.reference)[0], delay
+    return run
+
+
+def search_with(stores_from, pushes_from, far=2e-9, guess=None, resolution=flop.RESOLUTION):
+    """A search against model_flop(), with the offsets that each round probed."""
+    search = flop.Search(far, guess, resolution)
+    flop_run, rounds = model_flop(stores_from, pushes_from), []
+    while not search.done:
+        wanted = search.next()
+        rounds.append(wanted)
+        search.take([flop_run(offset, window, search) for offset, window in wanted])
+    return search, rounds
+
+
+def halvings(width, resolution=flop.RESOLUTION):
+    count = 0
+    while width > resolution:
+        width, count = width / 2, count + 1
+    return count
 
 
 @pytest.mark.parametrize("stores_from, pushes_from, limit", [
@@ -110,10 +155,82 @@ def search_with(stores_from, pushes_from, steps=flop.STEPS):
     (0.12e-9, 0.05e-9, 0.12e-9),
 ])
 def test_limit_is_the_earlier_of_the_two_criteria_in_both_orders(stores_from, pushes_from, limit):
-    search = search_with(stores_from, pushes_from)
-    resolution = 4e-9 / 2 ** flop.STEPS
-    assert limit <= search.value < limit + resolution
-    assert search.probes == flop.STEPS + 2
+    search, _ = search_with(stores_from, pushes_from)
+    assert limit <= search.value < limit + flop.RESOLUTION
+    assert search.probes == halvings(4e-9) + 2
+
+
+def test_search_stops_at_its_resolution_and_one_just_coarser_halves_once_more():
+    # A full bracket of 2**10 resolutions ends after ten halvings, one a shade wider after eleven.
+    far = 2 ** 9 * flop.RESOLUTION
+    exact, _ = search_with(0.3 * far, 0.3 * far, far=far)
+    wider, _ = search_with(0.3 * far, 0.3 * far, far=far * (1 + 1e-6))
+    assert exact.probes == 12 and wider.probes == 13
+    assert exact.high - exact.low == pytest.approx(flop.RESOLUTION)
+    assert wider.high - wider.low == pytest.approx(flop.RESOLUTION / 2)
+
+
+def test_narrow_bracket_probes_its_ends_after_a_distant_reference():
+    limit, guess = 0.1234e-9, (0.11e-9, 0.13e-9)
+    search, rounds = search_with(limit, limit, guess=guess)
+    assert rounds[0] == [(2e-9, None)]
+    assert rounds[1] == [(guess[0], flop.WINDOW), (guess[1], flop.WINDOW)]
+    assert all(offset != 2e-9 for wanted in rounds[1:] for offset, _ in wanted)
+    assert not search.fell_back and guess[0] <= search.low < limit <= search.value < limit + flop.RESOLUTION
+    assert search.probes == 3 + halvings(guess[1] - guess[0])
+    full, _ = search_with(limit, limit)
+    assert search.probes < full.probes
+
+
+@pytest.mark.parametrize("guess", [(0.05e-9, 0.1e-9), (0.2e-9, 0.3e-9)], ids=["near end passes", "far end fails"])
+def test_narrow_bracket_that_misses_falls_back_to_the_full_bracket_and_its_value(guess):
+    limit = 0.1234e-9
+    search, rounds = search_with(limit, limit, guess=guess)
+    full, full_rounds = search_with(limit, limit)
+    assert search.fell_back and search.value == full.value
+    assert rounds[2:] == full_rounds[1:] and search.probes == full.probes + 2
+
+
+def test_shared_reference_probes_the_own_far_end_and_gives_the_full_bracket_s_value():
+    limit = 0.1234e-9
+    full, full_rounds = search_with(limit, limit)
+    shared = flop.Search(2e-9, reference=3e-10)
+    flop_run, rounds = model_flop(limit, limit), []
+    while not shared.done:
+        rounds.append(shared.next())
+        shared.take([flop_run(offset, window, shared) for offset, window in rounds[-1]])
+    assert rounds[0] == [(2e-9, flop.WINDOW)] and rounds[1:] == full_rounds[1:]
+    assert shared.value == full.value and shared.probes == full.probes
+
+
+@pytest.mark.parametrize("guess, fell_back", [((0.11e-9, 0.13e-9), False), ((0.2e-9, 0.3e-9), True)])
+def test_shared_reference_with_a_guess_starts_at_the_guess_s_ends(guess, fell_back):
+    limit = 0.1234e-9
+    search = flop.Search(2e-9, guess, reference=3e-10)
+    flop_run, rounds = model_flop(limit, limit), []
+    while not search.done:
+        rounds.append(search.next())
+        search.take([flop_run(offset, window, search) for offset, window in rounds[-1]])
+    assert rounds[0] == [(guess[0], flop.WINDOW), (guess[1], flop.WINDOW)]
+    assert search.fell_back == fell_back and limit <= search.value < limit + flop.RESOLUTION
+    if fell_back:
+        full, _ = search_with(limit, limit)
+        assert rounds[1] == [(2e-9, flop.WINDOW)] and search.value == full.value
+
+
+def test_shared_reference_whose_far_end_fails_is_an_error():
+    search = flop.Search(2e-9, reference=3e-10)
+    with pytest.raises(KatraceError, match="does not pass"):
+        search.take([(False, 5e-10)])
+
+
+def test_guess_outside_the_full_bracket_is_not_taken():
+    assert flop.guess(0.1e-9, 0.05e-9, 2e-9) == (pytest.approx(0.05e-9), pytest.approx(0.15e-9))
+    assert flop.guess(1.99e-9, 0.02e-9, 2e-9) is None
+    assert flop.guess(-1.99e-9, 0.02e-9, 2e-9) is None
+    assert flop.guess(0.1e-9, 0.0, 2e-9) is None
+    with pytest.raises(KatraceError, match="inside the full bracket"):
+        flop.Search(2e-9, (1.9e-9, 2.1e-9))
 
 
 def test_bracket_without_a_change_of_outcome_fails():
@@ -123,15 +240,43 @@ def test_bracket_without_a_change_of_outcome_fails():
         search_with(-3e-9, -3e-9)
 
 
-def test_search_refuses_a_probe_after_its_end_and_a_value_before():
-    search = flop.Search(-1e-9, 1e-9, steps_max=0)
+def test_search_refuses_a_probe_after_its_end_a_value_before_and_a_round_short():
+    search = flop.Search(1e-9, resolution=2e-9)
     with pytest.raises(KatraceError, match="not ended"):
         search.value
-    search.take(True, 1e-10)
-    search.take(False, None)
+    with pytest.raises(KatraceError, match="needs 1 outcomes, not 2"):
+        search.take([(True, 1e-10), (True, 1e-10)])
+    search.take([(True, 1e-10)])
+    search.take([(False, None)])
     assert search.done and search.value == 1e-9
     with pytest.raises(KatraceError, match="has ended"):
         search.next()
+
+
+def test_probe_starts_from_a_capture_of_q_s_first_level(kit, tmp_path):
+    from katrace import corners
+    from katrace.netlist import write
+    facts = {"slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
+             "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0,
+             "slew_derate_from_library": 1.0, "input_threshold_pct_rise": 50.0, "output_threshold_pct_rise": 50.0,
+             "output_threshold_pct_fall": 50.0}
+    bench = flop.FlopBench(cell(), corners.corner("tt_025C_1v80"), facts, write(cell(), kit, tmp_path), [], ())
+    for kind, edge, moves in (("setup_rising", "rise", 1), ("hold_rising", "fall", 2)):
+        lines, names, run = flop.probe(bench, "b0", kind, edge, 0.1, 0.1, 0.0, 1e-9, 0.0005)
+        levels = {}
+        for line in lines:
+            if line.startswith("alter @v") and "[pwl]" in line:
+                numbers = [float(word) for word in line.split("[ ")[1].split(" ]")[0].split()]
+                levels[line.split("[")[0][8:]] = numbers[1::2]
+        clock, data = levels["clk"], levels["d"]
+        steps = lambda values: sum(a != b for a, b in zip(values, values[1:]))
+        assert steps(clock) == 3 and clock[0] == 0 and clock[-1] == VDD
+        assert steps(data) == moves
+        # Q's first level is captured from D, and a hold probe's D then moves to the stored level.
+        assert data[0] == (1 - run.expected) * VDD
+        assert any(" rise=2 " in line for line in lines) and names == ["b0_d", "b0_a", "b0_q"]
+        times = flop.start(bench, kind, edge, 0.1, 0.1)
+        assert (times["move"] is None) == (kind == "setup_rising") and times["opens"] > times["fall"]
 
 
 # ------------------------------------------------------------------------------
@@ -321,3 +466,41 @@ def test_sequence_refuses_an_event_that_moves_nothing(kit, tmp_path):
     assert any(line.startswith("alter @vgpre_state[pwl]") for line in lines)
     with pytest.raises(KatraceError, match="sets D to 1, where it already lies"):
         bench.sequence(0.1, {"CLK": 0, "D": 1}, [("D", 1)], {"Q": 0.001}, 0)
+
+
+# ------------------------------------------------------------------------------
+# references shared by the points of one clock slew
+# ------------------------------------------------------------------------------
+def test_points_of_a_clock_slew_wait_for_their_one_shared_reference(kit, tmp_path):
+    from katrace import corners
+    from katrace.characterise.grid import Refiner
+    from katrace.netlist import write
+    facts = {"slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
+             "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0,
+             "slew_derate_from_library": 1.0, "input_threshold_pct_rise": 50.0, "output_threshold_pct_rise": 50.0,
+             "output_threshold_pct_fall": 50.0}
+    work = flop.FlopWork.__new__(flop.FlopWork)
+    work.cell, work.corner = cell(), corners.corner("tt_025C_1v80")
+    work.bench = flop.FlopBench(work.cell, work.corner, facts, write(cell(), kit, tmp_path), [], ())
+    work.light, work.searches, work.references = 0.0005, {}, {}
+    work.constraints = {("setup_rising", "rise_constraint"): {
+        "refiner": Refiner([0.01, 1.5], [0.01, 0.5, 1.5]), "done": False, "points": 0, "references": 0,
+        "seconds": 0.0}}
+    units = work.probe_units()
+    assert [unit.kind for unit in units] == ["reference"] * 3 and work.searches == {}
+    assert sorted(unit.key[2] for unit in units) == [0.01, 0.755, 1.5]
+    for unit in units:
+        # at the fastest data slew, with the data edge at the far end of the slowest one's bracket
+        far = flop.bracket(work.bench, unit.key[2], 1.5)
+        tag = unit.names[0][:-2]
+        assert unit.lines == flop.probe(work.bench, tag, "setup_rising", "rise", unit.key[2], 0.01, far,
+                                        flop.REFERENCE, 0.0005)[0]
+    for unit in units:
+        work.references[unit.key] = 3e-10
+    units = work.probe_units()
+    wanted = work.constraints[("setup_rising", "rise_constraint")]["refiner"].wanted()
+    assert len(units) == len(wanted) == work.constraints[("setup_rising", "rise_constraint")]["points"]
+    for unit in units:
+        point = unit.key[2]
+        assert unit.kind == "probe" and unit.run.offset == flop.bracket(work.bench, *point)
+        assert work.searches[("setup_rising", "rise_constraint", point)].reference == 3e-10

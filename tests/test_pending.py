@@ -153,7 +153,7 @@ def refined(rounds):
     work.round, work.timed, work.hidden, work.transients, work.read_back = 1, True, [], 0, None
     work.searches = {}
     work.constraints = {(kind, table): {"refiner": Refiner([0.01, 1.5], [0.01, 1.5], rounds=rounds), "done": False,
-                                        "points": 0}
+                                        "points": 0, "references": 0, "seconds": 0.0}
                         for kind in flop.KINDS for table in flop.TABLES}
     for _ in range(20):
         entries = [entry for entry in work.constraints.values() if not entry["done"]]
@@ -161,8 +161,9 @@ def refined(rounds):
             return work
         for (kind, table), entry in work.constraints.items():
             for point in entry["refiner"].wanted():
-                work.searches[(kind, table, point)] = flop.Search(-1e-9, curved(*point) * 1e-9, reference=1e-10,
-                                                                  failing=True, steps=flop.STEPS)
+                search = flop.Search(1e-9, reference=1e-10, stage="done")
+                search.high = curved(*point) * 1e-9
+                work.searches[(kind, table, point)] = search
         work.take([], {})
     raise AssertionError("the rounds did not end")
 

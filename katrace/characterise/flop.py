@@ -10,7 +10,7 @@ from katrace.characterise import hidden, power
 from katrace.characterise.arcs import when
 from katrace.characterise.bench import (BEFORE_STOP, FIRST_STEP, LARGEST_STEP, SETTLE_BASE, SETTLE_PAD, SETTLED,
                                         Bench, Edge)
-from katrace.characterise.grid import HIDDEN_BOUND, POWER_BOUND, ROUNDS, Missed, Refiner, Refiner1D, key
+from katrace.characterise.grid import HIDDEN_BOUND, POWER_BOUND, ROUNDS, Missed, Refiner, Refiner1D, bilinear, key
 from katrace.characterise.rounds import Rounds, Unit, moved, needs_lead
 from katrace.netlist import SUPPLIES, cell_set
 
@@ -32,16 +32,42 @@ LEAK_READ    = 199e-9
 LEAK_STOP    = 200e-9
 LEAK_SETTLED = 1e-3
 
-# Constraint search. Each point is bisected on the data-to-clock offset, from a bracket
-# of the two ramps' halves and MARGIN on either side of the clock's crossing. A probe passes
-# where Q comes within STORING of its new rail by WINDOW reference delays after the clock's
-# crossing and its CLK to Q delay exceeds the reference by at most PUSHOUT.
-STEPS     = 16
-PUSHOUT   = 0.10
-WINDOW    = 3.0
-STORING   = 0.9
-MARGIN    = 1.5e-9
-REFERENCE = 5e-9
+# Constraint search. Each point is bisected on the data-to-clock offset. A probe passes where Q
+# comes within STORING of its new rail by WINDOW reference delays after the clock's crossing and
+# its CLK to Q delay exceeds the reference by at most PUSHOUT. The reference probe puts the data
+# edge at the far end of the full bracket, which spans the two ramps' halves and MARGIN on
+# either side of the clock's crossing, and its window is REFERENCE. The search ends once its
+# bracket is no wider than RESOLUTION, and writes the bracket's passing end.
+PUSHOUT    = 0.10
+WINDOW     = 3.0
+STORING    = 0.9
+MARGIN     = 1.5e-9
+REFERENCE  = 5e-9
+RESOLUTION = 0.2e-12
+
+# A point of a refinement round after the first starts from a narrow bracket around the value
+# that the table interpolates there from its bisected points, reaching the largest miss of the
+# table's last judgement and at least GUESS_FLOOR on either side. Both ends are probed first,
+# and where either does not keep its sense the search takes up the full bracket again.
+GUESS_FLOOR = 1e-12
+
+# The points of a table at one clock slew share one reference probe, taken at the index's
+# fastest data slew with the data edge at the far end of the full bracket of its slowest. With
+# the data edge at the far end of its own bracket, the reference's CLK to Q moves with the data
+# slew by 0.36 ps (0.11%) or less at every corner (tools/reference_study.py, flop datasheet,
+# section 3.1).
+
+# Start of each probe. The preset holds the slave at the level that Q starts from for the
+# operating point, then the clock's first pulse captures that level (CAPTURE_HIGH after its rise,
+# CAPTURE_REST after its fall), and for hold D then moves to the level to be stored, DATA_REST
+# before the probed edge's bracket opens. The master and the floating nodes of its feedback
+# are left where a clock cycle leaves them. From the preset alone the node between the master
+# feedback's pull-ups sat at VPWR instead of above it, and the hold of a falling D at clock and
+# data slews of 0.01 ns came out 2.87 ps (ff_n40C_1v95) to 5.51 ps (ss_125C_1v62) more negative
+# than from a first clock pulse.
+CAPTURE_HIGH = 1e-9
+CAPTURE_REST = 1e-9
+DATA_REST    = 1e-9
 
 # Refinement rounds of a constraint table. Each round only halves the intervals next to the
 # 0.01 ns end of the twin's three-point index, where the tables bend most. Setup of a rising D
@@ -371,14 +397,29 @@ class Probe:
 
 
 def bracket(bench, clock_slew, data_slew):
-    """Half-width of a search's bracket in s: both ramps' halves and a margin."""
+    """Half-width of a search's full bracket in s: both ramps' halves and a margin."""
     return (bench.ramp(clock_slew, "rise") + max(bench.ramp(data_slew, edge) for edge in ("rise", "fall"))) / 2 + MARGIN
+
+
+def start(bench, kind, edge, clock_slew, data_slew):
+    """Times of a probe's start in s: the capture's clock rise and fall, D's move where hold
+    needs one (None for setup), and the time at which the probed edge's bracket opens."""
+    rise, fall = bench.ramp(clock_slew, "rise"), bench.ramp(clock_slew, "fall")
+    times = {"rise": FIRST, "fall": FIRST + rise + CAPTURE_HIGH, "move": None}
+    opens = times["fall"] + fall + CAPTURE_REST
+    if kind == "hold_rising":
+        # D moves against the probed edge, to the level that the probe stores.
+        times["move"] = opens
+        opens += bench.ramp(data_slew, "fall" if edge == "rise" else "rise") + DATA_REST
+    times["opens"] = opens
+    return times
 
 
 def probe(bench, tag, kind, edge, clock_slew, data_slew, offset, window, load):
     """Control lines, result names and the probe of one transient of a constraint search. Setup
     stores the data edge's new level, with Q starting at the old one. Hold stores D's level before
-    its edge, with Q starting at the other. The window closes window s after the clock's crossing."""
+    its edge, with Q starting at the other. Each starts from a capture of Q's first level
+    (start()). The window closes window s after the probed clock crossing."""
     cell, vdd = bench.cell, bench.corner.vdd
     clock, data = cell.clock, cell.ff["next_state"]
     output = next(iter(cell.outputs))
@@ -386,26 +427,35 @@ def probe(bench, tag, kind, edge, clock_slew, data_slew, offset, window, load):
     before = 0 if rising else 1
     expected = 1 - before if kind == "setup_rising" else before
     clock_ramp, data_ramp = bench.ramp(clock_slew, "rise"), bench.ramp(data_slew, edge)
+    times = start(bench, kind, edge, clock_slew, data_slew)
     span = bracket(bench, clock_slew, data_slew)
-    centre = FIRST + span + data_ramp / 2 + clock_ramp / 2
+    centre = times["opens"] + span + data_ramp / 2 + clock_ramp / 2
     middle = centre - offset if kind == "setup_rising" else centre + offset
     read = centre + window
     stop = float(f"{read + max(1e-3 * read, 1e-12):.9g}")
     clock_start, data_start = centre - clock_ramp / 2, middle - data_ramp / 2
-    lines = [f"alter @v{bench.node(clock)}[pwl] = [ 0 0 {clock_start:.9g} 0 {clock_start + clock_ramp:.9g} {vdd:.6g} "
-             f"{max(stop, clock_start + clock_ramp) + 1e-9:.9g} {vdd:.6g} ]",
-             f"alter @v{bench.node(data)}[pwl] = [ 0 {before * vdd:.6g} {data_start:.9g} {before * vdd:.6g} "
-             f"{data_start + data_ramp:.9g} {(1 - before) * vdd:.6g} "
-             f"{max(stop, data_start + data_ramp) + 1e-9:.9g} {(1 - before) * vdd:.6g} ]",
-             f"alter cl_{bench.node(output)} = {load * 1e-12:.6g}"]
-    lines += bench.preset(1 - expected, stop)
+    clock_points = [(0, 0), (times["rise"], 0), (times["rise"] + clock_ramp, vdd), (times["fall"], vdd),
+                    (times["fall"] + bench.ramp(clock_slew, "fall"), 0), (clock_start, 0),
+                    (clock_start + clock_ramp, vdd), (max(stop, clock_start + clock_ramp) + 1e-9, vdd)]
+    level = 1 - expected
+    data_points = [(0, level * vdd)]
+    if times["move"] is not None:
+        move = bench.ramp(data_slew, "rise" if before else "fall")
+        data_points += [(times["move"], level * vdd), (times["move"] + move, before * vdd)]
+    data_points += [(data_start, before * vdd), (data_start + data_ramp, (1 - before) * vdd),
+                    (max(stop, data_start + data_ramp) + 1e-9, (1 - before) * vdd)]
+    lines = [f"alter @v{bench.node(pin)}[pwl] = [ " + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + " ]"
+             for pin, points in ((clock, clock_points), (data, data_points))]
+    lines.append(f"alter cl_{bench.node(output)} = {load * 1e-12:.6g}")
+    lines += bench.preset(level, stop)
     lines.append(f"tran {stop / FIRST_STEP:.6g} {stop:.6g} 0 {stop / LARGEST_STEP:.6g}")
     out_edge = "rise" if expected else "fall"
     threshold = bench.level("output_threshold", out_edge)
-    lines += [f"meas tran {tag}_d trig v({bench.node(clock)}) val={bench.level('input_threshold', 'rise'):.6g} rise=1 "
+    lines += [f"meas tran {tag}_d trig v({bench.node(clock)}) val={bench.level('input_threshold', 'rise'):.6g} rise=2 "
               f"targ v({bench.node(output)}) val={threshold:.6g} {out_edge}=last",
+              f"meas tran {tag}_a find v({bench.node(output)}) at={ngspice.before(clock_start):.9g}",
               f"meas tran {tag}_q find v({bench.node(output)}) at={read:.9g}", "destroy all"]
-    return lines, [f"{tag}_d", f"{tag}_q"], Probe(tag, offset, expected)
+    return lines, [f"{tag}_d", f"{tag}_a", f"{tag}_q"], Probe(tag, offset, expected)
 
 
 def stored(level, expected, vdd):
@@ -414,9 +464,14 @@ def stored(level, expected, vdd):
 
 
 def outcome(run, found, vdd, reference, place=""):
-    """(passed, stored, delay in s) of one probe. A probe that does not store fails, whether or not
-    Q crossed, and one that stores fails where its CLK to Q delay exceeds the reference by more
-    than PUSHOUT."""
+    """(passed, stored, delay in s) of one probe. Q must lie at the level it starts from just
+    before the probed clock edge. A probe that does not store fails, whether or not Q crossed,
+    and one that stores fails where its CLK to Q delay exceeds the reference by more than
+    PUSHOUT."""
+    first = found[f"{run.tag}_a"]
+    if abs(first - (1 - run.expected) * vdd) > SETTLED * vdd:
+        raise KatraceError(f"Q lies at {first:.4g} V before the probed clock edge, not at "
+                           f"{(1 - run.expected) * vdd:.4g} V{place}")
     level = found[f"{run.tag}_q"]
     kept = stored(level, run.expected, vdd)
     delay = found.get(f"{run.tag}_d")
@@ -429,52 +484,110 @@ def outcome(run, found, vdd, reference, place=""):
     return delay <= (1 + PUSHOUT) * reference, True, delay
 
 
+def guess(value, margin, far):
+    """A narrow bracket (low, high) in s around a value that neighbours give, margin on either
+    side, or None where it does not lie inside the full bracket of half-width far."""
+    low, high = value - margin, value + margin
+    if margin <= 0 or low <= -far or high >= far:
+        return None
+    return low, high
+
+
 @dataclass
 class Search:
-    """A bisection on the offset of one constraint point: the reference probe with a distant data
-    edge, the failing end of the bracket, then STEPS halvings. low fails and high passes."""
-    low:       float
-    high:      float
-    reference: float | None = None
-    failing:   bool = False
-    steps:     int = 0
-    probes:    int = 0
-    steps_max: int = STEPS
+    """A bisection on the offset of one constraint point, low failing and high passing. The
+    reference probe puts the data edge at far, the distant end of the full bracket, with the
+    reference window. Without a guess its pass stands for the full bracket's passing end, and the
+    failing end -far is probed next. With a guess (low, high), both of its ends are probed in
+    the next round, and where either does not keep its sense the search takes up the full
+    bracket, so that a bad guess costs probes and never changes the value. Then the bracket is
+    halved until it is no wider than resolution. The value is its passing end. A reference
+    given at the start is shared with other points (shared), and the full bracket then probes
+    its own far end with the window of three reference delays."""
+    far:        float
+    guess:      tuple | None = None
+    resolution: float = RESOLUTION
+    reference:  float | None = None
+    stage:      str = "reference"
+    low:        float = 0.0
+    high:       float = 0.0
+    probes:     int = 0
+    fell_back:  bool = False
+    shared:     bool = False
+
+    def __post_init__(self):
+        self.shared = self.reference is not None and self.stage == "reference"
+        if self.shared:
+            # A shared reference: the narrow bracket's ends come first, or else the full bracket's
+            # own far end, which the reference probe did not try at this point's data slew.
+            self.stage = "ends" if self.guess else "far"
+        if self.far <= 0 or self.resolution <= 0:
+            raise KatraceError(f"a search needs a positive bracket and resolution, not {self.far:.4g} and "
+                               f"{self.resolution:.4g} s")
+        if self.guess is not None and not -self.far < self.guess[0] < self.guess[1] < self.far:
+            raise KatraceError(f"the guess {self.guess[0] * 1e9:.4g} to {self.guess[1] * 1e9:.4g} ns does not lie "
+                               f"inside the full bracket of {self.far * 1e9:.4g} ns either side")
+        self.low, self.high = -self.far, self.far
 
     @property
     def done(self):
-        return self.failing and self.steps >= self.steps_max
+        return self.stage == "done"
 
     def next(self):
-        """(offset, window in multiples of the reference, or None for the reference window)."""
+        """[(offset, window in multiples of the reference, or None for the reference window)] of
+        the next round's probes."""
         if self.done:
             raise KatraceError("the search has ended")
-        if self.reference is None:
-            return self.high, None
-        if not self.failing:
-            return self.low, WINDOW
-        return (self.low + self.high) / 2, WINDOW
+        if self.stage == "reference":
+            return [(self.far, None)]
+        if self.stage == "ends":
+            return [(self.guess[0], WINDOW), (self.guess[1], WINDOW)]
+        if self.stage == "far":
+            return [(self.far, WINDOW)]
+        if self.stage == "failing":
+            return [(self.low, WINDOW)]
+        return [((self.low + self.high) / 2, WINDOW)]
 
-    def take(self, passed, delay, place=""):
-        self.probes += 1
-        if self.reference is None:
+    def take(self, outcomes, place=""):
+        """Take the round's [(passed, delay)] in the order of next()."""
+        wanted = len(self.next())
+        if len(outcomes) != wanted:
+            raise KatraceError(f"the search's round needs {wanted} outcomes, not {len(outcomes)}{place}")
+        self.probes += wanted
+        if self.stage == "reference":
+            passed, delay = outcomes[0]
             if not passed:
-                raise KatraceError(f"the bracket holds no change of outcome: the data edge {self.high * 1e9:.4g} ns "
+                raise KatraceError(f"the bracket holds no change of outcome: the data edge {self.far * 1e9:.4g} ns "
                                    f"from the clock is not stored{place}")
             self.reference = delay
+            self.stage = "ends" if self.guess else "failing"
             return
-        if not self.failing:
-            if passed:
+        if self.stage == "far":
+            if not outcomes[0][0]:
+                raise KatraceError(f"the bracket holds no change of outcome: the data edge {self.far * 1e9:.4g} ns "
+                                   f"from the clock does not pass{place}")
+            self.stage = "failing"
+            return
+        if self.stage == "ends":
+            (low_passed, _), (high_passed, _) = outcomes
+            if low_passed or not high_passed:
+                # The full bracket's far end is probed first where the reference was shared.
+                self.fell_back, self.stage = True, "far" if self.shared else "failing"
+                return
+            self.low, self.high = self.guess
+        elif self.stage == "failing":
+            if outcomes[0][0]:
                 raise KatraceError(f"the bracket holds no change of outcome: the data edge {self.low * 1e9:.4g} ns "
                                    f"from the clock passes too{place}")
-            self.failing = True
-            return
-        middle = (self.low + self.high) / 2
-        if passed:
-            self.high = middle
         else:
-            self.low = middle
-        self.steps += 1
+            middle = (self.low + self.high) / 2
+            if outcomes[0][0]:
+                self.high = middle
+            else:
+                self.low = middle
+        # A relative 1e-9 lets a bracket that halves to the resolution exactly end there, where the
+        # floating-point difference of its ends lies a rounding error above it.
+        self.stage = "done" if self.high - self.low <= self.resolution * (1 + 1e-9) else "halving"
 
     @property
     def value(self):
@@ -517,7 +630,7 @@ class FlopWork(Rounds):
         self.hidden = [{"event": event, "refiner": Refiner1D(self.index["slew"], rounds=rounds, bound=HIDDEN_BOUND),
                         "done": False} for event in hidden_events(self.cell)]
         self.read_back = job.get("constraints")
-        self.searches, self.constraints = {}, {}
+        self.searches, self.constraints, self.references = {}, {}, {}
         if not self.read_back:
             index = facts["constraint"].get(self.cell.name)
             if not index:
@@ -526,7 +639,7 @@ class FlopWork(Rounds):
                 self.constraints[(kind, table)] = {
                     "refiner": Refiner(index["related"], index["constrained"],
                                        rounds=job.get("constraint_rounds", CONSTRAINT_ROUNDS)), "done": False,
-                    "points": 0}
+                    "points": 0, "references": 0, "seconds": 0.0}
         self.capacitances, self.leakage, self.states = {}, None, None
         self.settle = {}
 
@@ -587,31 +700,59 @@ class FlopWork(Rounds):
         return Unit("leakage", (), [], names, deck=leakage_deck(self.bench, self.states), count=0)
 
     def probe_units(self):
+        """Each table's reference probes for clock slews that have none yet, and the next probes of
+        every search whose clock slew has its reference. A point waits for its reference."""
         units = []
         for (kind, table), entry in self.constraints.items():
             if entry["done"]:
                 continue
             edge = "rise" if table == "rise_constraint" else "fall"
-            for point in entry["refiner"].wanted():
+            refiner = entry["refiner"]
+            asked = set()
+            for point in refiner.wanted():
                 search = self.searches.get((kind, table, point))
                 if search is None:
-                    span = bracket(self.bench, point[0], point[1])
-                    search = self.searches[(kind, table, point)] = Search(-span, span)
+                    reference = self.references.get((kind, table, point[0]))
+                    if reference is None:
+                        if point[0] not in asked:
+                            asked.add(point[0])
+                            tag = f"b{len(units)}"
+                            data = (min(refiner.loads), max(refiner.loads))
+                            far = bracket(self.bench, point[0], data[1])
+                            lines, names, run = probe(self.bench, tag, kind, edge, point[0], data[0], far, REFERENCE,
+                                                      self.light)
+                            units.append(Unit("reference", (kind, table, point[0]), lines, names, run,
+                                              optional=[f"{tag}_d"]))
+                        continue
+                    search = self.searches[(kind, table, point)] = self.search(refiner, point, reference)
                     entry["points"] += 1
                 if search.done:
                     continue
-                offset, window = search.next()
-                seconds = REFERENCE if window is None else window * search.reference
-                tag = f"b{len(units)}"
-                lines, names, run = probe(self.bench, tag, kind, edge, point[0], point[1], offset, seconds, self.light)
-                units.append(Unit("probe", (kind, table, point), lines, names, run, optional=[f"{tag}_d"]))
+                for number, (offset, window) in enumerate(search.next()):
+                    seconds = REFERENCE if window is None else window * search.reference
+                    tag = f"b{len(units)}"
+                    lines, names, run = probe(self.bench, tag, kind, edge, point[0], point[1], offset, seconds,
+                                              self.light)
+                    units.append(Unit("probe", (kind, table, point, number), lines, names, run,
+                                      optional=[f"{tag}_d"]))
         return units
+
+    def search(self, refiner, point, reference):
+        """A point's search with its clock slew's reference: on the full bracket in the table's
+        first round, and from then on from a narrow bracket around the value that the table
+        interpolates there."""
+        far = bracket(self.bench, point[0], point[1])
+        if refiner.round == 0 or refiner.last is None:
+            return Search(far, reference=reference)
+        value = bilinear(refiner.slews, refiner.loads, refiner.table("constraint"), *point) * 1e-9
+        return Search(far, guess(value, max(GUESS_FLOOR, refiner.last[0] * 1e-9), far), reference=reference)
 
     # ------------------------------------------------------------------------------
     # results
     # ------------------------------------------------------------------------------
     def take(self, units, found):
         name = f"{self.cell.name} at {self.corner.name}"
+        rounds = {}
         for unit in units:
             self.transients += unit.count
             if unit.kind in ("study", "capture"):
@@ -637,16 +778,31 @@ class FlopWork(Rounds):
                 self.capacitances.setdefault(pin, []).extend(values)
             elif unit.kind == "leakage":
                 self.leakage = leakage_values(self.bench, self.states, found)
+            elif unit.kind == "reference":
+                kind, table, clock = unit.key
+                where = (f" in the {kind} {table} reference at clock slew {clock:.6g} ns, offset "
+                         f"{unit.run.offset * 1e9:.6g} ns{unit.place}")
+                passed, _, delay = outcome(unit.run, found, self.corner.vdd, None, where)
+                if not passed:
+                    raise KatraceError(f"{name}: the data edge {unit.run.offset * 1e9:.4g} ns from the clock is not "
+                                       f"stored{where}")
+                self.references[(kind, table, clock)] = delay
+                self.constraints[(kind, table)]["references"] += 1
+                self.constraints[(kind, table)]["seconds"] += unit.seconds
             elif unit.kind == "probe":
-                kind, table, point = unit.key
-                search = self.searches[(kind, table, point)]
+                kind, table, point, number = unit.key
                 where = (f" in the {kind} {table} search at clock slew {point[0]:.6g} ns, data slew {point[1]:.6g} ns, "
                          f"offset {unit.run.offset * 1e9:.6g} ns{unit.place}")
+                search = self.searches[(kind, table, point)]
                 passed, _, delay = outcome(unit.run, found, self.corner.vdd, search.reference, where)
-                try:
-                    search.take(passed, delay, where)
-                except KatraceError as error:
-                    raise KatraceError(f"{name}: {error}") from None
+                rounds.setdefault((kind, table, point), []).append((number, (passed, delay), where))
+                self.constraints[(kind, table)]["seconds"] += unit.seconds
+        for (kind, table, point), taken in rounds.items():
+            taken.sort(key=lambda item: item[0])
+            try:
+                self.searches[(kind, table, point)].take([result for _, result, _ in taken], taken[-1][2])
+            except KatraceError as error:
+                raise KatraceError(f"{name}: {error}") from None
         if self.round == 0:
             self.decide_leads()
         elif not self.timed:
@@ -662,8 +818,8 @@ class FlopWork(Rounds):
             if entry["done"]:
                 continue
             wanted = entry["refiner"].wanted()
-            searches = [self.searches[(kind, table, point)] for point in wanted]
-            if all(search.done for search in searches):
+            searches = [self.searches.get((kind, table, point)) for point in wanted]
+            if all(search is not None and search.done for search in searches):
                 entry["refiner"].take({point: {"constraint": search.value * 1e9}
                                        for point, search in zip(wanted, searches)})
                 try:
@@ -753,8 +909,10 @@ class FlopWork(Rounds):
         readback.store(result, self.job["build"])
         left_out = [(data, group["type"], table, figures) for group in pins[data]["constraints"]
                     for table, figures in group.get("left_out", {}).items()]
+        costs = [(group["type"], table, figures) for group in pins[data]["constraints"]
+                 for table, figures in sorted(group.get("cost", {}).items())]
         return {"cell": cell.name, "corner": corner.name, "transients": self.transients, "decks": self.decks,
-                "rounds": self.round, "seconds": self.seconds, "left_out": left_out}
+                "rounds": self.round, "seconds": self.seconds, "left_out": left_out, "costs": costs}
 
     def constraint_groups(self):
         """The setup and hold groups, bisected here or read back with the rest of a stored library."""
@@ -771,8 +929,12 @@ class FlopWork(Rounds):
                 else:
                     tables[table] = {"index_1": refiner.slews, "index_2": refiner.loads,
                                      "values": refiner.table("constraint")}
-                probes = sum(search.probes for (k, t, _), search in self.searches.items() if (k, t) == (kind, table))
-                cost[table] = {"points": entry["points"], "probes": probes, "rounds": refiner.round}
+                searches = [search for (k, t, _), search in self.searches.items() if (k, t) == (kind, table)]
+                cost[table] = {"points": entry["points"], "references": entry["references"],
+                               "probes": sum(search.probes for search in searches) + entry["references"],
+                               "rounds": refiner.round, "seconds": round(entry["seconds"], 3),
+                               "guessed": sum(search.guess is not None for search in searches),
+                               "fell_back": sum(search.fell_back for search in searches)}
             groups.append({"type": kind, "related": self.cell.clock, "tables": tables, "cost": cost,
                            "left_out": left_out})
         return groups

@@ -90,8 +90,10 @@ def characterise(jobs, workers, build, report=print):
                 work, entry = works[number], rounds[number]
                 work.seconds += seconds
                 work.decks += 1
+                count = sum(unit.count for unit in group)
                 for unit in group:
                     unit.place = f" in {folder}/{stem}.sp, see {stem}.log"
+                    unit.seconds = seconds * unit.count / count if count else seconds / len(group)
                 entry["found"].update(found)
                 entry["left"] -= 1
                 if entry["left"]:

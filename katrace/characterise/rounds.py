@@ -13,7 +13,8 @@ LEAD_SHARE = 0.005
 
 @dataclass
 class Unit:
-    """One transient (or one deck) of a round and what its results feed."""
+    """One transient (or one deck) of a round and what its results feed. seconds is its share of
+    its deck's time, by transients."""
     kind:  str
     key:   tuple
     lines: list
@@ -23,6 +24,7 @@ class Unit:
     count: int = 1
     place: str = ""
     optional: list = field(default_factory=list)
+    seconds: float = 0.0
 
 
 class Rounds:

@@ -8,13 +8,15 @@ from pathlib import Path
 from katrace import KatraceError, corners, liberty, ngspice, readback
 from katrace.characterise import flop as method
 from katrace.characterise.grid import bilinear
-from katrace.check import common
-from katrace.check.disable import share, worst
+from katrace.check import common, plain
+from katrace.check.disable import BOUND_NS, BOUND_PCT, share, worst
 from katrace.kit import read_subckts
 from katrace.netlist import cell_set
 
 SEED   = 3
 FIELDS = ["cell", "kind", "table", "clock_slew", "data_slew", "table_ns", "ngspice_ns", "share", "probes"]
+PLAIN_FIELDS = ["cell", "kind", "table", "clock_slew", "data_slew", "table_ns", "plain_ns", "share", "probes",
+                "reference_ns", "fell_back", "flicker", "seconds"]
 
 
 def listed(stored):
@@ -53,38 +55,66 @@ def probe_task(task):
     return ngspice.measure(text, names, ngspice.run_folder(folder), stem, optional)
 
 
-def bisect(flop_bench, chosen, load, folder, jobs=None, steps=method.STEPS):
-    """A fresh search at each chosen point. Each round runs every point's next probe, in one deck
-    for each worker, since a deck that loads the kit's whole model section takes seconds to start.
-    Returns the searches."""
-    spans = [method.bracket(flop_bench, clock, data) for _, _, clock, data, _ in chosen]
-    searches = [method.Search(-span, span, steps_max=steps) for span in spans]
+def margin(value):
+    """Half-width in s of the narrow bracket around a table value in s: the check's own bound, 5%
+    or 2 ps, so that a table that misses it sends the search back to the full bracket."""
+    return max(BOUND_PCT / 100 * abs(value), BOUND_NS * 1e-9)
+
+
+def bisect(flop_bench, chosen, load, folder, jobs=None, resolution=method.RESOLUTION):
+    """A fresh search at each chosen point, from a narrow bracket around the table's value that
+    falls back to the full bracket where either end does not keep its sense. Each round runs every
+    point's next probes, in one deck for each worker, since a deck that loads the kit's whole
+    model section takes seconds to start. Returns the searches."""
+    searches = []
+    for _, _, clock, data, value in chosen:
+        far = method.bracket(flop_bench, clock, data)
+        searches.append(method.Search(far, method.guess(value * 1e-9, margin(value * 1e-9), far), resolution))
     workers = ngspice.cores(jobs)
-    for step in range(steps + 2):
+    step = 0
+    while not all(search.done for search in searches):
         blocks = []
         for number, ((kind, name, clock, data, _), search) in enumerate(zip(chosen, searches)):
-            offset, window = search.next()
-            seconds = method.REFERENCE if window is None else window * search.reference
+            if search.done:
+                continue
             edge = "rise" if name == "rise_constraint" else "fall"
-            blocks.append(method.probe(flop_bench, f"c{number}", kind, edge, clock, data, offset, seconds, load))
+            for part, (offset, window) in enumerate(search.next()):
+                seconds = method.REFERENCE if window is None else window * search.reference
+                lines, names, run = method.probe(flop_bench, f"c{number}_{part}", kind, edge, clock, data, offset,
+                                                 seconds, load)
+                blocks.append((number, lines, names, run))
         tasks = []
         for part in range(min(workers, len(blocks))):
             mine = blocks[part::workers]
-            tasks.append((flop_bench.transient([line for lines, _, _ in mine for line in lines]),
-                          [name for _, names, _ in mine for name in names], [f"{run.tag}_d" for _, _, run in mine],
+            tasks.append((flop_bench.transient([line for _, lines, _, _ in mine for line in lines]),
+                          [name for _, _, names, _ in mine for name in names], [f"{run.tag}_d" for *_, run in mine],
                           f"{flop_bench.cell.name}.constraint.{step}.{part}", str(folder)))
         found = {}
         for part in ngspice.pool(tasks, probe_task, jobs, folder):
             found.update(part)
-        for (_, _, run), search, point in zip(blocks, searches, chosen):
+        taken = {}
+        for number, _, _, run in blocks:
+            point = chosen[number]
             where = f" in the {point[0]} {point[1]} check at clock slew {point[2]:.6g} ns, data slew {point[3]:.6g} ns"
-            passed, _, delay = method.outcome(run, found, flop_bench.corner.vdd, search.reference, where)
-            search.take(passed, delay, where)
+            passed, _, delay = method.outcome(run, found, flop_bench.corner.vdd, searches[number].reference, where)
+            taken.setdefault(number, []).append((passed, delay))
+        for number, outcomes in taken.items():
+            searches[number].take(outcomes, f" in the {chosen[number][0]} {chosen[number][1]} check")
+        step += 1
     return searches
 
 
-def check(library_path, header, vdd, netlists, folder, corner_name, jobs=None, steps=method.STEPS):
-    """Rows of each flop's constraint points, each bisected afresh in steps halvings."""
+def plain_points(stored):
+    """One grid point of each constraint table that the library holds, for the plain deck."""
+    return [plain.grid_point(stored["cell"], group["type"], name, group["tables"][name])
+            for pin in stored["pins"].values() for group in pin.get("constraints", [])
+            for name in liberty.CONSTRAINT_TABLES if name not in group.get("listed", {})]
+
+
+def check(library_path, header, vdd, netlists, folder, corner_name, jobs=None, resolution=method.RESOLUTION,
+          plain_search=(plain.ROUNDS, plain.DIVISIONS)):
+    """Rows of each flop's constraint points, each bisected afresh to the resolution, the tables
+    listed and left out, and the rows of the plain deck at one grid point of each table."""
     corner = corners.corner(corner_name)
     if abs(corner.vdd - vdd) > 1e-9:
         raise KatraceError(f"the supply {vdd} V is not that of {corner.name}")
@@ -95,7 +125,7 @@ def check(library_path, header, vdd, netlists, folder, corner_name, jobs=None, s
     facts = liberty.read(library_path, parsed)["header"]
     flops = [name for name, cell in known.items() if cell.ff]
     stored = readback.stored(library_path, known, parsed)
-    rows, absent = [], []
+    rows, absent, plain_rows = [], [], []
     for name in flops:
         cell, data = known[name], stored[name]
         netlist = Path(str(netlists).format(cell=name))
@@ -111,36 +141,47 @@ def check(library_path, header, vdd, netlists, folder, corner_name, jobs=None, s
         load = min(arcs[0]["tables"]["cell_rise"]["index_2"])
         absent += [(name, *entry) for entry in listed(data)]
         picked = points(data)
-        searches = bisect(flop_bench, picked, load, Path(folder) / name, jobs, steps)
+        searches = bisect(flop_bench, picked, load, Path(folder) / name, jobs, resolution)
+        chosen = plain.setting(name, corner, facts, netlist, load)
+        plain_rows += plain.check(chosen, plain_points(data), Path(folder) / name / "plain", jobs, *plain_search)
         for (kind, table, clock, slew, value), search in zip(picked, searches):
             fresh = search.value * 1e9
             rows.append({"cell": name, "kind": kind, "table": table, "clock_slew": clock, "data_slew": slew,
                          "table_ns": value, "ngspice_ns": fresh, "share": share(value, fresh),
                          "probes": search.probes})
-    return rows, absent
+    return rows, absent, plain_rows
 
 
-def figures(rows, absent=()):
-    """Printed lines: each table left out and listed, which is reported and not passed, then the
-    worst point."""
+def figures(rows, absent=(), plain_rows=()):
+    """Printed lines: each table left out and listed, which is reported and not passed, the worst
+    point, and the plain deck's rows, its worst and its cost."""
     top = worst(rows)
     lines = [f"# listed, not checked: {cell} {kind} {table} is left out of the library ({reason})"
              for cell, kind, table, reason in absent]
-    return lines + [f"# worst {top['cell']} {top['kind']} {top['table']} at clock slew {top['clock_slew']:.4g}, "
-                    f"data slew {top['data_slew']:.4g}: table {top['table_ns']:.5g} ns, ngspice "
-                    f"{top['ngspice_ns']:.5g} ns",
-                    f"# {len(rows)} points, {sum(row['probes'] for row in rows)} probes",
-                    f"tables_listed = {len(absent)}",
-                    f"share = {top['share']:.4f}"]
+    lines += [f"# worst {top['cell']} {top['kind']} {top['table']} at clock slew {top['clock_slew']:.4g}, "
+              f"data slew {top['data_slew']:.4g}: table {top['table_ns']:.5g} ns, ngspice "
+              f"{top['ngspice_ns']:.5g} ns",
+              f"# {len(rows)} points, {sum(row['probes'] for row in rows)} probes"]
+    if not plain_rows:
+        raise KatraceError("the plain deck checked no point")
+    for row in plain_rows:
+        lines.append(f"# plain deck {row['cell']} {row['kind']} {row['table']} at clock slew {row['clock_slew']:.4g}, "
+                     f"data slew {row['data_slew']:.4g}: table {row['table_ns'] * 1e3:.3f} ps, plain deck "
+                     f"{row['plain_ns'] * 1e3:.3f} ps, share {row['share']:.3f}"
+                     f"{', from the full bracket' if row['fell_back'] else ''}")
+    lines.append(f"# plain deck: {len(plain_rows)} points, {sum(row['probes'] for row in plain_rows)} probes, "
+                 f"{sum(row['seconds'] for row in plain_rows):.1f} s of one core")
+    return lines + [f"tables_listed = {len(absent)}", f"share = {top['share']:.4f}",
+                    f"plain_share = {worst(plain_rows)['share']:.4f}"]
 
 
 def main(argv=None):
     options = common.arguments("constraint", "Setup and hold of a written library against fresh bisections.", argv)
     try:
         library, out = common.prepare(options)
-        rows, absent = check(library, options.header, options.vdd, options.netlists, out, options.corner,
-                             options.jobs)
-        lines = figures(rows, absent)
+        rows, absent, plain_rows = check(library, options.header, options.vdd, options.netlists, out, options.corner,
+                                         options.jobs)
+        lines = figures(rows, absent, plain_rows)
     except KatraceError as error:
         print(f"katrace.check.constraint: error: {error}", file=sys.stderr)
         return 1
@@ -148,6 +189,10 @@ def main(argv=None):
         writer = csv.DictWriter(handle, fieldnames=FIELDS)
         writer.writeheader()
         writer.writerows(rows)
+    with open(out / "plain.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=PLAIN_FIELDS)
+        writer.writeheader()
+        writer.writerows(plain_rows)
     for line in lines:
         print(line)
     return 0

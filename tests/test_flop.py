@@ -468,6 +468,28 @@ def test_sequence_refuses_an_event_that_moves_nothing(kit, tmp_path):
         bench.sequence(0.1, {"CLK": 0, "D": 1}, [("D", 1)], {"Q": 0.001}, 0)
 
 
+def test_probe_with_an_offset_beyond_its_own_bracket_moves_d_after_the_capture(kit, tmp_path):
+    # A reference shared over data slews reaches beyond the bracket of the fastest one: at
+    # ss_125C_1v62 it once moved D 5.7 ns before the clock, inside the capture's pulse.
+    from katrace import corners
+    from katrace.netlist import write
+    facts = {"slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
+             "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0,
+             "slew_derate_from_library": 1.0, "input_threshold_pct_rise": 50.0, "output_threshold_pct_rise": 50.0,
+             "output_threshold_pct_fall": 50.0}
+    bench = flop.FlopBench(cell(), corners.corner("ss_125C_1v62"), facts, write(cell(), kit, tmp_path), [], ())
+    for kind, edge in (("setup_rising", "rise"), ("hold_rising", "fall")):
+        own = flop.bracket(bench, 0.01, 0.01)
+        for offset in (own, flop.bracket(bench, 0.01, 5.0), -flop.bracket(bench, 0.01, 5.0)):
+            lines, _, _ = flop.probe(bench, "b0", kind, edge, 0.01, 0.01, offset, 1e-9, 0.0005)
+            data = next(line for line in lines if line.startswith("alter @vd[pwl]"))
+            numbers = [float(word) for word in data.split("[ ")[1].split(" ]")[0].split()]
+            times, volts = numbers[::2], numbers[1::2]
+            # the probed edge is D's last change, and its ramp starts after the bracket opens
+            last = max(at for at in range(1, len(volts)) if volts[at] != volts[at - 1])
+            assert times[last - 1] >= flop.start(bench, kind, edge, 0.01, 0.01)["opens"] - 1e-15
+
+
 # ------------------------------------------------------------------------------
 # references shared by the points of one clock slew
 # ------------------------------------------------------------------------------

@@ -428,7 +428,9 @@ def probe(bench, tag, kind, edge, clock_slew, data_slew, offset, window, load):
     expected = 1 - before if kind == "setup_rising" else before
     clock_ramp, data_ramp = bench.ramp(clock_slew, "rise"), bench.ramp(data_slew, edge)
     times = start(bench, kind, edge, clock_slew, data_slew)
-    span = bracket(bench, clock_slew, data_slew)
+    # The data edge's ramp starts no earlier than the bracket opens, also where the offset
+    # reaches beyond this point's own bracket, as a reference shared over data slews does.
+    span = max(bracket(bench, clock_slew, data_slew), abs(offset))
     centre = times["opens"] + span + data_ramp / 2 + clock_ramp / 2
     middle = centre - offset if kind == "setup_rising" else centre + offset
     read = centre + window

@@ -432,16 +432,15 @@ the others waits for.
      - The table is left out and listed with its miss until the cause is found, and a
        plain deck of this kind becomes a standing second simulation at one point of each
        constraint table and corner.
-     - The table (dfxtp_1, ff_n40C_1v95, hold_rising fall_constraint) is left out of the
-       library and listed in ``signoff/pending`` with its miss, 4.29 ps at a clock slew of
-       1.0481 ns and a data slew of 0.0192 ns, 2.06 times the 5% or 2 ps bound.
-       ``tools/hold_study.py`` traces the difference to the method's latch preset, which
-       leaves the floating node of the master's feedback at VPWR, and finds the tt and ss
-       tables of the same arc optimistic by 3.93 and 5.51 ps at clock and data slews of
-       0.01 ns, so they are left out and listed too (flop datasheet, section 3.2). A start
-       from a real capture in the method, and the standing plain-deck simulation at one
-       point of each constraint table and corner, wait for the part that holds the flop's
-       setup and hold to an independent deck.
+     - The cause is the method's former latch preset, which left the floating node of the
+       master's feedback at VPWR: the study ``tools/hold_study.py`` (at commit 7f99fe2)
+       found the tt, ss and ff tables of the arc optimistic by 3.93, 5.51 and 2.87 ps at
+       clock and data slews of 0.01 ns (flop datasheet, section 3.2). Every probe now
+       starts from a real capture, which gives those holds within 0.1 ps of the study's
+       pulse start, and the three tables were written again and their rows dropped. The
+       plain deck runs in the constraint check at one grid point of each constraint table
+       and corner (flop datasheet, section 3.3, ``tests/test_plain.py``), and its worst
+       share is signoff's row ``setup_hold_plain``: PLAINWORST.
    * - R25
      - A table left out at one corner stops every CI run. CI reads dfxtp_1's constraints
        back from ``libs/``, and with the ff hold_rising fall_constraint removed from a
@@ -488,6 +487,10 @@ the others waits for.
      - Arithmetic midpoints stay, the search ends at a stated resolution of at most a
        tenth of the 2 ps floor, and the reference stays at a distant data edge, never an
        end of the narrow bracket.
-     - Waits for the part that cuts the constraint search, which will give the probes of
-       each table before and after at one corner at least, from runs at named commits,
-       and a test that a narrow bracket's reference is the distant edge.
+     - The search ends once its bracket is 0.2 ps wide or less, a refined point starts
+       from a narrow bracket whose two ends are probed first and which falls back to the
+       full bracket, and one reference per clock slew sits at a distant data edge
+       (``test_flop.py::test_narrow_bracket_probes_its_ends_after_a_distant_reference``,
+       ``test_narrow_bracket_that_misses_falls_back_to_the_full_bracket_and_its_value``,
+       ``test_search_stops_at_its_resolution_and_one_just_coarser_halves_once_more``).
+       COSTROW

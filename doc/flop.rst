@@ -64,28 +64,49 @@ Neither edge follows another, so no edge-history study is needed.
 
 Setup and hold are found by bisection on the offset between the data's and the clock's
 50% crossings, positive for data before the clock in setup and for data after the clock
-in hold. A setup probe starts with D at its old level and Q preset to it, moves D to the
-new level at the offset, and raises the clock. A hold probe starts with D at the level
-to be stored and Q preset to the other, raises the clock and moves D away at the offset.
-Each probe is one short transient, which ends a fixed window after the clock's 50%
-crossing, and is judged as follows.
+in hold. Each probe is one short transient that starts from a real capture: the preset of
+section 2 holds the slave at Q's first level for the operating point only, then a first
+clock pulse (1 ns high, 1 ns low after its fall, at the probe's clock slew) captures that
+level from D. A setup probe then moves D to the new level at the offset and raises the
+clock. A hold probe first moves D to the level to be stored (1 ns before the bracket
+opens, at the probe's data slew), then raises the clock and moves D away at the offset.
+The probe is judged as follows, a fixed window after the probed clock's 50% crossing.
 
+* Q must lie within 0.1% of the swing of its first level just before the probed clock
+  edge, else the probe is an error.
 * Q stored if it lies within 10% of the swing of its new rail as the window closes. A
-  probe whose Q never crosses is not stored, never an error.
+  probe whose Q never crosses, or still lies between the two levels, is not stored and
+  fails, never an error.
 * A stored probe passes if its CLK to Q delay, to Q's last crossing of 50%, is at most
   10% longer than the reference.
-* The reference is the first probe of the search, with the data edge at the bracket's
-  far end, which must store (its window is 5 ns). The second probe, at the near end,
-  must fail. A bracket whose ends do not differ is an error.
-* Later probes close at three times the reference delay after the clock's crossing.
+* Windows close at three times the reference delay after the clock's crossing.
 
 The limit is the offset at which either criterion first fails, since a probe passes only
-where both hold. The bracket reaches half of each ramp and 1.5 ns beyond, on either side
-of the clock's crossing, and is halved 16 times, so each point costs 18 probes and its
-resolution is 0.05 ps at the fastest slews, 0.12 ps at the slowest of tt and ff and
-0.30 ps at the slowest of ss. The value
-written is the passing end of the last bracket. The probes carry the lightest load of the
-timing index (0.5 fF).
+where both hold. The full bracket reaches half of each ramp and 1.5 ns beyond, on either
+side of the clock's crossing. Each search ends once its bracket is no wider than 0.2 ps,
+a tenth of the 2 ps floor, and writes the bracket's passing end. The probes carry the
+lightest load of the timing index (0.5 fF).
+
+* **Reference.** The points of a table at one clock slew share one reference probe: the
+  data edge at the far end of the full bracket of the index's slowest data slew, at the
+  fastest data slew, with a window of 5 ns. It must store. It is never an end of a narrow
+  bracket. ``tools/reference_study.py`` puts the data edge at the far end of each data
+  slew's own bracket and finds that CLK to Q moves with the data slew by 0.36 ps (0.11%)
+  or less at every corner (table below).
+* **Full bracket.** A point of a table's first round is bisected on the full bracket:
+  its far end, the near end (which must fail), then halvings, 16 to 19 probes a point.
+* **Narrow bracket.** A point of a later round lies between bisected points, and starts
+  from a narrow bracket around the value that the table interpolates there. The bracket
+  reaches the largest miss of the table's last judgement, at least 1 ps, on either side.
+  Both ends are probed first, in one round. Where the near end passes or the far end
+  fails, the search takes up the full bracket, so that a bad guess costs probes and
+  never changes a value.
+
+Refinement keeps arithmetic midpoints (case R28 of the katrace design review, section 5).
+The table gives the study's figures. The runs are ``tools/reference_study.py --corner``
+on the libraries and code of commit REFSTUDY.
+
+REFTABLE
 
 3.2 Tables
 ~~~~~~~~~~
@@ -130,21 +151,22 @@ falling D at ss_125C_1v62, whose index reaches 5 ns, still missed by 1.10 ps at 
 slew of 0.049 ns. Constraint tables are therefore allowed eight rounds, and the table
 above shows the rounds that each used.
 
-The hold of a falling D (hold_rising fall_constraint) is left out of the library at every
-corner. The independent deck of case R24 of the katrace design review (section 5), whose
-start state comes from a first clock pulse and which loads the kit's whole model section at
-reltol 1e-5, finds the ff table optimistic by 4.29 ps at a clock slew of 1.0481 ns and a
-data slew of 0.0192 ns, 2.06 times the 5% or 2 ps bound. The study ``tools/hold_study.py``
-traces the difference to the method's start state. It bisects the hold of a falling D at
-clock and data slews of 0.01 ns in katrace's own probe code and in a plain deck of its own
-(a first clock pulse, the whole model section, gear at reltol 1e-5, 1 ps steps, Q's 50%
-crossing, a reference data edge 3 ns late), changing one factor at a time from each side.
-The start alone moves the hold by the whole difference, and every other factor (model
-subset, tolerances, steps, the reading of Q, the reference probe, a longer lead) by
-0.1 ps or less. Its results are listed below, each the hold in ps, from runs on this
-machine of commit d94fd64 at ff_n40C_1v95 and of the working tree of commit eaf1982 at the
-other two corners (``--start-only``, which runs each side's own deck and its start
-changed).
+**Cause of the hold difference.** The independent deck of case R24 of the katrace design
+review (section 5), whose start state comes from a first clock pulse and which loads the
+kit's whole model section at reltol 1e-5, found the ff table of the hold of a falling D,
+written with the method's former start from a latch preset, optimistic by 4.29 ps at a
+clock slew of 1.0481 ns and a data slew of 0.0192 ns, 2.06 times the 5% or 2 ps bound. The
+study ``tools/hold_study.py``, as it stood at commit 7f99fe2 (it changed the preset's
+probe code, and left the checkout with it), traced the difference to that start. It
+bisected the hold of a falling D at clock and data slews of 0.01 ns in katrace's own probe
+code and in a plain deck of its own (a first clock pulse, the whole model section, gear
+at reltol 1e-5, 1 ps steps, Q's 50% crossing, a reference data edge 3 ns late), changing
+one factor at a time from each side. The start alone moved the hold by the whole
+difference, and every other factor (model subset, tolerances, steps, the reading of Q,
+the reference probe, a longer lead) by 0.1 ps or less. Its results are listed below, each
+the hold in ps, from runs on this machine of commit d94fd64 at ff_n40C_1v95 and of the
+working tree of commit eaf1982 at the other two corners (``--start-only``, which runs each
+side's own deck and its start changed).
 
 .. csv-table::
    :header: "Corner", "Preset start (ps)", "First clock pulse (ps)", "Miss (ps)", "Share of the bound"
@@ -154,16 +176,24 @@ changed).
    "ss_125C_1v62", "-87.201", "-81.693", "5.51", "1.35"
    "ff_n40C_1v95", "-44.063", "-41.194", "2.87", "1.39"
 
-The preset start gives the table's value to the digits in both decks, and the pulse start
-gives the same value in both. The node ``mfp``, between the pull-ups of the master's
-feedback, floats while CLK is low. From the preset's operating point it sits at VPWR,
-while after a real capture of 0 and D's rise it is coupled above VPWR (2.27 V against
-1.95 V at ff), and at the clock edge that charge helps the master to the new data, so the
-hold is less negative. Presetting ``mfp`` to its pulse level as well gives the pulse value
-within 0.1 ps at ff. The tables stand in ``signoff/pending`` with these misses until the
-method starts each probe from a real capture, and the committed libraries were written
-again from their read-back tables less these tables. Their figures above are those of the
-runs of section 7.
+The preset start gave the table's value to the digits in both decks, and the pulse start
+the same value in both. The node ``mfp``, between the pull-ups of the master's feedback,
+floats while CLK is low. From the preset's operating point it sat at VPWR, while after a
+real capture of 0 and D's rise it is coupled above VPWR (2.27 V against 1.95 V at ff),
+and at the clock edge that charge helps the master to the new data, so the hold is less
+negative. Presetting ``mfp`` to its pulse level as well gave the pulse value within 0.1 ps
+at ff.
+
+The method was at fault, and every probe now starts from a real capture (section 3.1).
+With that start, the search of the constraint check (``katrace.check.constraint.bisect``),
+run in the working tree that became commit f59043b, gives the hold of a falling D at clock
+and data slews of 0.01 ns as -54.246 ps at tt_025C_1v80, -81.647 ps at ss_125C_1v62 and
+-41.286 ps at ff_n40C_1v95, within 0.1 ps of the study's pulse start at every corner, and
+the plain deck of the constraint check (section 3.3) gives -41.240 ps at ff_n40C_1v95 at
+the same point, in the same working tree. The three tables were written again by the
+whole-set run of section 7, and their left-out rows left ``signoff/pending``. The same
+start moved the setup of a rising D at tt_025C_1v80 at clock and data slews of 0.5 ns from
+105.39 ps to 106.05 ps, nearer the 106.21 ps of the plain deck.
 
 A constraint table that still misses its refinement bound after the last round is left out
 of the written library in the same way. The rest of the cell is written, katrace prints the
@@ -174,20 +204,32 @@ names it, and the constraint check reports it as listed (``tables_listed``), not
 3.3 Second simulation
 ~~~~~~~~~~~~~~~~~~~~~
 
-A second simulation holds the method at one point
-(``test_flop.py::test_plain_deck_stores_at_the_written_setup_and_not_30_percent_short``).
+The constraint check (section 6.1) runs a second simulation that does not rest on
+katrace's probe code: a plain deck (``decks/constraint_plain.sp``, driven by
+``katrace.check.plain``) at one grid point of each constraint table and corner, drawn with
+a fixed seed. The deck loads the kit's whole model section for the corner, integrates by
+gear at reltol 1e-5 with steps of at most 10 ps, carries 0.5 fF on Q and has no preset:
+each probe starts from a first clock pulse (2 ns high, 1 ns low) that captures Q's first
+level, and for hold D then moves to the level to be stored, 1 ns before the bracket. A
+probe stores where Q lies past half the supply as the window closes, its delay is read to
+Q's last 50% crossing, and it passes where that delay is at most 10% longer than the
+reference, whose data edge lies 3 ns beyond both ramps' halves. Windows close at three
+reference delays. The search probes the ends and 15 inner points of a bracket of the
+bound (5% or 2 ps) around the table's value, then the 15 inner points of the part where
+the outcome changes, a resolution of 1/128 of the bound. Where an end does not keep its
+sense it takes up a full bracket of both ramps' halves and 1.5 ns on either side for four
+rounds. Near a shallow pushout the solver's noise in Q's delay, some 0.05 ps at
+ff_n40C_1v95, makes neighbouring probes flicker, and each round goes on from its last
+failing probe, the stricter side, and counts the passing probes below it. The share of
+the table's difference in 5% or 2 ps is signoff's ``constraint.plain_share`` row
+(``setup_hold_plain``), and the check prints the deck's points, probes and one-core
+seconds. Its figures are those of section 6.1.
+
 A hand-written deck (``tests/cases/flop/setup_plain.sp``), which loads the kit's whole
-model section, runs at reltol 1e-4 and sets its start state by a first clock pulse
-instead of the preset, stores a rising D at the written setup of the tt table at clock and
-data slews of 0.5 ns (105.39 ps), and with the data edge 30% later Q stays low. At the
-written setup its CLK to Q delay is 11.1% longer than with a data edge 3 ns early, not the
-10% of the method, so the stricter case
-``test_plain_deck_at_the_written_setup_keeps_its_pushout_within_ten_percent`` fails and
-stands as a listed miss, marked as an expected failure and named by a ``release1:miss:`` row
-of ``signoff/pending``. A bisection of the same deck put
-its own 10% point at 105.93 ps, 0.54 ps from the table, since CLK to Q rises steeply there:
-Q was not stored at 94.85 ps, 10% earlier. signoff's runs agree at one point of each table
-(section 6.3).
+model section, runs at reltol 1e-4 and sets its start state by a first clock pulse,
+holds the written setup of a rising D of the tt table at clock and data slews of 0.5 ns
+(``test_flop.py::test_plain_deck_stores_at_the_written_setup_and_not_30_percent_short``):
+it stores the rising D there, and with the data edge 30% later Q stays low. SETUPPLAIN
 
 4. Power of the flop's events
 -----------------------------

@@ -445,9 +445,6 @@ def test_plain_deck_stores_at_the_written_setup_and_not_30_percent_short(kit, ca
     assert found["short_level"] < 0.18
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at the written setup the plain deck's CLK to Q is 11.1% "
-                                       "longer than with the distant data edge, against the method's 10%; the "
-                                       "deck's own 10% point lies 0.54 ps later")
 def test_plain_deck_at_the_written_setup_keeps_its_pushout_within_ten_percent(kit, cases, tmp_path):
     _, found = plain_setup(kit, cases, tmp_path)
     assert found["set_delay"] <= 1.1 * found["far_delay"]

@@ -64,8 +64,16 @@ def test_left_out_rows_are_taken_at_their_own_corner(tmp_path):
     assert pending.left_out(TT, path) == {}
 
 
-def test_committed_list_leaves_out_the_ff_hold_of_a_falling_d():
-    assert HOLD in pending.left_out(FF)
+def without_hold(tmp_path, corner=FF):
+    """A copy of a committed library whose hold of a falling D is taken out, as the writer leaves
+    a listed table out: the table and nothing else."""
+    text = (LIBS / f"katrace__{corner}.lib").read_text()
+    start = text.index("timing_type : hold_rising;")
+    table = text.index("fall_constraint (", start)
+    end = text.index("}", table) + 1
+    path = tmp_path / f"katrace__{corner}.lib"
+    path.write_text(text[:text.rindex("\n", 0, table) + 1] + text[end + 1:])
+    return path
 
 
 # ------------------------------------------------------------------------------
@@ -76,16 +84,16 @@ def hold_group(data):
     return group
 
 
-def test_listed_absent_table_is_reported_as_listed():
-    data = stored(LIBS / f"katrace__{FF}.lib", cell_set())[FLOP]
+def test_listed_absent_table_is_reported_as_listed(tmp_path):
+    data = stored(without_hold(tmp_path), cell_set(), listed={HOLD: "misses by 4.29 ps"})[FLOP]
     group = hold_group(data)
     assert sorted(group["tables"]) == ["rise_constraint"]
     assert "4.29 ps" in group["listed"]["fall_constraint"]
 
 
-def test_unlisted_absent_table_fails():
+def test_unlisted_absent_table_fails(tmp_path):
     with pytest.raises(KatraceError, match="hold_rising: no fall_constraint table, and signoff/pending lists none"):
-        stored(LIBS / f"katrace__{FF}.lib", cell_set(), listed={})
+        stored(without_hold(tmp_path), cell_set(), listed={})
 
 
 def test_left_out_row_whose_table_the_library_holds_fails():
@@ -130,12 +138,14 @@ def test_listed_table_is_not_written_and_an_unlisted_absence_fails():
 
 
 @pytest.mark.parametrize("corner", [TT, "ss_125C_1v62", FF])
-def test_committed_library_lacks_the_listed_hold_of_a_falling_d(corner):
-    assert HOLD in pending.left_out(corner)
+def test_committed_library_holds_each_constraint_table_that_the_list_does_not_leave_out(corner):
     text = (LIBS / f"katrace__{corner}.lib").read_text()
-    start = text.index("timing_type : hold_rising;")
-    block = text[start:text.index("            }", start)]
-    assert "rise_constraint (" in block and "fall_constraint (" not in block
+    listed = pending.left_out(corner)
+    for kind in ("setup_rising", "hold_rising"):
+        start = text.index(f"timing_type : {kind};")
+        block = text[start:text.index("\n            }\n", start)]
+        for table in ("rise_constraint", "fall_constraint"):
+            assert (f"{table} (" in block) == ((FLOP, "D", kind, table) not in listed)
 
 
 # ------------------------------------------------------------------------------
@@ -203,7 +213,8 @@ def test_missed_refinement_carries_its_worst_point():
     assert error == pytest.approx(0.25) and caught.value.bound == pytest.approx(0.02 * 0.25)
 
 
-def test_left_out_table_that_the_list_lacks_is_returned_unlisted(capsys):
+def test_left_out_table_that_the_list_lacks_is_returned_unlisted(capsys, monkeypatch):
+    monkeypatch.setattr(pending, "left_out", lambda corner: {HOLD: "misses"} if corner == FF else {})
     figures = {"miss_ps": 1.1, "bound_ps": 0.8, "clock_slew": 0.5, "data_slew": 0.2, "rounds": 8}
     summaries = [{"cell": FLOP, "corner": FF, "left_out": [("D", "hold_rising", "fall_constraint", figures)]},
                  {"cell": FLOP, "corner": TT, "left_out": [("D", "setup_rising", "rise_constraint", figures)]}]

@@ -393,7 +393,7 @@ def test_flop_reads_back_with_its_ff_group_clock_and_constraints():
     setup, hold = data["pins"]["D"]["constraints"]
     assert setup["related"] == hold["related"] == "CLK"
     assert sorted(setup["tables"]) == ["fall_constraint", "rise_constraint"] and setup["listed"] == {}
-    assert sorted(hold["tables"]) == ["rise_constraint"] and sorted(hold["listed"]) == ["fall_constraint"]
+    assert sorted(hold["tables"]) == ["fall_constraint", "rise_constraint"] and hold["listed"] == {}
     (arc,) = data["arcs"]
     assert (arc["related"], arc["type"], arc["sense"], arc["when"]) == ("CLK", "rising_edge", "non_unate", None)
     assert sorted(group["when"] for group in data["pins"]["CLK"]["power"]) == ["!D&!Q", "!D&Q", "D&!Q", "D&Q"]

@@ -12,6 +12,12 @@ from katrace.netlist import cell_set
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
 VDD  = 1.8
 
+# Thresholds of a library header, as the flop's bench reads them
+FACTS = {"slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
+         "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0,
+         "slew_derate_from_library": 1.0, "input_threshold_pct_rise": 50.0, "output_threshold_pct_rise": 50.0,
+         "output_threshold_pct_fall": 50.0}
+
 
 def cell():
     return cell_set()[FLOP]
@@ -256,11 +262,7 @@ def test_search_refuses_a_probe_after_its_end_a_value_before_and_a_round_short()
 def test_probe_starts_from_a_capture_of_q_s_first_level(kit, tmp_path):
     from katrace import corners
     from katrace.netlist import write
-    facts = {"slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
-             "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0,
-             "slew_derate_from_library": 1.0, "input_threshold_pct_rise": 50.0, "output_threshold_pct_rise": 50.0,
-             "output_threshold_pct_fall": 50.0}
-    bench = flop.FlopBench(cell(), corners.corner("tt_025C_1v80"), facts, write(cell(), kit, tmp_path), [], ())
+    bench = flop.FlopBench(cell(), corners.corner("tt_025C_1v80"), FACTS, write(cell(), kit, tmp_path), [], ())
     for kind, edge, moves in (("setup_rising", "rise", 1), ("hold_rising", "fall", 2)):
         lines, names, run = flop.probe(bench, "b0", kind, edge, 0.1, 0.1, 0.0, 1e-9, 0.0005)
         levels = {}
@@ -453,10 +455,7 @@ def test_plain_deck_at_the_written_setup_keeps_its_pushout_within_ten_percent(ki
 def test_sequence_refuses_an_event_that_moves_nothing(kit, tmp_path):
     from katrace import corners
     from katrace.netlist import write
-    facts = {"slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
-             "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0,
-             "slew_derate_from_library": 1.0}
-    bench = flop.FlopBench(cell(), corners.corner("tt_025C_1v80"), facts, write(cell(), kit, tmp_path), [], ())
+    bench = flop.FlopBench(cell(), corners.corner("tt_025C_1v80"), FACTS, write(cell(), kit, tmp_path), [], ())
     lines, edges = bench.sequence(0.1, {"CLK": 0, "D": 1}, [("CLK", 1), ("CLK", 0)], {"Q": 0.001}, 0)
     assert [edge.edge for edge in edges] == ["rise", "fall"]
     assert edges[0].start == flop.FIRST and edges[0].settled == flop.QUIET
@@ -470,11 +469,7 @@ def test_probe_with_an_offset_beyond_its_own_bracket_moves_d_after_the_capture(k
     # ss_125C_1v62 it once moved D 5.7 ns before the clock, inside the capture's pulse.
     from katrace import corners
     from katrace.netlist import write
-    facts = {"slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
-             "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0,
-             "slew_derate_from_library": 1.0, "input_threshold_pct_rise": 50.0, "output_threshold_pct_rise": 50.0,
-             "output_threshold_pct_fall": 50.0}
-    bench = flop.FlopBench(cell(), corners.corner("ss_125C_1v62"), facts, write(cell(), kit, tmp_path), [], ())
+    bench = flop.FlopBench(cell(), corners.corner("ss_125C_1v62"), FACTS, write(cell(), kit, tmp_path), [], ())
     for kind, edge in (("setup_rising", "rise"), ("hold_rising", "fall")):
         own = flop.bracket(bench, 0.01, 0.01)
         for offset in (own, flop.bracket(bench, 0.01, 5.0), -flop.bracket(bench, 0.01, 5.0)):
@@ -494,13 +489,9 @@ def test_points_of_a_clock_slew_wait_for_their_one_shared_reference(kit, tmp_pat
     from katrace import corners
     from katrace.characterise.grid import Refiner
     from katrace.netlist import write
-    facts = {"slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
-             "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0,
-             "slew_derate_from_library": 1.0, "input_threshold_pct_rise": 50.0, "output_threshold_pct_rise": 50.0,
-             "output_threshold_pct_fall": 50.0}
     work = flop.FlopWork.__new__(flop.FlopWork)
     work.cell, work.corner = cell(), corners.corner("tt_025C_1v80")
-    work.bench = flop.FlopBench(work.cell, work.corner, facts, write(cell(), kit, tmp_path), [], ())
+    work.bench = flop.FlopBench(work.cell, work.corner, FACTS, write(cell(), kit, tmp_path), [], ())
     work.light, work.searches, work.references = 0.0005, {}, {}
     work.constraints = {("setup_rising", "rise_constraint"): {
         "refiner": Refiner([0.01, 1.5], [0.01, 0.5, 1.5]), "done": False, "points": 0, "references": 0,

@@ -39,6 +39,9 @@ Set-up and characterisation of the whole set on a fresh machine, writing
 
     bash tools/setup && .venv/bin/katrace
 
+The whole set took 33,526 s of one core, 1 hour 19 minutes on 8 cores, in the run at
+commit db7e748, 70% of it the flop's (`doc/characterisation.rst`, section 8.2).
+
 Set-up and the tests:
 
     bash tools/setup && .venv/bin/python -m pytest -q tests
@@ -79,7 +82,8 @@ signoff runs katrace's own checks as benches, at each corner: internal power, ou
 and hidden, against fresh ngspice runs at unseen points (`python -m katrace.check.power`),
 the three-state disable delay against fresh runs at unseen points
 (`python -m katrace.check.disable`),
-the flop's setup and hold against fresh bisections at unseen slews
+the flop's setup and hold against fresh bisections at unseen slews, and against a
+plain deck written apart from the probe code at one grid point of each table
 (`python -m katrace.check.constraint`),
 the flop's supply energy over a sequence of clock cycles against the replay of its
 Liberty events (`python -m katrace.check.sequence`),

@@ -870,15 +870,17 @@ environment met, so the check gives each run a TMPDIR directly under ``/tmp``.
 -----------
 
 The figures of this datasheet come from the runs below, all on this machine on 2026-12-20,
-except where a paragraph names its own run. Every table in ``libs/`` was written by one
-run of ``katrace`` with no arguments on a clean clone at commit 9214966, on 8 cores, the
-whole-set run: it characterised the nine cells at three corners in 72,721 transients,
-1141.6 s of wall time and 8834.1 s of one core, and the cells' grids, the edge-history and
+except where a paragraph names its own run. The nine cells' tables in ``libs/`` were first
+written by one run of ``katrace`` with no arguments on a clean clone at commit 9214966, on
+8 cores: it characterised the nine cells at three corners in 72,721 transients, 1141.6 s
+of wall time and 8834.1 s of one core, and the cells' grids, the edge-history and
 leading-event decisions and the settle figures of sections 2 to 5 are its own. The whole
 set had taken 54,975 transients in the run of section 8.2 at commit 0031e1a, so this run
-took 32% more, the falls timed apart and the edge-history study among them. dfxtp_1's
-tables come from the runs of section 7 of the flop datasheet (katrace flop dfxtp_1
-datasheet), and the nine cells' tables were read back into the same libraries unchanged.
+took 32% more, the falls timed apart and the edge-history study among them. Every table
+in ``libs/`` was written again by the whole-set run of ten cells at commit db7e748 on
+2026-12-21 (section 8.2), whose nine cells' tables equal those of 9214966 byte for byte
+and whose dfxtp_1 tables are those of section 7 of the flop datasheet (katrace flop
+dfxtp_1 datasheet).
 The figures of the checks in sections 5.4, 5.5, 5.6, 6, 7 and 9.4 come from the 2-core run
 of ``.ci/run`` at commit b2ebb39, before the flop joined the libraries (810 s in all). The
 figures of the flop datasheet and the step times below come from the 2-core run of
@@ -942,6 +944,17 @@ which run the whole adder in ngspice, and signoff by the path bench, which took 
 of the correlation datasheet). The total of 27.2 minutes stays under the 45 minutes to
 which the sample may grow.
 
+The flop's setup and hold part made each constraint probe start from a real capture, cut
+the own constraint check's search and added the plain deck to it. The 2-core run of
+``.ci/run`` at commit 89b1ab2 (clean clone, empty HOME, ``taskset -c 6,7``, nothing else
+running on the machine) took 2,336 s: 45 s of installs, 264 s of unit tests, 653 s of
+characterisation and 1,374 s of signoff, 73 s of it the planted faults. It ended SIGNOFF
+OPEN with only the tool's rows of section 5.6 open, caught all six planted faults and
+passed ``rebuilt``. The plain deck took 270.9, 317.5 and 237.8 s of one core at
+tt_025C_1v80, ss_125C_1v62 and ff_n40C_1v95 (section 6.1 of the flop datasheet). The
+total of 38.9 minutes stays under the 45 minutes, with about 6 minutes to spare, so a new
+part must buy back the minutes it adds.
+
 8.1 CI sample
 ~~~~~~~~~~~~~
 
@@ -962,12 +975,11 @@ and hidden power, einvp_1 for the three-state arcs, and mux2_1 for the transmiss
 core that differs from its twin. nand2_1 and nor2_1 at tt_025C_1v80 were added because
 they cost little. dfxtp_1 at tt_025C_1v80 joins with its CLK to Q, power, capacitance and
 leakage, its constraints read back from ``libs/`` (``read-back-constraints`` in the sample
-file), because their bisections took about 3,080 s of one core at tt (the cell-corner's
-3,362.5 s of section 7 of the flop datasheet less the 285.8 s of the rest), about 26
-minutes of the 2 cores, which would take CI past 45 minutes. The own constraint check and
-signoff judge the read-back constraints at every corner. The table gives each
-cell-corner's cost in the 2-core CI run of section 8, as the one-core seconds of its
-chunks.
+file), because their searches took 4,889.7 s of one core at tt in the whole-set run at
+commit db7e748 (section 7 of the flop datasheet), about 41 minutes of the 2 cores, which
+would take CI past 45 minutes. The own constraint check and signoff judge the read-back
+constraints at every corner. The table gives each cell-corner's cost in the 2-core CI run
+of section 8, as the one-core seconds of its chunks.
 
 .. csv-table::
    :header: Cell-corner, Transients, One-core seconds
@@ -1073,15 +1085,37 @@ runs, and its share of the later run's single-core total.
      - 3.9%
 
 The table and the paragraphs of this section before the flop's below hold the nine cells
-of the previous part. dfxtp_1 was characterised on 8 cores in the runs of section 7 of the
-flop datasheet, whose one-core totals give the flop's share. The whole set of ten cells
-has not been run as a 2-core benchmark, because from the one-core totals it would hold the
-2 cores for about 3.7 hours: 9,043.9 s of one core for the nine cells in the benchmark
-above and 17,341.1 s for the flop's three corners in the runs of section 7 of the flop
-datasheet, 26,385 s in all, halved. The estimate takes half of the one-core total, as the
-runs above found within 1%, and it is an estimate, not a run. The flop's cost lies almost
-wholly in its constraint bisections, which the pool spreads over every core as it does the
-other cells' chunks.
+of the previous part. The whole set of ten cells was run at commit db7e748, on a clean
+clone with ``katrace`` and no arguments, on all 8 cores of this machine with nothing else
+running, on 2026-12-21. It took 4,717.3 s of wall time (1 hour 19 minutes) and 33,525.6 s
+of one core for 132,389 transients, of which 58,110 were the flop's constraint probes, and
+wrote the three libraries in ``libs/``. The nine cells took 72,721 transients, the same
+count as in the runs above, and 9,972.2 s of one core, 10% more than the 2-core benchmark
+at 62251c8, which lies within this machine's drift, and their tables equal the committed
+ones byte for byte. The flop took 59,668 transients and 23,553.3 s of one core, 70.3% of
+the whole (section 7 of the flop datasheet). The table gives each cell's figures over its
+three corners in this run.
+
+.. csv-table::
+   :header: Cell, Transients, One-core seconds, Share
+   :widths: 20, 12, 14, 10
+
+   inv_1,   "2,768",   62.6,      0.2%
+   inv_4,   "3,152",   174.7,     0.5%
+   inv_8,   "3,086",   281.4,     0.8%
+   nand2_1, "4,310",   154.7,     0.5%
+   nor2_1,  "6,512",   178.9,     0.5%
+   a22oi_1, "18,842",  "1,126.0", 3.4%
+   mux2_1,  "5,189",   569.1,     1.7%
+   fa_1,    "22,418",  "7,052.3", 21.0%
+   einvp_1, "6,444",   372.5,     1.1%
+   dfxtp_1, "59,668",  "23,553.3", 70.3%
+   all ten, "132,389", "33,525.6", 100%
+
+The wall time is 1.13 times the one-core total over 8 cores: once the nine cells had
+ended, the flop's constraint rounds, each waiting for the last of its decks, kept fewer
+than 8 cores busy. On 2 cores the same one-core total would take about 4.7 hours, from
+half of it as the 2-core runs above found within 1%, an estimate and not a run.
 
 fa_1 takes 72% of the whole, and its transients grew by 72%, since thirteen of its
 eighteen arcs and states (fourteen at ss_125C_1v62) time their fall apart. a22oi_1's grew

@@ -440,7 +440,8 @@ the others waits for.
        pulse start, and the three tables were written again and their rows dropped. The
        plain deck runs in the constraint check at one grid point of each constraint table
        and corner (flop datasheet, section 3.3, ``tests/test_plain.py``), and its worst
-       share is signoff's row ``setup_hold_plain``: PLAINWORST.
+       share is signoff's row ``setup_hold_plain``: 0.140, 0.039 and 0.201 at tt, ss and ff
+       in the 2-core CI run at commit 89b1ab2.
    * - R25
      - A table left out at one corner stops every CI run. CI reads dfxtp_1's constraints
        back from ``libs/``, and with the ff hold_rising fall_constraint removed from a
@@ -493,4 +494,8 @@ the others waits for.
        (``test_flop.py::test_narrow_bracket_probes_its_ends_after_a_distant_reference``,
        ``test_narrow_bracket_that_misses_falls_back_to_the_full_bracket_and_its_value``,
        ``test_search_stops_at_its_resolution_and_one_just_coarser_halves_once_more``).
-       COSTROW
+       The whole-set run at commit db7e748 took 58,110 probes over the three corners
+       against 102,924 at commit 613ff33, 9.9 a point against 18, with 87 of 5,598 narrow
+       brackets falling back, and the points grew from 5,718 to 5,898. Each probe now
+       simulates a capture before its edge, so the one-core seconds of the twelve tables
+       rose from about 16,394 to 22,606 s (flop datasheet, section 3.2).

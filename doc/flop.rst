@@ -103,10 +103,39 @@ lightest load of the timing index (0.5 fF).
   never changes a value.
 
 Refinement keeps arithmetic midpoints (case R28 of the katrace design review, section 5).
-The table gives the study's figures. The runs are ``tools/reference_study.py --corner``
-on the libraries and code of commit REFSTUDY.
 
-REFTABLE
+The table gives the reference study's figures, from ``tools/reference_study.py --corner``
+run with the code of commit db7e748 on the libraries that commit 89b1ab2 holds, at clock
+slews of 0.01 and 1.0 ns and five data slews of each index, its ends among them.
+
+.. csv-table::
+   :header: "Corner", "Table", "Clock slew (ns)", "Fastest data slew (ps)", "Slowest data slew (ps)", "Spread over five (ps)"
+   :widths: 14, 26, 10, 14, 14, 12
+
+   "tt_025C_1v80", "setup_rising rise_constraint", 0.01, 199.510, 199.402, 0.108
+   "tt_025C_1v80", "setup_rising rise_constraint", 1, 320.141, 320.154, 0.013
+   "tt_025C_1v80", "setup_rising fall_constraint", 0.01, 175.389, 175.385, 0.006
+   "tt_025C_1v80", "setup_rising fall_constraint", 1, 287.821, 287.834, 0.012
+   "tt_025C_1v80", "hold_rising rise_constraint", 0.01, 175.391, 175.383, 0.008
+   "tt_025C_1v80", "hold_rising rise_constraint", 1, 287.823, 287.833, 0.010
+   "tt_025C_1v80", "hold_rising fall_constraint", 0.01, 199.511, 199.402, 0.109
+   "tt_025C_1v80", "hold_rising fall_constraint", 1, 320.140, 320.155, 0.015
+   "ss_125C_1v62", "setup_rising rise_constraint", 0.01, 326.244, 325.917, 0.327
+   "ss_125C_1v62", "setup_rising rise_constraint", 1, 564.473, 564.249, 0.223
+   "ss_125C_1v62", "setup_rising fall_constraint", 0.01, 286.023, 285.979, 0.049
+   "ss_125C_1v62", "setup_rising fall_constraint", 1, 516.242, 516.209, 0.032
+   "ss_125C_1v62", "hold_rising rise_constraint", 0.01, 286.026, 285.970, 0.056
+   "ss_125C_1v62", "hold_rising rise_constraint", 1, 516.239, 516.203, 0.036
+   "ss_125C_1v62", "hold_rising fall_constraint", 0.01, 326.221, 325.866, 0.355
+   "ss_125C_1v62", "hold_rising fall_constraint", 1, 564.448, 564.203, 0.245
+   "ff_n40C_1v95", "setup_rising rise_constraint", 0.01, 131.465, 131.401, 0.064
+   "ff_n40C_1v95", "setup_rising rise_constraint", 1, 161.938, 162.057, 0.119
+   "ff_n40C_1v95", "setup_rising fall_constraint", 0.01, 122.804, 122.809, 0.006
+   "ff_n40C_1v95", "setup_rising fall_constraint", 1, 144.399, 144.431, 0.032
+   "ff_n40C_1v95", "hold_rising rise_constraint", 0.01, 122.804, 122.808, 0.006
+   "ff_n40C_1v95", "hold_rising rise_constraint", 1, 144.404, 144.432, 0.032
+   "ff_n40C_1v95", "hold_rising fall_constraint", 0.01, 131.464, 131.401, 0.063
+   "ff_n40C_1v95", "hold_rising fall_constraint", 1, 161.940, 162.058, 0.118
 
 3.2 Tables
 ~~~~~~~~~~
@@ -115,34 +144,46 @@ Each table starts on the twin's constraint index (three points an axis, 0.01, 0.
 1.5 ns at tt and ff, 0.01, 2.5 and 5 ns at ss, from the ss_100C_1v60 header) and is
 refined on its own bisected values to 2% or 0.8 ps, at axis midpoints and cell centres,
 with up to eight rounds. index_1 is the clock's slew and index_2 the data's, as the kit's
-template has them. The tables below come from the runs of section 7.
+template has them. The tables in ``libs/`` come from the whole-set run of section 7 at
+commit db7e748, where each probe starts from a real capture and the search is that of
+section 3.1. The tables before it come from the runs at commit 613ff33 of the same section,
+whose probes started from the latch preset and took 18 probes a point.
 
-Each cell gives the table's size (clock by data slews), its range, the rounds of
-refinement it took, and its cost in points and probes.
+Each cell of the table gives, for the run before and the run after, the table's size
+(clock by data slews), the rounds of refinement it took, its points, its probes and the
+one-core seconds of its probes. The runs before did not count seconds by table: their
+figures are each corner's one-core total less the 306.4, 329.6 and 311.0 s of the rest of
+the cell-corner in the run after, shared among the tables by probes (0.157, 0.162 and
+0.156 s a probe at tt, ss and ff), an estimate and not a count. The run after counts each
+deck's seconds to its probes by transients. The last two columns give the range of the
+table after, and the points of the table that started from a narrow bracket and, of those,
+the ones that fell back to the full bracket. The references are among the probes (17 to
+39 a table).
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: "Corner", "Table", "613ff33: size, rounds, points, probes, s", "db7e748: size, rounds, points, probes, s", "Range (ps)", "Narrow, fell back"
+   :widths: 12, 22, 22, 22, 12, 10
 
-   * - Table
-     - tt_025C_1v80
-     - ss_125C_1v62
-     - ff_n40C_1v95
-   * - setup_rising rise_constraint
-     - 10 x 9, 18.9 to 205.6 ps, 4 rounds, 323 points, 5,814 probes
-     - 17 x 13, -18.9 to 654.1 ps, 6 rounds, 825 points, 14,850 probes
-     - 13 x 11, 19.0 to 146.8 ps, 5 rounds, 525 points, 9,450 probes
-   * - setup_rising fall_constraint
-     - 11 x 5, 23.3 to 621.7 ps, 3 rounds, 189 points, 3,402 probes
-     - 20 x 9, -188.1 to 1639.7 ps, 5 rounds, 663 points, 11,934 probes
-     - 11 x 5, 49.5 to 526.2 ps, 3 rounds, 189 points, 3,402 probes
-   * - hold_rising rise_constraint
-     - 10 x 10, -147.9 to -7.6 ps, 4 rounds, 361 points, 6,498 probes
-     - 16 x 13, -457.7 to 28.2 ps, 6 rounds, 775 points, 13,950 probes
-     - 9 x 12, -140.2 to 8.9 ps, 4 rounds, 391 points, 7,038 probes
-   * - hold_rising fall_constraint
-     - 12 x 5, -507.4 to 21.2 ps, 3 rounds, 207 points, 3,726 probes
-     - 19 x 13, -1310.5 to 238.0 ps, 8 rounds, 925 points, 16,650 probes
-     - 12 x 8, -470.3 to -19.2 ps, 6 rounds, 345 points, 6,210 probes
+   "tt_025C_1v80", "setup_rising rise_constraint", "10 x 9, 4, 323, 5,814, 914", "10 x 9, 4, 323, 3,052, 1,209", "19.4 to 207.1", "298, 0"
+   "tt_025C_1v80", "setup_rising fall_constraint", "11 x 5, 3, 189, 3,402, 535", "11 x 5, 3, 189, 1,944, 775", "29.3 to 629.5", "164, 0"
+   "tt_025C_1v80", "hold_rising rise_constraint", "10 x 10, 4, 361, 6,498, 1,022", "10 x 10, 4, 361, 3,352, 1,331", "-145.3 to -6.2", "336, 0"
+   "tt_025C_1v80", "hold_rising fall_constraint", "12 x 5, 3, 207, 3,726, 586", "16 x 7, 4, 403, 3,871, 1,574", "-497.3 to 27.1", "378, 30"
+   "ss_125C_1v62", "setup_rising rise_constraint", "17 x 13, 6, 825, 14,850, 2,400", "17 x 13, 6, 825, 8,769, 3,328", "-18.2 to 655.7", "800, 6"
+   "ss_125C_1v62", "setup_rising fall_constraint", "20 x 9, 5, 663, 11,934, 1,929", "20 x 9, 5, 663, 7,324, 2,742", "-176.3 to 1654.5", "638, 18"
+   "ss_125C_1v62", "hold_rising rise_constraint", "16 x 13, 6, 775, 13,950, 2,255", "16 x 13, 6, 775, 7,546, 2,867", "-447.5 to 30.9", "750, 4"
+   "ss_125C_1v62", "hold_rising fall_constraint", "19 x 13, 8, 925, 16,650, 2,691", "18 x 13, 7, 875, 8,644, 3,297", "-1291.8 to 245.2", "850, 9"
+   "ff_n40C_1v95", "setup_rising rise_constraint", "13 x 11, 5, 525, 9,450, 1,471", "12 x 12, 4, 529, 4,600, 1,840", "19.9 to 147.7", "504, 0"
+   "ff_n40C_1v95", "setup_rising fall_constraint", "11 x 5, 3, 189, 3,402, 529", "11 x 5, 3, 189, 1,944, 784", "52.9 to 531.2", "164, 0"
+   "ff_n40C_1v95", "hold_rising rise_constraint", "9 x 12, 4, 391, 7,038, 1,095", "9 x 12, 4, 391, 3,548, 1,424", "-138.1 to 11.4", "366, 0"
+   "ff_n40C_1v95", "hold_rising fall_constraint", "12 x 8, 6, 345, 6,210, 967", "13 x 8, 5, 375, 3,516, 1,435", "-461.3 to -15.2", "350, 20"
+   "all three", "twelve tables", "5,718 points, 102,924 probes, 16,394 s", "5,898 points, 58,110 probes, 22,606 s", "", "5,598, 87"
+
+The probes fell by 44%, to 58,110 over the three corners, with 9.9 probes a point against
+18, and 1.6% of the narrow brackets fell back. The one-core seconds rose by about 38%,
+since a probe now simulates a clock pulse, and for hold D's move, before its edge: 0.389 s
+a probe against about 0.159 s. The hold of a falling D at tt_025C_1v80 grew from 207 to
+403 points (12 x 5 to 16 x 7) and holds 30 of the 87 fallbacks. The other tables kept their
+points within 9%.
 
 In first runs with four rounds allowed, the setup of a rising D at ff_n40C_1v95 still
 missed by 0.86 ps against the 0.8 ps floor, in the interval of clock slews next to
@@ -156,8 +197,8 @@ review (section 5), whose start state comes from a first clock pulse and which l
 kit's whole model section at reltol 1e-5, found the ff table of the hold of a falling D,
 written with the method's former start from a latch preset, optimistic by 4.29 ps at a
 clock slew of 1.0481 ns and a data slew of 0.0192 ns, 2.06 times the 5% or 2 ps bound. The
-study ``tools/hold_study.py``, as it stood at commit 7f99fe2 (it changed the preset's
-probe code, and left the checkout with it), traced the difference to that start. It
+study ``tools/hold_study.py``, as it stood at commit 7f99fe2 (it alters the probe code of the
+former preset start and left the checkout with that start), traced the difference to it. It
 bisected the hold of a falling D at clock and data slews of 0.01 ns in katrace's own probe
 code and in a plain deck of its own (a first clock pulse, the whole model section, gear
 at reltol 1e-5, 1 ps steps, Q's 50% crossing, a reference data edge 3 ns late), changing
@@ -191,9 +232,26 @@ and data slews of 0.01 ns as -54.246 ps at tt_025C_1v80, -81.647 ps at ss_125C_1
 -41.286 ps at ff_n40C_1v95, within 0.1 ps of the study's pulse start at every corner, and
 the plain deck of the constraint check (section 3.3) gives -41.240 ps at ff_n40C_1v95 at
 the same point, in the same working tree. The three tables were written again by the
-whole-set run of section 7, and their left-out rows left ``signoff/pending``. The same
-start moved the setup of a rising D at tt_025C_1v80 at clock and data slews of 0.5 ns from
-105.39 ps to 106.05 ps, nearer the 106.21 ps of the plain deck.
+whole-set run of section 7, and their left-out rows left ``signoff/pending``. In the same
+search the start moved the setup of a rising D at tt_025C_1v80 at clock and data slews of
+0.5 ns from 105.39 ps to 106.05 ps, and the table written in section 7, with its shared
+reference, holds 105.96 ps there, the value that the independent deck of case R24 read.
+
+At the independent deck's four grid points and its off-grid point, the plain deck of
+section 3.3 now reads the ff table of the hold of a falling D within 0.75 ps, from
+``tools/plain_points.py --corner ff_n40C_1v95 --kind hold_rising --table fall_constraint``
+with the code of commit 1bd66d3 on the libraries of section 7. Each point took 33 probes
+and none fell back to the full bracket.
+
+.. csv-table::
+   :header: "Clock slew (ns)", "Data slew (ns)", "Table (ps)", "Plain deck (ps)", "Share of 5% or 2 ps", "Before: table, independent deck (ps)"
+   :widths: 12, 12, 12, 12, 14, 24
+
+   0.01,   0.01,     -41.286, -41.270, 0.008, "-44.06, -41.10"
+   1.0,    0.01,     -35.874, -36.624, 0.375, "-39.45, -35.73"
+   1.0,    0.040625, -48.554, -49.047, 0.201, "-52.23, -48.55"
+   1.5,    0.01,     -64.985, -66.204, 0.368, "-67.59, -64.99"
+   1.0481, 0.0192,   -42.480, -42.679, 0.093, "-46.00, -41.71"
 
 A constraint table that still misses its refinement bound after the last round is left out
 of the written library in the same way. The rest of the cell is written, katrace prints the
@@ -229,7 +287,12 @@ A hand-written deck (``tests/cases/flop/setup_plain.sp``), which loads the kit's
 model section, runs at reltol 1e-4 and sets its start state by a first clock pulse,
 holds the written setup of a rising D of the tt table at clock and data slews of 0.5 ns
 (``test_flop.py::test_plain_deck_stores_at_the_written_setup_and_not_30_percent_short``):
-it stores the rising D there, and with the data edge 30% later Q stays low. SETUPPLAIN
+it stores the rising D there, and with the data edge 30% later Q stays low. At the written
+value, 105.96 ps in the library of section 7, its CLK to Q delay is 9.95% longer than with
+the data edge 3 ns early, within the method's 10%, in a run of the deck on the libraries of
+commit 89b1ab2. The case
+``test_plain_deck_at_the_written_setup_keeps_its_pushout_within_ten_percent``, which
+stood as a listed miss at 11.1% against the former table's 105.39 ps, now passes.
 
 4. Power of the flop's events
 -----------------------------
@@ -358,10 +421,13 @@ strings that admit a switching state every clock group with a non-zero rise_powe
 ``when`` admits D different from Q. The constraint check
 (``python -m katrace.check.constraint``) draws four pairs of clock and data slews for each
 of the four constraint tables with a fixed seed, off the grid in both axes, one in the
-last clock interval and one in the last data interval, and bisects each afresh with
-signoff's model header. The sequence check is described in section 6.2. The table gives
-the figures of the 2-core CI run at commit 1693c08 (section 8 of the characterisation
-datasheet).
+last clock interval and one in the last data interval, and searches each afresh with
+signoff's model header, from a narrow bracket of 5% or 2 ps around the table's value that
+falls back to the full bracket, to the method's 0.2 ps. It also runs the plain deck of
+section 3.3 at one grid point of each table. The sequence check is described in section
+6.2. The table gives the figures of the 2-core CI run at commit 1693c08 (section 8 of the
+characterisation datasheet), except the last two rows, which come from the 2-core CI run
+at commit 89b1ab2 on the libraries of section 7.
 
 .. csv-table::
    :header: Figure of dfxtp_1, tt_025C_1v80, ss_125C_1v62, ff_n40C_1v95, Bound
@@ -372,15 +438,21 @@ datasheet).
    "hidden power, share of 5% or 0.5 fJ",                0.066,     0.095,     0.110,     1
    "hidden power at a grid slew, difference (fJ)",       0.006,     0.008,     0.006,     0.25
    "groups missing on CLK, on D, and matching no event", "0, 0, 0", "0, 0, 0", "0, 0, 0", 0
-   "setup and hold, share of 5% or 2 ps",                0.262,     0.307,     0.266,     1
+   "setup and hold, share of 5% or 2 ps",                0.338,     0.304,     0.277,     1
+   "setup and hold against the plain deck, share",       0.140,     0.039,     0.201,     1
 
-The worst constraint points are the hold of a falling D at tt_025C_1v80 (clock slew
-0.672 ns, data slew 0.828 ns, -293.0 ps in the table against -296.9 ps afresh), the setup
-of a falling D at ss_125C_1v62 (0.381 ns and 3.42 ns, 1176.1 ps against 1194.4 ps) and the
-hold of a falling D at ff_n40C_1v95 (0.536 ns and 0.341 ns, -149.1 ps against -151.1 ps).
-Each corner's check took 288 probes. The holds of a falling D have since been left out of
-the libraries at every corner (section 3.2), and the check now reports them as listed and
-checks the other three tables. The flop's power rows are a part of the power check's
+The worst constraint points of the run at 89b1ab2 are the hold of a falling D at
+tt_025C_1v80 (clock slew 0.2427 ns, data slew 0.3472 ns, -156.42 ps in the table against
+-159.11 ps afresh), the setup of a falling D at ss_125C_1v62 (0.3809 ns and 3.42 ns,
+1190.5 ps against 1208.9 ps) and the hold of a falling D at ff_n40C_1v95 (0.2427 ns and
+0.1786 ns, -87.23 ps against -88.46 ps). The fresh searches took 155, 167 and 151 probes
+at tt, ss and ff, against 288 at each corner before. The plain deck's worst points are the
+hold of a rising D at tt_025C_1v80 (clock slew 0.75 ns, data slew 0.5 ns, -90.72 ps in
+the table against -91.35 ps), the hold of a falling D at ss_125C_1v62 (0.1656 ns and
+2.5 ns, -831.58 ps against -833.21 ps) and the setup of a rising D at ff_n40C_1v95
+(0.3775 ns and 0.1938 ns, 56.81 ps against 57.39 ps). It took 132 probes at each corner,
+33 a point with no fall-back, and 270.9, 317.5 and 237.8 s of one core. No table is left
+out. The flop's power rows are a part of the power check's
 figures of section 5.4 of the characterisation datasheet, whose worst rows at every corner
 belong to other cells.
 
@@ -426,8 +498,10 @@ written here as a known bias of the method.
 6.3 signoff's items
 ~~~~~~~~~~~~~~~~~~~
 
-In the CI run at commit 1693c08, signoff's own runs at one point of each constraint table
-store the value at the written setup and hold and are disturbed 30% short of it.
+signoff's own runs at one point of each constraint table store the value at the written
+setup and hold and are disturbed 30% short of it. The constraint rows below come from the
+CI run at commit 89b1ab2 on the libraries of section 7, and the energy rows from the CI run
+at commit 1693c08.
 
 .. list-table::
    :header-rows: 1
@@ -437,21 +511,21 @@ store the value at the written setup and hold and are disturbed 30% short of it.
      - ss_125C_1v62
      - ff_n40C_1v95
    * - setup of a rising D: table, works at, disturbed at (ps)
-     - 176.1, 184.9, 113.6
-     - 495.2, 520.0, 286.9
-     - 93.0, 97.7, 9.7
+     - 177.3, 186.2, 114.8
+     - 497.0, 521.9, 288.7
+     - 21.5, 25.43, 8.379
    * - setup of a falling D
-     - 274.7, 288.5, 192.3
-     - 262.2, 275.3, 183.6
-     - 240.4, 252.5, 168.3
+     - 280.7, 294.7, 196.5
+     - 272.7, 286.3, 190.9
+     - 243.9, 256.1, 170.7
    * - hold of a rising D
-     - -81.4, -75.4, -105.8
-     - -317.5, -301.6, -473.9
-     - -54.9, -51.0, -96.6
+     - -79.74, -73.77, -103.7
+     - -313.0, -297.4, -469.5
+     - -53.61, -49.67, -95.27
    * - hold of a falling D
-     - -226.3, -215.0, -294.2
-     - -839.0, -797.0, -1091.0
-     - -31.6, -27.7, -44.7
+     - -100.5, -94.53, -130.6
+     - -825.1, -783.8, -1073
+     - -313.4, -297.7, -407.4
    * - CLK rise plus fall energy: table, signoff's ngspice (fJ)
      - 19.85, 20.94
      - 16.17, 17.12
@@ -478,16 +552,14 @@ tt_025C_1v80 in the CI run at commit 1693c08), as the fault's entry in
 7. Runs and cost
 ----------------
 
-The flop's tables in ``libs/`` were written by three runs of the characteriser on 8 cores
-on 2026-12-20, with the code of commit 613ff33 except for the count of constraint rounds.
-tt_025C_1v80 ran with six allowed and ff_n40C_1v95 with six, and every table there
-converged within them, so the present eight leave them unchanged. ss_125C_1v62 ran with
-eight. The runs took 3,362.5 s, 9,605.4 s and 4,373.2 s of one core, and all but about 500
-transients of each corner are constraint probes, so a constraint point costs about 2.8 s
-of one core at tt (18 probes of 0.16 s, from 3,077 s over 1,080 points, the rest of the
-cell-corner taken at its CI cost of 285.8 s). The other nine cells were read back from the
-libraries of the whole-set run at commit 9214966 (section 8 of the characterisation
-datasheet), unchanged byte for byte. The table gives each corner's counts.
+The flop's tables in ``libs/`` were written by the whole-set run of ``katrace`` with no
+arguments on a clean clone at commit db7e748, on the 8 cores of this machine, on
+2026-12-21 (section 8.2 of the characterisation datasheet). The nine other cells'
+tables of that run equal the committed ones byte for byte, and the libraries differ from
+the ones before only in dfxtp_1's constraint tables and their templates. The table gives
+each corner's counts in that run, and in the runs before it at commit 613ff33, whose
+probes started from the latch preset (tt_025C_1v80 and ff_n40C_1v95 with six constraint
+rounds allowed, which every table met, and ss_125C_1v62 with eight).
 
 .. list-table::
    :header-rows: 1
@@ -496,30 +568,40 @@ datasheet), unchanged byte for byte. The table gives each corner's counts.
      - tt_025C_1v80
      - ss_125C_1v62
      - ff_n40C_1v95
-   * - transients
-     - 19,942
-     - 57,938
-     - 26,602
+   * - transients, 613ff33 and db7e748
+     - 19,942 and 12,721
+     - 57,938 and 32,837
+     - 26,602 and 14,110
+   * - one-core seconds
+     - 3,362.5 and 5,196.1
+     - 9,605.4 and 12,563.1
+     - 4,373.2 and 5,794.1
    * - decks
-     - 351
-     - 982
-     - 495
+     - 351 and 243
+     - 982 and 569
+     - 495 and 267
+   * - constraint points and probes at db7e748
+     - 1,276 points, 12,219 probes
+     - 3,138 points, 32,283 probes
+     - 1,484 points, 13,608 probes
    * - CLK to Q index
      - 8 x 7
      - 9 x 7
      - 8 x 7
-   * - constraint points and probes
-     - 1,080 points, 19,440 probes
-     - 3,188 points, 57,384 probes
-     - 1,450 points, 26,100 probes
+
+Over the three corners the flop took 59,668 transients and 23,553.3 s of one core at
+db7e748, against 104,482 transients and 17,341.1 s at 613ff33. A constraint point costs
+about 3.8 s of one core at tt_025C_1v80 (4,889.7 s over 1,276 points), against about 2.8 s
+before.
 
 The flop's CLK to Q, power, capacitance and leakage at tt_025C_1v80 (the part that CI
-characterises) took 502 transients and 285.8 s of one core in the 2-core CI run at commit
-1693c08 (section 8 of the characterisation datasheet), about 143 s of the 2 cores. The
-whole cell-corner with its constraints took 3,362.5 s of one core, about 28 minutes of 2
-cores, which would take CI past 45 minutes, so CI reads the flop's constraints back from
-``libs/`` (``.ci/sample``).
+characterises) took 306.4 s of one core in the whole-set run. The whole cell-corner with
+its constraints took 5,196.1 s of one core, about 43 minutes of 2 cores, which would take
+CI past 45 minutes, so CI reads the flop's constraints back from ``libs/``
+(``.ci/sample``).
 
 Figures of this datasheet that name no run of their own come from the 2-core CI run of
 ``.ci/run`` at commit 1693c08 (section 8 of the characterisation datasheet), whose
-``rebuilt`` check found the flop's fresh tables equal to ``libs/``.
+``rebuilt`` check found the flop's fresh tables equal to ``libs/``. The setup and hold
+figures of sections 6.1 and 6.3 come from the 2-core CI run at commit 89b1ab2, on the
+libraries of section 7.

@@ -174,8 +174,9 @@ def run(options):
         for summary in summaries:
             for kind, table, cost in summary.get("costs", []):
                 print(f"katrace: {summary['cell']} at {summary['corner']}, {kind} {table}: {cost['points']} points, "
-                      f"{cost['probes']} probes ({cost['references']} references), {cost['rounds']} rounds, {cost['seconds']:.1f} s of one core, "
-                      f"{cost['guessed']} narrow brackets of which {cost['fell_back']} fell back", flush=True)
+                      f"{cost['probes']} probes ({cost['references']} references), {cost['rounds']} rounds, "
+                      f"{cost['seconds']:.1f} s of one core, {cost['guessed']} narrow brackets of which "
+                      f"{cost['fell_back']} fell back", flush=True)
         unlisted = left_out(summaries)
     if listed is not None:
         print(f"katrace: {len(jobs)} cell-corners characterised, {read_back} read back from "

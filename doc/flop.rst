@@ -109,7 +109,7 @@ run with the code of commit db7e748 on the libraries that commit 89b1ab2 holds, 
 slews of 0.01 and 1.0 ns and five data slews of each index, its ends among them.
 
 .. csv-table::
-   :header: "Corner", "Table", "Clock slew (ns)", "Fastest data slew (ps)", "Slowest data slew (ps)", "Spread over five (ps)"
+   :header: "Corner", "Table", "Clock slew (ns)", "CLK to Q, fastest data slew (ps)", "CLK to Q, slowest data slew (ps)", "Spread over five (ps)"
    :widths: 14, 26, 10, 14, 14, 12
 
    "tt_025C_1v80", "setup_rising rise_constraint", 0.01, 199.510, 199.402, 0.108

@@ -259,18 +259,20 @@ def test_search_refuses_a_probe_after_its_end_a_value_before_and_a_round_short()
         search.next()
 
 
+def pwl(lines, node):
+    """(times, volts) of the pwl alter line of a node's source."""
+    line = next(line for line in lines if line.startswith(f"alter @v{node}[pwl]"))
+    numbers = [float(word) for word in line.split("[ ")[1].split(" ]")[0].split()]
+    return numbers[::2], numbers[1::2]
+
+
 def test_probe_starts_from_a_capture_of_q_s_first_level(kit, tmp_path):
     from katrace import corners
     from katrace.netlist import write
     bench = flop.FlopBench(cell(), corners.corner("tt_025C_1v80"), FACTS, write(cell(), kit, tmp_path), [], ())
     for kind, edge, moves in (("setup_rising", "rise", 1), ("hold_rising", "fall", 2)):
         lines, names, run = flop.probe(bench, "b0", kind, edge, 0.1, 0.1, 0.0, 1e-9, 0.0005)
-        levels = {}
-        for line in lines:
-            if line.startswith("alter @v") and "[pwl]" in line:
-                numbers = [float(word) for word in line.split("[ ")[1].split(" ]")[0].split()]
-                levels[line.split("[")[0][8:]] = numbers[1::2]
-        clock, data = levels["clk"], levels["d"]
+        clock, data = pwl(lines, "clk")[1], pwl(lines, "d")[1]
         steps = lambda values: sum(a != b for a, b in zip(values, values[1:]))
         assert steps(clock) == 3 and clock[0] == 0 and clock[-1] == VDD
         assert steps(data) == moves
@@ -474,9 +476,7 @@ def test_probe_with_an_offset_beyond_its_own_bracket_moves_d_after_the_capture(k
         own = flop.bracket(bench, 0.01, 0.01)
         for offset in (own, flop.bracket(bench, 0.01, 5.0), -flop.bracket(bench, 0.01, 5.0)):
             lines, _, _ = flop.probe(bench, "b0", kind, edge, 0.01, 0.01, offset, 1e-9, 0.0005)
-            data = next(line for line in lines if line.startswith("alter @vd[pwl]"))
-            numbers = [float(word) for word in data.split("[ ")[1].split(" ]")[0].split()]
-            times, volts = numbers[::2], numbers[1::2]
+            times, volts = pwl(lines, "d")
             # the probed edge is D's last change, and its ramp starts after the bracket opens
             last = max(at for at in range(1, len(volts)) if volts[at] != volts[at - 1])
             assert times[last - 1] >= flop.start(bench, kind, edge, 0.01, 0.01)["opens"] - 1e-15

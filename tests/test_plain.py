@@ -7,6 +7,7 @@ import pytest
 
 from katrace import KatraceError, corners, ngspice
 from katrace.check import plain
+from test_flop import pwl
 
 VDD   = 1.8
 FACTS = {"slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
@@ -97,27 +98,19 @@ def setting(tmp_path):
     return plain.setting("case_flop", corners.corner("tt_025C_1v80"), FACTS, netlist, 0.0005)
 
 
-def levels(lines):
-    found = {}
-    for line in lines:
-        if line.startswith("alter @v"):
-            numbers = [float(word) for word in line.split("[ ")[1].split(" ]")[0].split()]
-            found[line.split("[")[0][8:]] = numbers[1::2]
-    return found
-
-
 def test_probe_starts_from_a_first_clock_pulse_without_a_preset(tmp_path):
     chosen = setting(tmp_path)
     assert chosen.ports == ("clk", "d", "vgnd", "vnb", "vpb", "vpwr", "q") and chosen.load == pytest.approx(5e-16)
     for point, moves in ((SETUP, 1), (HOLD, 2)):
-        text, names, _ = plain.lines(chosen, point, "p0", 0.0, 1e-9)
-        clock, data = levels(text)["clk"], levels(text)["d"]
+        text, names = plain.lines(chosen, point, "p0", 0.0, 1e-9)
+        clock, data = pwl(text, "clk")[1], pwl(text, "d")[1]
         steps = lambda values: sum(a != b for a, b in zip(values, values[1:]))
         assert steps(clock) == 3 and steps(data) == moves and data[0] == (1 - point.expected()) * VDD
         assert not [line for line in text if "pre" in line] and names == ["p0_d", "p0_a", "p0_q"]
         assert any(" rise=2 " in line for line in text)
     deck = plain.deck(chosen, plain.lines(chosen, HOLD, "p0", 0.0, 1e-9)[0])
-    assert "method=gear reltol=1e-5" in deck and f'.lib "{plain.section()}" tt' in deck
+    assert "method=gear reltol=1e-5" in deck and f'.lib "{chosen.section}" tt' in deck
+    assert chosen.section.name == "sky130.lib.spice"
 
 
 def test_setting_without_its_subcircuit_fails(tmp_path):
@@ -135,8 +128,7 @@ def test_plain_deck_at_one_point_and_a_table_just_past_the_bound(kit, tmp_path):
     from katrace.netlist import cell_set, write
     flop = cell_set()["sky130_fd_sc_hd__dfxtp_1"]
     netlist = write(flop, kit, tmp_path)
-    chosen = plain.setting(flop.name, corners.corner("tt_025C_1v80"), FACTS | {
-        "slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0}, netlist, 0.0005, kit)
+    chosen = plain.setting(flop.name, corners.corner("tt_025C_1v80"), FACTS, netlist, 0.0005, kit)
     point = plain.Point("setup_rising", "rise", 0.5, 0.5, 106e-12)
     (row,) = plain.check(chosen, [point], tmp_path / "build", 1, rounds=1, divisions=4)
     assert not row["fell_back"] and row["probes"] == 6

@@ -402,11 +402,13 @@ def bracket(bench, clock_slew, data_slew):
 
 
 def start(bench, kind, edge, clock_slew, data_slew):
-    """Times of a probe's start in s: the capture's clock rise and fall, D's move where hold
-    needs one (None for setup), and the time at which the probed edge's bracket opens."""
+    """Times of a probe's start in s: the capture's clock rise, the start and end of its fall
+    (low), D's move where hold needs one (None for setup), and the time at which the probed
+    edge's bracket opens."""
     rise, fall = bench.ramp(clock_slew, "rise"), bench.ramp(clock_slew, "fall")
     times = {"rise": FIRST, "fall": FIRST + rise + CAPTURE_HIGH, "move": None}
-    opens = times["fall"] + fall + CAPTURE_REST
+    times["low"] = times["fall"] + fall
+    opens = times["low"] + CAPTURE_REST
     if kind == "hold_rising":
         # D moves against the probed edge, to the level that the probe stores.
         times["move"] = opens
@@ -437,7 +439,7 @@ def probe(bench, tag, kind, edge, clock_slew, data_slew, offset, window, load):
     stop = float(f"{read + max(1e-3 * read, 1e-12):.9g}")
     clock_start, data_start = centre - clock_ramp / 2, middle - data_ramp / 2
     clock_points = [(0, 0), (times["rise"], 0), (times["rise"] + clock_ramp, vdd), (times["fall"], vdd),
-                    (times["fall"] + bench.ramp(clock_slew, "fall"), 0), (clock_start, 0),
+                    (times["low"], 0), (clock_start, 0),
                     (clock_start + clock_ramp, vdd), (max(stop, clock_start + clock_ramp) + 1e-9, vdd)]
     level = 1 - expected
     data_points = [(0, level * vdd)]

@@ -9,7 +9,7 @@ from katrace import KatraceError, corners, liberty, ngspice, readback
 from katrace.characterise import flop as method
 from katrace.characterise.grid import bilinear
 from katrace.check import common, plain
-from katrace.check.disable import BOUND_NS, BOUND_PCT, share, worst
+from katrace.check.disable import share, worst
 from katrace.kit import read_subckts
 from katrace.netlist import cell_set
 
@@ -55,12 +55,6 @@ def probe_task(task):
     return ngspice.measure(text, names, ngspice.run_folder(folder), stem, optional)
 
 
-def margin(value):
-    """Half-width in s of the narrow bracket around a table value in s: the check's own bound, 5%
-    or 2 ps, so that a table that misses it sends the search back to the full bracket."""
-    return max(BOUND_PCT / 100 * abs(value), BOUND_NS * 1e-9)
-
-
 def bisect(flop_bench, chosen, load, folder, jobs=None, resolution=method.RESOLUTION):
     """A fresh search at each chosen point, from a narrow bracket around the table's value that
     falls back to the full bracket where either end does not keep its sense. Each round runs every
@@ -69,7 +63,9 @@ def bisect(flop_bench, chosen, load, folder, jobs=None, resolution=method.RESOLU
     searches = []
     for _, _, clock, data, value in chosen:
         far = method.bracket(flop_bench, clock, data)
-        searches.append(method.Search(far, method.guess(value * 1e-9, margin(value * 1e-9), far), resolution))
+        # The narrow bracket reaches the check's own bound, so that a table that misses it sends
+        # the search back to the full bracket.
+        searches.append(method.Search(far, method.guess(value * 1e-9, plain.margin(value * 1e-9), far), resolution))
     workers = ngspice.cores(jobs)
     step = 0
     while not all(search.done for search in searches):

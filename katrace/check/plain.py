@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from katrace import KatraceError, ngspice
+from katrace.check.disable import BOUND_NS, BOUND_PCT
 from katrace.kit import Kit, read_subckts
 
 # The deck is written apart from katrace's probe code (katrace.characterise.flop). It loads the
@@ -41,8 +42,6 @@ DIVISIONS   = 16
 ROUNDS      = 2
 FULL_MARGIN = 1.5e-9
 FULL_ROUNDS = 4
-BOUND_PCT   = 5.0
-BOUND_S     = 2e-12
 
 SEED = 7
 
@@ -50,9 +49,11 @@ SEED = 7
 @dataclass(frozen=True)
 class Setting:
     """What the plain deck needs of one flop at one corner: ramps from slews (s per ns), the
-    supply, temperature, the model section and the netlist with its ports, Q's load in F."""
+    supply, temperature, the kit's combined model file and the corner's section of it, the
+    netlist with its ports, Q's load in F."""
     cell:    str
     corner:  str
+    section: Path
     process: str
     vdd:     float
     temp:    float
@@ -65,7 +66,6 @@ class Setting:
 
 def setting(cell, corner, facts, netlist, load, kit=None):
     """The Setting of a flop at a corner, from the library's slew thresholds and derate."""
-    kit = kit or Kit()
     netlist = Path(netlist)
     if not netlist.is_file():
         raise KatraceError(f"no netlist {netlist} of {cell}")
@@ -78,16 +78,13 @@ def setting(cell, corner, facts, netlist, load, kit=None):
         if not 0 < span <= 1:
             raise KatraceError(f"the slew thresholds of {edge} span {span}")
         shares[edge] = facts["slew_derate_from_library"] / span * 1e-9
-    return Setting(cell, corner.name, corner.process, corner.vdd, corner.temp, shares["rise"], shares["fall"],
-                   netlist, tuple(port.lower() for port in ports), load * 1e-12)
+    section = (kit or Kit()).path / "libs.tech" / "combined" / "sky130.lib.spice"
+    return Setting(cell, corner.name, section, corner.process, corner.vdd, corner.temp, shares["rise"],
+                   shares["fall"], netlist, tuple(port.lower() for port in ports), load * 1e-12)
 
 
-def section(kit=None):
-    return (kit or Kit()).path / "libs.tech" / "combined" / "sky130.lib.spice"
-
-
-def deck(chosen, probes, kit=None):
-    return ngspice.deck("constraint_plain", cell=chosen.cell, corner=chosen.corner, section=section(kit),
+def deck(chosen, probes):
+    return ngspice.deck("constraint_plain", cell=chosen.cell, corner=chosen.corner, section=chosen.section,
                         process=chosen.process, netlist=chosen.netlist.resolve(), temp=chosen.temp, vdd=chosen.vdd,
                         ports=" ".join(chosen.ports), load=f"{chosen.load:.6g}", probes="\n".join(probes))
 
@@ -122,7 +119,7 @@ def lines(chosen, point, tag, offset, window):
     """Lines of one probe: the first clock pulse capturing Q's first level, for hold D's move to
     the level to be stored, then the probed clock edge and the data edge offset from it (before
     it for setup, after it for hold), read window after the clock's crossing. window None is the
-    reference's. Returns (lines, names, crossing time)."""
+    reference's. Returns (lines, names)."""
     vdd, expected = chosen.vdd, point.expected()
     clock_ramp, data_ramp, move_ramp = ramps(chosen, point)
     opens = PULSE_AT + clock_ramp + PULSE_HIGH + chosen.fall * point.clock + PULSE_REST
@@ -150,7 +147,7 @@ def lines(chosen, point, tag, offset, window):
              f"meas tran {tag}_d trig v(clk) val={vdd / 2:.6g} rise=2 targ v(q) val={vdd / 2:.6g} {out}=last",
              f"meas tran {tag}_a find v(q) at={crossing - clock_ramp / 2 - 1e-12:.12g}",
              f"meas tran {tag}_q find v(q) at={read:.12g}", "destroy all"]
-    return text, [f"{tag}_d", f"{tag}_a", f"{tag}_q"], crossing
+    return text, [f"{tag}_d", f"{tag}_a", f"{tag}_q"]
 
 
 def judge(point, found, tag, vdd, reference, place=""):
@@ -186,7 +183,8 @@ def change(offsets, outcomes):
 
 
 def margin(value):
-    return max(BOUND_PCT / 100 * abs(value), BOUND_S)
+    """The check's bound at a value in s, 5% or 2 ps, whichever is larger, in s."""
+    return max(BOUND_PCT / 100 * abs(value), BOUND_NS * 1e-9)
 
 
 def share(table, plain):
@@ -194,11 +192,11 @@ def share(table, plain):
     return abs(table - plain) / margin(plain)
 
 
-def run_round(chosen, point, offsets, window, reference, folder, stem, kit=None):
+def run_round(chosen, point, offsets, window, reference, folder, stem):
     """(passed, delay) of each offset, all in one deck."""
     blocks = [lines(chosen, point, f"p{number}", offset, window) for number, offset in enumerate(offsets)]
-    found = ngspice.measure(deck(chosen, [line for text, _, _ in blocks for line in text], kit),
-                            [name for _, names, _ in blocks for name in names], folder, stem,
+    found = ngspice.measure(deck(chosen, [line for text, _ in blocks for line in text]),
+                            [name for _, names in blocks for name in names], folder, stem,
                             [f"p{number}_d" for number in range(len(offsets))])
     return [judge(point, found, f"p{number}", chosen.vdd, reference,
                   f" in {Path(folder) / stem}.sp, probe p{number} at {offset * 1e12:.4f} ps")

@@ -7,7 +7,7 @@
 * supply
 vsupply  vdd  0  {vdd}
 
-* supply meters, one for each instance
+* supply meters, one for each instance, and driver-pin sources, one for each net
 {meters}
 
 * clock and data inputs

@@ -245,7 +245,8 @@ def runs(tmp_path_factory, cells, kit):
 def test_carry_ripples_through_the_adder(runs):
     (times, deck), _ = runs
     assert deck.name == "adder4_tt_025C_1v80.sp" and deck.is_file()
-    assert times["clock"] == pytest.approx(15, abs=0.01)
+    # The clock port rises at 15 ns and reaches the flops through two driver stages.
+    assert 15 < times["clock"] < 15.5
     assert times["clock"] < times["launch"] < times["carry"] < times["clock"] + 3
 
 

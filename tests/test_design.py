@@ -41,14 +41,17 @@ def mapped(tmp_path_factory):
     return design.mapped(TT, tmp_path_factory.mktemp("map"), cell_set())
 
 
-def test_adder_maps_onto_four_full_adders_and_fourteen_flops(mapped):
+def test_adder_maps_onto_four_full_adders_fourteen_flops_and_the_driver_stages(mapped):
     found, path = mapped
     cells = sorted(instance.cell for instance in found.instances.values())
     assert cells.count("sky130_fd_sc_hd__fa_1") == 4 and cells.count("sky130_fd_sc_hd__dfxtp_1") == 14
-    assert len(cells) == 18 and path.is_file()
+    assert cells.count("sky130_fd_sc_hd__inv_1") == 19 and cells.count("sky130_fd_sc_hd__inv_4") == 1
+    assert len(cells) == 38 and path.is_file()
     assert found.nets["c2"].driver == ("adder1", "COUT") and found.nets["c2"].loads == [("adder2", "CIN")]
     assert found.nets["c4"].loads == [("cout_reg", "D")]
-    assert len(found.nets["clk"].loads) == 14
+    assert found.nets["clk"].loads == [("clk_drive0", "A")]
+    assert found.nets["clk_d"].driver == ("clk_drive1", "Y") and len(found.nets["clk_d"].loads) == 14
+    assert found.nets["a2_d"].loads == [("a2_q_reg", "D")]
 
 
 def test_small_netlist_reads_drivers_and_loads():

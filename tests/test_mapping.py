@@ -236,7 +236,7 @@ def test_proof_rejects_a_wrong_register(tmp_path, fault, message):
 # ------------------------------------------------------------------------------
 def test_adder_maps_onto_full_adders_and_flops_and_is_proven(tmp_path):
     figures, counts, _ = mapping.run(GATES, tmp_path, "adder4")
-    assert counts == {"sky130_fd_sc_hd__fa_1": 4, FLOP: 14}
+    assert counts == {"sky130_fd_sc_hd__fa_1": 4, FLOP: 14, "sky130_fd_sc_hd__inv_1": 19, "sky130_fd_sc_hd__inv_4": 1}
     assert figures["mapped_registers"] == 14 and figures["foreign_cells"] == figures["yosys_warnings"] == 0
     assert mapping.PROVEN in (tmp_path / mapping.LOG).read_text()
 
@@ -245,5 +245,5 @@ def test_adder_on_a_library_without_a_full_adder_fails(tmp_path):
     text = GATES.read_text()
     library = tmp_path / "no_adder.lib"
     library.write_text(text.replace(cell_block(text, "sky130_fd_sc_hd__fa_1"), ""))
-    with pytest.raises(KatraceError, match="holds no sky130_fd_sc_hd__fa_1, which the techmap of adder4 places"):
+    with pytest.raises(KatraceError, match="holds no sky130_fd_sc_hd__fa_1, which the techmap or the instances of adder4 place"):
         mapping.run(library, tmp_path / "run", "adder4")

@@ -30,6 +30,8 @@ LONG_NETS   = ("c2", "c4")
 LONG_ELMORE = 25e-12
 SHORT_WIRE  = 100.0
 CLOCK_SHARE = 0.1
+CLOCK_NET    = "clk_d"
+CLOCK_DRIVER = "clk_drive1"
 
 
 # ------------------------------------------------------------------------------
@@ -86,10 +88,18 @@ def elmore(path, design, stored, net):
     return -moments(loaded(path, design, stored, net), 0.0)[f"{instance}:{pin}"][0]
 
 
-def overloaded_nets(path, design, stored, limit):
-    """Instance-driven nets whose wire and pin capacitance pass limit, in pF."""
+def last_load(design, stored, net):
+    """The last load index in pF of the delay tables of the net's driver pin."""
+    instance, pin = design.nets[net].driver
+    arcs = [arc for arc in stored[design.instances[instance].cell]["arcs"] if arc["output"] == pin]
+    return min(arc["tables"][name]["index_2"][-1] for arc in arcs for name in ("cell_rise", "cell_fall"))
+
+
+def overloaded_nets(path, design, stored, part):
+    """Instance-driven nets whose wire and pin capacitance pass part of their driver's last load
+    index."""
     return [net for net, found in design.nets.items() if found.driver[0] is not None
-            and loaded(path, design, stored, net).total_cap * 1e12 > limit]
+            and loaded(path, design, stored, net).total_cap * 1e12 > part * last_load(design, stored, net)]
 
 
 def slow_nets(path, design, stored, nets, least):
@@ -104,11 +114,11 @@ def long_nets(path, nets, longest):
 
 
 def clock_offset(placement, design):
-    """Distance in um from the clock port to the middle of the flops, and the flops' extent
+    """Distance in um from the clock driver to the middle of the flops, and the flops' extent
     (width plus height)."""
     points = [placement[name] for name, instance in design.instances.items() if instance.cell == FLOP]
     xs, ys = [x for x, _ in points], [y for _, y in points]
-    x, y = placement["clk"]
+    x, y = placement[CLOCK_DRIVER]
     offset = abs(x - (max(xs) + min(xs)) / 2) + abs(y - (max(ys) + min(ys)) / 2)
     return offset, max(xs) - min(xs) + max(ys) - min(ys)
 
@@ -189,7 +199,7 @@ def test_unplaced_pin_is_refused(design, placement):
 # placement limits
 # ------------------------------------------------------------------------------
 def test_instance_driven_loads_stay_inside_the_tables(design, stored, written):
-    assert overloaded_nets(written, design, stored, LOAD_PART * LAST_LOAD) == []
+    assert overloaded_nets(written, design, stored, LOAD_PART) == []
 
 
 def test_long_carry_nets_reach_their_elmore_delay(design, stored, written):
@@ -198,20 +208,20 @@ def test_long_carry_nets_reach_their_elmore_delay(design, stored, written):
 
 def test_other_nets_are_short(design, written):
     # The clock reaches the flops at both ends of the carry path, so it is long as well.
-    others = [net for net in design.nets if net not in (*LONG_NETS, "clk")]
+    others = [net for net in design.nets if net not in (*LONG_NETS, CLOCK_NET)]
     assert len(others) == len(design.nets) - 3
     assert long_nets(written, others, SHORT_WIRE) == []
 
 
-def test_clock_port_lies_near_the_middle_of_the_flops(design, placement):
+def test_clock_driver_lies_near_the_middle_of_the_flops(design, placement):
     offset, extent = clock_offset(placement, design)
     assert offset < CLOCK_SHARE * extent
 
 
 def test_each_limit_flags_a_net_just_past_it(design, stored, placement, written):
-    load = loaded(written, design, stored, "c2").total_cap * 1e12
-    assert overloaded_nets(written, design, stored, load * (1 + 1e-9)) == []
-    assert "c2" in overloaded_nets(written, design, stored, load * (1 - 1e-9))
+    part = loaded(written, design, stored, "c2").total_cap * 1e12 / last_load(design, stored, "c2")
+    assert "c2" not in overloaded_nets(written, design, stored, part * (1 + 1e-9))
+    assert "c2" in overloaded_nets(written, design, stored, part * (1 - 1e-9))
 
     for net in LONG_NETS:
         delay = elmore(written, design, stored, net)
@@ -222,13 +232,15 @@ def test_each_limit_flags_a_net_just_past_it(design, stored, placement, written)
     assert long_nets(written, ["b3_q"], length * (1 + 1e-9)) == []
     assert long_nets(written, ["b3_q"], length * (1 - 1e-9)) == ["b3_q"]
 
-    # The port sits at the flops' middle in x, so a shift either way adds to the offset.
+    # The clock driver sits at the flops' middle in x, so a shift either way adds to the offset.
     offset, extent = clock_offset(placement, design)
     room = CLOCK_SHARE * extent - offset
-    x, y = placement["clk"]
+    x, y = placement[CLOCK_DRIVER]
     for shift in (room, -room):
-        assert clock_offset({**placement, "clk": (x + shift * 0.999, y)}, design)[0] < CLOCK_SHARE * extent
-        assert clock_offset({**placement, "clk": (x + shift * 1.001, y)}, design)[0] > CLOCK_SHARE * extent
+        moved = (x + shift * 0.999, y)
+        assert clock_offset({**placement, CLOCK_DRIVER: moved}, design)[0] < CLOCK_SHARE * extent
+        moved = (x + shift * 1.001, y)
+        assert clock_offset({**placement, CLOCK_DRIVER: moved}, design)[0] > CLOCK_SHARE * extent
 
 
 # ------------------------------------------------------------------------------

@@ -74,7 +74,7 @@ def test_path_delay_is_the_sum_of_the_increments(report):
 def test_stages_name_their_timing_groups(report):
     launch, *adders = report.stages
     assert (launch.from_pin, launch.from_edge, launch.sense, launch.when) == ("CLK", "rise", "non_unate", None)
-    assert launch.input_slew == pytest.approx(SLEW)
+    assert launch.input_slew == pytest.approx(report.points[0].slew, abs=1e-5)
     for stage in adders:
         if stage.to_pin == "COUT":
             assert (stage.sense, stage.when) == ("positive_unate", None)

@@ -27,9 +27,9 @@ DESIGNS = {"random_logic":     ("map.ys",            None,                  "map
            "adder4":           ("map_adder.ys",      FLOP,                  "adder4")}
 
 # Files of yosys/ that a script reads beside the design, and the cells that a design's techmap
-# places, which the library must hold
+# or its own instances place, which the library must hold
 TECHMAPS = ("fa_map.v",)
-NEEDS    = {"adder4": ("sky130_fd_sc_hd__fa_1",)}
+NEEDS    = {"adder4": ("sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4")}
 
 WARNING = re.compile(r"^(?:Warning:|ABC: Warnings?:)")
 ERROR   = re.compile(r"^(?:ERROR:|ABC: Error|Segmentation fault|.*Assertion .* failed)")
@@ -209,7 +209,7 @@ def run(library_path, out, design=DESIGN, library=None):
         check_flop(library, flop, library_path)
     lacking = [cell for cell in NEEDS.get(design, ()) if cell not in names]
     if lacking:
-        raise KatraceError(f"{library_path} holds no {lacking[0]}, which the techmap of {design} places")
+        raise KatraceError(f"{library_path} holds no {lacking[0]}, which the techmap or the instances of {design} place")
     program = shutil.which("yosys")
     if not program:
         raise KatraceError("yosys is not on PATH")

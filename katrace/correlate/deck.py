@@ -18,6 +18,11 @@ GROUND = "0"
 # because each one costs the run some 600 to 2000 time points of the tight truncation tolerance.
 SETTLE = 0.5
 
+# Transient options of a recorded energy run. At the characteriser's truncation tolerance of 1e-3
+# the short vector costs about four times as long, and at 0.1 each energy part moves by 0.11% or
+# less from it at tt (tools/energy_tolerance.py).
+ENERGY_OPTIONS = ngspice.OPTIONS.replace("trtol=1e-3", "trtol=0.1")
+
 # First and largest time step, as shares of one period
 FIRST_STEP   = 1000
 LARGEST_STEP = 20
@@ -108,9 +113,11 @@ def wires(design, spef, nodes):
 
 
 def instances(design, ports, nodes, elements):
-    """Meter and x lines of every instance. VPWR reaches the supply through a zero-volt source
-    named after the instance, VPB goes to the supply, VGND and VNB to ground."""
-    meters, lines = [], []
+    """Meter and x lines of every instance, and {net: its driver-pin source}. VPWR and VPB reach
+    the supply through a zero-volt source named after the instance, VGND and VNB go to ground.
+    Each output pin reaches its net's root through a zero-volt source named after the net, whose
+    current is the charge that the driver delivers into the net."""
+    meters, lines, sources = [], [], {}
     for instance in design.instances.values():
         order = ports[instance.cell]
         for pin in instance.pins:
@@ -123,19 +130,25 @@ def instances(design, ports, nodes, elements):
 
         words = []
         for port in order:
-            if port == "VPWR":
+            if port in ("VPWR", "VPB"):
                 words.append(supply)
-            elif port == "VPB":
-                words.append(SUPPLY)
             elif port in ("VGND", "VNB"):
                 words.append(GROUND)
             elif port in instance.pins:
-                words.append(node(f"{instance.name}:{port}"))
+                root = node(f"{instance.name}:{port}")
+                net = instance.pins[port]
+                if design.nets[net].driver != (instance.name, port):
+                    words.append(root)
+                    continue
+                pin = nodes.claim(f"{root}_pin", f"the driver pin {instance.name}/{port}")
+                sources[net] = elements.claim(f"vnet_{net.lower()}", f"the driver-pin source of net {net}")
+                meters.append(f"{sources[net]:<16} {pin:<6} {root:<20} 0")
+                words.append(pin)
             else:
                 raise KatraceError(f"{design.name}: {instance.name} leaves port {port} of {instance.cell} open")
         element = elements.claim(f"x{instance.name.lower()}", f"instance {instance.name}")
         lines.append(f"{element:<16} {' '.join(words)}  {instance.cell}")
-    return meters, lines
+    return meters, lines, sources
 
 
 # ------------------------------------------------------------------------------
@@ -197,24 +210,27 @@ def checked_cycles(design, cycles, clock):
     return data
 
 
-def stimulus(design, cycles, period, ramps, vdd, clock, elements, nodes):
-    """Source lines of the clock and the data inputs, and the stop of the run (ns). The clock
-    rises in the middle of each cycle and falls at its end. Data takes each cycle's values a
-    quarter period after the rising edge of the cycle before, and the first cycle's from time
-    zero, so the first rising edge loads the first cycle into the input flops."""
+def port_changes(design, cycles, period, clock=CLOCK):
+    """{input port: (level at time zero, [(ns, level), ...])} of the clock and the data inputs.
+    The clock rises in the middle of each cycle and falls at its end. Data takes each cycle's
+    values a quarter period after the rising edge of the cycle before, and the first cycle's
+    from time zero, so the first rising edge loads the first cycle into the input flops."""
     data = checked_cycles(design, cycles, clock)
-    stop = (len(cycles) + SETTLE) * period
-    lines = []
-
     changes = []
     for number in range(len(cycles)):
         changes += [(number * period + period / 2, 1), ((number + 1) * period, 0)]
-    ports = [(clock, 0, changes)]
+    found = {clock: (0, changes)}
     for port in data:
-        changes = [(number * period - period / 4, cycles[number][port]) for number in range(1, len(cycles))]
-        ports.append((port, cycles[0][port], changes))
+        found[port] = (cycles[0][port], [(number * period - period / 4, cycles[number][port])
+                                         for number in range(1, len(cycles))])
+    return found
 
-    for port, start, changes in ports:
+
+def stimulus(design, cycles, period, ramps, vdd, clock, elements, nodes):
+    """Source lines of the clock and the data inputs, and the stop of the run (ns)."""
+    stop = (len(cycles) + SETTLE) * period
+    lines = []
+    for port, (start, changes) in port_changes(design, cycles, period, clock).items():
         spice = nodes.claim(node(port), f"SPEF node {port}")
         name = elements.claim(f"vin_{port.lower()}", f"the source of {port}")
         lines.append(source(name, spice, start, changes, ramps, vdd, stop))
@@ -288,14 +304,22 @@ def cell_netlists(design, kit, cells, folder, written=None):
     return includes, ports
 
 
-def simulate(design, spef, corner_name, library, cycles, period_ns, slew_ns, measures, folder,
-             kit=None, cells=None, clock=CLOCK, header=None, netlists=None, parsed=None):
-    """Run the design with the parasitics of its SPEF at one corner and return the measured times
-    {name: ns} and the deck's path. cycles is a list of {data input: 0 or 1}, measures a list of
-    Measure. A measure whose crossing never comes fails. header, where given, is a deck header
-    that loads the corner's models (signoff's), in place of the kit's model lines, and netlists a
-    folder of the cells' written netlists. parsed is the library already parsed, where the
-    caller has it."""
+class Built(NamedTuple):
+    """A deck's text and what its callers read back: the corner, the library's header facts,
+    the run's stop in ns, {net: driver-pin source} and {instance: supply meter}."""
+    text:    str
+    corner:  object
+    facts:   dict
+    stop:    float
+    sources: dict
+    meters:  dict
+    stem:    str
+
+
+def build(design, spef, corner_name, library, cycles, period_ns, slew_ns, folder, control, kit=None, cells=None,
+          clock=CLOCK, header=None, netlists=None, parsed=None, options=ngspice.OPTIONS):
+    """The deck of the design with the parasitics of its SPEF at one corner. control gives the
+    control lines after the transient from the built context: control(stop) -> lines."""
     corner = corners.corner(corner_name)
     kit = kit or Kit()
     if header is not None and not Path(header).is_file():
@@ -316,16 +340,68 @@ def simulate(design, spef, corner_name, library, cycles, period_ns, slew_ns, mea
     includes, ports = cell_netlists(design, kit, cells or cell_netlist.cell_set(), folder / "cells", netlists)
     inputs, stop = stimulus(design, cycles, period_ns, ramps, corner.vdd, clock, elements, nodes)
     wire_lines = wires(design, spef, nodes)
-    meters, instance_lines = instances(design, ports, nodes, elements)
-    measure_lines, names = probes(design, measures, facts, corner.vdd, stop)
+    meters, instance_lines, sources = instances(design, ports, nodes, elements)
+    before, after = control(design, stop, facts, corner, sources)
 
     tran = (f"tran {period_ns / FIRST_STEP * 1e-9:.6g} {stop * 1e-9:.9g} 0 "
             f"{period_ns / LARGEST_STEP * 1e-9:.6g}")
     models = [f'.include "{Path(header).resolve()}"'] if header is not None else kit.models(corner.process)
     text = ngspice.deck("path", models="\n".join(models),
-                        netlists="\n".join(includes), temp=corner.temp, options=ngspice.OPTIONS,
+                        netlists="\n".join(includes), temp=corner.temp, options=options,
                         vdd=corner.vdd, meters="\n".join(meters), inputs="\n".join(inputs),
-                        wires="\n".join(wire_lines), instances="\n".join(instance_lines), tran=tran,
-                        measures="\n".join(measure_lines))
-    found = ngspice.measure(text, names, folder, stem)
-    return {name: found[name] * 1e9 for name in names}, folder / f"{stem}.sp"
+                        wires="\n".join(wire_lines), instances="\n".join(instance_lines),
+                        tran="\n".join([*before, tran]), measures="\n".join(after))
+    supplies = {name: f"v{name.lower()}" for name in design.instances}
+    return Built(text, corner, facts, stop, sources, supplies, stem)
+
+
+def simulate(design, spef, corner_name, library, cycles, period_ns, slew_ns, measures, folder,
+             kit=None, cells=None, clock=CLOCK, header=None, netlists=None, parsed=None):
+    """Run the design with the parasitics of its SPEF at one corner and return the measured times
+    {name: ns} and the deck's path. cycles is a list of {data input: 0 or 1}, measures a list of
+    Measure. A measure whose crossing never comes fails. header, where given, is a deck header
+    that loads the corner's models (signoff's), in place of the kit's model lines, and netlists a
+    folder of the cells' written netlists. parsed is the library already parsed, where the
+    caller has it."""
+    names = []
+
+    def control(design, stop, facts, corner, sources):
+        lines, found = probes(design, measures, facts, corner.vdd, stop)
+        names.extend(found)
+        return [], lines
+
+    built = build(design, spef, corner_name, library, cycles, period_ns, slew_ns, folder, control, kit, cells,
+                  clock, header, netlists, parsed)
+    found = ngspice.measure(built.text, names, folder, built.stem)
+    return {name: found[name] * 1e9 for name in names}, Path(folder) / f"{built.stem}.sp"
+
+
+def saved(design, sources):
+    """The vectors that a recorded run writes: every instance pin and port, every supply meter and
+    every driver-pin source."""
+    vectors = [f"v({node(port)})" for port in (*design.inputs, *design.outputs)]
+    for instance in design.instances.values():
+        vectors += [f"v({node(f'{instance.name}:{pin}')})" for pin in instance.pins]
+    vectors += [f"v{name.lower()}#branch" for name in design.instances]
+    vectors += [f"{source}#branch" for source in sources.values()]
+    return vectors
+
+
+def record(design, spef, corner_name, library, cycles, period_ns, slew_ns, folder, options, kit=None, cells=None,
+           clock=CLOCK, header=None, netlists=None, parsed=None):
+    """Run the design and write every pin's voltage and every meter's current into a binary raw
+    file. Returns the built deck and the raw file's path."""
+    raw = f"{design.name}.raw"
+
+    def control(design, stop, facts, corner, sources):
+        vectors = saved(design, sources)
+        lines = ["save " + " ".join(vectors[at:at + 8]) for at in range(0, len(vectors), 8)]
+        return lines, ["set filetype=binary", f"write {raw}"]
+
+    built = build(design, spef, corner_name, library, cycles, period_ns, slew_ns, folder, control, kit, cells,
+                  clock, header, netlists, parsed, options)
+    ngspice.run(built.text, folder, built.stem)
+    path = Path(folder) / raw
+    if not path.is_file():
+        raise KatraceError(f"ngspice wrote no {path}, see {Path(folder) / built.stem}.log")
+    return built, path

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 from katrace import KatraceError
 from katrace.characterise.arcs import arcs as cell_arcs, when as when_text
+from katrace.function import evaluate, parse
 
 
 @dataclass(frozen=True)
@@ -40,20 +41,47 @@ def choices(cell, stage):
     return found[0]
 
 
+def driven_from(design, net, cells):
+    """The input port behind a net and whether the net carries it inverted, traced back through
+    the single-input driver stages (inverters or buffers) between the port and the net."""
+    inverted, seen = False, set()
+    while True:
+        instance, pin = design.nets[net].driver
+        if instance is None:
+            return pin, inverted
+        if net in seen:
+            raise KatraceError(f"net {net} is driven round a loop of single-input stages")
+        seen.add(net)
+        cell = cells[design.instances[instance].cell]
+        if cell.ff or len(cell.inputs) != 1 or len(cell.outputs) != 1:
+            raise KatraceError(f"net {net} is driven by {instance}/{pin}, which is no single-input driver stage")
+        tree = parse(cell.outputs[pin])
+        low, high = (bool(evaluate(tree, {cell.inputs[0]: level})) for level in (0, 1))
+        if low == high:
+            raise KatraceError(f"{instance} ({design.instances[instance].cell}) neither passes nor inverts its input")
+        inverted ^= low
+        net = design.instances[instance].pins[cell.inputs[0]]
+
+
 def source_port(design, net, cells):
-    """The input port that sets a net: the port itself, or the port on the D pin of the flop whose Q
-    drives the net."""
+    """The input port that sets a net and whether it arrives inverted: the port behind the net, or
+    the port behind the D pin of the flop whose Q drives the net."""
     instance, pin = design.nets[net].driver
-    if instance is None:
-        return pin
-    cell = cells[design.instances[instance].cell]
-    if not cell.ff or pin not in cell.outputs:
-        raise KatraceError(f"net {net} is driven by {instance}/{pin}, which no input port sets")
-    data = design.instances[instance].pins[cell.ff["next_state"]]
-    owner, port = design.nets[data].driver
-    if owner is not None:
-        raise KatraceError(f"net {net} is driven by flop {instance}, whose D no input port drives")
-    return port
+    if instance is not None:
+        cell = cells[design.instances[instance].cell]
+        if cell.ff:
+            if pin not in cell.outputs:
+                raise KatraceError(f"net {net} is driven by {instance}/{pin}, which no input port sets")
+            data = design.instances[instance].pins[cell.ff["next_state"]]
+            try:
+                return driven_from(design, data, cells)
+            except KatraceError as error:
+                raise KatraceError(f"net {net} is driven by flop {instance}, whose D no input port drives "
+                                   f"({error})") from None
+    try:
+        return driven_from(design, net, cells)
+    except KatraceError as error:
+        raise KatraceError(f"net {net}: no input port sets it ({error})") from None
 
 
 def vector(design, cells, stages, option=0):
@@ -67,7 +95,7 @@ def vector(design, cells, stages, option=0):
     flop = cells[design.instances[launch.instance].cell]
     if not flop.ff or launch.from_pin != flop.clock:
         raise KatraceError(f"the path starts at {launch.instance}/{launch.from_pin}, not at a flop's clock")
-    start = source_port(design, design.instances[launch.instance].pins[launch.to_pin], cells)
+    start, flipped = source_port(design, design.instances[launch.instance].pins[launch.to_pin], cells)
     levels, found = {}, []
 
     def hold(port, level, why):
@@ -80,13 +108,13 @@ def vector(design, cells, stages, option=0):
         arc = choices(cells[instance.cell], stage)
         state = arc.states[min(option, len(arc.states) - 1)]
         for pin, level in state.items():
-            port = source_port(design, instance.pins[pin], cells)
+            port, inverted = source_port(design, instance.pins[pin], cells)
             if port == start:
                 raise KatraceError(f"{stage.instance}/{pin} hangs on the launching port {start}")
-            hold(port, level, f"side state {when_text(state)} of {stage.instance}")
+            hold(port, level ^ inverted, f"side state {when_text(state)} of {stage.instance}")
         found.append(Sensitised(stage, arc.sense, arc.when, dict(state)))
 
-    first = 0 if launch.to_edge == "rise" else 1
+    first = (0 if launch.to_edge == "rise" else 1) ^ flipped
     ports = [port for port in design.inputs if port != start and port not in clocks(design, cells)]
     cycles = []
     for level in (first, 1 - first):
@@ -100,7 +128,8 @@ def clocks(design, cells):
     for instance in design.instances.values():
         cell = cells[instance.cell]
         if cell.ff:
-            owner, port = design.nets[instance.pins[cell.clock]].driver
-            if owner is None:
-                found.add(port)
+            port, inverted = driven_from(design, instance.pins[cell.clock], cells)
+            if inverted:
+                raise KatraceError(f"{instance.name}/{cell.clock} takes the clock port {port} inverted")
+            found.add(port)
     return found

@@ -1,4 +1,4 @@
-/* katrace test case: inv_1, nand2_1, nor2_1, fa_1 and dfxtp_1 with hand-written tables, not measured */
+/* katrace test case: inv_1, inv_4, nand2_1, nor2_1, fa_1 and dfxtp_1 with hand-written tables, not measured */
 /* ABC stops on a template whose index is missing or differs in size from its tables, and takes a
    cell's load slope from the first and next-to-last load points. Every table therefore has three
    points, and the template carries the same index. */
@@ -52,6 +52,52 @@ library ("case_mapping") {
             direction : output;
             function : "(!A)";
             max_capacitance : 0.1;
+            timing () {
+                related_pin : "A";
+                timing_sense : negative_unate;
+                timing_type : combinational;
+                cell_rise ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.0245, 0.091, 0.721", \
+                            "0.0335, 0.1, 0.73", \
+                            "0.1735, 0.24, 0.87");
+                }
+                cell_fall ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.0175, 0.0555, 0.4155", \
+                            "0.022, 0.06, 0.42", \
+                            "0.092, 0.13, 0.49");
+                }
+                rise_transition ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.021, 0.116, 1.016", \
+                            "0.03, 0.125, 1.025", \
+                            "0.17, 0.265, 1.165");
+                }
+                fall_transition ("katrace_delay") {
+                    index_1 ("0.01, 0.1, 1.5");
+                    index_2 ("0.0005, 0.01, 0.1");
+                    values ("0.013, 0.0605, 0.5105", \
+                            "0.0175, 0.065, 0.515", \
+                            "0.0875, 0.135, 0.585");
+                }
+            }
+        }
+    }
+    cell ("sky130_fd_sc_hd__inv_4") {
+        area : 6.256;
+        pin ("A") {
+            direction : input;
+            capacitance : 0.0082;
+            max_transition : 1.5;
+        }
+        pin ("Y") {
+            direction : output;
+            function : "(!A)";
+            max_capacitance : 0.4;
             timing () {
                 related_pin : "A";
                 timing_sense : negative_unate;

@@ -5,8 +5,8 @@ sky130A kit with ngspice and writes Liberty that OpenSTA and Yosys read. Every
 number in its libraries comes from its own ngspice runs. Each cell carries the name
 of its twin in sky130_fd_sc_hd, whose ports, device sizes, area and table index it
 takes, so that a netlist mapped onto the kit's names can be timed with katrace's
-corners. Later parts set OpenSTA's path delay and path energy against
-transistor-level runs of the same path.
+corners. OpenSTA's path delay and path energy are set against transistor-level runs
+of the same design.
 
 The cells are sky130_fd_sc_hd__inv_1, inv_4, inv_8, nand2_1, nor2_1, a22oi_1,
 mux2_1 (on the project's own transmission-gate core), fa_1 (the mirror adder, two
@@ -17,8 +17,11 @@ input toggles that leave the outputs still, capacitance and leakage, at the corn
 below.
 The committed libraries are in `libs/`, one file for each corner. A 4-bit ripple adder
 between flops, mapped onto these cells, placed and routed into a SPEF, is timed by
-OpenSTA at each corner and simulated in ngspice with the cells' transistor netlists, and
-OpenSTA's worst path is held to ngspice within 10% (`doc/correlation.rst`).
+OpenSTA at each corner and simulated in ngspice with the cells' transistor netlists.
+OpenSTA's worst path is held to ngspice within 10%, and the adder's energy per operation
+under a fixed activity vector is held to ngspice part by part: the total within 10%, the
+replay of the Liberty events within 5% of ngspice's internal part, switching within 10%
+and leakage within 10% of itself (`doc/correlation.rst`).
 
 | Corner | Process | VDD (V) | Temperature (C) |
 |---|---|---|---|
@@ -69,7 +72,7 @@ driven at the net's driver pin, `--at NS ...` adds the voltages at those times, 
 
 ## Tools
 
-katrace needs ngspice, OpenSTA (`sta`), Yosys and the sky130A kit under
+katrace needs ngspice, OpenSTA (`sta`), Yosys, Icarus Verilog (`iverilog`, `vvp`) and the sky130A kit under
 `PDK_ROOT`, as the machine provides them, and `signoff`, the project's sign-off
 command:
 
@@ -104,3 +107,14 @@ adder (`tests/cases/adder4/`, `yosys/map_adder.ys`), writes its SPEF from the co
 placement, times it with the scripts in `tcl/`, writes and reads back its SDF, and runs
 the whole design in ngspice (`decks/path.sp`). It prints the path delay both ways, each
 stage, and each wire of the path three ways (OpenSTA, ngspice and the wire solver).
+The energy bench (`python -m katrace.check.energy`, with `--corner` and `--header`) runs
+the same netlist and SPEF under the activity vector `tests/cases/adder4/activity_short.txt`
+(`--vector` for another) three ways: at gate level in Icarus on models that Yosys writes
+from the library (`yosys/models.ys`), in ngspice with a supply meter on every instance and
+a zero-volt source at every driver pin, and in OpenSTA's `report_power` on each run's VCD
+(`tcl/power.tcl`). It replays the Liberty events that the ngspice run shows and takes
+leakage from operating points of the states that each instance visits
+(`decks/state_leakage.sp`). `python -m katrace.check.energy --full` runs the 36-cycle
+vector `tests/cases/adder4/activity.txt` at every corner, on `libs/` and the kit's
+models, the corners side by side, and writes each corner's tables under
+`build/check/energy/CORNER`.

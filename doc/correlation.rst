@@ -6,8 +6,9 @@ into a SPEF, and timed by OpenSTA on katrace's Liberty at each corner. The same
 netlist and SPEF are simulated in ngspice with katrace's transistor netlists, and
 OpenSTA's worst path is set against the crossings of the same pins. The path bench
 (``python -m katrace.check.path``) does this at one corner, and signoff runs it at
-every corner. This datasheet covers the path delay. The energy of the same design is
-not built yet and stands in ``signoff/pending``.
+every corner. The energy bench (``python -m katrace.check.energy``) runs the same netlist
+and SPEF under a fixed activity vector and sets OpenSTA's ``report_power`` against
+ngspice in its internal, switching and leakage parts (sections 8 to 11).
 
 1. Design
 ---------
@@ -15,14 +16,20 @@ not built yet and stands in ``signoff/pending``.
 The design (``tests/cases/adder4/adder4.v``) registers A, B and CIN, adds them in a
 ripple of four full adders, and registers SUM and COUT. Every bit is a port and a
 register of its own, so that no bus index reaches the SPEF, the deck or the report
-names. Its instances are listed below.
+names. The clock and every input port reach the design through two library inverters,
+because OpenSTA counts switching only on a net that an instance drives and an ideal
+source returns most of its energy on the falling edge (case R23 of the design review).
+The ideal sources of the deck and the testbench drive only the ports, and their energy
+lies outside the design. Its instances are listed below.
 
 .. csv-table::
    :header: "Instance", "Cell", "Connection"
    :widths: 30, 25, 45
 
-   "a0_q_reg to a3_q_reg, b0_q_reg to b3_q_reg", "sky130_fd_sc_hd__dfxtp_1", "D from port aN or bN, Q to adderN"
-   "cin_q_reg", "sky130_fd_sc_hd__dfxtp_1", "D from port cin, Q (cin_q) to adder0 CIN"
+   "clk_drive0, clk_drive1", "sky130_fd_sc_hd__inv_1, inv_4", "port clk to clk_n, clk_n to clk_d, the 14 CLK pins"
+   "P_drive0, P_drive1 for each data port P", "sky130_fd_sc_hd__inv_1", "port P to P_n, P_n to P_d, the D of P_q_reg"
+   "a0_q_reg to a3_q_reg, b0_q_reg to b3_q_reg", "sky130_fd_sc_hd__dfxtp_1", "D from aN_d or bN_d, Q to adderN"
+   "cin_q_reg", "sky130_fd_sc_hd__dfxtp_1", "D from cin_d, Q (cin_q) to adder0 CIN"
    "adder0 to adder3", "sky130_fd_sc_hd__fa_1", "COUT of adderN (c1 to c4) to CIN of the next"
    "sum0_reg to sum3_reg", "sky130_fd_sc_hd__dfxtp_1", "D from SUM of adderN, Q to port sumN"
    "cout_reg", "sky130_fd_sc_hd__dfxtp_1", "D from c4, Q to port cout"
@@ -30,7 +37,8 @@ names. Its instances are listed below.
 Yosys maps the design once onto the tt_025C_1v80 library (``yosys/map_adder.ys``):
 generic synthesis, ``extract_fa`` with a techmap onto fa_1 (``yosys/fa_map.v``),
 ``dfflibmap`` onto dfxtp_1, and ABC's older ``map`` for any logic that remains, which
-here is none. The flops take the names of the nets they drive and the full adders the
+here is none. The driver inverters are instances of the design itself and pass through
+unchanged. The flops take the names of the nets they drive and the full adders the
 names of their bits. The mapped netlist is proven equal to the design with every
 register cut open and paired by name, as in the mapping check, and the mapping check
 maps the adder onto the library of every corner besides its other two designs. The same
@@ -43,7 +51,8 @@ their libraries and devices.
 The placement (``tests/cases/adder4/placement.csv``) puts every instance at its cell
 centre on the unithd grid and every port on the die edge, in two groups 644 um apart:
 the flops and adders of bits 0 and 1 in the west and those of bits 2 and 3 in the
-east, with cout_reg in the west. Two nets of the carry chain therefore cross the die,
+east, with cout_reg in the west. Each data port's two inverters stand between the port
+and its flop, and the clock's two near the clock port, midway between the groups. Two nets of the carry chain therefore cross the die,
 c2 (adder1 COUT to adder2 CIN) and c4 (adder3 COUT to cout_reg D). Every pin of an
 instance lies at the instance's point.
 
@@ -68,10 +77,12 @@ constants of ``katrace/correlate/spef.py``.
 The routed nets of the path are listed below, with the Elmore delay from the driver
 pin with the receivers' tt pin capacitance added, computed from the SPEF that the path
 bench wrote in the CI run of commit b919fdc (``tests/test_spef.py`` holds the bounds
-below, not these values). Every net that an instance drives carries at most 0.9 of the tt library's last
-load index (156.6 fF), wire and pins together, and the other nets are under 15 um.
-The clock net, driven by its port near the middle of the flops, is 789.6 um long
-(150.8 fF).
+below, not these values). Every net that an instance drives carries at most 0.9 of its
+driver's last load index at tt, wire and pins together (156.6 fF for fa_1), and the nets
+off the path and the clock are under 15 um. The clock net clk_d, driven by clk_drive1
+near the middle of the flops, is 740.6 um long (680.8 um of met1 and 14 branches of
+met2) with 125.5 fF of wire, in the SPEF that the energy bench wrote in the CI run of
+commit COMMIT_CI.
 
 .. csv-table::
    :header: "Net", "Routed", "Elmore delay (ps)"
@@ -106,8 +117,9 @@ OpenSTA did not write, fails the bench.
 
 The deck (``decks/path.sp``, filled by ``katrace/correlate/deck.py``) holds every
 instance as katrace's transistor netlist (``build/netlists``), every net's RC tree from
-the SPEF, one zero-volt source in series with each instance's VPWR, and a straight
-ramp on every input, as the characteriser drives its cells. It includes the model
+the SPEF, one zero-volt source in series with each instance's VPWR and VPB, one between
+each driver pin and its net's root, and a straight ramp on every input port, as the
+characteriser drives its cells. It includes the model
 header that signoff gives for the corner and runs with the kit's start-up settings
 and the characteriser's transient options. The clock rises in the middle of each
 cycle. The first rising edge loads the first cycle's inputs, so the state at time zero

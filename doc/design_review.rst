@@ -419,9 +419,10 @@ the others waits for.
      - The clock and every primary input are driven through library cells that stand in
        the mapped netlist and in the deck, and their nets are measured like every other.
        The ideal sources drive only those cells.
-     - Not built yet. The path energy part, the adder's energy per operation at three
-       corners, will cover it with its path energy table at each corner and that table's
-       line for the clock net.
+     - Built: the clock passes clk_drive0 (inv_1) and clk_drive1 (inv_4), and each data
+       port two inv_1, in the design itself (``test_design.py::test_adder_maps_onto_four_full_adders_fourteen_flops_and_the_driver_stages``).
+       The energy table of each corner has the clock net's line (correlation datasheet,
+       section 9), where OpenSTA and ngspice's delivered charge agree to within 0.01%.
    * - R24
      - The ff hold of a falling D stays in the library while an independent deck misses it
        by 7% to 10% at four grid points, on the optimistic side (3.7 ps at a clock slew of
@@ -462,8 +463,10 @@ the others waits for.
      - high
      - Each ``read_vcd`` is followed by ``report_activity_annotation``, and every net of
        the mapped netlist must be annotated from the VCD.
-     - Waits for the path energy part, whose tests read a VCD with a wrong scope and one
-       with a renamed net, and both must fail.
+     - Every pin of the netlist must carry an activity from the VCD, or from the clock's
+       definition on the clock network, and the toggles that OpenSTA reads on each net must
+       equal ngspice's edges. A wrong scope, a renamed net and a net read with no toggles
+       fail (``test_sta_power.py``, ``test_energy.py::test_net_that_opensta_reads_without_its_toggles_fails``).
    * - R27
      - The path leakage row can never fail. At ss and 125 C the design leaks about
        3.8 nW, 0.038 fJ in a 10 ns cycle, against a floor of 1% of the total of about
@@ -473,9 +476,11 @@ the others waits for.
      - medium
      - ngspice leakage comes from DC operating points of each instance in each state it
        visits, weighted by time, and is held to 10% of itself with no share of the total.
-     - Waits for the path energy part, which will give the leakage line of its path
-       energy table at three corners and work out one instance's leakage in one state by
-       hand.
+     - The leakage line of the energy table at each corner (correlation datasheet,
+       section 9) holds the replay of the Liberty leakage against operating points of the
+       visited states, and the row ``path_energy_leakage`` bounds it at 10% of the leakage
+       itself. inv_1's leakage in each state is worked out from a lone device of its size
+       (``test_state_leakage.py``).
    * - R28
      - The two cost cuts of the constraint search do not cut cost. The project's refiner,
        replayed on splines through the committed tables, gives 5,904 points with

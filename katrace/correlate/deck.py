@@ -19,8 +19,8 @@ GROUND = "0"
 SETTLE = 0.5
 
 # Transient options of a recorded energy run. At the characteriser's truncation tolerance of 1e-3
-# the short vector costs about four times as long, and at 0.1 each energy part moves by 0.11% or
-# less from it at tt (tools/energy_tolerance.py).
+# the short vector costs three to four times as long, and at 0.1 each energy part moves by 0.11%
+# or less from it at every corner (tools/energy_tolerance.py).
 ENERGY_OPTIONS = ngspice.OPTIONS.replace("trtol=1e-3", "trtol=0.1")
 
 # First and largest time step, as shares of one period

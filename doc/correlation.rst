@@ -253,3 +253,80 @@ of that run holds 194 resistors and 205 capacitors from the SPEF and 18 instance
 transistors in all (4 fa_1 of 28 and 14 dfxtp_1 of 24), and runs two clock cycles and half
 a period of settle.
 
+
+8. Energy method
+----------------
+
+The energy bench runs the mapped netlist and its SPEF three times under one activity
+vector and sets the energies of the runs against each other over one window of whole
+cycles. The clock period is 10 ns at every corner, which the ss path of 4.1 ns meets
+with margin.
+
+.. csv-table::
+   :header: "Run", "Tool", "Activity", "Gives"
+   :widths: 16, 30, 18, 36
+
+   "gate level", "Icarus on models that Yosys writes from the library's functions (``yosys/models.ys``)", "zero delay", "a VCD of every net"
+   "transistor level", "ngspice on the path's deck, with a supply meter on every instance and a zero-volt source at every driver pin", "with glitches", "each instance's supply charge, each net's charge on each edge, and the 50% crossings of every pin"
+   "power", "OpenSTA ``report_power`` (``tcl/power.tcl``) on the gate-level VCD and on one that katrace writes from ngspice's crossings", "as read", "internal, switching and leakage power of each instance and of the design"
+
+The activity vectors (``tests/cases/adder4/activity.txt``, 36 cycles, and
+``activity_short.txt``, 12 cycles, both of seed 23) are written by
+``python -m katrace.correlate.activity``. Each opens with three cycles at rest
+(a = 0000, b = 1111, cin = 0), then carries up through all four bits (cin = 1) and back
+down, then holds random cycles, and closes with three more cycles at rest. The first two
+cycles load the input and output flops, so the window runs from a quarter period into
+the third cycle to a quarter period past the last, N - 2 cycles of a vector of N. Each
+cycle of it holds one clock rise, the adder's evaluation, one clock fall and, except the
+last, one data change. The window opens and closes in the same state, so every net has
+as many rising as falling edges and the energy stored on the wires is the same at both
+ends. In the last cycle no flop moves, which gives the flops' clock energy on its own.
+
+The ngspice run writes every pin's voltage and every source's current into a raw file.
+Each edge is a 50% crossing, with its slew read between the library's slew thresholds
+and divided by the slew derate. An edge whose swing turns back before it passes both
+thresholds is a partial edge, and it takes the slew of a straight ramp with its slope at
+the crossing. The charge of an edge is that of its net's driver-pin source from halfway
+after the edge before to halfway before the edge after. The run uses the characteriser's
+transient options with a truncation tolerance of 0.1 in place of 1e-3 (section 11).
+
+katrace writes the VCD of the ngspice run from the crossings of each net's driver pin,
+with every instance pin declared on its net's code in a scope named after its instance,
+since OpenSTA 3.1.0 matches a VCD to the netlist by pin and reads nothing from a
+variable named after an internal net. The gate-level VCD is written the same way from
+Icarus's dump. Each ``read_vcd`` is followed by ``report_activity_annotation``. Every
+pin of the netlist must carry an activity read from the VCD, or from the clock's
+definition on the clock network, where OpenSTA takes two transitions a period whatever
+the VCD holds. The toggles that OpenSTA reads on each net must equal ngspice's edges
+within half a toggle, and a VCD whose scope matches nothing, a net renamed or a net read
+with no toggles fails the bench (case R26 of the design review). OpenSTA averages a VCD
+over its first to last timestamp, which are the window's ends, so its power times the
+window's length is its energy.
+
+The parts are defined as in the table below. VDD times the charge delivered on the
+rising edges of an instance's output nets leaves its supply as switching energy, so the
+internal part of ngspice is what remains after that charge and the leakage are taken
+off. Over the window every net's rising and falling edges pair up, so that charge and
+half of VDD times the charge of every edge agree.
+
+.. csv-table::
+   :header: "Part", "ngspice", "Replay", "OpenSTA"
+   :widths: 13, 33, 29, 25
+
+   "internal", "each instance's supply energy, less VDD times the charge of its nets' rising edges and its leakage", "Liberty energies of the events that ngspice shows", "``report_power`` internal"
+   "switching", "half of VDD times the charge of every edge of every net", "as ngspice", "``report_power`` switching"
+   "leakage", "operating points of each instance in each state it visits, times the time spent there", "Liberty leakage of the same states and times", "``report_power`` leakage, from state probabilities"
+   "total", "the supply energy of every instance", "the sum of the three", "``report_power`` total"
+
+The replay (``katrace/correlate/replay.py``) reads each output edge at the slew of the
+input edge that caused it, the load of its net (wire from the SPEF and the receivers'
+Liberty pin capacitance) and the levels of the other inputs. The cause is the latest
+input edge that can move the output to the level it enters, because the A and B of an
+adder arrive a few ps apart from flops of one clock and the later of two can leave
+COUT still. An fa_1 edge that switches both outputs reads both outputs' groups, since
+the characteriser split its energy between them. An input edge that moves no output
+reads the pin's hidden power under the other pins' levels, and where the cell has no
+such group (fa_1 and the inverters, whose every lone input edge moves an output) it is
+counted as uncovered. The flop's events are read as in the flop sequence check. The
+leakage of ngspice comes from operating points (``decks/state_leakage.sp``), because the
+transient's standing current at tt and ff is the solver's gmin floor (case R27).

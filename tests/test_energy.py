@@ -159,3 +159,50 @@ def test_flop_that_moves_in_the_idle_cycle_fails(pair):
     with pytest.raises(KatraceError, match="q_reg/Q moves at 5.0000 ns in the idle cycle"):
         energy.quiet(pair, cell_set(), pins, (0, 10e-9))
     energy.quiet(pair, cell_set(), pins, (6e-9, 10e-9))
+
+
+# ------------------------------------------------------------------------------
+# figures of a run
+# ------------------------------------------------------------------------------
+def test_opensta_power_becomes_energy_over_the_window():
+    power = SimpleNamespace(total=SimpleNamespace(internal=1e-6, switching=2e-6, leakage=3e-12, total=3e-6))
+    assert energy.sta_parts(power, 1e-7) == pytest.approx({"internal": 1e-13, "switching": 2e-13,
+                                                            "leakage": 3e-19, "total": 3e-13})
+
+
+def test_clock_net_is_that_of_the_flops_and_takes_its_driver_switching(pair):
+    # first's output n clocks the flop, whose D the clock port drives
+    clocked = design.parse(NETLIST.replace(".CLK(clk)", ".CLK(n)").replace(".D(n)", ".D(clk)"), cell_set())
+    recorded = waves.Run((0, 20e-9), {}, {"n": [(1e-9, 1, 1e-15), (11e-9, 0, -1e-15)], "q": [(2e-9, 1, 4e-15)]},
+                         {}, 2.0)
+    power = SimpleNamespace(instances={"first": (9.0, 1e-7, 0.0, 0.0), "q_reg": (5.0, 3e-7, 0.0, 0.0)})
+    found = energy.clock_energy(clocked, cell_set(), recorded, power, 20e-9, 2)
+    assert found["net"] == "n"
+    assert found["ngspice"] == pytest.approx(0.5 * 2.0 * 2e-15 / 2)
+    assert found["sta"] == pytest.approx(1e-7 * 20e-9 / 2)
+    with pytest.raises(KatraceError, match="the clock net clk is driven by a port"):
+        energy.clock_energy(pair, cell_set(), recorded, power, 20e-9, 2)
+
+
+def test_net_load_is_its_wire_and_its_receiver_pins(pair, tmp_path):
+    from katrace.correlate import spef
+    placement = {"first": (10.0, 10.0), "q_reg": (110.0, 10.0), "clk": (120.0, 0.0), "d": (0.0, 10.0),
+                 "q": (130.0, 10.0)}
+    path = spef.write(pair, spef.route(pair, placement), tmp_path / "pair.spef")
+    stored = {"sky130_fd_sc_hd__inv_1": {"pins": {"A": {"capacitance": 0.002}}},
+              "sky130_fd_sc_hd__dfxtp_1": {"pins": {"CLK": {"capacitance": 0.0017}, "D": {"capacitance": 0.0019}}}}
+    found = energy.loads(pair, path, stored)
+    wire = 100.0 * spef.LAYERS["met1"][1] * 1e-12
+    assert set(found) == {"n", "q"}
+    assert found["n"] == pytest.approx(wire + 1.9e-15, rel=1e-6)
+
+
+def test_excursion_is_the_positive_charge_beyond_the_rising_edges():
+    recorded = waves.Run((0, 1e-8), {}, {"n": [(1e-9, 1, 2e-15), (5e-9, 0, -2e-15)]}, {}, 2.0, {"n": 2.5e-15})
+    assert energy.excursion(recorded) == pytest.approx(2.0 * 0.5e-15)
+
+
+def test_trace_cut_to_a_later_window():
+    trace = waves.Trace(0, [waves.Edge(1e-9, 1), waves.Edge(3e-9, 0), waves.Edge(5e-9, 1)])
+    cut = energy.clipped(trace, (2e-9, 4e-9))
+    assert cut.start == 1 and [edge.time for edge in cut.edges] == [3e-9]

@@ -200,7 +200,7 @@ def traces(mapped):
 
 @pytest.fixture(scope="module")
 def limits():
-    """The energy window of the run in ps: the whole cycles after the first."""
+    """A window of the run in ps: the whole cycles after the first."""
     period = round(PERIOD * 1000)
     return period + period // 4, CYCLES * period + period // 4
 

@@ -99,7 +99,8 @@ def test_flop_state_sets_the_stored_value_in_either_clock_phase(runs):
     for clock in ("!CLK", "CLK"):
         low, high = found[(FLOP, f"{clock}&D&!Q")], found[(FLOP, f"{clock}&D&Q")]
         assert abs(low - high) > 0.05 * max(low, high)
-    assert found[(FLOP, "!CLK&D&Q")] != found[(FLOP, "CLK&D&Q")]
+    low, high = found[(FLOP, "!CLK&D&Q")], found[(FLOP, "CLK&D&Q")]
+    assert abs(low - high) > 0.05 * max(low, high)
 
 
 # ------------------------------------------------------------------------------

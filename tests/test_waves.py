@@ -8,7 +8,7 @@ import numpy
 import pytest
 
 from katrace import KatraceError, corners, readback
-from katrace.correlate import deck, design, spef, waves
+from katrace.correlate import deck, design, replay, spef, waves
 from katrace.netlist import cell_set
 from katrace.wire.tree import from_spef
 
@@ -220,3 +220,18 @@ def test_supply_source_whose_current_is_missing_fails(chain):
     meters = {**built.meters, "second": "vnone"}
     with pytest.raises(KatraceError, match=r"holds no vector i\(vnone\)"):
         waves.read_run(raw, found, built._replace(meters=meters), WINDOW)
+
+
+def test_supply_of_a_driver_is_its_rising_charge_and_its_replayed_events(chain):
+    # hand sum for the first inverter: VDD times the charge of n's rise, and the Liberty energies
+    # of its two edges at their slews and n's load
+    found, spef_path, built, raw = chain
+    run = waves.read_run(raw, found, built, WINDOW)
+    cells = cell_set()
+    stored = readback.stored(TT, cells)
+    load = from_spef(spef_path, "n").total_cap + stored["sky130_fd_sc_hd__inv_4"]["pins"]["A"]["capacitance"] * 1e-12
+    replayed = replay.replay(found, cells, TT, run.traces, {"n": load, "y": from_spef(spef_path, "y").total_cap,
+                                                            "z": from_spef(spef_path, "z").total_cap}, WINDOW)
+    rising = sum(charge for _, level, charge in run.charges["n"] if level == 1)
+    supply = run.vdd * run.supply["first"]
+    assert supply - run.vdd * rising == pytest.approx(replayed.internal["first"], rel=0.1)

@@ -149,12 +149,15 @@ def toggles_seen(found, nets, power, seconds):
 
 
 def glitches(nets, zero):
-    """{net: (ngspice edges, zero-delay edges)}. A net with fewer ngspice edges than zero-delay
-    ones, or a different level at the window's end, is an error, since a glitch adds edges in
-    pairs."""
+    """{net: (ngspice edges, zero-delay edges)}. A net that opens the window at another level
+    than in the zero-delay run, or that has fewer ngspice edges or an odd count more, is an
+    error, since a glitch adds edges in pairs."""
     result = {}
     for name, trace in nets.items():
         plain = zero[name]
+        if trace.start != plain.start:
+            raise KatraceError(f"net {name} opens the window at {trace.start} in ngspice and at {plain.start} in the "
+                               f"zero-delay run")
         if len(trace.edges) < len(plain.edges) or (len(trace.edges) - len(plain.edges)) % 2:
             raise KatraceError(f"net {name}: ngspice shows {len(trace.edges)} edges, the zero-delay run "
                                f"{len(plain.edges)}")
@@ -221,11 +224,8 @@ def run(corner_name, library_path, mapped_library, header, netlists, out, vector
     recorded = waves.read_run(raw, found, built, window)
     nets = net_traces(found, recorded.traces)
     closed(nets, window)
-    pins = gate.pins(found)
-    seen_vcd = vcd.write(out / "ngspice.vcd", SCOPE, nets, *window, pins)
-    idle_vcd = vcd.write(out / "idle.vcd", SCOPE, {name: clipped(trace, idle) for name, trace in nets.items()},
-                         *idle, pins)
     quiet(found, cells, recorded.traces, idle)
+    seen_vcd, idle_vcd = vcd_files(out, found, nets, window, idle)
 
     # OpenSTA
     powers = {}
@@ -254,20 +254,17 @@ def run(corner_name, library_path, mapped_library, header, netlists, out, vector
     parts["replay"]["total"] = sum(parts["replay"][part] for part in ("internal", "switching", "leakage"))
 
     # flop clock energy in the idle cycle
-    idle_traces = {name: clipped(trace, idle) for name, trace in recorded.traces.items()}
-    idle_states = replay.states(found, cells, idle_traces, idle)
-    idle_run = waves.Run(idle, idle_traces, {net: [edge for edge in edges_of if idle[0] < edge[0] <= idle[1]]
-                                             for net, edges_of in recorded.charges.items()},
-                         waves.read_run(raw, found, built, idle).supply, recorded.vdd)
+    idle_run = waves.read_run(raw, found, built, idle)
+    idle_states = replay.states(found, cells, idle_run.traces, idle)
     _, idle_rows = ngspice_parts(found, idle_run, idle_states, static)
-    idle_replay = replay.replay(found, cells, library_path, idle_traces, net_loads, idle)
+    idle_replay = replay.replay(found, cells, library_path, idle_run.traces, net_loads, idle)
     names = flops(found, cells)
     flop = {"ngspice": sum(idle_rows[name]["internal"] for name in names),
             "sta": sum(powers["idle"].instances[name][0] for name in names) * (idle[1] - idle[0]),
             "replay": sum(idle_replay.internal[name] for name in names)}
 
     # clock net
-    clock = clock_energy(found, recorded, powers["seen"], seconds, counted)
+    clock = clock_energy(found, cells, recorded, powers["seen"], seconds, counted)
 
     instance_rows = []
     for name, instance in found.instances.items():
@@ -290,7 +287,8 @@ def run(corner_name, library_path, mapped_library, header, netlists, out, vector
                          "switching_fj": sum(0.5 * recorded.vdd * abs(charge)
                                              for _, _, charge in recorded.charges.get(name, ())) * 1e15})
     counts = {"seed": seed, "vector_cycles": len(cycles), "uncovered": replayed.uncovered,
-              "outside": replayed.outside, "events": len(replayed.rows)}
+              "outside": replayed.outside, "events": len(replayed.rows),
+              "excursion": excursion(recorded)}
     return Energy(parts, counted, instance_rows, net_rows, flop, clock, counts)
 
 
@@ -299,6 +297,15 @@ def clipped(trace, window):
     start, stop = window
     edges = [edge for edge in trace.edges if start < edge.time <= stop]
     return waves.Trace(trace.level(start), edges)
+
+
+def vcd_files(out, found, nets, window, idle):
+    """The VCDs of ngspice's activity over the window and over the idle cycle."""
+    pins = gate.pins(found)
+    whole = vcd.write(Path(out) / "ngspice.vcd", SCOPE, nets, *window, pins)
+    cut = vcd.write(Path(out) / "idle.vcd", SCOPE, {name: clipped(trace, idle) for name, trace in nets.items()},
+                    *idle, pins)
+    return whole, cut
 
 
 def state_levels(pairs):
@@ -312,12 +319,24 @@ def state_levels(pairs):
     return found
 
 
-def clock_energy(found, recorded, power, seconds, counted):
-    """The clock net's energy a cycle in J, by ngspice's delivered charge and by OpenSTA."""
-    net = next(name for name, entry in found.nets.items()
-               if entry.driver[0] is not None and len(entry.loads) == max(len(other.loads)
-                                                                         for other in found.nets.values()))
+def excursion(recorded):
+    """VDD times the charge that the drivers deliver beyond their nets' rising edges, in J: the
+    glitches that never reach 50%, which neither the replay nor OpenSTA sees, so they stay in
+    ngspice's internal part."""
+    return recorded.vdd * sum(recorded.positive[net] - sum(charge for _, level, charge in edges if level == 1)
+                              for net, edges in recorded.charges.items())
+
+
+def clock_energy(found, cells, recorded, power, seconds, counted):
+    """The clock net's energy a cycle in J, by ngspice's delivered charge and by OpenSTA. The
+    clock net is the one net on the flops' clock pins, and an instance must drive it."""
+    nets = {found.instances[name].pins[cells[found.instances[name].cell].clock] for name in flops(found, cells)}
+    if len(nets) != 1:
+        raise KatraceError(f"the flops' clock pins lie on {len(nets)} nets, not one")
+    net = nets.pop()
     driver = found.nets[net].driver[0]
+    if driver is None:
+        raise KatraceError(f"the clock net {net} is driven by a port, whose energy OpenSTA does not count")
     simulated = sum(0.5 * recorded.vdd * abs(charge) for _, _, charge in recorded.charges[net])
     return {"net": net, "ngspice": simulated / counted, "sta": power.instances[driver][1] * seconds / counted}
 
@@ -345,8 +364,8 @@ def figures(energy, corner_name):
               f"OpenSTA {energy.clock['sta'] * 1e15:.3f} fJ",
               f"# flop clock energy in the idle cycle: ngspice {energy.flop['ngspice'] * 1e15:.3f} fJ, "
               f"replay {energy.flop['replay'] * 1e15:.3f} fJ, OpenSTA {energy.flop['sta'] * 1e15:.3f} fJ",
-              f"# input edges that no Liberty group covers: {energy.counts['uncovered']}, lookups outside an "
-              f"index: {energy.counts['outside']}",
+              f"# charge that never reaches a 50% edge, at the supply: "
+              f"{energy.counts['excursion'] / cycles * 1e15:.3f} fJ a cycle, part of ngspice's internal",
               f"# worst part: {top}",
               f"energy_per_op_fj = {parts['ngspice']['total'] / cycles * 1e15:.4f}",
               f"sta_per_op_fj = {parts['sta']['total'] / cycles * 1e15:.4f}",
@@ -362,6 +381,9 @@ def figures(energy, corner_name):
               f"sta_leakage_error_pct = {error_pct(parts['sta']['leakage'], parts['ngspice']['leakage']):.3f}",
               f"zero_delay_pct = {error_pct(parts['zero']['total'], parts['sta']['total']):.3f}",
               f"glitch_share = {glitch / edges if edges else 0.0:.4f}",
+              f"excursion_fj = {energy.counts['excursion'] / cycles * 1e15:.4f}",
+              f"uncovered_edges = {energy.counts['uncovered']}",
+              f"outside_lookups = {energy.counts['outside']}",
               f"clock_net_fj = {energy.clock['ngspice'] * 1e15:.4f}",
               f"clock_net_error_pct = {error_pct(energy.clock['sta'], energy.clock['ngspice']):.3f}",
               f"flop_clock_fj = {energy.flop['ngspice'] * 1e15:.4f}",

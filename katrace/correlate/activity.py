@@ -46,9 +46,9 @@ def ports(cycle):
     return levels | {"cin": cin}
 
 
-def text(seed, cycles):
+def text(name, seed, cycles):
     lines = ["# ------------------------------------------------------------------------------",
-             "# activity vector of adder4, written by python -m katrace.correlate.activity",
+             f"# {name}  activity vector of adder4, written by python -m katrace.correlate.activity",
              "# ------------------------------------------------------------------------------",
              f"# seed {seed}, {len(cycles)} cycles",
              "# a (a3..a0) b (b3..b0) cin, one cycle a line"]
@@ -82,7 +82,8 @@ def read(path):
 
 
 def idle_from(cycles):
-    """The first cycle of the idle end, whose clock edges move no flop."""
+    """The last cycle, whose clock edges move no flop, once the vector is seen to end in IDLE
+    equal cycles."""
     if len(cycles) < IDLE or len(set(cycles[-IDLE:])) != 1:
         raise KatraceError(f"the vector does not end in {IDLE} equal cycles")
     return len(cycles) - 1
@@ -93,9 +94,11 @@ def main(argv=None):
                                      description="Write the adder's activity vector for a seed.")
     parser.add_argument("--seed", type=int, required=True)
     parser.add_argument("--cycles", type=int, required=True)
+    parser.add_argument("--out", required=True, help="the vector file to write")
     options = parser.parse_args(argv)
     try:
-        sys.stdout.write(text(options.seed, draw(options.seed, options.cycles)))
+        out = Path(options.out)
+        out.write_text(text(out.name, options.seed, draw(options.seed, options.cycles)))
     except KatraceError as error:
         print(f"katrace.correlate.activity: error: {error}", file=sys.stderr)
         return 1

@@ -318,8 +318,8 @@ class Built(NamedTuple):
 
 def build(design, spef, corner_name, library, cycles, period_ns, slew_ns, folder, control, kit=None, cells=None,
           clock=CLOCK, header=None, netlists=None, parsed=None, options=ngspice.OPTIONS):
-    """The deck of the design with the parasitics of its SPEF at one corner. control gives the
-    control lines after the transient from the built context: control(stop) -> lines."""
+    """The deck of the design with the parasitics of its SPEF at one corner. control(design, stop,
+    facts, corner, sources) gives the control lines before and after the transient."""
     corner = corners.corner(corner_name)
     kit = kit or Kit()
     if header is not None and not Path(header).is_file():
@@ -400,8 +400,9 @@ def record(design, spef, corner_name, library, cycles, period_ns, slew_ns, folde
 
     built = build(design, spef, corner_name, library, cycles, period_ns, slew_ns, folder, control, kit, cells,
                   clock, header, netlists, parsed, options)
-    ngspice.run(built.text, folder, built.stem)
     path = Path(folder) / raw
+    path.unlink(missing_ok=True)
+    ngspice.run(built.text, folder, built.stem)
     if not path.is_file():
         raise KatraceError(f"ngspice wrote no {path}, see {Path(folder) / built.stem}.log")
     return built, path

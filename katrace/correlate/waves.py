@@ -51,7 +51,7 @@ class Trace:
 # ------------------------------------------------------------------------------
 def read_raw(path):
     """{vector name: array} of a real binary raw file that ngspice wrote, names in lower case.
-    Only the first plot is read, and a file with a complex or padded plot is refused."""
+    Only the first plot is read, and a file with a complex plot is refused."""
     path = Path(path)
     if not path.is_file():
         raise KatraceError(f"no raw file {path}")
@@ -192,14 +192,25 @@ def charge_between(time, charge, start, stop):
 def edge_charges(time, volts, current, vdd, window):
     """[(s, level, C)] of each 50% edge of a net inside a window with the charge that its
     driver-pin source delivered over the edge's stretch. A stretch runs from halfway after the
-    edge before to halfway before the edge after, or to the run's ends, so the stretches of a
-    net's edges part its whole run between them."""
+    edge before to halfway before the edge after, or to the window's ends, so the stretches of
+    a net's edges part the window between them. A rising edge that takes charge out of its net,
+    or a falling one that puts charge in, is an error."""
     start, stop = window
     charge = cumulative(time, current)
-    edges = crossings(time, volts, vdd / 2)
-    marks = [float(time[0])] + [(a[0] + b[0]) / 2 for a, b in zip(edges, edges[1:])] + [float(time[-1])]
-    return [(at, level, charge_between(time, charge, marks[number], marks[number + 1]))
-            for number, (at, level) in enumerate(edges) if start < at <= stop]
+    edges = [edge for edge in crossings(time, volts, vdd / 2) if start < edge[0] <= stop]
+    marks = [start] + [(a[0] + b[0]) / 2 for a, b in zip(edges, edges[1:])] + [stop]
+    found = []
+    for number, (at, level) in enumerate(edges):
+        delivered = charge_between(time, charge, marks[number], marks[number + 1])
+        if (delivered > 0) != bool(level):
+            raise KatraceError(f"the {'rising' if level else 'falling'} edge at {at:.6g} s carries {delivered:.4g} C")
+        found.append((at, level, delivered))
+    return found
+
+
+def positive_charge(time, current, window):
+    """The charge in C that a source delivers while its current is positive over a window."""
+    return charge_between(time, cumulative(time, numpy.maximum(current, 0.0)), *window)
 
 
 # ------------------------------------------------------------------------------
@@ -208,13 +219,15 @@ def edge_charges(time, volts, current, vdd, window):
 @dataclass
 class Run:
     """What a design run shows over a window: every pin's Trace (instance pins as INSTANCE/PIN,
-    ports by name), each net's edges with their delivered charge [(s, level, C)], and each
-    instance's supply charge in C over the window."""
-    window:  tuple
-    traces:  dict
-    charges: dict
-    supply:  dict
-    vdd:     float
+    ports by name), each net's edges with their delivered charge [(s, level, C)], each
+    instance's supply charge in C, and the charge that each net's driver delivers while its
+    current is positive, glitches that never reach 50% included."""
+    window:   tuple
+    traces:   dict
+    charges:  dict
+    supply:   dict
+    vdd:      float
+    positive: dict = field(default_factory=dict)
 
 
 def vector(data, name, path):
@@ -250,15 +263,16 @@ def read_run(path, design, built, window):
             volts = vector(data, f"v({node(f'{instance.name}:{pin}')})", path)
             traces[name] = trace(time, volts, vdd, window, bounds, derate, name)
 
-    charges = {}
+    charges, positive = {}, {}
     for net, source in built.sources.items():
         instance, pin = design.nets[net].driver
-        volts = vector(data, f"v({node(f'{instance}:{pin}')})", path)
-        charges[net] = edge_charges(time, volts, vector(data, f"i({source})", path), vdd, window)
-        if len(charges[net]) != len(traces[f"{instance}/{pin}"].edges):
-            raise KatraceError(f"net {net}: {len(charges[net])} charged edges for "
-                               f"{len(traces[f'{instance}/{pin}'].edges)} edges of its driver pin")
+        volts, current = vector(data, f"v({node(f'{instance}:{pin}')})", path), vector(data, f"i({source})", path)
+        try:
+            charges[net] = edge_charges(time, volts, current, vdd, window)
+        except KatraceError as error:
+            raise KatraceError(f"{path}: net {net}: {error}") from None
+        positive[net] = positive_charge(time, current, window)
     supply = {}
     for instance, meter in built.meters.items():
         supply[instance] = charge_between(time, cumulative(time, vector(data, f"i({meter})", path)), *window)
-    return Run(window, traces, charges, supply, vdd)
+    return Run(window, traces, charges, supply, vdd, positive)

@@ -108,8 +108,8 @@ slew and load at every pin, and for each cell stage the timing group used, found
 ``report_edges`` (which names each group's ``when``) and ``report_dcalc`` (which gives
 the slew and effective load of the lookup). It writes an SDF, which a second run
 (``tcl/read_sdf.tcl``) reads back with no warning. The bench fails where a cell arc is
-left without an annotation, and in the CI run of commit b919fdc all 95 arcs of the design
-(50 cell arcs and 45 net arcs) were annotated at every corner. A warning or error line in either log, or a report that
+left without an annotation, and in the CI run of commit 21fa99f all 135 arcs of the design
+(70 cell arcs and 65 net arcs) were annotated at every corner. A warning or error line in either log, or a report that
 OpenSTA did not write, fails the bench.
 
 4. Whole-path simulation
@@ -143,51 +143,54 @@ model from the driver pin (case R20 of the design review).
 5. Results
 ----------
 
-The figures below come from the path bench in the CI run of commit b919fdc (a clean
-clone with an empty HOME, on 6 cores of the 8-core machine). At every corner OpenSTA's
-worst path runs from a0_q_reg's CLK through adder0 (A to COUT) and the carry chain to
-cout_reg's D, and every slew and load of it lies inside the library's index. The whole
-path is listed first, with the delay of the slower vector that was compared and that of
-the other vector.
+The figures below come from the path bench in the CI run of commit 21fa99f (a clean clone
+with an empty HOME, on the 8-core machine), the first with the driver stages. At every
+corner OpenSTA's worst path runs from a0_q_reg's CLK through adder0 (A to COUT) and the
+carry chain to cout_reg's D, and every slew and load of it lies inside the library's
+index. The whole path is listed first, with the delay of the slower vector that was
+compared and that of the other vector.
 
 .. csv-table::
    :header: "Corner", "OpenSTA (ns)", "ngspice (ns)", "Other vector (ns)", "Error (%)"
    :widths: 22, 18, 18, 22, 20
 
-   "tt_025C_1v80", "2.54804", "2.55799", "2.46774", "-0.39"
-   "ss_125C_1v62", "4.06653", "4.09346", "3.95601", "-0.66"
-   "ff_n40C_1v95", "2.15319", "2.15584", "2.15298", "-0.12"
+   "tt_025C_1v80", "2.72379", "2.73198", "2.73174", "-0.30"
+   "ss_125C_1v62", "4.16701", "4.21137", "4.07395", "-1.05"
+   "ff_n40C_1v95", "2.16640", "2.17496", "2.17221", "-0.39"
 
 Each stage is listed below with the side state that the compared vector set. Every
 fa_1 COUT group that OpenSTA used has no ``when``, and the flop's CLK to Q group is its
-rising_edge arc.
+rising_edge arc. The clock now reaches the flops through clk_drive1 with a slew of about
+0.4 ns at tt, against 0.1 ns from the port before, which moves each CLK to Q stage and at
+tt makes the rising carry the slower path.
 
 .. csv-table::
    :header: "Corner", "Stage", "Arc", "Side state", "OpenSTA (ps)", "ngspice (ps)", "Error (%)"
    :widths: 14, 10, 22, 14, 13, 13, 14
 
-   "tt_025C_1v80", "a0_q_reg", "CLK rise to Q fall", "none", "235.84", "230.21", "+2.45"
-   "tt_025C_1v80", "adder0", "A fall to COUT fall", "B=0, CIN=1", "327.83", "326.34", "+0.46"
-   "tt_025C_1v80", "adder1", "CIN fall to COUT fall", "A=0, B=1", "707.76", "706.21", "+0.22"
-   "tt_025C_1v80", "adder2", "CIN fall to COUT fall", "A=0, B=1", "505.27", "523.63", "-3.51"
-   "tt_025C_1v80", "adder3", "CIN fall to COUT fall", "A=0, B=1", "705.47", "705.02", "+0.06"
-   "ss_125C_1v62", "a0_q_reg", "CLK rise to Q fall", "none", "364.83", "358.80", "+1.68"
-   "ss_125C_1v62", "adder0", "A fall to COUT fall", "B=0, CIN=1", "540.65", "537.89", "+0.51"
-   "ss_125C_1v62", "adder1", "CIN fall to COUT fall", "A=0, B=1", "1137.99", "1133.73", "+0.38"
-   "ss_125C_1v62", "adder2", "CIN fall to COUT fall", "A=0, B=1", "823.48", "865.10", "-4.81"
-   "ss_125C_1v62", "adder3", "CIN fall to COUT fall", "A=0, B=1", "1133.53", "1131.53", "+0.18"
-   "ff_n40C_1v95", "a0_q_reg", "CLK rise to Q rise", "none", "194.74", "191.58", "+1.65"
-   "ff_n40C_1v95", "adder0", "A rise to COUT rise", "B=1, CIN=0", "108.78", "109.84", "-0.97"
-   "ff_n40C_1v95", "adder1", "CIN rise to COUT rise", "A=1, B=0", "814.92", "816.88", "-0.24"
+   "tt_025C_1v80", "a0_q_reg", "CLK rise to Q rise", "none", "319.25", "324.82", "-1.71"
+   "tt_025C_1v80", "adder0", "A rise to COUT rise", "B=1, CIN=0", "151.54", "153.76", "-1.44"
+   "tt_025C_1v80", "adder1", "CIN rise to COUT rise", "A=1, B=0", "942.10", "943.24", "-0.12"
+   "tt_025C_1v80", "adder2", "CIN rise to COUT rise", "A=1, B=0", "303.52", "303.71", "-0.06"
+   "tt_025C_1v80", "adder3", "CIN rise to COUT rise", "A=1, B=0", "941.13", "938.82", "+0.25"
+   "ss_125C_1v62", "a0_q_reg", "CLK rise to Q fall", "none", "465.32", "476.75", "-2.40"
+   "ss_125C_1v62", "adder0", "A fall to COUT fall", "B=0, CIN=1", "540.65", "537.92", "+0.51"
+   "ss_125C_1v62", "adder1", "CIN fall to COUT fall", "A=0, B=1", "1137.99", "1133.72", "+0.38"
+   "ss_125C_1v62", "adder2", "CIN fall to COUT fall", "A=0, B=1", "823.48", "865.07", "-4.81"
+   "ss_125C_1v62", "adder3", "CIN fall to COUT fall", "A=0, B=1", "1133.53", "1131.51", "+0.18"
+   "ff_n40C_1v95", "a0_q_reg", "CLK rise to Q rise", "none", "207.96", "210.69", "-1.30"
+   "ff_n40C_1v95", "adder0", "A rise to COUT rise", "B=1, CIN=0", "108.78", "109.85", "-0.97"
+   "ff_n40C_1v95", "adder1", "CIN rise to COUT rise", "A=1, B=0", "814.92", "816.87", "-0.24"
    "ff_n40C_1v95", "adder2", "CIN rise to COUT rise", "A=1, B=0", "156.54", "157.22", "-0.43"
    "ff_n40C_1v95", "adder3", "CIN rise to COUT rise", "A=1, B=0", "811.93", "812.24", "-0.04"
 
-The largest stage error, -4.81% at ss_125C_1v62 and -3.51% at tt_025C_1v80, is adder2
-from CIN to COUT, the one stage whose input is the far end of a long net (c2, driven by
-adder1's COUT with a slew of 0.53 ns at tt). Its cause has not been traced. The table is
-indexed by the 20% to 80% slew of a straight ramp, and the waveform at the end of c2 is
-no ramp, which is one candidate. The other stages lie within 2.5%, and the whole path
-within 0.7%.
+The largest stage error, -4.81% at ss_125C_1v62, is adder2 from CIN falling to COUT
+falling, the one stage whose input is the far end of a long net (c2, driven by adder1's
+COUT). The same stage read -3.51% at tt_025C_1v80 on its falling path before the driver
+stages were added (CI run of commit b919fdc), and reads -0.06% on the rising path that
+is now the slower one there. Its cause has not been traced. The table is indexed by the
+20% to 80% slew of a straight ramp, and the waveform at the end of c2 is no ramp, which
+is one candidate. The other stages lie within 2.5%, and the whole path within 1.1%.
 
 The wires of the path are listed below three ways, in ps, each from the driver pin's 50%
 crossing to the load pin's, with the solver's error against ngspice.
@@ -196,26 +199,27 @@ crossing to the load pin's, with the solver's error against ngspice.
    :header: "Corner", "Net", "OpenSTA", "ngspice", "Solver", "Solver error (%)"
    :widths: 16, 12, 16, 16, 16, 24
 
-   "tt_025C_1v80", "a0_q", "0.07", "0.07", "0.07", "+1.43"
+   "tt_025C_1v80", "a0_q", "0.07", "0.08", "0.07", "-11.25"
    "tt_025C_1v80", "c1", "0.03", "0.03", "0.03", "-0.36"
-   "tt_025C_1v80", "c2", "33.24", "33.60", "33.55", "-0.14"
-   "tt_025C_1v80", "c3", "0.05", "0.05", "0.05", "+9.55"
-   "tt_025C_1v80", "c4", "32.47", "32.83", "32.77", "-0.19"
+   "tt_025C_1v80", "c2", "33.42", "33.87", "33.55", "-0.94"
+   "tt_025C_1v80", "c3", "0.06", "0.05", "0.05", "+9.55"
+   "tt_025C_1v80", "c4", "32.66", "33.60", "32.77", "-2.48"
    "ss_125C_1v62", "a0_q", "0.07", "0.07", "0.07", "-1.25"
-   "ss_125C_1v62", "c1", "0.03", "0.03", "0.03", "-2.46"
+   "ss_125C_1v62", "c1", "0.03", "0.02", "0.03", "+46.31"
    "ss_125C_1v62", "c2", "33.32", "33.49", "33.51", "+0.06"
    "ss_125C_1v62", "c3", "0.05", "0.05", "0.05", "+7.22"
-   "ss_125C_1v62", "c4", "32.57", "32.77", "32.75", "-0.07"
-   "ff_n40C_1v95", "a0_q", "0.07", "0.09", "0.07", "-18.81"
+   "ss_125C_1v62", "c4", "32.56", "32.77", "32.75", "-0.07"
+   "ff_n40C_1v95", "a0_q", "0.08", "0.09", "0.07", "-18.81"
    "ff_n40C_1v95", "c1", "0.03", "0.03", "0.03", "+2.31"
    "ff_n40C_1v95", "c2", "33.46", "34.12", "33.61", "-1.50"
-   "ff_n40C_1v95", "c3", "0.06", "0.06", "0.06", "-6.25"
-   "ff_n40C_1v95", "c4", "32.67", "33.78", "32.79", "-2.93"
+   "ff_n40C_1v95", "c3", "0.05", "0.06", "0.06", "-6.25"
+   "ff_n40C_1v95", "c4", "32.66", "33.79", "32.79", "-2.96"
 
 Nets c2 and c4 carry 32.8 to 34.1 ps of wire delay in ngspice at every corner, and the
-other nets under 0.1 ps. The solver's worst share of its 5% or 2 ps bound is 0.50, on
-c4 at ff_n40C_1v95 (0.99 ps), and OpenSTA's wire delays lie within 1.11 ps of ngspice.
-The run times of the bench are in section 7.
+other nets under 0.1 ps, where the solver's percentage errors stand on hundredths of a
+ps. The solver's worst share of its 5% or 2 ps bound is 0.50, on c4 at ff_n40C_1v95
+(1.00 ps), and OpenSTA's wire delays lie within 1.13 ps of ngspice. The run times of the
+bench are in section 7.
 
 6. Bounds and tests
 -------------------
@@ -330,3 +334,167 @@ such group (fa_1 and the inverters, whose every lone input edge moves an output)
 counted as uncovered. The flop's events are read as in the flop sequence check. The
 leakage of ngspice comes from operating points (``decks/state_leakage.sp``), because the
 transient's standing current at tt and ff is the solver's gmin floor (case R27).
+
+The flop's clock energy is read in the last cycle of the window, in which no flop
+moves: ngspice's internal part of the 14 flops there, against OpenSTA on a VCD cut to
+that cycle and the replay of the same cycle.
+
+9. Energy results
+-----------------
+
+The figures below come from ``python -m katrace.check.energy --full`` at commit 7e8a6b5,
+which ran the 36-cycle vector at the three corners side by side on the committed
+libraries and the kit's models, on the 8-core machine with nothing else running, in
+347 s. Each is in fJ a cycle of the window (34 cycles), which is the energy per
+operation. The error is that of the comparison that the bench bounds: OpenSTA with
+ngspice's activity against ngspice for the total and switching, and the replay against
+ngspice for the internal part and leakage.
+
+.. csv-table::
+   :header: "Corner", "Part", "ngspice", "Replay", "OpenSTA, ngspice's activity", "OpenSTA, zero delay", "Error (%)", "Bound (%)"
+   :widths: 14, 10, 11, 11, 14, 13, 10, 9
+
+   "tt_025C_1v80", "internal", "552.52", "538.78", "576.54", "554.78", "-2.49", "5"
+   "tt_025C_1v80", "switching", "757.80", "757.80", "768.56", "743.28", "+1.42", "10"
+   "tt_025C_1v80", "leakage", "0.0028", "0.0028", "0.0028", "0.0028", "0.00", "10"
+   "tt_025C_1v80", "total", "1310.33", "1296.59", "1345.11", "1298.07", "+2.66", "10"
+   "ss_125C_1v62", "internal", "455.98", "443.58", "474.80", "456.51", "-2.72", "5"
+   "ss_125C_1v62", "switching", "613.45", "613.45", "620.26", "599.85", "+1.11", "10"
+   "ss_125C_1v62", "leakage", "0.0446", "0.0446", "0.0446", "0.0446", "0.00", "10"
+   "ss_125C_1v62", "total", "1069.47", "1057.08", "1095.11", "1056.40", "+2.40", "10"
+   "ff_n40C_1v95", "internal", "659.85", "632.73", "675.12", "651.31", "-4.11", "5"
+   "ff_n40C_1v95", "switching", "880.02", "880.02", "881.53", "876.71", "+0.17", "10"
+   "ff_n40C_1v95", "leakage", "0.0075", "0.0075", "0.0075", "0.0075", "0.00", "10"
+   "ff_n40C_1v95", "total", "1539.88", "1512.76", "1556.66", "1528.03", "+1.09", "10"
+
+The energy per operation that the users budget is therefore 1310 fJ at tt_025C_1v80,
+1069 fJ at ss_125C_1v62 and 1540 fJ at ff_n40C_1v95 by ngspice, and OpenSTA with
+ngspice's activity reads 1.1% to 2.7% high. The replay misses the internal part by
+2.5% to 4.1%, on the low side. The glitches that never reach 50% account for it: the
+drivers deliver charge beyond their nets' edges worth 22.3, 19.1 and 34.6 fJ a cycle at
+the supply (tt, ss, ff), which stays in ngspice's internal part and which neither the
+replay nor OpenSTA sees. The replay also reads nothing for 68 or 69 input edges that no
+group covers, the near-simultaneous A and B edges of an adder that leave its outputs
+still, and no lookup fell outside a table's index. OpenSTA's internal part reads 6.7% to
+7.0% above the replay and 2.3% to 4.3% above ngspice. OpenSTA and the replay read the
+same tables under the same activity, so that difference is OpenSTA's own averaging of
+slews and side states. The leakage of the
+replay and of the operating points agree to better than 0.001%, since both read the same
+states for the same times, and OpenSTA's leakage from state probabilities lies within
+0.23% of them.
+
+The clock net and the flops' clock energy are listed below, in fJ a cycle.
+
+.. csv-table::
+   :header: "Corner", "Clock net, ngspice", "Clock net, OpenSTA", "Flop clock, ngspice", "Flop clock, replay", "Flop clock, OpenSTA"
+   :widths: 16, 16, 16, 16, 16, 20
+
+   "tt_025C_1v80", "467.02", "467.02", "264.39", "264.76", "264.65"
+   "ss_125C_1v62", "377.37", "377.37", "214.30", "214.34", "214.34"
+   "ff_n40C_1v95", "549.94", "549.95", "318.06", "318.65", "318.22"
+
+The clock net (clk_d, 125.5 fF of wire and 14 CLK pins) takes 36% of the energy per
+operation at every corner, and the flops' own clock energy another 20%, so the clock
+costs the adder more than its logic. OpenSTA's clock net agrees with ngspice's delivered
+charge to 0.002% and its flop clock energy to 0.1%.
+
+The zero-delay activity reads the total 1.8% to 3.5% lower than ngspice's activity in
+OpenSTA, which is what the missing glitches cost. The glitch edges of the ngspice run,
+beyond those of the zero-delay run, are listed below for each net that has any. The sum
+outputs of the upper bits glitch while the carry ripples, as expected of a ripple adder.
+
+.. csv-table::
+   :header: "Corner", "Net", "ngspice edges", "Zero-delay edges", "Glitch edges", "Share (%)"
+   :widths: 18, 10, 18, 18, 16, 20
+
+   "tt_025C_1v80", "c3", "18", "14", "4", "22"
+   "tt_025C_1v80", "c4", "20", "16", "4", "20"
+   "tt_025C_1v80", "s1", "24", "18", "6", "25"
+   "tt_025C_1v80", "s2", "32", "14", "18", "56"
+   "tt_025C_1v80", "s3", "28", "16", "12", "43"
+   "ss_125C_1v62", "c3", "18", "14", "4", "22"
+   "ss_125C_1v62", "c4", "20", "16", "4", "20"
+   "ss_125C_1v62", "s1", "24", "18", "6", "25"
+   "ss_125C_1v62", "s2", "32", "14", "18", "56"
+   "ss_125C_1v62", "s3", "28", "16", "12", "43"
+   "ff_n40C_1v95", "c3", "18", "14", "4", "22"
+   "ff_n40C_1v95", "s1", "24", "18", "6", "25"
+   "ff_n40C_1v95", "s2", "34", "14", "20", "59"
+   "ff_n40C_1v95", "s3", "28", "16", "12", "43"
+
+Over all nets 44 of 978 edges at tt and ss, and 42 of 976 at ff, are glitch edges
+(4.5% and 4.3%).
+
+10. Energy bounds and tests
+---------------------------
+
+The rows below are held by signoff at every corner, on the short vector of 12 cycles
+(10 in the window), and each fails CI when it is missed. The total, internal and
+switching bounds are the specification's, and leakage is held to 10% of itself, because
+at ss and 125 C it is some 0.004% of the total and a share of the total would pass a
+tenfold error (case R27).
+
+.. csv-table::
+   :header: "Row", "Figure", "Bound"
+   :widths: 28, 32, 40
+
+   "path_energy_total", "energy.total_share", "at most 1, a share of 10% of ngspice's total"
+   "path_energy_internal", "energy.internal_share", "at most 1, a share of 5% of ngspice's internal part"
+   "path_energy_switching", "energy.switching_share", "at most 1, a share of 10% of ngspice's switching"
+   "path_energy_leakage", "energy.leakage_share", "at most 1, a share of 10% of ngspice's leakage"
+   "path_energy_index", "energy.outside_lookups", "0 replayed slews or loads outside the index"
+
+In the CI run of commit COMMIT_CI the short vector gave the shares below.
+
+.. csv-table::
+   :header: "Corner", "Total", "Internal", "Switching", "Leakage", "Energy per operation (fJ)"
+   :widths: 20, 14, 14, 14, 14, 24
+
+CI_SHARES
+
+The tests (``tests/test_energy.py``) hold each bound just inside and just past its limit
+on both sides, pick the worst part in both orders, and refuse a net that OpenSTA reads
+with other toggles than ngspice shows, a net that closes the window at another level
+than it opened, a zero-delay run that opens it at other levels, and a flop that moves
+in the idle cycle. ``tests/test_sta_power.py`` refuses a VCD whose scope matches
+nothing, a VCD with one net renamed, a power report with a section removed and parts
+that do not sum, and holds OpenSTA's switching of one net to half of its capacitance
+times VDD squared per toggle. ``tests/test_waves.py`` refuses a raw file that is cut
+short, an instance without a supply source and a supply source whose current is
+missing, and works out two figures by hand on a short chain of inverters at tt: the
+charge into a net on its rising edge against its SPEF wire and its receiver's Liberty
+pin capacitance times VDD (within 10%), and the first inverter's supply energy less that
+charge against the replay of its two events from the tables. The replay of one fa_1
+event is worked out from the four table values around it
+(``tests/test_replay.py``), and inv_1's leakage in each state from a lone device of its
+size (``tests/test_state_leakage.py``).
+
+11. Energy run time and tolerance
+---------------------------------
+
+The ngspice run uses a truncation tolerance of 0.1 in place of the characteriser's
+1e-3. ``tools/energy_tolerance.py`` ran the short vector at 1e-3, 0.1 and 1 at each
+corner, the three tolerances side by side, at commit 8921ff3 with other runs sharing the
+machine. The table below gives the change of each part at 0.1 and at 1
+from its value at 1e-3, and the one-core seconds of each run.
+
+.. csv-table::
+   :header: "Corner", "trtol", "Seconds", "Internal (%)", "Switching (%)", "Total (%)", "Flop clock (%)"
+   :widths: 16, 10, 12, 15, 15, 14, 18
+
+   "tt_025C_1v80", "1e-3", "451.9", "0", "0", "0", "0"
+   "tt_025C_1v80", "0.1", "122.4", "+0.072", "0.000", "+0.029", "+0.106"
+   "tt_025C_1v80", "1", "73.1", "+0.434", "+0.001", "+0.176", "+0.855"
+   "ss_125C_1v62", "1e-3", "459.9", "0", "0", "0", "0"
+   "ss_125C_1v62", "0.1", "125.0", "+0.063", "0.000", "+0.026", "+0.083"
+   "ss_125C_1v62", "1", "63.8", "+0.324", "+0.003", "+0.135", "+0.436"
+   "ff_n40C_1v95", "1e-3", "477.7", "0", "0", "0", "0"
+   "ff_n40C_1v95", "0.1", "136.7", "+0.103", "0.000", "+0.042", "+0.142"
+   "ff_n40C_1v95", "1", "70.3", "+0.683", "+0.001", "+0.279", "+0.918"
+
+At 0.1 every part moves by 0.11% or less and the flop clock line by 0.15% or less, a
+fiftieth of the internal bound, at a quarter of the cost. The seconds are those of the
+whole bench, with the mapping, the gate-level run, three OpenSTA runs, the operating
+points and the replay.
+
+CI_RUNTIME

@@ -197,7 +197,6 @@ def quiet(found, cells, traces, window):
 def run(corner_name, library_path, mapped_library, header, netlists, out, vector_path, kit=None, options=OPTIONS):
     """The comparison at one corner under one activity vector. options are the transient options
     of the design run."""
-    corner = corners.corner(corner_name)
     out = Path(out)
     cells = cell_set()
     seed, drawn = activity.read(vector_path)
@@ -242,7 +241,7 @@ def run(corner_name, library_path, mapped_library, header, netlists, out, vector
     static = leakage.leakage(pairs, corner_name, out / "leakage", header=header,
                              netlists=netlists, kit=kit, cells=cells)
     net_loads = loads(found, spef_path, stored)
-    replayed = replay.replay(found, cells, library_path, recorded.traces, net_loads, window)
+    replayed = replay.replay(found, cells, library_path, recorded.traces, net_loads, window, parsed)
 
     # parts
     measured, rows = ngspice_parts(found, recorded, states, static)
@@ -257,7 +256,7 @@ def run(corner_name, library_path, mapped_library, header, netlists, out, vector
     idle_run = waves.read_run(raw, found, built, idle)
     idle_states = replay.states(found, cells, idle_run.traces, idle)
     _, idle_rows = ngspice_parts(found, idle_run, idle_states, static)
-    idle_replay = replay.replay(found, cells, library_path, idle_run.traces, net_loads, idle)
+    idle_replay = replay.replay(found, cells, library_path, idle_run.traces, net_loads, idle, parsed)
     names = flops(found, cells)
     flop = {"ngspice": sum(idle_rows[name]["internal"] for name in names),
             "sta": sum(powers["idle"].instances[name][0] for name in names) * (idle[1] - idle[0]),

@@ -234,9 +234,9 @@ def deck(sequence, header_path, netlist, cell, ports, vdd, load):
 # ------------------------------------------------------------------------------
 # the library
 # ------------------------------------------------------------------------------
-def read(path, cell=CELL):
-    """The flop's groups, leakage and units from a library."""
-    parsed = liberty.parse(path)
+def read(path, cell=CELL, parsed=None):
+    """A cell's groups, leakage and units from a library, parsed already where given."""
+    parsed = parsed if parsed is not None else liberty.parse(path)
     try:
         library = liberty.read(path, parsed)
         unit = unquote(parsed.get("leakage_power_unit") or "").lower()

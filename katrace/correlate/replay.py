@@ -5,7 +5,7 @@ import bisect
 import math
 from dataclasses import dataclass
 
-from katrace import KatraceError
+from katrace import KatraceError, liberty
 from katrace.characterise.arcs import level, trees, when
 from katrace.characterise.grid import bilinear, linear
 from katrace.check import sequence
@@ -289,13 +289,15 @@ class Player:
 # ------------------------------------------------------------------------------
 # the replay
 # ------------------------------------------------------------------------------
-def replay(design, cells, library_path, traces, loads, window):
+def replay(design, cells, library_path, traces, loads, window, parsed=None):
     """The Liberty internal energy of every event that the traces show, each at its cause's slew, its
-    output's load and its side state, and the leakage of every state over its time."""
+    output's load and its side state, and the leakage of every state over its time. parsed is the
+    library already parsed, where the caller has it."""
     window = span(window)
+    parsed = parsed if parsed is not None else liberty.parse(library_path)
     books = {}
     for name in sorted({instance.cell for instance in design.instances.values()}):
-        books[name], _ = sequence.read(library_path, name)
+        books[name], _ = sequence.read(library_path, name, parsed)
 
     internal, leakage, held_states, rows = {}, {}, {}, []
     uncovered = outside = 0

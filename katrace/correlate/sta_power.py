@@ -10,7 +10,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from katrace import KatraceError, project
-from katrace.correlate.sta import execute
+from katrace.correlate.sta import NUMBER, RULE, execute
 
 POWER_SCRIPT = "power.tcl"
 
@@ -41,14 +41,12 @@ ORIGINS  = ("global", "input", "user", "vcd", "saif", "propagated", "clock", "co
 FROM_VCD = "vcd"
 CLOCK    = "clock"
 
-NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 VALUES = rf"(?P<internal>{NUMBER})\s+(?P<switching>{NUMBER})\s+(?P<leakage>{NUMBER})\s+(?P<total>{NUMBER})"
 
 # report_power
 GROUP_TITLES    = re.compile(r"^Group\s+Internal\s+Switching\s+Leakage\s+Total$")
 INSTANCE_TITLES = re.compile(r"^\s+Internal\s+Switching\s+Leakage\s+Total$")
 UNITS           = re.compile(r"^\s+Power\s+Power\s+Power\s+Power \(Watts\)$")
-RULE            = re.compile(r"^-+$")
 GROUP_ROW       = re.compile(rf"^(?P<name>[A-Z][a-z]+)\s+{VALUES}\s+(?P<percent>{NUMBER})%$")
 SHARES          = re.compile(rf"^\s+(?P<internal>{NUMBER})%\s+(?P<switching>{NUMBER})%\s+(?P<leakage>{NUMBER})%$")
 INSTANCE_ROW    = re.compile(rf"^\s*{VALUES}\s+(?P<name>\S+)$")

@@ -121,7 +121,8 @@ the SPEF, one zero-volt source in series with each instance's VPWR and VPB, one 
 each driver pin and its net's root, and a straight ramp on every input port, as the
 characteriser drives its cells. It includes the model
 header that signoff gives for the corner and runs with the kit's start-up settings
-and the characteriser's transient options. The clock rises in the middle of each
+and the characteriser's transient options, with a truncation tolerance of 0.1 in place
+of 1e-3 (section 11). The clock rises in the middle of each
 cycle. The first rising edge loads the first cycle's inputs, so the state at time zero
 does not matter, and the second launches the path's first edge.
 

@@ -229,8 +229,8 @@ MEASURES = [Measure("clock", "cin_q_reg/CLK", "rise", 12.5), Measure("launch", "
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory, cells, kit):
-    """Runs of the mapped adder whose carry ripples in cycle two and whose carry never comes. Each
-    takes close to a minute at the kit's options, so they run side by side in folders of their own."""
+    """Runs of the mapped adder whose carry ripples in cycle two and whose carry never comes, side
+    by side in folders of their own."""
     folder = tmp_path_factory.mktemp("adder4")
     adder, _ = design_module.mapped(LIBRARY, folder / "map", cells)
     spef = write(folder, spef_text(adder), "adder4.spef")

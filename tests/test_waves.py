@@ -182,7 +182,7 @@ def chain(tmp_path_factory):
     found = design.parse(NETLIST, cells)
     folder = tmp_path_factory.mktemp("chain")
     spef_path = spef.write(found, spef.route(found, PLACEMENT), folder / "chain.spef")
-    built, raw = deck.record(found, spef_path, CORNER, TT, CYCLES, 10.0, 0.1, folder / "run", deck.ENERGY_OPTIONS,
+    built, raw = deck.record(found, spef_path, CORNER, TT, CYCLES, 10.0, 0.1, folder / "run", deck.OPTIONS,
                              cells=cells)
     return found, spef_path, built, raw
 

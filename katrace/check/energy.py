@@ -22,7 +22,7 @@ INTERNAL_PCT  = 5.0
 SWITCHING_PCT = 10.0
 LEAKAGE_PCT   = 10.0
 
-OPTIONS = deck.ENERGY_OPTIONS
+OPTIONS = deck.OPTIONS
 
 SCOPE  = "tb/dut"
 VECTOR = ("tests", "cases", "adder4", "activity_short.txt")

@@ -215,8 +215,9 @@ def arc_tables(stored, stage):
 # ------------------------------------------------------------------------------
 # run
 # ------------------------------------------------------------------------------
-def run(corner_name, library_path, mapped_library, header, netlists, out, jobs=None):
-    """The comparison at one corner: map, route, time, simulate both vectors and solve the wires."""
+def run(corner_name, library_path, mapped_library, header, netlists, out, jobs=None, options=deck.OPTIONS):
+    """The comparison at one corner: map, route, time, simulate both vectors and solve the wires.
+    options are the transient options of the decks."""
     corner = corners.corner(corner_name)
     out = Path(out)
     cells = cell_set()
@@ -233,7 +234,8 @@ def run(corner_name, library_path, mapped_library, header, netlists, out, jobs=N
     def simulated(option):
         cycles, sensitised = vector.vector(found, cells, stages, option)
         times, _ = deck.simulate(found, spef_path, corner_name, library_path, cycles, PERIOD_NS, SLEW_NS, wanted,
-                                 out / f"deck{option}", header=header, netlists=netlists, parsed=parsed)
+                                 out / f"deck{option}", header=header, netlists=netlists, parsed=parsed,
+                                 options=options)
         return times, sensitised
 
     # Each deck runs in its own ngspice process, so threads are enough to run them side by side.

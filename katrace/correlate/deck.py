@@ -18,10 +18,11 @@ GROUND = "0"
 # because each one costs the run some 600 to 2000 time points of the tight truncation tolerance.
 SETTLE = 0.5
 
-# Transient options of a recorded energy run. At the characteriser's truncation tolerance of 1e-3
-# the short vector costs three to four times as long, and at 0.1 each energy part moves by 0.11%
-# or less from it at every corner (tools/energy_tolerance.py).
-ENERGY_OPTIONS = ngspice.OPTIONS.replace("trtol=1e-3", "trtol=0.1")
+# Transient options of the design runs. The characteriser's truncation tolerance of 1e-3 costs
+# them three to four times as long, and at 0.1 each energy part of the short vector moves by
+# 0.11% or less from it, and each stage and wire of the path by 0.25 ps or less, at every corner
+# (tools/energy_tolerance.py, tools/path_tolerance.py).
+OPTIONS = ngspice.OPTIONS.replace("trtol=1e-3", "trtol=0.1")
 
 # First and largest time step, as shares of one period
 FIRST_STEP   = 1000
@@ -317,7 +318,7 @@ class Built(NamedTuple):
 
 
 def build(design, spef, corner_name, library, cycles, period_ns, slew_ns, folder, control, kit=None, cells=None,
-          clock=CLOCK, header=None, netlists=None, parsed=None, options=ngspice.OPTIONS):
+          clock=CLOCK, header=None, netlists=None, parsed=None, options=OPTIONS):
     """The deck of the design with the parasitics of its SPEF at one corner. control(design, stop,
     facts, corner, sources) gives the control lines before and after the transient."""
     corner = corners.corner(corner_name)
@@ -356,7 +357,7 @@ def build(design, spef, corner_name, library, cycles, period_ns, slew_ns, folder
 
 
 def simulate(design, spef, corner_name, library, cycles, period_ns, slew_ns, measures, folder,
-             kit=None, cells=None, clock=CLOCK, header=None, netlists=None, parsed=None):
+             kit=None, cells=None, clock=CLOCK, header=None, netlists=None, parsed=None, options=OPTIONS):
     """Run the design with the parasitics of its SPEF at one corner and return the measured times
     {name: ns} and the deck's path. cycles is a list of {data input: 0 or 1}, measures a list of
     Measure. A measure whose crossing never comes fails. header, where given, is a deck header
@@ -371,7 +372,7 @@ def simulate(design, spef, corner_name, library, cycles, period_ns, slew_ns, mea
         return [], lines
 
     built = build(design, spef, corner_name, library, cycles, period_ns, slew_ns, folder, control, kit, cells,
-                  clock, header, netlists, parsed)
+                  clock, header, netlists, parsed, options)
     found = ngspice.measure(built.text, names, folder, built.stem)
     return {name: found[name] * 1e9 for name in names}, Path(folder) / f"{built.stem}.sp"
 

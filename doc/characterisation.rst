@@ -955,6 +955,22 @@ tt_025C_1v80, ss_125C_1v62 and ff_n40C_1v95 (section 6.1 of the flop datasheet).
 total of 38.9 minutes stays under the 45 minutes, with about 6 minutes to spare, so a new
 part must buy back the minutes it adds.
 
+The path energy part added the energy bench and the driver stages of the adder. The
+2-core run at commit 9d7ec74 (same conditions) took 2,525 s, of which signoff took
+1,615 s: the energy bench ran 117 s, 119 s and 160 s at tt_025C_1v80, ss_125C_1v62 and
+ff_n40C_1v95, and the path bench, whose deck had grown from 18 to 38 instances, 212 s,
+284 s and 204 s. The path's decks then took the energy run's truncation tolerance of 0.1,
+which moves no figure of the path by more than 0.25 ps (section 11 of the correlation
+datasheet). The 2-core run at commit 9ceb90a took 2,495 s: 54 s of installs, 269 s of unit
+tests, 803 s of characterisation and 1,369 s of signoff, 74 s of it the planted faults,
+with the path bench at 48 s, 59 s and 58 s and the energy bench at 104 s, 95 s and 118 s.
+It ended SIGNOFF OPEN with only the tool's rows of section 5.6 open, caught all six
+planted faults and passed ``rebuilt``. Its characterisation, whose code and sample had
+not changed, took 803 s against 592 s in the run at 9d7ec74 and 653 s at 89b1ab2, so the
+machine's speed varies by about a third from run to run. The total of 41.6 minutes stays
+under the 45 minutes, and with the characterisation of the run before it would have been
+38.1 minutes.
+
 8.1 CI sample
 ~~~~~~~~~~~~~
 

@@ -81,8 +81,8 @@ below, not these values). Every net that an instance drives carries at most 0.9 
 driver's last load index at tt, wire and pins together (156.6 fF for fa_1), and the nets
 off the path and the clock are under 15 um. The clock net clk_d, driven by clk_drive1
 near the middle of the flops, is 740.6 um long (680.8 um of met1 and 14 branches of
-met2) with 125.5 fF of wire, in the SPEF that the energy bench wrote in the CI run of
-commit COMMIT_CI.
+met2) with 125.5 fF of wire, in the SPEF that the energy bench wrote in the 2-core CI run
+of commit 9ceb90a.
 
 .. csv-table::
    :header: "Net", "Routed", "Elmore delay (ps)"
@@ -251,13 +251,13 @@ replayed by hand from the tt table at its slew and load
 
 The path bench runs inside signoff at each corner and maps, routes and times the design
 afresh before it runs its two decks side by side. In the 2-core run of ``.ci/run`` at
-commit 50577ba (clean clone, empty HOME, ``taskset -c 6,7`` with nothing else running)
-it took 184 s at tt_025C_1v80, 169 s at ss_125C_1v62 and 139 s at ff_n40C_1v95, beside
-signoff's other checks, and gave the figures of section 5 to the digits printed. The deck
-of that run holds 194 resistors and 205 capacitors from the SPEF and 18 instances of 448
-transistors in all (4 fa_1 of 28 and 14 dfxtp_1 of 24), and runs two clock cycles and half
-a period of settle.
-
+commit 9ceb90a (clean clone, empty HOME, ``taskset -c 6,7`` with nothing else running)
+it took 48 s at tt_025C_1v80, 59 s at ss_125C_1v62 and 58 s at ff_n40C_1v95, beside
+signoff's other checks. In the 2-core run at commit 9d7ec74, whose decks ran at the
+characteriser's truncation tolerance of 1e-3, it took 212 s, 284 s and 204 s. The deck
+holds 232 resistors and 245 capacitors from the SPEF and 38 instances of 494 transistors
+in all (19 inv_1 of 2, one inv_4 of 8, 4 fa_1 of 28 and 14 dfxtp_1 of 24), and runs two
+clock cycles and half a period of settle.
 
 8. Energy method
 ----------------
@@ -445,13 +445,20 @@ tenfold error (case R27).
    "path_energy_leakage", "energy.leakage_share", "at most 1, a share of 10% of ngspice's leakage"
    "path_energy_index", "energy.outside_lookups", "0 replayed slews or loads outside the index"
 
-In the CI run of commit COMMIT_CI the short vector gave the shares below.
+In the 2-core CI run of commit 9ceb90a the short vector gave the shares below, and no
+replayed lookup fell outside an index.
 
 .. csv-table::
    :header: "Corner", "Total", "Internal", "Switching", "Leakage", "Energy per operation (fJ)"
    :widths: 20, 14, 14, 14, 14, 24
 
-CI_SHARES
+   "tt_025C_1v80", "0.1006", "0.4795", "0.0163", "0.0000", "1162.84"
+   "ss_125C_1v62", "0.0882", "0.5609", "0.0167", "0.0000", "946.92"
+   "ff_n40C_1v95", "0.1028", "0.4106", "0.0173", "0.0000", "1370.10"
+
+The short vector's energy per operation lies about 11% under the full vector's, because
+6 of its 10 window cycles are the rest cycles, the ripple and the idle end, against 6 of
+34 in the full vector, and a cycle at rest moves little but the clock.
 
 The tests (``tests/test_energy.py``) hold each bound just inside and just past its limit
 on both sides, pick the worst part in both orders, and refuse a net that OpenSTA reads
@@ -475,9 +482,9 @@ size (``tests/test_state_leakage.py``).
 
 The ngspice run uses a truncation tolerance of 0.1 in place of the characteriser's
 1e-3. ``tools/energy_tolerance.py`` ran the short vector at 1e-3, 0.1 and 1 at each
-corner, the three tolerances side by side, at commit 8921ff3 with other runs sharing the
+corner, the three tolerances side by side, with the code of commit 8921ff3 and other runs sharing the
 machine. The table below gives the change of each part at 0.1 and at 1
-from its value at 1e-3, and the one-core seconds of each run.
+from its value at 1e-3, and the wall seconds of each run on its own core.
 
 .. csv-table::
    :header: "Corner", "trtol", "Seconds", "Internal (%)", "Switching (%)", "Total (%)", "Flop clock (%)"
@@ -498,4 +505,24 @@ fiftieth of the internal bound, at a quarter of the cost. The seconds are those 
 whole bench, with the mapping, the gate-level run, three OpenSTA runs, the operating
 points and the replay.
 
-CI_RUNTIME
+The path's two decks take the same tolerance. ``tools/path_tolerance.py`` ran the path
+bench at 1e-3 and at 0.1 at each corner, on the kit's models and with the code of commit
+9ceb90a, the other corners' runs sharing the machine, and the table gives the wall seconds of each
+bench, its two decks side by side, and the largest change of the path, of a stage and of
+a wire from 1e-3.
+
+.. csv-table::
+   :header: "Corner", "Seconds at 1e-3", "Seconds at 0.1", "Path (ps)", "Stage (ps)", "Wire (ps)", "Solver share"
+   :widths: 16, 14, 14, 12, 12, 12, 20
+
+   "tt_025C_1v80", "141.6", "47.7", "+0.02", "-0.13", "+0.01", "0.4168 to 0.4218"
+   "ss_125C_1v62", "165.4", "57.6", "+0.13", "-0.25", "+0.04", "0.0116 to 0.0266"
+   "ff_n40C_1v95", "143.5", "50.5", "+0.01", "+0.05", "-0.01", "0.5007 to 0.4957"
+
+Every figure of the path moves by 0.25 ps or less, a tenth of a ps or less on the wires,
+against bounds of 10% of the path and 5% or 2 ps of a wire, and the decks run in about a
+third of the time. The path figures of section 5 were taken at 1e-3.
+
+In the same CI run the energy bench took 104 s at tt_025C_1v80, 95 s at ss_125C_1v62 and
+118 s at ff_n40C_1v95 beside signoff's other checks. The full vector at the three
+corners takes 347 s of wall time on 8 cores (section 9).

@@ -206,3 +206,10 @@ def test_trace_cut_to_a_later_window():
     trace = waves.Trace(0, [waves.Edge(1e-9, 1), waves.Edge(3e-9, 0), waves.Edge(5e-9, 1)])
     cut = energy.clipped(trace, (2e-9, 4e-9))
     assert cut.start == 1 and [edge.time for edge in cut.edges] == [3e-9]
+
+
+def test_opensta_must_average_over_the_window():
+    energy.averaged(SimpleNamespace(span=(0.0, 20e-9)), (5e-9, 25e-9), "a.vcd")
+    for span in ((0.0, 20.002e-9), (0.0, 19.998e-9), (2e-12, 20e-9)):
+        with pytest.raises(KatraceError, match="OpenSTA averages a.vcd"):
+            energy.averaged(SimpleNamespace(span=span), (5e-9, 25e-9), "a.vcd")

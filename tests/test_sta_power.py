@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from katrace import KatraceError, corners, liberty
-from katrace.correlate import design, spef, sta_power
+from katrace.correlate import deck, design, spef, sta_power
 from katrace.netlist import cell_set
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -54,13 +54,11 @@ def activity_vector():
     return cycles
 
 
-def port_events(cycles, period_ps):
+def port_events(found, cycles, period_ps):
     """(ps, port, level) of the clock and the data ports, as the decks drive them."""
     events = []
-    for number in range(len(cycles)):
-        events += [(number * period_ps + period_ps // 2, "clk", 1), ((number + 1) * period_ps, "clk", 0)]
-    for number in range(1, len(cycles)):
-        events += [(number * period_ps - period_ps // 4, port, level) for port, level in cycles[number].items()]
+    for port, (_, changes) in deck.port_changes(found, cycles, period_ps / 1000).items():
+        events += [(round(time * 1000), port, level) for time, level in changes]
     return events
 
 
@@ -93,7 +91,7 @@ def simulate(found, cycles, period_ps):
     start = dict(levels)
 
     queue, order, changes = [], 0, {net: [] for net in found.nets}
-    for time, port, level in port_events(cycles, period_ps):
+    for time, port, level in port_events(found, cycles, period_ps):
         heapq.heappush(queue, (time, order, port, level))
         order += 1
     for _ in range(100000):

@@ -197,7 +197,7 @@ def test_failed_measure_names_the_cell_and_state(cells):
 
 def test_deck_holds_a_copy_per_state_on_its_own_supplies(tmp_path, kit, cells):
     wanted = checked_states([(INVERTER, {"A": 1}), (FLOP, {"CLK": 1, "D": 0, "Q": 1})], cells)
-    includes, subckts = state_leakage.cell_netlists({INVERTER, FLOP}, cells, kit, tmp_path)
+    includes, subckts = state_leakage.netlist_files(sorted({INVERTER, FLOP}), cells, kit, tmp_path)
     text, names = state_leakage.state_deck(list(wanted.values()), subckts, includes, ["* models"],
                                            corners.corner(CORNER))
     assert "x0         high 0 0 vpb_0 vpwr_0 y_0  sky130_fd_sc_hd__inv_1" in text

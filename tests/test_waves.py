@@ -123,7 +123,7 @@ def test_each_edge_takes_the_charge_of_its_own_stretch():
     current[(time >= 2e-9) & (time < 3e-9)] = 2e-15 / 1e-9
     current[(time >= 4e-9) & (time < 4.5e-9)] = 0.5e-15 / 0.5e-9
     current[(time >= 6e-9) & (time < 7e-9)] = -3e-15 / 1e-9
-    found = waves.edge_charges(time, volts, current, VDD, (1e-9, 9e-9))
+    found = waves.edge_charges(time, current, waves.crossings(time, volts, VDD / 2), (1e-9, 9e-9))
     assert [level for _, level, _ in found] == [1, 0]
     assert [charge for _, _, charge in found] == pytest.approx([2.5e-15, -3e-15], rel=2e-3)
 
@@ -131,7 +131,7 @@ def test_each_edge_takes_the_charge_of_its_own_stretch():
 def test_edge_outside_the_window_takes_no_charge_row():
     time = numpy.arange(0, 10e-9 + 0.5e-12, 1e-12)
     volts = numpy.interp(time, [0, 2e-9, 3e-9, 10e-9], [0, 0, VDD, VDD])
-    assert waves.edge_charges(time, volts, numpy.zeros_like(time), VDD, (4e-9, 9e-9)) == []
+    assert waves.edge_charges(time, numpy.zeros_like(time), waves.crossings(time, volts, VDD / 2), (4e-9, 9e-9)) == []
 
 
 # ------------------------------------------------------------------------------
@@ -235,3 +235,11 @@ def test_supply_of_a_driver_is_its_rising_charge_and_its_replayed_events(chain):
     rising = sum(charge for _, level, charge in run.charges["n"] if level == 1)
     supply = run.vdd * run.supply["first"]
     assert supply - run.vdd * rising == pytest.approx(replayed.internal["first"], rel=0.1)
+
+
+@pytest.mark.parametrize("level, sign", [(1, -1), (0, 1)])
+def test_edge_whose_charge_runs_against_its_sense_fails(level, sign):
+    time = numpy.arange(0, 4e-9 + 0.5e-12, 1e-12)
+    current = numpy.full_like(time, sign * 1e-6)
+    with pytest.raises(KatraceError, match="edge at 2e-09 s carries"):
+        waves.edge_charges(time, current, [(2e-9, level)], (1e-9, 3e-9))

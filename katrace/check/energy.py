@@ -24,6 +24,9 @@ LEAKAGE_PCT   = 10.0
 
 OPTIONS = deck.OPTIONS
 
+# A VCD tick, the most by which OpenSTA's averaging span may differ from a window, in s
+SPAN_TOLERANCE = 1e-12
+
 SCOPE  = "tb/dut"
 VECTOR = ("tests", "cases", "adder4", "activity_short.txt")
 FULL   = ("tests", "cases", "adder4", "activity.txt")
@@ -174,6 +177,15 @@ def closed(nets, window):
                                f"{trace.level(window[1])}")
 
 
+def averaged(power, window, path):
+    """Check that OpenSTA averaged a VCD over exactly the window's length, since its power times
+    that length is the energy compared."""
+    begin, end = power.span
+    if abs(begin) > SPAN_TOLERANCE or abs(end - (window[1] - window[0])) > SPAN_TOLERANCE:
+        raise KatraceError(f"OpenSTA averages {path} from {begin * 1e9:.6g} ns to {end * 1e9:.6g} ns, not over the "
+                           f"{(window[1] - window[0]) * 1e9:.6g} ns of its window")
+
+
 # ------------------------------------------------------------------------------
 # flop clock energy
 # ------------------------------------------------------------------------------
@@ -220,7 +232,8 @@ def run(corner_name, library_path, mapped_library, header, netlists, out, vector
     built, raw = deck.record(found, spef_path, corner_name, library_path, cycles, PERIOD_NS, SLEW_NS,
                              out / "deck", options, kit=kit, cells=cells, header=header, netlists=netlists,
                              parsed=parsed)
-    recorded = waves.read_run(raw, found, built, window)
+    data = waves.read_raw(raw)
+    recorded = waves.read_run(raw, found, built, window, data)
     nets = net_traces(found, recorded.traces)
     closed(nets, window)
     quiet(found, cells, recorded.traces, idle)
@@ -232,16 +245,17 @@ def run(corner_name, library_path, mapped_library, header, netlists, out, vector
         powers[name] = sta_power.run(out / f"sta_{name}", library_path, netlist, spef_path, path, SCOPE, PERIOD_NS,
                                      SLEW_NS, corner_name)
         sta_power.annotated(powers[name], found)
+        averaged(powers[name], idle if name == "idle" else window, path)
     toggles = toggles_seen(found, nets, powers["seen"], seconds)
     edges = glitches(nets, zero)
 
-    # operating points and replay
-    states = replay.states(found, cells, recorded.traces, window)
+    # replay and operating points
+    net_loads = loads(found, spef_path, stored)
+    replayed = replay.replay(found, cells, library_path, recorded.traces, net_loads, window, parsed)
+    states = replayed.states
     pairs = [(cell, dict(state)) for cell, state in state_levels(visited(found, states))]
     static = leakage.leakage(pairs, corner_name, out / "leakage", header=header,
                              netlists=netlists, kit=kit, cells=cells)
-    net_loads = loads(found, spef_path, stored)
-    replayed = replay.replay(found, cells, library_path, recorded.traces, net_loads, window, parsed)
 
     # parts
     measured, rows = ngspice_parts(found, recorded, states, static)
@@ -253,10 +267,9 @@ def run(corner_name, library_path, mapped_library, header, netlists, out, vector
     parts["replay"]["total"] = sum(parts["replay"][part] for part in ("internal", "switching", "leakage"))
 
     # flop clock energy in the idle cycle
-    idle_run = waves.read_run(raw, found, built, idle)
-    idle_states = replay.states(found, cells, idle_run.traces, idle)
-    _, idle_rows = ngspice_parts(found, idle_run, idle_states, static)
+    idle_run = waves.read_run(raw, found, built, idle, data)
     idle_replay = replay.replay(found, cells, library_path, idle_run.traces, net_loads, idle, parsed)
+    _, idle_rows = ngspice_parts(found, idle_run, idle_replay.states, static)
     names = flops(found, cells)
     flop = {"ngspice": sum(idle_rows[name]["internal"] for name in names),
             "sta": sum(powers["idle"].instances[name][0] for name in names) * (idle[1] - idle[0]),

@@ -282,27 +282,33 @@ def probes(design, measures, header, vdd, stop):
 # ------------------------------------------------------------------------------
 # run
 # ------------------------------------------------------------------------------
+def netlist_files(names, cells, kit, folder, written=None):
+    """Include lines of the transistor netlist of each named cell and {cell: subckt}. The netlists
+    are built into folder, or taken from written (a folder of CELL.spice) where given."""
+    includes, subckts = [], {}
+    for name in names:
+        if written is None:
+            path = cell_netlist.write(cells[name], kit, folder)
+        else:
+            path = Path(written) / f"{name}.spice"
+            if not path.is_file():
+                raise KatraceError(f"no netlist {path} of {name}")
+        found = read_subckts(path.read_text())
+        if name not in found:
+            raise KatraceError(f"{path} holds no subckt {name}")
+        subckts[name] = found[name]
+        includes.append(f'.include "{path.resolve()}"')
+    return includes, subckts
+
+
 def cell_netlists(design, kit, cells, folder, written=None):
-    """Include lines of the transistor netlist of each cell the design uses, and each one's ports.
-    The netlists are built into folder, or taken from written (a folder of CELL.spice) where given."""
-    includes, ports = [], {}
+    """Include lines of the transistor netlist of each cell the design uses, and each one's ports."""
     for instance in design.instances.values():
-        if instance.cell in ports:
-            continue
         if instance.cell not in cells:
             raise KatraceError(f"{design.name}: {instance.name} is a {instance.cell}, which is not in cells.toml")
-        if written is None:
-            path = cell_netlist.write(cells[instance.cell], kit, folder)
-        else:
-            path = Path(written) / f"{instance.cell}.spice"
-            if not path.is_file():
-                raise KatraceError(f"no netlist {path} of {instance.cell}")
-        subckts = read_subckts(path.read_text())
-        if instance.cell not in subckts:
-            raise KatraceError(f"{path} holds no subckt {instance.cell}")
-        ports[instance.cell] = subckts[instance.cell]["ports"]
-        includes.append(f'.include "{path.resolve()}"')
-    return includes, ports
+    names = dict.fromkeys(instance.cell for instance in design.instances.values())
+    includes, subckts = netlist_files(names, cells, kit, folder, written)
+    return includes, {name: subckt["ports"] for name, subckt in subckts.items()}
 
 
 class Built(NamedTuple):

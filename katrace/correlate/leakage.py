@@ -9,7 +9,8 @@ from katrace.characterise.arcs import when
 from katrace.characterise.bench import SETTLED
 from katrace.characterise.flop import (LEAK_EARLY, LEAK_READ, LEAK_SETTLED, LEAK_STOP, PRESET_EDGE, PRESET_OFF,
                                        PRESET_SIEMENS)
-from katrace.kit import Kit, read_subckts
+from katrace.correlate.deck import netlist_files
+from katrace.kit import Kit
 
 # Supply power below which two reads count as equal whatever their ratio, in W
 FLOOR = 1e-16
@@ -66,25 +67,6 @@ def checked_states(states, cells):
 # ------------------------------------------------------------------------------
 # deck
 # ------------------------------------------------------------------------------
-def cell_netlists(names, cells, kit, folder, written=None):
-    """Include lines of the transistor netlist of each cell and {cell: subckt}, built into folder
-    or taken from written (a folder of CELL.spice) where given."""
-    includes, subckts = [], {}
-    for name in sorted(names):
-        if written is None:
-            path = cell_netlist.write(cells[name], kit, folder)
-        else:
-            path = Path(written) / f"{name}.spice"
-            if not path.is_file():
-                raise KatraceError(f"no netlist {path} of {name}")
-        found = read_subckts(path.read_text())
-        if name not in found:
-            raise KatraceError(f"{path} holds no subckt {name}")
-        subckts[name] = found[name]
-        includes.append(f'.include "{path.resolve()}"')
-    return includes, subckts
-
-
 def latch_node(cell, state, subckt):
     """The node of a flop that holds the stored value in this clock phase."""
     node = cell.stored["high" if state[cell.clock] else "low"]
@@ -182,7 +164,8 @@ def leakage(states, corner_name, folder, header=None, netlists=None, kit=None, c
     folder = Path(folder)
 
     copies = list(wanted.values())
-    includes, subckts = cell_netlists({cell.name for cell, _ in copies}, cells, kit, folder / "cells", netlists)
+    includes, subckts = netlist_files(sorted({cell.name for cell, _ in copies}), cells, kit, folder / "cells",
+                                      netlists)
     models = [f'.include "{Path(header).resolve()}"'] if header is not None else kit.models(corner.process)
     text, names = state_deck(copies, subckts, includes, models, corner)
 

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy
 
 from katrace import KatraceError
+from katrace.correlate.deck import node
 
 
 @dataclass(frozen=True)
@@ -98,7 +99,7 @@ def read_raw(path):
 # ------------------------------------------------------------------------------
 def crossings(time, volts, level):
     """(s, 1 for a rise or 0 for a fall) of every crossing of a level, by linear interpolation
-    between time points. A point that sits exactly on the level counts on the side it leaves to."""
+    between time points. A point that sits exactly on the level counts as below it."""
     above = volts > level
     changed = numpy.nonzero(above[1:] != above[:-1])[0]
     found = []
@@ -189,15 +190,15 @@ def charge_between(time, charge, start, stop):
     return float(numpy.interp(stop, time, charge) - numpy.interp(start, time, charge))
 
 
-def edge_charges(time, volts, current, vdd, window):
-    """[(s, level, C)] of each 50% edge of a net inside a window with the charge that its
+def edge_charges(time, current, edges, window):
+    """[(s, level, C)] of each edge (s, level) of a net inside a window with the charge that its
     driver-pin source delivered over the edge's stretch. A stretch runs from halfway after the
     edge before to halfway before the edge after, or to the window's ends, so the stretches of
     a net's edges part the window between them. A rising edge that takes charge out of its net,
     or a falling one that puts charge in, is an error."""
     start, stop = window
     charge = cumulative(time, current)
-    edges = [edge for edge in crossings(time, volts, vdd / 2) if start < edge[0] <= stop]
+    edges = [edge for edge in edges if start < edge[0] <= stop]
     marks = [start] + [(a[0] + b[0]) / 2 for a, b in zip(edges, edges[1:])] + [stop]
     found = []
     for number, (at, level) in enumerate(edges):
@@ -237,18 +238,17 @@ def vector(data, name, path):
     return found
 
 
-def read_run(path, design, built, window):
+def read_run(path, design, built, window, data=None):
     """The Run of a recorded design over a window (s, s). built is the deck that wrote the raw
-    file, whose sources and meters name the currents."""
-    from katrace.correlate.deck import node
-
+    file, whose sources and meters name the currents, and data the file already read, where the
+    caller has it."""
     unmetered = [name for name in design.instances if name not in built.meters]
     if unmetered:
         raise KatraceError(f"{built.stem}: instance {unmetered[0]} has no supply source")
     driven = [name for name, net in design.nets.items() if net.driver[0] is not None and name not in built.sources]
     if driven:
         raise KatraceError(f"{built.stem}: net {driven[0]} has no driver-pin source")
-    data = read_raw(path)
+    data = data if data is not None else read_raw(path)
     time, vdd, facts = data["time"], built.corner.vdd, built.facts
     bounds, derate = thresholds(facts, vdd), facts["slew_derate_from_library"]
     if not 0 < derate <= 1:
@@ -266,9 +266,10 @@ def read_run(path, design, built, window):
     charges, positive = {}, {}
     for net, source in built.sources.items():
         instance, pin = design.nets[net].driver
-        volts, current = vector(data, f"v({node(f'{instance}:{pin}')})", path), vector(data, f"i({source})", path)
+        current = vector(data, f"i({source})", path)
+        edges = [(edge.time, edge.level) for edge in traces[f"{instance}/{pin}"].edges]
         try:
-            charges[net] = edge_charges(time, volts, current, vdd, window)
+            charges[net] = edge_charges(time, current, edges, window)
         except KatraceError as error:
             raise KatraceError(f"{path}: net {net}: {error}") from None
         positive[net] = positive_charge(time, current, window)

@@ -31,8 +31,11 @@ of the same process, and its twins' index of slews and loads from the same file.
    ff_n40C_1v95, ff, 1.95, -40, sky130_fd_sc_hd__ff_n40C_1v95, same
 
 125 C is the upper edge of the device models' range. Nothing beyond it was
-simulated. The kit ships no slow library at 125 C, so the ss corner has no kit table
-to be compared with.
+simulated. The three corners are the specification's, and no other crossing of
+process, supply and temperature was characterised. They do not bound delay or energy
+between them: slow devices at 1.62 V are slower at -40 C than at 125 C, and fast
+devices at 1.95 V take more energy at 125 C than at -40 C. The kit ships no slow
+library at 125 C, so the ss corner has no kit table to be compared with.
 
 The three headers give the same values, listed below as read by the kit reader.
 

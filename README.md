@@ -30,10 +30,14 @@ and leakage within 10% of itself (`doc/correlation.rst`).
 | ff_n40C_1v95 | ff | 1.95 | -40 |
 
 125 C is the upper edge of the device models' range, and nothing beyond it was
-simulated. The method, the grids and the measured figures are in
-`doc/characterisation.rst`, those of the flop in `doc/flop.rst`, and the design review's
-faults with the tests that cover them in `doc/design_review.rst`. A table that misses its
-bound is left out of the library and listed in `signoff/pending` with its miss.
+simulated. The three corners are the specification's, and no other crossing of
+process, supply and temperature was characterised. They do not bound delay or energy
+between them: slow devices at 1.62 V are slower at -40 C than at 125 C, and fast
+devices at 1.95 V take more energy at 125 C than at -40 C. The method, the grids and
+the measured figures are in `doc/characterisation.rst`, those of the flop in
+`doc/flop.rst`, and the design review's faults with the tests that cover them in
+`doc/design_review.rst`. A table that misses its bound is left out of the library and
+listed in `signoff/pending` with its miss.
 
 ## Use
 
